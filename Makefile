@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile                              Essmir build and checks
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD    = build
+
+LEAVES   = $(basename $(notdir $(wildcard xschem/*.cir)))
+SCHEMS   = $(LEAVES:%=xschem/%.sch)
+NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+CONFIGS  = $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics function test signoff clean
+all: function
+
+# ------------------------------------------------------------------------------
+# Schematics and netlists
+# ------------------------------------------------------------------------------
+schematics: $(SCHEMS)
+
+xschem/%.sch: xschem/%.cir tools/type_schematic.py
+	$(PYTHON) tools/type_schematic.py $<
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+netlists: $(NETLISTS)
+
+-include mk/*.mk
+
+# ------------------------------------------------------------------------------
+# Main job and checks
+# ------------------------------------------------------------------------------
+function: netlists
+	signoff sim signoff/essmir.toml function --corner tt
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	done
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,66 @@
+* ==============================================================================
+* nsink_bank.cir                Four cascoded NMOS sinks, three ranges
+* ==============================================================================
+.port VDD     inout
+.port VSS     inout
+.port EN_LO   in
+.port EN_MID  in
+.port EN_HI   in
+.port VGN_LO  in
+.port VCN_LO  in
+.port VGN_MID in
+.port VCN_MID in
+.port VGN_HI  in
+.port VCN_HI  in
+.port ISNK0   inout
+.port ISNK1   inout
+.port ISNK2   inout
+.port ISNK3   inout
+
+* sink 0
+MB0H  NH0 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
+MC0H  ISNK0 VCN_HI NH0 VSS nmos w=240u l=10u ng=16 ; 16 units of M3H, L = 10u for output resistance
+MS0H  NH0 EN_HI   VDD  VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
+MB0M  NM0 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2 for 0.8% sigma
+MC0M  ISNK0 VCN_MID NM0 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
+MS0M  NM0 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+MB0L  NL0 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
+MC0L  ISNK0 VCN_LO NL0 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MS0L  NL0 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+XW0   ISNK0 VSS cpara c=30f ; estimated wire load to the pin
+
+* sink 1
+MB1H  NH1 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
+MC1H  ISNK1 VCN_HI NH1 VSS nmos w=240u l=10u ng=16 ; 16 units of M3H, L = 10u for output resistance
+MS1H  NH1 EN_HI   VDD  VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
+MB1M  NM1 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2 for 0.8% sigma
+MC1M  ISNK1 VCN_MID NM1 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
+MS1M  NM1 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+MB1L  NL1 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
+MC1L  ISNK1 VCN_LO NL1 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MS1L  NL1 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+XW1   ISNK1 VSS cpara c=30f ; estimated wire load to the pin
+
+* sink 2
+MB2H  NH2 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
+MC2H  ISNK2 VCN_HI NH2 VSS nmos w=240u l=10u ng=16 ; 16 units of M3H, L = 10u for output resistance
+MS2H  NH2 EN_HI   VDD  VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
+MB2M  NM2 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2 for 0.8% sigma
+MC2M  ISNK2 VCN_MID NM2 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
+MS2M  NM2 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+MB2L  NL2 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
+MC2L  ISNK2 VCN_LO NL2 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MS2L  NL2 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+XW2   ISNK2 VSS cpara c=30f ; estimated wire load to the pin
+
+* sink 3
+MB3H  NH3 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
+MC3H  ISNK3 VCN_HI NH3 VSS nmos w=240u l=10u ng=16 ; 16 units of M3H, L = 10u for output resistance
+MS3H  NH3 EN_HI   VDD  VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
+MB3M  NM3 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2 for 0.8% sigma
+MC3M  ISNK3 VCN_MID NM3 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
+MS3M  NM3 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+MB3L  NL3 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
+MC3L  ISNK3 VCN_LO NL3 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MS3L  NL3 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
+XW3   ISNK3 VSS cpara c=30f ; estimated wire load to the pin

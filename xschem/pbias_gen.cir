@@ -1,0 +1,43 @@
+* ==============================================================================
+* pbias_gen.cir                 Minch PMOS cascode bias, three ranges
+* ==============================================================================
+.port VDD     inout
+.port VSS     inout
+.port EN_LO   in
+.port EN_MID  in
+.port EN_HI   in
+.port VGP_LO  inout
+.port VCP_LO  inout
+.port VGP_MID inout
+.port VCP_MID inout
+.port VGP_HI  inout
+.port VCP_HI  inout
+
+* 25 uA range
+M1H  VGP_HI VGP_HI VX_HI VDD pmos w=96u l=1u ng=6 ; m = 6 units of M2H, so IF/IR = 25
+M2H  VX_HI  VGP_HI VDD   VDD pmos w=16u l=1u ng=1 ; unit, IC about 2 at 41.9 uA in the bank
+M3H  VCP_HI VCP_HI VX_HI VDD pmos w=27u l=2u ng=3 ; 3 cascode units, PMOS gain allows L = 2u
+MCGH VGP_HI EN_HI  VDD   VDD pmos w=0.3u l=2u ng=1 ; off clamp
+MCCH VCP_HI EN_HI  VDD   VDD pmos w=0.3u l=2u ng=1 ; off clamp
+
+* 2.5 uA range
+M1M  VGP_MID VGP_MID VX_MID VDD pmos w=42u  l=4.4u ng=6 ; m = 6 units of M2M
+M2M  VX_MID  VGP_MID VDD    VDD pmos w=7u   l=4.4u ng=1 ; unit, one tenth of M2H in W/L, 31 um2 for matching
+M3M  VCP_MID VCP_MID VX_MID VDD pmos w=5.4u l=4u   ng=3 ; 3 cascode units
+MCGM VGP_MID EN_MID  VDD    VDD pmos w=0.15u l=4u  ng=1 ; off clamp
+MCCM VCP_MID EN_MID  VDD    VDD pmos w=0.15u l=4u  ng=1 ; off clamp
+
+* 0.25 uA range
+M1L  VGP_LO VGP_LO VX_LO VDD pmos w=4.8u  l=5u  ng=6 ; m = 6 units of M2L
+M2L  VX_LO  VGP_LO VDD   VDD pmos w=0.8u  l=5u  ng=1 ; unit, one hundredth of M2H in W/L
+M3L  VCP_LO VCP_LO VX_LO VDD pmos w=1.35u l=10u ng=3 ; 3 cascode units
+MCGL VGP_LO EN_LO  VDD   VDD pmos w=0.15u l=4u  ng=1 ; off clamp
+MCCL VCP_LO EN_LO  VDD   VDD pmos w=0.15u l=4u  ng=1 ; off clamp
+
+* bias line loads
+XW1 VGP_HI  VSS cpara c=20f ; estimated wire load
+XW2 VCP_HI  VSS cpara c=20f ; estimated wire load
+XW3 VGP_MID VSS cpara c=20f ; estimated wire load
+XW4 VCP_MID VSS cpara c=20f ; estimated wire load
+XW5 VGP_LO  VSS cpara c=20f ; estimated wire load
+XW6 VCP_LO  VSS cpara c=20f ; estimated wire load

@@ -107,12 +107,12 @@ MPLR7 PLR_8 GPL PLR_7 VDD pmos w=8u l=4u ng=4 ; series unit 8 of 10
 MPLR8 PLR_9 GPL PLR_8 VDD pmos w=8u l=4u ng=4 ; series unit 9 of 10
 MPLR9 PLR_10 GPL PLR_9 VDD pmos w=8u l=4u ng=4 ; series unit 10 of 10
 MPLRC NLR  VCASP PLR_10 VDD pmos w=0.8u l=2u ng=1 ; leg cascode, four tenths of a unit
-MNLR  VNLR VNLR VSS    VSS nmos w=4u   l=4u ng=4 ; 4 units at a tenth of the 2.5 uA density
-MNLRC NLR  NLR  VNLR   VSS nmos w=8u   l=2u ng=4 ; cascode diode, so the legs see VDS = VNLR
-MNCL  NCL  GNL  VSS    VSS nmos w=3u   l=4u ng=3 ; Ib = 3 units into the PMOS generator cascode diode
-MNCLC VCP_LO NLR NCL   VSS nmos w=6u   l=2u ng=3 ; leg cascode
-MNGL  NGL  GNL  VSS    VSS nmos w=1u   l=4u ng=1 ; Ib/n = 1 unit into the PMOS generator M1
-MNGLC VGP_LO NLR NGL   VSS nmos w=2u   l=2u ng=1 ; leg cascode
+MNLR  VNLR VNLR VSS    VSS nmos w=2u   l=20u ng=4 ; 4 units of 0.5u/20u, IC about 1 so VNLR stays near 0.15 V at ff_hot
+MNLRC NLR  NLR  VNLR   VSS nmos w=1.2u l=24u ng=4 ; cascode diode at IC about 2, saturated by its own VGS
+MNCL  NCL  GNL  VSS    VSS nmos w=1.5u l=20u ng=3 ; Ib = 3 units into the PMOS generator cascode diode
+MNCLC VCP_LO NLR NCL   VSS nmos w=0.9u l=24u ng=3 ; leg cascode, density of MNLRC
+MNGL  NGL  GNL  VSS    VSS nmos w=0.5u l=20u ng=1 ; Ib/n = 1 unit into the PMOS generator M1
+MNGLC VGP_LO NLR NGL   VSS nmos w=0.3u l=24u ng=1 ; leg cascode
 
 * inner loads
 XW1 IMST VSS cpara c=20f ; estimated wire load from the converter

@@ -446,37 +446,37 @@ C {lab_pin.sym} 1180 2200 0 1 {name=l277 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1220 2170 0 0 {name=l278 sig_type=std_logic lab=PLR_10}
 C {lab_pin.sym} 1220 2200 0 0 {name=l279 sig_type=std_logic lab=VDD}
 T {leg cascode, four tenths of a unit} 1260 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2200 0 0 {name=MNLR model=sg13_lv_nmos spiceprefix=X m=1 w=4u l=4u ng=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2200 0 0 {name=MNLR model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=20u ng=4}
 C {lab_pin.sym} 1620 2170 0 0 {name=l280 sig_type=std_logic lab=VNLR}
 C {lab_pin.sym} 1580 2200 0 1 {name=l281 sig_type=std_logic lab=VNLR}
 C {lab_pin.sym} 1620 2230 0 0 {name=l282 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 2200 0 0 {name=l283 sig_type=std_logic lab=VSS}
-T {4 units at a tenth of the 2.5 uA density} 1660 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2200 0 0 {name=MNLRC model=sg13_lv_nmos spiceprefix=X m=1 w=8u l=2u ng=4}
+T {4 units of 0.5u/20u, IC about 1 so VNLR stays near 0.15 V at ff_hot} 1660 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2200 0 0 {name=MNLRC model=sg13_lv_nmos spiceprefix=X m=1 w=1.2u l=24u ng=4}
 C {lab_pin.sym} 2020 2170 0 0 {name=l284 sig_type=std_logic lab=NLR}
 C {lab_pin.sym} 1980 2200 0 1 {name=l285 sig_type=std_logic lab=NLR}
 C {lab_pin.sym} 2020 2230 0 0 {name=l286 sig_type=std_logic lab=VNLR}
 C {lab_pin.sym} 2020 2200 0 0 {name=l287 sig_type=std_logic lab=VSS}
-T {cascode diode, so the legs see VDS = VNLR} 2060 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNCL model=sg13_lv_nmos spiceprefix=X m=1 w=3u l=4u ng=3}
+T {cascode diode at IC about 2, saturated by its own VGS} 2060 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNCL model=sg13_lv_nmos spiceprefix=X m=1 w=1.5u l=20u ng=3}
 C {lab_pin.sym} 20 2370 0 0 {name=l288 sig_type=std_logic lab=NCL}
 C {lab_pin.sym} -20 2400 0 1 {name=l289 sig_type=std_logic lab=GNL}
 C {lab_pin.sym} 20 2430 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2400 0 0 {name=l291 sig_type=std_logic lab=VSS}
 T {Ib = 3 units into the PMOS generator cascode diode} 60 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MNCLC model=sg13_lv_nmos spiceprefix=X m=1 w=6u l=2u ng=3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MNCLC model=sg13_lv_nmos spiceprefix=X m=1 w=0.9u l=24u ng=3}
 C {lab_pin.sym} 420 2370 0 0 {name=l292 sig_type=std_logic lab=VCP_LO}
 C {lab_pin.sym} 380 2400 0 1 {name=l293 sig_type=std_logic lab=NLR}
 C {lab_pin.sym} 420 2430 0 0 {name=l294 sig_type=std_logic lab=NCL}
 C {lab_pin.sym} 420 2400 0 0 {name=l295 sig_type=std_logic lab=VSS}
-T {leg cascode} 460 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MNGL model=sg13_lv_nmos spiceprefix=X m=1 w=1u l=4u ng=1}
+T {leg cascode, density of MNLRC} 460 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MNGL model=sg13_lv_nmos spiceprefix=X m=1 w=0.5u l=20u ng=1}
 C {lab_pin.sym} 820 2370 0 0 {name=l296 sig_type=std_logic lab=NGL}
 C {lab_pin.sym} 780 2400 0 1 {name=l297 sig_type=std_logic lab=GNL}
 C {lab_pin.sym} 820 2430 0 0 {name=l298 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2400 0 0 {name=l299 sig_type=std_logic lab=VSS}
 T {Ib/n = 1 unit into the PMOS generator M1} 860 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNGLC model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=2u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNGLC model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=24u ng=1}
 C {lab_pin.sym} 1220 2370 0 0 {name=l300 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 1180 2400 0 1 {name=l301 sig_type=std_logic lab=NLR}
 C {lab_pin.sym} 1220 2430 0 0 {name=l302 sig_type=std_logic lab=NGL}

@@ -17,8 +17,18 @@ NETLISTS = $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics function test signoff clean
+.PHONY: all setup netlists schematics function test signoff clean
 all: function
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+setup: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Schematics and netlists
@@ -42,7 +52,7 @@ netlists: $(NETLISTS)
 # ------------------------------------------------------------------------------
 # Main job and checks
 # ------------------------------------------------------------------------------
-function: netlists
+function: setup netlists
 	signoff sim signoff/essmir.toml function --corner tt
 
 signoff: netlists
@@ -52,7 +62,7 @@ signoff: netlists
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -1,0 +1,93 @@
+====================
+Essmir design notes
+====================
+
+Each note records a design failure met while building the first cut, its
+cause and its fix. Figures are from schematic simulations at the corner named.
+
+1. Sink output resistance
+=========================
+
+The plain NMOS cascode on the 25 uA range gave 1.07 Mohm at tt against the
+5 Mohm row, and its slope alone used the 1% compliance band (375 mV at tt). The
+kit's sg13_lv NMOS has an intrinsic gain of only 27 to 54 at 0.4 V for L = 1 to
+8 um, and 73 to 120 at L = 20 um, against 150 to 500 for the PMOS. The fix so
+far is m = 6 (IF/IR = 25) and a 10 um cascode, which gives 1.93 Mohm at tt and
+243 mV of compliance. A gain-boosted cascode on the 25 uA segment is needed for
+the row, which stays open.
+
+2. One device cannot span three decades at 125 C
+================================================
+
+At ff_hot an NMOS with VGS = 0 leaks 30 to 50 nA per square, and its threshold
+falls near 0.12 V. A bottom device sized for 41.9 uA would leak more than the
+0.42 uA of the lowest range, and the generator's M1 collapses at IC 0.03. Each
+range now has its own generator and output segment at the same inversion level,
+with the idle segments held off.
+
+3. Scaler mirror error
+======================
+
+The first scaler used plain mirrors, and the outputs read 27% high at tt. The
+NMOS legs ran at 0.35 V more VDS than the reference diode, and the low Early
+voltage of the NMOS (about 2.5 V at L = 4 um) turned that into the error. Every
+leg now has a cascode whose gate is the top of a stacked reference diode, so the
+leg bottoms see the reference VDS. The outputs are within 1% of nominal at tt
+with an ideal master current.
+
+4. NMOS series stack reads low
+==============================
+
+Ten 1u/4u NMOS units in series, meant for one tenth of a unit current, carried
+14.6 nA instead of 15.6 nA at tt, because the reference diode sees more DIBL
+than the nearly triode units of the stack. A single 40 um device carried 33 nA
+because of the threshold's dependence on length. The PMOS stacks are accurate
+to 0.5%. The 0.25 uA NMOS feeds now mirror an NMOS reference of their own, fed
+by a PMOS stack.
+
+5. Stacked PMOS reference ran out of headroom
+=============================================
+
+With two stacked PMOS diodes in the scaler's PMOS reference, the NMOS copy
+feeding it had only 0.13 V at ss_cold and 1.08 V, and the sinks read 11% low.
+The PMOS reference is now a wide-swing cascode whose cascode gate comes from a
+separate narrow diode.
+
+6. Low-range reference collapsed at ff_hot
+==========================================
+
+The 0.25 uA NMOS reference at one tenth of the unit density sat at 56 mV at
+ff_hot. Its diode-connected cascode had only 1 UT of VDS, so the legs saw
+36 mV more VDS than the reference and the 0.25 uA sources read 17% high. The
+reference units are now 0.5u/20u at IC about 1, with cascodes at IC about 2,
+and the error at ff_hot is -3.4%.
+
+7. Drain leakage of idle segments at 125 C
+==========================================
+
+With the idle segments' channels off, the 0.25 uA outputs still carry about
+14 nA more at ff_hot, which changes with the pin voltage. The PSP model gives
+21 nA of drain junction leakage for the 144 um wide PMOS cascode of the 25 uA
+segment at 125 C. This sets function_off and the 0.25 uA compliance at the hot
+corners. The output-side diffusion of the 25 uA segment must be cut in the
+corner work.
+
+8. V-to-I converter
+===================
+
+The first nulling resistor (19.6 kohm, about 1/gm of the second stage at tt)
+gave 46 deg at ff_hot. The second stage's gm barely moves across corners, while
+bcs rhigh at 125 C drops to 0.6 times, so the zero moved into the right
+half-plane. 45 kohm with 0.49 pF gives 68.6 to 114 deg. The rhigh drawn at
+0.5u by 27u read 87.7 kohm because the model takes the width bias off twice,
+so it is drawn 24.6 um long for 80 kohm. With a 10 us supply ramp the
+converter starts without help from the injector, so the start-up row does not
+exercise it. From a forced zero-current state the injector delivers 1 to 5 uA
+and VR reaches 90% in under 0.1 us (run outside CI).
+
+9. Range decoder flow
+=====================
+
+At 20% utilisation the core was 18 um wide and the kit's power grid stopped
+with PDN-0185, so the die is fixed at 100 by 100 um. The slack script first
+printed 0.0000 because the path slack came back in seconds.

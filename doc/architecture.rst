@@ -1,0 +1,100 @@
+====================
+Essmir architecture
+====================
+
+1. Design
+=========
+
+A V-to-I converter (``vtoi``) forces VREF = 0.2 V across one rhigh resistor of
+80 kohm and delivers a copy IMST of the resulting 2.5 uA master current. A range
+scaler turns IMST into feed currents for two low-voltage cascode bias generators
+after Minch, one NMOS and one PMOS. The generators bias four cascoded NMOS sinks
+and four cascoded PMOS sources. A combinational range decoder of kit cells turns
+the static pins RNG[1:0] into one-hot enables and their complements.
+
+Each of the three ranges has its own generator segment and its own segment in
+every output. A segment's devices are scaled with its range, so every segment
+runs at the same inversion level (IC about 2 at the fast and hot corner). Only
+the selected range's segments carry current. Code 11 selects none.
+
+2. Ports
+========
+
+The macro has the ports listed below.
+
+========== ========= ===================================================
+Port       Direction Description
+========== ========= ===================================================
+VDD        supply    1.08 to 1.32 V
+VSS        supply    ground and substrate
+VREF       input     0.2 V reference, PMOS gate
+RNG[1:0]   input     00 = 0.25 uA, 01 = 2.5 uA, 10 = 25 uA, 11 = off
+ISNK[3:0]  output    cascoded NMOS sinks, Iu each into the pin
+ISRC[3:0]  output    cascoded PMOS sources, Iu each out of the pin
+========== ========= ===================================================
+
+3. Generator and output segments
+================================
+
+A generator segment holds M2 (one unit), M1 (m = 6 units of M2, diode connected
+above M2 and fed with Ib/n) and M3 (three cascode units, diode connected, fed
+with Ib), with n = 3. Then IF/IR of M2 is 1 + m(1 + n) = 25 at any current. An
+output segment holds a bottom device of k = 4 units of M2 and a cascode of 16
+cascode units, so Iu = 16 Ib/3 and each generator segment draws Iu/4. The unit
+sizes are listed below (W/L in um).
+
+======== ============= ============== ============== ==============
+Range    NMOS M2 unit  NMOS cascode   PMOS M2 unit   PMOS cascode
+======== ============= ============== ============== ==============
+25 uA    6/1           15/10          16/1           9/2
+2.5 uA   8/13          1.5/20         7/4.4          1.8/4
+0.25 uA  0.6/10        0.3/20         0.8/5          0.45/10
+======== ============= ============== ============== ==============
+
+An idle generator segment has its two gate lines clamped to its own rail. An
+idle output segment has its middle node lifted to the opposite rail by a long
+switch (PMOS to VDD in a sink, NMOS to VSS in a source), so its cascode is
+reverse biased against the pin.
+
+4. Range scaler
+===============
+
+IMST flows into a stacked pair of NMOS diodes: the bottom (16 units of 1u/4u)
+sets VNR and the top sets the cascode gate of every NMOS leg, so every leg
+bottom sees the reference VDS. Legs of 1, 3, 10 and 30 units sink the PMOS
+generator feeds. A cascoded NMOS copy of IMST feeds a wide-swing PMOS reference
+(16 units of 2u/4u) whose cascode gate comes from a separate narrow PMOS diode.
+Cascoded PMOS legs of the same ratios source the NMOS generator feeds. The
+0.25 uA PMOS feeds are stacks of ten units in series. The 0.25 uA NMOS feeds
+mirror an NMOS reference of their own (0.5u/20u units), fed by a PMOS stack,
+because an NMOS stack reads 7% low. Range selection switches only gates: a leg
+gate is connected to its reference when enabled and tied to its rail when not.
+Between IMST and a feed there are at most two mirror stages, except the
+0.25 uA PMOS generator feeds, which have three.
+
+5. V-to-I converter
+===================
+
+A two-stage Miller OTA with a PMOS input pair drives an NMOS follower over the
+rhigh resistor. The OTA tail, its second stage and the IMST copy mirror the
+master PMOS diode, so the converter is self-biased. A start-up injector pulls
+the master PMOS gate down while the follower gate is low and is turned off once
+it rises. Compensation is 0.49 pF of cmim with a 45 kohm rhigh nulling resistor.
+
+6. Budgets
+==========
+
+The quiescent current at tt on the 2.5 uA range, outputs excluded, is budgeted
+as follows against a limit of 35 uA.
+
+========================================= ========
+Branch                                    Current
+========================================= ========
+Master branch, OTA tail and second stage  7.5 uA
+IMST copy into the scaler reference       2.5 uA
+NMOS copy into the PMOS reference         2.5 uA
+PMOS cascode bias                         0.16 uA
+Both generator segments                   1.25 uA
+Start-up branch once started              < 0.1 uA
+Total                                     13.9 uA
+========================================= ========

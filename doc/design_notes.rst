@@ -82,8 +82,10 @@ half-plane. 45 kohm with 0.49 pF gives 68.6 to 114 deg. The rhigh drawn at
 0.5u by 27u read 87.7 kohm because the model takes the width bias off twice,
 so it is drawn 24.6 um long for 80 kohm. With a 10 us supply ramp the
 converter starts without help from the injector, so the start-up row does not
-exercise it. From a forced zero-current state the injector delivers 1 to 5 uA
-and VR reaches 90% in under 0.1 us (run outside CI).
+exercise it. The startup_held bench now clamps the follower gate low and the
+master gate high for 5 us and then releases them. VR reaches 90% within 0.14 us
+at every corner. With the injector removed (run outside CI) the converter never
+starts at ss_cold, and at the other corners leakage starts it in 0.2 to 24 us.
 
 9. Range decoder flow
 =====================

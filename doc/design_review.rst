@@ -45,8 +45,9 @@ design that resulted has not been through a review round of its own yet.
      - t90 is the first time VR reaches 0.9 VREF, with a failing figure when
        it never does. Project rows compare the outputs with VREF/R of a
        replica rhigh and bound the start-up branch current.
-     - Rows startup, output_tracking and startup_branch_off at all five
-       corners, and the planted fault startup_stuck_on.
+     - Rows startup, output_tracking, startup_branch_off and startup_held
+       (start from the clamped zero-current state) at all five corners, and
+       the planted fault startup_stuck_on.
    * - 4
      - Entering the 0.25 uA range from code 11 at ss_cold, the bias lines
        recharge from Iu/16 and settle in up to 1 ms.

@@ -161,3 +161,39 @@ def test_startup_missing_device_fails(tmp_path):
                             "startup.sp", models=True)
     assert "startup_branch_na" not in figures
     assert re.search(r"^Error", log, re.M)
+
+
+# ------------------------------------------------------------------------------
+# Start-up from the held state
+# ------------------------------------------------------------------------------
+def released(trace):
+    """A stand-in converter whose inner node VR follows a PWL trace."""
+    return f"""
+.subckt converter out
+vtrace vr 0 pwl({trace})
+rout vr out 1k
+.ends
+.subckt macro out
+xvtoi out converter
+.ends
+xdut out macro
+rload out 0 1meg
+"""
+
+
+def test_held_start_known_crossing(tmp_path):
+    # released at 5 us, VR crosses 0.18 V at 5 + 0.9 * 2 us
+    figures, log = simulate(tmp_path, released("0 0 5u 0 7u 0.2 45u 0.2"), "startup_held.sp")
+    assert figures["t90_held_us"] == pytest.approx(1.8, abs=0.02), log
+    assert figures["vr_held_end_mv"] == pytest.approx(200, abs=0.1)
+
+
+def test_held_start_ignores_crossing_before_release(tmp_path):
+    trace = "0 0 1u 0.2 3u 0.2 4u 0 10u 0 12u 0.2 45u 0.2"
+    figures, log = simulate(tmp_path, released(trace), "startup_held.sp")
+    assert figures["t90_held_us"] == pytest.approx(5 + 1.8, abs=0.02), log
+
+
+def test_held_start_never_starting_fails(tmp_path):
+    figures, _ = simulate(tmp_path, released("0 0 45u 0.001"), "startup_held.sp")
+    assert figures.get("t90_held_us", 1e6) > 1e5

@@ -1,0 +1,41 @@
+Essmir V-to-I start-up from the zero-current state at full supply
+* ==============================================================================
+* startup_held.sp               Start-up from a held-off converter
+* ==============================================================================
+.include spice/essmir.spice
+.include spice/vtoi.spice
+.include build/logic/range_decoder.spice
+
+vdd   vdd  0 {vdd}
+vsrc  vsrc 0 0.2
+rsrc  vsrc vref 10k
+csrc  vref 0 1p
+vrng0 rng0s 0 {vdd}
+vrng1 rng1s 0 0
+rrng0 rng0s rng0 1k
+rrng1 rng1s rng1 1k
+vmid  mid  0 {vdd/2}
+
+xdut vdd 0 vref rng0 rng1 mid mid mid mid mid mid mid mid essmir
+
+* Bench clamps hold the follower gate at VSS and the master gate at VDD for
+* 5 us, so the converter settles in its zero-current state with the injector
+* fighting the clamps, and only the injector can start it once released.
+vhold hold 0 pwl(0 1 5u 1 5.001u 0)
+shold1 xdut.xvtoi.vg 0   hold 0 clamp
+shold2 xdut.xvtoi.pg vdd hold 0 clamp
+.model clamp sw vt=0.5 vh=0.1 ron=100 roff=1e13
+
+.control
+save v(xdut.xvtoi.vr)
+tran 10n 45u
+
+* A failed measure keeps its old value, which then reads as 1e6 us.
+let held = 1
+meas tran held when v(xdut.xvtoi.vr)=0.18 rise=1 td=5u
+let t90_held = 1e6*(held - 5u)
+let vr_end = 1e3*v(xdut.xvtoi.vr)[length(time) - 1]
+echo "t90_held_us = $&t90_held"
+echo "vr_held_end_mv = $&vr_end"
+.endc
+.end

@@ -52,7 +52,8 @@ are listed with their reasons in `signoff/pending`.
 The project adds rows of its own at every corner: output current against
 VREF/R of a replica rhigh (worst 5.8% at ss_hot, limit 10%), settling between
 two readings 50 us apart (limit 0.1%), the start-up branch current once running
-(worst 27 nA at ff_hot, limit 100 nA), and the middle node and diode drain
+(worst 27 nA at ff_hot, limit 100 nA), the start-up time from a clamped
+zero-current state (limit 20 us), and the middle node and diode drain
 voltage of both generators in thermal voltages.
 
 ## 2. Use

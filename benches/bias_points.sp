@@ -2,34 +2,18 @@ Essmir Minch generator operating points on every range
 * ==============================================================================
 * bias_points.sp                Middle node and diode VDS of both generators
 * ==============================================================================
-.include spice/essmir.spice
-.include spice/vtoi.spice
-.include build/logic/range_decoder.spice
+.include benches/macro.inc
 
 vdd   vdd  0 {vdd}
-vsrc  vsrc 0 0.2
-rsrc  vsrc vref 10k
-csrc  vref 0 1p
 vrng0 rng0s 0 0
 vrng1 rng1s 0 0
-rrng0 rng0s rng0 1k
-rrng1 rng1s rng1 1k
 
 * outputs at mid-rail
 vmid  mid  0 {vdd/2}
-vsnk0 snk0 mid 0
-vsnk1 snk1 mid 0
-vsnk2 snk2 mid 0
-vsnk3 snk3 mid 0
-vsrc0 src0 mid 0
-vsrc1 src1 mid 0
-vsrc2 src2 mid 0
-vsrc3 src3 mid 0
+.include benches/outputs_mid.inc
 
 * thermal voltage at the run temperature
 but ut 0 v = 8.617333e-5*(temper + 273.15)
-
-xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3 essmir
 
 .control
 * codes 00, 01 and 10, kept as plots op1, op2 and op3

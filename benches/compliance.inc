@@ -1,21 +1,14 @@
 * ==============================================================================
 * compliance.inc                Output sweep shared by the compliance decks
 * ==============================================================================
-.include spice/essmir.spice
-.include spice/vtoi.spice
-.include build/logic/range_decoder.spice
+.include benches/macro.inc
 
 * supply and reference
 vdd   vdd  0 {vdd}
-vsrc  vsrc 0 0.2
-rsrc  vsrc vref 10k
-csrc  vref 0 1p
 
 * static range code through the pin resistance
 vrng0 rng0s 0 {code0*vdd}
 vrng1 rng1s 0 {code1*vdd}
-rrng0 rng0s rng0 1k
-rrng1 rng1s rng1 1k
 
 * every output at the same distance from its own rail
 vdist dist 0 {vdd/2}
@@ -29,8 +22,6 @@ vsrc0 src0 srch 0
 vsrc1 src1 srch 0
 vsrc2 src2 srch 0
 vsrc3 src3 srch 0
-
-xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3 essmir
 
 .control
 dc vdist 0.02 0.8 2.5m

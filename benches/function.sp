@@ -2,24 +2,17 @@ Essmir whole macro, four range codes with outputs at mid-rail and near the rail
 * ==============================================================================
 * function.sp                   Whole-macro transient over the four codes
 * ==============================================================================
-.include spice/essmir.spice
-.include spice/vtoi.spice
-.include build/logic/range_decoder.spice
+.include benches/macro.inc
 
 * ------------------------------------------------------------------------------
-* Supply, reference and range pins
+* Supply and range pins
 * ------------------------------------------------------------------------------
 .param near = 0.3
 vdd   vdd  0 pwl(0 0 10u {vdd})
-vsrc  vsrc 0 0.2
-rsrc  vsrc vref 10k
-csrc  vref 0 1p
 
 * codes: 01 until 180 us, 10 until 340 us, 00 until 870 us, then 11
 vrng0 rng0s 0 pwl(0 0 10u {vdd} 180u {vdd} 180.01u 0 870u 0 870.01u {vdd})
 vrng1 rng1s 0 pwl(0 0 180u 0 180.01u {vdd} 340u {vdd} 340.01u 0 870u 0 870.01u {vdd})
-rrng0 rng0s rng0 1k
-rrng1 rng1s rng1 1k
 
 * replica of the converter resistor gives VREF/R at this corner
 vrep  rep 0 0.2
@@ -45,8 +38,6 @@ vsrc0 src0 srch 0
 vsrc1 src1 srch 0
 vsrc2 src2 srch 0
 vsrc3 src3 srch 0
-
-xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3 essmir
 
 .control
 save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vrep)

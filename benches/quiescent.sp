@@ -2,33 +2,17 @@ Essmir supply current less output currents on the 2.5 uA range
 * ==============================================================================
 * quiescent.sp                  Idle supply current, code 01, outputs at mid-rail
 * ==============================================================================
-.include spice/essmir.spice
-.include spice/vtoi.spice
-.include build/logic/range_decoder.spice
+.include benches/macro.inc
 
 vdd   vdd  0 pwl(0 0 10u {vdd})
-vsrc  vsrc 0 0.2
-rsrc  vsrc vref 10k
-csrc  vref 0 1p
 
 * code 01 follows the supply ramp
 vrng0 rng0s 0 pwl(0 0 10u {vdd})
 vrng1 rng1s 0 0
-rrng0 rng0s rng0 1k
-rrng1 rng1s rng1 1k
 
 * outputs at mid-rail
 vmid  mid  0 pwl(0 0 10u {vdd/2})
-vsnk0 snk0 mid 0
-vsnk1 snk1 mid 0
-vsnk2 snk2 mid 0
-vsnk3 snk3 mid 0
-vsrc0 src0 mid 0
-vsrc1 src1 mid 0
-vsrc2 src2 mid 0
-vsrc3 src3 mid 0
-
-xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3 essmir
+.include benches/outputs_mid.inc
 
 .control
 save i(vdd) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)

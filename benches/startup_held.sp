@@ -2,21 +2,13 @@ Essmir V-to-I start-up from the zero-current state at full supply
 * ==============================================================================
 * startup_held.sp               Start-up from a held-off converter
 * ==============================================================================
-.include spice/essmir.spice
-.include spice/vtoi.spice
-.include build/logic/range_decoder.spice
+.include benches/macro.inc
 
 vdd   vdd  0 {vdd}
-vsrc  vsrc 0 0.2
-rsrc  vsrc vref 10k
-csrc  vref 0 1p
 vrng0 rng0s 0 {vdd}
 vrng1 rng1s 0 0
-rrng0 rng0s rng0 1k
-rrng1 rng1s rng1 1k
 vmid  mid  0 {vdd/2}
-
-xdut vdd 0 vref rng0 rng1 mid mid mid mid mid mid mid mid essmir
+.include benches/outputs_mid.inc
 
 * Bench clamps hold the follower gate at VSS and the master gate at VDD for
 * 5 us, so the converter settles in its zero-current state with the injector

@@ -16,14 +16,14 @@
 * 25 uA range
 M1H  VGP_HI VGP_HI VX_HI VDD pmos w=96u l=1u ng=6 ; m = 6 units of M2H, so IF/IR = 25
 M2H  VX_HI  VGP_HI VDD   VDD pmos w=16u l=1u ng=1 ; unit, IC about 2 at 41.9 uA in the bank
-M3H  VCP_HI VCP_HI VX_HI VDD pmos w=27u l=2u ng=3 ; 3 cascode units, PMOS gain allows L = 2u
+M3H  VCP_HI VCP_HI VX_HI VDD pmos w=6.75u l=0.5u ng=3 ; 3 cascode units, PMOS gain allows L = 0.5u
 MCGH VGP_HI EN_HI  VDD   VDD pmos w=0.3u l=2u ng=1 ; off clamp
 MCCH VCP_HI EN_HI  VDD   VDD pmos w=0.3u l=2u ng=1 ; off clamp
 
 * 2.5 uA range
 M1M  VGP_MID VGP_MID VX_MID VDD pmos w=42u  l=4.4u ng=6 ; m = 6 units of M2M
 M2M  VX_MID  VGP_MID VDD    VDD pmos w=7u   l=4.4u ng=1 ; unit, one tenth of M2H in W/L, 31 um2 for matching
-M3M  VCP_MID VCP_MID VX_MID VDD pmos w=5.4u l=4u   ng=3 ; 3 cascode units
+M3M  VCP_MID VCP_MID VX_MID VDD pmos w=1.35u l=1u  ng=3 ; 3 cascode units
 MCGM VGP_MID EN_MID  VDD    VDD pmos w=0.15u l=4u  ng=1 ; off clamp
 MCCM VCP_MID EN_MID  VDD    VDD pmos w=0.15u l=4u  ng=1 ; off clamp
 

@@ -28,12 +28,12 @@ C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=VDD}
 T {unit, IC about 2 at 41.9 uA in the bank} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3H model=sg13_lv_pmos spiceprefix=X m=1 w=27u l=2u ng=3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3H model=sg13_lv_pmos spiceprefix=X m=1 w=6.75u l=0.5u ng=3}
 C {lab_pin.sym} 820 30 0 0 {name=l8 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 sig_type=std_logic lab=VX_HI}
 C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
-T {3 cascode units, PMOS gain allows L = 2u} 860 40 0 0 0.15 0.15 {}
+T {3 cascode units, PMOS gain allows L = 0.5u} 860 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCGH model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=2u ng=1}
 C {lab_pin.sym} 1220 30 0 0 {name=l12 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=EN_HI}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 20 170 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VDD}
 T {unit, one tenth of M2H in W/L, 31 um2 for matching} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M3M model=sg13_lv_pmos spiceprefix=X m=1 w=5.4u l=4u ng=3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M3M model=sg13_lv_pmos spiceprefix=X m=1 w=1.35u l=1u ng=3}
 C {lab_pin.sym} 420 230 0 0 {name=l28 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 420 170 0 0 {name=l30 sig_type=std_logic lab=VX_MID}

@@ -26,12 +26,12 @@ C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_pmos spiceprefix=X m=1 w=144u l=2u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_pmos spiceprefix=X m=1 w=36u l=0.5u ng=16}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=ISRC0}
 C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 sig_type=std_logic lab=PH0}
 C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=VDD}
-T {16 units of M3H} 460 40 0 0 0.15 0.15 {}
+T {16 units of M3H, short to keep drain leakage on the pin low at 125 C} 460 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MS0H model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 820 -30 0 0 {name=l8 sig_type=std_logic lab=PH0}
 C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=ENB_HI}
@@ -44,12 +44,12 @@ C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_pmos spiceprefix=X m=1 w=28.8u l=4u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 1620 30 0 0 {name=l16 sig_type=std_logic lab=ISRC0}
 C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 1620 -30 0 0 {name=l18 sig_type=std_logic lab=PM0}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {16 units of M3M} 1660 40 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS0M model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=PM0}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=ENB_MID}
@@ -84,12 +84,12 @@ C {lab_pin.sym} 1580 200 0 1 {name=l39 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 200 0 0 {name=l41 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MC1H model=sg13_lv_pmos spiceprefix=X m=1 w=144u l=2u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MC1H model=sg13_lv_pmos spiceprefix=X m=1 w=36u l=0.5u ng=16}
 C {lab_pin.sym} 2020 230 0 0 {name=l42 sig_type=std_logic lab=ISRC1}
 C {lab_pin.sym} 1980 200 0 1 {name=l43 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 2020 170 0 0 {name=l44 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 2020 200 0 0 {name=l45 sig_type=std_logic lab=VDD}
-T {16 units of M3H} 2060 240 0 0 0.15 0.15 {}
+T {16 units of M3H, short to keep drain leakage on the pin low at 125 C} 2060 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS1H model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 20 370 0 0 {name=l46 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} -20 400 0 1 {name=l47 sig_type=std_logic lab=ENB_HI}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 380 400 0 1 {name=l51 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 400 0 0 {name=l53 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 460 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MC1M model=sg13_lv_pmos spiceprefix=X m=1 w=28.8u l=4u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MC1M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 820 430 0 0 {name=l54 sig_type=std_logic lab=ISRC1}
 C {lab_pin.sym} 780 400 0 1 {name=l55 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 820 370 0 0 {name=l56 sig_type=std_logic lab=PM1}
 C {lab_pin.sym} 820 400 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {16 units of M3M} 860 440 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 860 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MS1M model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 1220 370 0 0 {name=l58 sig_type=std_logic lab=PM1}
 C {lab_pin.sym} 1180 400 0 1 {name=l59 sig_type=std_logic lab=ENB_MID}
@@ -142,12 +142,12 @@ C {lab_pin.sym} 780 600 0 1 {name=l77 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 820 570 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 600 0 0 {name=l79 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 860 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MC2H model=sg13_lv_pmos spiceprefix=X m=1 w=144u l=2u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MC2H model=sg13_lv_pmos spiceprefix=X m=1 w=36u l=0.5u ng=16}
 C {lab_pin.sym} 1220 630 0 0 {name=l80 sig_type=std_logic lab=ISRC2}
 C {lab_pin.sym} 1180 600 0 1 {name=l81 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 1220 570 0 0 {name=l82 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 1220 600 0 0 {name=l83 sig_type=std_logic lab=VDD}
-T {16 units of M3H} 1260 640 0 0 0.15 0.15 {}
+T {16 units of M3H, short to keep drain leakage on the pin low at 125 C} 1260 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MS2H model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 1620 570 0 0 {name=l84 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 1580 600 0 1 {name=l85 sig_type=std_logic lab=ENB_HI}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 1980 600 0 1 {name=l89 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 2020 570 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 600 0 0 {name=l91 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 2060 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MC2M model=sg13_lv_pmos spiceprefix=X m=1 w=28.8u l=4u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MC2M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 20 830 0 0 {name=l92 sig_type=std_logic lab=ISRC2}
 C {lab_pin.sym} -20 800 0 1 {name=l93 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 20 770 0 0 {name=l94 sig_type=std_logic lab=PM2}
 C {lab_pin.sym} 20 800 0 0 {name=l95 sig_type=std_logic lab=VDD}
-T {16 units of M3M} 60 840 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 60 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2M model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 420 770 0 0 {name=l96 sig_type=std_logic lab=PM2}
 C {lab_pin.sym} 380 800 0 1 {name=l97 sig_type=std_logic lab=ENB_MID}
@@ -200,12 +200,12 @@ C {lab_pin.sym} -20 1000 0 1 {name=l115 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 20 970 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1000 0 0 {name=l117 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MC3H model=sg13_lv_pmos spiceprefix=X m=1 w=144u l=2u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MC3H model=sg13_lv_pmos spiceprefix=X m=1 w=36u l=0.5u ng=16}
 C {lab_pin.sym} 420 1030 0 0 {name=l118 sig_type=std_logic lab=ISRC3}
 C {lab_pin.sym} 380 1000 0 1 {name=l119 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 420 970 0 0 {name=l120 sig_type=std_logic lab=PH3}
 C {lab_pin.sym} 420 1000 0 0 {name=l121 sig_type=std_logic lab=VDD}
-T {16 units of M3H} 460 1040 0 0 0.15 0.15 {}
+T {16 units of M3H, short to keep drain leakage on the pin low at 125 C} 460 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3H model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 820 970 0 0 {name=l122 sig_type=std_logic lab=PH3}
 C {lab_pin.sym} 780 1000 0 1 {name=l123 sig_type=std_logic lab=ENB_HI}
@@ -218,12 +218,12 @@ C {lab_pin.sym} 1180 1000 0 1 {name=l127 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 1220 970 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1000 0 0 {name=l129 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 1260 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MC3M model=sg13_lv_pmos spiceprefix=X m=1 w=28.8u l=4u ng=16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MC3M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 1620 1030 0 0 {name=l130 sig_type=std_logic lab=ISRC3}
 C {lab_pin.sym} 1580 1000 0 1 {name=l131 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 1620 970 0 0 {name=l132 sig_type=std_logic lab=PM3}
 C {lab_pin.sym} 1620 1000 0 0 {name=l133 sig_type=std_logic lab=VDD}
-T {16 units of M3M} 1660 1040 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 1660 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MS3M model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=8u ng=1}
 C {lab_pin.sym} 2020 970 0 0 {name=l134 sig_type=std_logic lab=PM3}
 C {lab_pin.sym} 1980 1000 0 1 {name=l135 sig_type=std_logic lab=ENB_MID}

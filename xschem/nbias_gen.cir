@@ -16,22 +16,22 @@
 M1H  VGN_HI VGN_HI VX_HI VSS nmos w=36u l=1u  ng=6  ; m = 6 units of M2H, so IF/IR = 1 + 6(1 + 3) = 25
 M2H  VX_HI  VGN_HI VSS   VSS nmos w=6u  l=1u  ng=1  ; unit, IC about 2 at 41.9 uA in the bank
 M3H  VCN_HI VCN_HI VX_HI VSS nmos w=45u l=10u ng=3  ; 3 cascode units for Ib, density of the bank cascode
-MCGH VGN_HI ENB_HI VSS   VSS nmos w=0.3u l=2u ng=1 ; off clamp
-MCCH VCN_HI ENB_HI VSS   VSS nmos w=0.3u l=2u ng=1 ; off clamp
+MCGH VGN_HI ENB_HI VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
+MCCH VCN_HI ENB_HI VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 
 * 2.5 uA range
 M1M  VGN_MID VGN_MID VX_MID VSS nmos w=48u  l=13u ng=6 ; m = 6 units of M2M
 M2M  VX_MID  VGN_MID VSS    VSS nmos w=8u   l=13u ng=1 ; unit, one tenth of M2H in W/L, 104 um2 for matching
 M3M  VCN_MID VCN_MID VX_MID VSS nmos w=4.5u l=20u ng=3 ; 3 cascode units, long for output resistance
-MCGM VGN_MID ENB_MID VSS    VSS nmos w=0.15u l=10u ng=1 ; off clamp, long to keep leakage below the feed
-MCCM VCN_MID ENB_MID VSS    VSS nmos w=0.15u l=10u ng=1 ; off clamp
+MCGM VGN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
+MCCM VCN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 
 * 0.25 uA range
 M1L  VGN_LO VGN_LO VX_LO VSS nmos w=3.6u l=10u ng=6 ; m = 6 units of M2L
 M2L  VX_LO  VGN_LO VSS   VSS nmos w=0.6u l=10u ng=1 ; unit, one hundredth of M2H in W/L
 M3L  VCN_LO VCN_LO VX_LO VSS nmos w=0.9u l=20u ng=3 ; 3 cascode units
-MCGL VGN_LO ENB_LO VSS   VSS nmos w=0.15u l=10u ng=1 ; off clamp, leaks under 1 nA at ff_hot against a 26 nA feed
-MCCL VCN_LO ENB_LO VSS   VSS nmos w=0.15u l=10u ng=1 ; off clamp
+MCGL VGN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
+MCCL VCN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 
 * bias line loads
 XW1 VGN_HI  VSS cpara c=20f ; estimated wire load

@@ -33,18 +33,18 @@ C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=VCN_HI}
 C {lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=VX_HI}
 C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {3 cascode units for Ib, density of the bank cascode} 860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MCGH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=2u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MCGH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 1220 -30 0 0 {name=l12 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=ENB_HI}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {off clamp} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MCCH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=2u ng=1}
+T {off clamp, minimum length leaks least at 125 C} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MCCH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 1620 -30 0 0 {name=l16 sig_type=std_logic lab=VCN_HI}
 C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=ENB_HI}
 C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {off clamp} 1660 40 0 0 0.15 0.15 {}
+T {off clamp, minimum length leaks least at 125 C} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M1M model=sg13_lv_nmos spiceprefix=X m=1 w=48u l=13u ng=6}
 C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=VGN_MID}
@@ -63,18 +63,18 @@ C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=VX_MID}
 C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {3 cascode units, long for output resistance} 460 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MCGM model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=10u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MCGM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 820 170 0 0 {name=l32 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 820 230 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {off clamp, long to keep leakage below the feed} 860 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MCCM model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=10u ng=1}
+T {off clamp, minimum length leaks least at 125 C} 860 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MCCM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 1220 170 0 0 {name=l36 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {off clamp} 1260 240 0 0 0.15 0.15 {}
+T {off clamp, minimum length leaks least at 125 C} 1260 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M1L model=sg13_lv_nmos spiceprefix=X m=1 w=3.6u l=10u ng=6}
 C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VGN_LO}
@@ -93,18 +93,18 @@ C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {3 cascode units} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MCGL model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=10u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MCGL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=ENB_LO}
 C {lab_pin.sym} 420 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {off clamp, leaks under 1 nA at ff_hot against a 26 nA feed} 460 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MCCL model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=10u ng=1}
+T {off clamp, minimum length leaks least at 125 C} 460 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MCCL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 820 370 0 0 {name=l56 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=ENB_LO}
 C {lab_pin.sym} 820 430 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {off clamp} 860 440 0 0 0.15 0.15 {}
+T {off clamp, minimum length leaks least at 125 C} 860 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=XW1 model=cparasitic spiceprefix=X C=20f}
 C {lab_pin.sym} 1200 370 0 0 {name=l60 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 1200 430 0 0 {name=l61 sig_type=std_logic lab=VSS}

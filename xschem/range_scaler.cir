@@ -35,12 +35,12 @@ MNBC VCASP IMST NBX VSS nmos w=2u l=2u ng=1 ; cascode of the bias copy
 MPB  VCASP VCASP VDD VDD pmos w=0.3u l=6u ng=1 ; narrow diode, VSG about 0.15 V above the cascodes
 
 * NMOS leg gates
-MGNL GNL EN_LO  VNLR VSS nmos w=0.3u l=0.5u ng=1 ; gate switch from the 0.25 uA reference, carries no DC current
-MGNM GNM EN_MID VNR VSS nmos w=0.3u l=0.5u ng=1 ; gate switch
-MGNH GNH EN_HI  VNR VSS nmos w=0.3u l=0.5u ng=1 ; gate switch
-MKNL GNL ENB_LO  VSS VSS nmos w=0.3u l=0.5u ng=1 ; holds the leg gates low when off
-MKNM GNM ENB_MID VSS VSS nmos w=0.3u l=0.5u ng=1 ; holds the leg gates low when off
-MKNH GNH ENB_HI  VSS VSS nmos w=0.3u l=0.5u ng=1 ; holds the leg gates low when off
+MGNL GNL EN_LO  VNLR VSS nmos w=0.3u l=0.13u ng=1 ; gate switch from the 0.25 uA reference, carries no DC current
+MGNM GNM EN_MID VNR VSS nmos w=0.3u l=0.13u ng=1 ; gate switch
+MGNH GNH EN_HI  VNR VSS nmos w=0.3u l=0.13u ng=1 ; gate switch
+MKNL GNL ENB_LO  VSS VSS nmos w=0.3u l=0.13u ng=1 ; holds the leg gates low when off
+MKNM GNM ENB_MID VSS VSS nmos w=0.3u l=0.13u ng=1 ; holds the leg gates low when off
+MKNH GNH ENB_HI  VSS VSS nmos w=0.3u l=0.13u ng=1 ; holds the leg gates low when off
 
 * PMOS leg gates
 MGPL GPL ENB_LO  VPRG VDD pmos w=0.3u l=0.5u ng=1 ; gate switch, carries no DC current

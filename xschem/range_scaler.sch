@@ -80,37 +80,37 @@ C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 820 170 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {narrow diode, VSG about 0.15 V above the cascodes} 860 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MGNL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MGNL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 1220 170 0 0 {name=l36 sig_type=std_logic lab=GNL}
 C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=EN_LO}
 C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=VNLR}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {gate switch from the 0.25 uA reference, carries no DC current} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MGNM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MGNM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=GNM}
 C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=EN_MID}
 C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {gate switch} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MGNH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MGNH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 2020 170 0 0 {name=l44 sig_type=std_logic lab=GNH}
 C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=EN_HI}
 C {lab_pin.sym} 2020 230 0 0 {name=l46 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VSS}
 T {gate switch} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MKNL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MKNL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=GNL}
 C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=ENB_LO}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {holds the leg gates low when off} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MKNM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MKNM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=GNM}
 C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 420 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {holds the leg gates low when off} 460 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MKNH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MKNH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 820 370 0 0 {name=l56 sig_type=std_logic lab=GNH}
 C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=ENB_HI}
 C {lab_pin.sym} 820 430 0 0 {name=l58 sig_type=std_logic lab=VSS}

@@ -88,7 +88,7 @@ C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 2020 170 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
 T {unit, IC about 0.5 at 0.42 uA for a short knee} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3L model=sg13_lv_pmos spiceprefix=X m=1 w=2.7u l=5u ng=3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3L model=sg13_lv_pmos spiceprefix=X m=1 w=1.35u l=2.5u ng=3}
 C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=VCP_LO}
 C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VCP_LO}
 C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=VX_LO}

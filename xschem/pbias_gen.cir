@@ -28,8 +28,8 @@ MCGM VGP_MID EN_MID  VDD    VDD pmos w=0.15u l=4u  ng=1 ; off clamp
 MCCM VCP_MID EN_MID  VDD    VDD pmos w=0.15u l=4u  ng=1 ; off clamp
 
 * 0.25 uA range
-M1L  VGP_LO VGP_LO VX_LO VDD pmos w=19.2u l=5u ng=6 ; m = 6 units of M2L
-M2L  VX_LO  VGP_LO VDD   VDD pmos w=3.2u  l=5u ng=1 ; unit, IC about 0.5 at 0.42 uA for a short knee
+M1L  VGP_LO VGP_LO VX_LO VDD pmos w=12u l=5u ng=6 ; m = 6 units of M2L
+M2L  VX_LO  VGP_LO VDD   VDD pmos w=2u  l=5u ng=1 ; unit, IC about 0.75 at 0.42 uA for a short knee
 M3L  VCP_LO VCP_LO VX_LO VDD pmos w=1.35u l=2.5u ng=3 ; 3 cascode units
 MCGL VGP_LO EN_LO  VDD   VDD pmos w=0.15u l=4u  ng=1 ; off clamp
 MCCL VCP_LO EN_LO  VDD   VDD pmos w=0.15u l=4u  ng=1 ; off clamp

@@ -76,18 +76,18 @@ C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=EN_MID}
 C {lab_pin.sym} 1220 170 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VDD}
 T {off clamp} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M1L model=sg13_lv_pmos spiceprefix=X m=1 w=19.2u l=5u ng=6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M1L model=sg13_lv_pmos spiceprefix=X m=1 w=12u l=5u ng=6}
 C {lab_pin.sym} 1620 230 0 0 {name=l40 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 1620 170 0 0 {name=l42 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VDD}
 T {m = 6 units of M2L} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M2L model=sg13_lv_pmos spiceprefix=X m=1 w=3.2u l=5u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M2L model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=5u ng=1}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 2020 170 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
-T {unit, IC about 0.5 at 0.42 uA for a short knee} 2060 240 0 0 0.15 0.15 {}
+T {unit, IC about 0.75 at 0.42 uA for a short knee} 2060 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3L model=sg13_lv_pmos spiceprefix=X m=1 w=1.35u l=2.5u ng=3}
 C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=VCP_LO}
 C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VCP_LO}

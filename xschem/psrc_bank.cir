@@ -24,7 +24,7 @@ MS0H  PH0 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down
 MB0M  PM0 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
 MC0M  ISRC0 VCP_MID PM0 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS0M  PM0 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
-MB0L  PL0 VGP_LO  VDD  VDD pmos w=12.8u l=5u ng=4 ; k = 4 units of M2L
+MB0L  PL0 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC0L  ISRC0 VCP_LO PL0 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
 MS0L  PL0 ENB_LO  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 XW0   ISRC0 VSS cpara c=30f ; estimated wire load to the pin
@@ -36,7 +36,7 @@ MS1H  PH1 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down
 MB1M  PM1 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
 MC1M  ISRC1 VCP_MID PM1 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS1M  PM1 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
-MB1L  PL1 VGP_LO  VDD  VDD pmos w=12.8u l=5u ng=4 ; k = 4 units of M2L
+MB1L  PL1 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC1L  ISRC1 VCP_LO PL1 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
 MS1L  PL1 ENB_LO  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 XW1   ISRC1 VSS cpara c=30f ; estimated wire load to the pin
@@ -48,7 +48,7 @@ MS2H  PH2 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down
 MB2M  PM2 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
 MC2M  ISRC2 VCP_MID PM2 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS2M  PM2 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
-MB2L  PL2 VGP_LO  VDD  VDD pmos w=12.8u l=5u ng=4 ; k = 4 units of M2L
+MB2L  PL2 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC2L  ISRC2 VCP_LO PL2 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
 MS2L  PL2 ENB_LO  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 XW2   ISRC2 VSS cpara c=30f ; estimated wire load to the pin
@@ -60,7 +60,7 @@ MS3H  PH3 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down
 MB3M  PM3 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
 MC3M  ISRC3 VCP_MID PM3 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS3M  PM3 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
-MB3L  PL3 VGP_LO  VDD  VDD pmos w=12.8u l=5u ng=4 ; k = 4 units of M2L
+MB3L  PL3 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC3L  ISRC3 VCP_LO PL3 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
 MS3L  PL3 ENB_LO  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 XW3   ISRC3 VSS cpara c=30f ; estimated wire load to the pin

@@ -56,7 +56,7 @@ C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {pulls the middle node down when off, minimum length leaks least at 125 C} 2060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB0L model=sg13_lv_pmos spiceprefix=X m=1 w=12.8u l=5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB0L model=sg13_lv_pmos spiceprefix=X m=1 w=8u l=5u ng=4}
 C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=PL0}
 C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 20 170 0 0 {name=l26 sig_type=std_logic lab=VDD}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1180 400 0 1 {name=l59 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 1220 430 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {pulls the middle node down when off, minimum length leaks least at 125 C} 1260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MB1L model=sg13_lv_pmos spiceprefix=X m=1 w=12.8u l=5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MB1L model=sg13_lv_pmos spiceprefix=X m=1 w=8u l=5u ng=4}
 C {lab_pin.sym} 1620 430 0 0 {name=l62 sig_type=std_logic lab=PL1}
 C {lab_pin.sym} 1580 400 0 1 {name=l63 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 1620 370 0 0 {name=l64 sig_type=std_logic lab=VDD}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 380 800 0 1 {name=l97 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 420 830 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l99 sig_type=std_logic lab=VSS}
 T {pulls the middle node down when off, minimum length leaks least at 125 C} 460 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MB2L model=sg13_lv_pmos spiceprefix=X m=1 w=12.8u l=5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MB2L model=sg13_lv_pmos spiceprefix=X m=1 w=8u l=5u ng=4}
 C {lab_pin.sym} 820 830 0 0 {name=l100 sig_type=std_logic lab=PL2}
 C {lab_pin.sym} 780 800 0 1 {name=l101 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 820 770 0 0 {name=l102 sig_type=std_logic lab=VDD}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1980 1000 0 1 {name=l135 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 2020 1030 0 0 {name=l136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1000 0 0 {name=l137 sig_type=std_logic lab=VSS}
 T {pulls the middle node down when off, minimum length leaks least at 125 C} 2060 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MB3L model=sg13_lv_pmos spiceprefix=X m=1 w=12.8u l=5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MB3L model=sg13_lv_pmos spiceprefix=X m=1 w=8u l=5u ng=4}
 C {lab_pin.sym} 20 1230 0 0 {name=l138 sig_type=std_logic lab=PL3}
 C {lab_pin.sym} -20 1200 0 1 {name=l139 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 20 1170 0 0 {name=l140 sig_type=std_logic lab=VDD}

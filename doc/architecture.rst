@@ -14,7 +14,8 @@ the static pins RNG[1:0] into one-hot enables and their complements.
 
 Each of the three ranges has its own generator segment and its own segment in
 every output. A segment's devices are scaled with its range, so every segment
-runs at the same inversion level (IC about 2 at the fast and hot corner). Only
+runs at the same inversion level (IC about 2 at the fast and hot corner), except
+the 0.25 uA source segment, which runs at IC about 0.75 for a shorter knee. Only
 the selected range's segments carry current. Code 11 selects none.
 
 2. Ports
@@ -46,15 +47,17 @@ sizes are listed below (W/L in um).
 ======== ============= ============== ============== ==============
 Range    NMOS M2 unit  NMOS cascode   PMOS M2 unit   PMOS cascode
 ======== ============= ============== ============== ==============
-25 uA    6/1           15/10          16/1           9/2
-2.5 uA   8/13          1.5/20         7/4.4          1.8/4
-0.25 uA  0.6/10        0.3/20         0.8/5          0.45/10
+25 uA    6/1           15/10          16/1           2.25/0.5
+2.5 uA   8/13          1.5/20         7/4.4          0.45/1
+0.25 uA  0.6/10        0.3/20         2/5            0.45/2.5
 ======== ============= ============== ============== ==============
 
 An idle generator segment has its two gate lines clamped to its own rail. An
 idle output segment has its middle node lifted to the opposite rail by a long
 switch (PMOS to VDD in a sink, NMOS to VSS in a source), so its cascode is
-reverse biased against the pin.
+reverse biased against the pin. NMOS clamps and switches on nanoampere nodes are
+0.3/0.13, because the kit's NMOS leaks more when longer at 125 C. The source
+cascodes are short to keep their drain junction leakage on the pin low.
 
 4. Range scaler
 ===============

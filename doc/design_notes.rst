@@ -65,15 +65,34 @@ and the error at ff_hot is -3.4%.
 7. Drain leakage of idle segments at 125 C
 ==========================================
 
-With the idle segments' channels off, the 0.25 uA outputs still carry about
-14 nA more at ff_hot, which changes with the pin voltage. The PSP model gives
+With the idle segments' channels off, the 0.25 uA sources still carried about
+14 nA more at ff_hot, which changed with the pin voltage. The PSP model gives
 21 nA of drain junction leakage for the 144 um wide PMOS cascode of the 25 uA
-segment at 125 C. This sets function_off and the 0.25 uA compliance at the hot
-corners. The output-side diffusion of the 25 uA segment must be cut in the
-corner work.
+segment at 125 C. The source cascodes of the 25 uA and 2.5 uA segments are now
+0.5 um and 1 um long at the same W/L, which cut the off current at ff_hot from
+13.9 nA to 3.8 nA and the 0.25 uA source compliance from 462.5 mV to 225 mV.
+The 25 uA source compliance rose from 277.5 mV to 295 mV at ff_hot.
 
-8. V-to-I converter
-===================
+8. Long switches leak more
+==========================
+
+The NMOS clamps of the 0.25 uA generator were drawn long (0.15/10) to keep
+their leakage below the 26 nA feed at ff_hot. The kit's NMOS leaks more when
+longer at 125 C, because of the reverse short-channel effect of its halo
+implants (13.9 nA for 0.15/1 against 0.84 nA for 0.3/0.13). Every NMOS clamp
+and switch on a nanoampere node is now 0.3/0.13, and the 0.25 uA outputs at
+ff_hot moved from 4% low to 2% high.
+
+9. Knee of the 0.25 uA source
+=============================
+
+The 0.25 uA source segment at IC 2 read 285 mV of compliance at ff_hot. Its
+units are now 2.5 times wider (2u/5u), which gives 232.5 mV. Four times wider
+gave 225 mV but left M1 of the PMOS generator at 3.6 UT of VSD, below the 4 UT
+budget, so 2.5 times was kept.
+
+10. V-to-I converter
+====================
 
 The first nulling resistor (19.6 kohm, about 1/gm of the second stage at tt)
 gave 46 deg at ff_hot. The second stage's gm barely moves across corners, while
@@ -87,8 +106,8 @@ master gate high for 5 us and then releases them. VR reaches 90% within 0.14 us
 at every corner. With the injector removed (run outside CI) the converter never
 starts at ss_cold, and at the other corners leakage starts it in 0.2 to 24 us.
 
-9. Range decoder flow
-=====================
+11. Range decoder flow
+======================
 
 At 20% utilisation the core was 18 um wide and the kit's power grid stopped
 with PDN-0185, so the die is fixed at 100 by 100 um. The slack script first

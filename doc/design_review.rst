@@ -9,7 +9,7 @@ The plan was reviewed before design work by reading and arithmetic, and again
 later from the specification and the plan alone. Each finding below gives its
 failing case, its severity, the fix taken, and the test or run that covers it.
 No limit was eased. Findings 6 and 7 changed the architecture, and the segmented
-design that resulted has not been through a review round of its own yet.
+design that resulted was reviewed again in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ design that resulted has not been through a review round of its own yet.
      - Generators and output devices are segmented by range at the same
        inversion level, and idle segments are held off. The middle node now
        stays at 4.1 UT or more on every range and corner. M1 still has only
-       1.1 UT of VDS at ff_hot, against a budget of 4 UT.
+       1.07 UT of VDS at ff_hot, against a budget of 4 UT.
      - Project rows nbias_middle_node, pbias_middle_node,
        nbias_diode_saturation (open at ff_hot and ss_hot, listed) and
        pbias_diode_saturation, and output_tracking.
@@ -81,7 +81,66 @@ design that resulted has not been through a review round of its own yet.
      - high
      - The enables reach both banks. An idle segment has its middle node
        lifted to the opposite rail, so its cascode is reverse biased. Channel
-       current is now below 1 pA, but drain junction leakage of the wide
-       25 uA cascodes leaves 13.9 nA at ff_hot.
+       current is now below 1 pA, but drain junction leakage of the idle
+       PMOS cascodes leaves 3.8 nA at ff_hot (13.9 nA before they were
+       shortened).
      - Row function_off at all five corners (open at ff_hot and ss_hot,
        listed).
+
+2. Review of the segmented design
+=================================
+
+The segmented architecture was reviewed from the specification and the
+architecture document alone, with small simulations of single segments on ideal
+feeds. The table below keeps the findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Sink output resistance on the 25 uA range is 1.24 Mohm at ff_hot and
+       1.96 Mohm at tt. Resizing reaches 5.3 Mohm at tt only with IF/IR = 97
+       and still 1.75 Mohm at ff_hot.
+     - high
+     - None yet. A gain-boosted cascode holding each middle node at the
+       generator's own node is the planned fix. It is a new feedback loop and
+       will need its own stability bench.
+     - Row sink_rout at all five corners (open, listed).
+   * - 9
+     - The 25 uA sink reads 1.29% low at 0.3 V at ff_hot, 0.69% from output
+       resistance and 0.6% from the knee.
+     - high
+     - The gain-boosted cascode of finding 8.
+     - Rows function and sink_compliance_25u (open at ff_hot, listed).
+   * - 10
+     - The 0.25 uA outputs miss 1% at 0.25 V at ff_hot and ss_hot, the sink
+       from its knee and output resistance, the source from its knee.
+     - high
+     - Source: wider 0.25 uA PMOS units (2u/5u), now 232.5 mV at ff_hot.
+       Sink: the gain-boosted cascode of finding 8.
+     - Rows source_compliance_250n (met) and sink_compliance_250n (open at
+       ff_hot and ss_hot, listed).
+   * - 11
+     - Idle segments leak into the shared pin at 125 C. The idle 25 uA sink
+       cascode carries 3.9 nA at a 0.25 V pin, and the 144 um idle source
+       cascode leaks 13 nA through its drain junction.
+     - high
+     - The source cascodes of the 25 uA and 2.5 uA segments are now
+       0.5 um and 1 um long, which cuts the pin leakage to 3.8 nA at ff_hot.
+       A short series switch at the pin of the 25 uA segment is the next
+       step.
+     - Rows function_off (open at ff_hot and ss_hot, listed) and
+       sink_compliance_250n.
+   * - 12
+     - Long NMOS clamps and switches on nanoampere nodes leak more than short
+       ones at ff_hot (13.9 nA for 0.15/1 against 0.84 nA for 0.3/0.13), and
+       the 0.25 uA generator clamps pull the output 11 to 26% low.
+     - low
+     - Every NMOS clamp and switch on such a node is now 0.3/0.13.
+     - Row output_tracking (4.5% at ff_hot, limit 10%).

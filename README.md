@@ -23,24 +23,26 @@ middle node of each idle output segment lifted to the opposite rail.
 ## 1. Results
 
 The table below is `spec/table.md` of `signoff run signoff/essmir.toml` on
-commit 529594e (first cut, all blocks simulated from their schematics with
+commit 2465af0 (first cut, all blocks simulated from their schematics with
 estimated wire loads; nothing is drawn or extracted yet). Rows marked missed
 are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.762 | % | tt | met on the schematic |
-| Worst output error at 0.3 V from rail, three ranges | at most 1 | 2.07 | % | ff_hot | missed on the schematic |
-| Worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.40 | % | tt | met on the schematic |
-| Largest output current with the scaler off (code 11) | at most 2.5 | 13.9 | nA | ff_hot | missed on the schematic |
-| Ratio of the 25 uA range to the 0.25 uA range (stretch) | 97 to 103 | 105.6 | | ff_hot | missed on the schematic |
+| Worst output error at 0.3 V from rail, three ranges | at most 1 | 2.08 | % | ff_hot | missed on the schematic |
+| Worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.47 | % | tt | met on the schematic |
+| Largest output current with the scaler off (code 11) | at most 2.5 | 3.80 | nA | ff_hot | missed on the schematic |
+| Ratio of the 25 uA range to the 0.25 uA range (stretch) | 97 to 103 | 97.41 | | ss_hot | met on the schematic |
 | Sink compliance, 25 uA range | at most 300 | 322.5 | mV | ff_hot | missed on the schematic |
-| Source compliance, 25 uA range | at most 300 | 277.5 | mV | ff_hot | met on the schematic |
-| Sink compliance, 0.25 uA range | at most 250 | 312.5 | mV | ff_hot | missed on the schematic |
-| Source compliance, 0.25 uA range | at most 250 | 462.5 | mV | ff_hot | missed on the schematic |
-| Sink output resistance at mid-rail, 25 uA range | at least 5 | 1.21 | Mohm | ff_hot | missed on the schematic |
+| Source compliance, 25 uA range | at most 300 | 295 | mV | ff_hot | met on the schematic |
+| Sink compliance, 0.25 uA range | at most 250 | 315 | mV | ff_hot | missed on the schematic |
+| Source compliance, 0.25 uA range | at most 250 | 232.5 | mV | ff_hot | met on the schematic |
+| Sink output resistance at mid-rail, 25 uA range | at least 5 | 1.20 | Mohm | ff_hot | missed on the schematic |
+| Sink compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 322.5 | mV | ff_hot | missed on the schematic |
+| Source compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 295 | mV | ff_hot | missed on the schematic |
 | Sink mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.451 | % | tt | met on the schematic |
-| Source mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.335 | % | tt | met on the schematic |
+| Source mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.336 | % | tt | met on the schematic |
 | V-to-I loop phase margin | at least 55 | 68.6 | deg | ff_hot | met on the schematic |
 | Master current to 90% from a 10 us supply ramp | at most 20 | 7.72 | us | ss_cold | met on the schematic |
 | Supply current less outputs, 2.5 uA range | at most 35 | 14.1 | uA | tt | met on the schematic |
@@ -50,7 +52,7 @@ are listed with their reasons in `signoff/pending`.
 | Decoder detailed-route violations | at most 0 | 0 | | | met |
 
 The project adds rows of its own at every corner: output current against
-VREF/R of a replica rhigh (worst 5.8% at ss_hot, limit 10%), settling between
+VREF/R of a replica rhigh (worst 4.5% at ff_hot, limit 10%), settling between
 two readings 50 us apart (limit 0.1%), the start-up branch current once running
 (worst 27 nA at ff_hot, limit 100 nA), the start-up time from a clamped
 zero-current state (limit 20 us), and the middle node and diode drain

@@ -24,7 +24,7 @@ middle node of each idle output segment lifted to the opposite rail.
 
 The table below is `spec/table.md` of `signoff run signoff/essmir.toml` on
 commit 2465af0 (first cut, all blocks simulated from their schematics with
-estimated wire loads; nothing is drawn or extracted yet). Rows marked missed
+estimated wire loads; nothing is drawn or extracted yet). Binding rows marked missed
 are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |

@@ -68,3 +68,14 @@ test: setup netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+.PHONY: mismatch-200
+mismatch-200: setup netlists
+	signoff sim signoff/essmir.toml mismatch --corner tt --samples 200
+	@mkdir -p runs
+	{ echo "# Mismatch, 200 samples"; echo; \
+	  echo "Written by make mismatch-200 from spec/table.md of signoff sim on commit $$(git rev-parse --short HEAD), schematic netlists."; \
+	  echo; cat $(BUILD)/signoff/essmir.sim.mismatch/spec/table.md; } > runs/mismatch_200.md

@@ -36,8 +36,9 @@ design that resulted was reviewed again in section 2.
      - high
      - W/L from compliance, area from matching. The 2.5 uA sink segment is
        416 um2 and the source segment 123 um2 per output.
-     - Rows sink_mismatch and source_mismatch (40 samples, 0.45% and 0.34%).
-       The recorded 200-sample run has not been run yet.
+     - Rows sink_mismatch and source_mismatch (40 samples, 0.45% and 0.34%),
+       and the recorded 200-sample run of ``make mismatch-200`` (0.46% and
+       0.39%, schematic).
    * - 3
      - At ss_cold the converter could stay at zero current, or the start-up
        branch could stay on, and every relative row would still pass.

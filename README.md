@@ -91,5 +91,6 @@ The table below lists where each part lives.
 | `benches/` | ngspice benches, testbench and the figure script |
 | `flow/` | OpenROAD flow settings for the decoder |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `doc/` | design review and design notes |
+| `doc/` | architecture, design review and design notes |
+| `runs/` | records of runs too long for CI, each naming its make target |
 | `tests/` | unit tests, test cases and planted faults |

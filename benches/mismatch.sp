@@ -2,17 +2,7 @@ Essmir output-to-output mismatch on the 2.5 uA range
 * ==============================================================================
 * mismatch.sp                   One mismatch sample, code 01, outputs at mid-rail
 * ==============================================================================
-.include benches/macro.inc
-
-vdd   vdd  0 pwl(0 0 10u {vdd})
-
-* code 01 follows the supply ramp
-vrng0 rng0s 0 pwl(0 0 10u {vdd})
-vrng1 rng1s 0 0
-
-* outputs at mid-rail
-vmid  mid  0 pwl(0 0 10u {vdd/2})
-.include benches/outputs_mid.inc
+.include benches/ramp_mid.inc
 
 .control
 save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)

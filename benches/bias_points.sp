@@ -25,34 +25,39 @@ alter vrng0 dc = 0
 alter vrng1 dc = $supply
 op
 
+* A failed let keeps its old value, so each figure starts at a failing one.
+
 * lo range
-let ut = op1.v(ut)
-let vx = op1.v(xdut.xnbias.vx_lo)
-let px = op1.v(vdd) - op1.v(xdut.xpbias.vx_lo)
-let nv_lo = vx/ut
-let nd_lo = min(op1.v(xdut.vgn_lo) - vx, op1.v(xdut.vcn_lo) - vx)/ut
-let pv_lo = px/ut
-let pd_lo = min(op1.v(vdd) - op1.v(xdut.vgp_lo) - px, op1.v(vdd) - op1.v(xdut.vcp_lo) - px)/ut
+let nv_lo = -1000
+let nd_lo = -1000
+let pv_lo = -1000
+let pd_lo = -1000
+let nv_lo = op1.v(xdut.xnbias.vx_lo)/op1.v(ut)
+let nd_lo = min(op1.v(xdut.vgn_lo) - op1.v(xdut.xnbias.vx_lo), op1.v(xdut.vcn_lo) - op1.v(xdut.xnbias.vx_lo))/op1.v(ut)
+let pv_lo = (op1.v(vdd) - op1.v(xdut.xpbias.vx_lo))/op1.v(ut)
+let pd_lo = min(op1.v(vdd) - op1.v(xdut.vgp_lo) - (op1.v(vdd) - op1.v(xdut.xpbias.vx_lo)), op1.v(vdd) - op1.v(xdut.vcp_lo) - (op1.v(vdd) - op1.v(xdut.xpbias.vx_lo)))/op1.v(ut)
 echo "point lo nmos V/UT $&nv_lo diodes $&nd_lo pmos V/UT $&pv_lo diodes $&pd_lo"
 
 * mid range
-let ut = op2.v(ut)
-let vx = op2.v(xdut.xnbias.vx_mid)
-let px = op2.v(vdd) - op2.v(xdut.xpbias.vx_mid)
-let nv_mid = vx/ut
-let nd_mid = min(op2.v(xdut.vgn_mid) - vx, op2.v(xdut.vcn_mid) - vx)/ut
-let pv_mid = px/ut
-let pd_mid = min(op2.v(vdd) - op2.v(xdut.vgp_mid) - px, op2.v(vdd) - op2.v(xdut.vcp_mid) - px)/ut
+let nv_mid = -1000
+let nd_mid = -1000
+let pv_mid = -1000
+let pd_mid = -1000
+let nv_mid = op2.v(xdut.xnbias.vx_mid)/op2.v(ut)
+let nd_mid = min(op2.v(xdut.vgn_mid) - op2.v(xdut.xnbias.vx_mid), op2.v(xdut.vcn_mid) - op2.v(xdut.xnbias.vx_mid))/op2.v(ut)
+let pv_mid = (op2.v(vdd) - op2.v(xdut.xpbias.vx_mid))/op2.v(ut)
+let pd_mid = min(op2.v(vdd) - op2.v(xdut.vgp_mid) - (op2.v(vdd) - op2.v(xdut.xpbias.vx_mid)), op2.v(vdd) - op2.v(xdut.vcp_mid) - (op2.v(vdd) - op2.v(xdut.xpbias.vx_mid)))/op2.v(ut)
 echo "point mid nmos V/UT $&nv_mid diodes $&nd_mid pmos V/UT $&pv_mid diodes $&pd_mid"
 
 * hi range
-let ut = op3.v(ut)
-let vx = op3.v(xdut.xnbias.vx_hi)
-let px = op3.v(vdd) - op3.v(xdut.xpbias.vx_hi)
-let nv_hi = vx/ut
-let nd_hi = min(op3.v(xdut.vgn_hi) - vx, op3.v(xdut.vcn_hi) - vx)/ut
-let pv_hi = px/ut
-let pd_hi = min(op3.v(vdd) - op3.v(xdut.vgp_hi) - px, op3.v(vdd) - op3.v(xdut.vcp_hi) - px)/ut
+let nv_hi = -1000
+let nd_hi = -1000
+let pv_hi = -1000
+let pd_hi = -1000
+let nv_hi = op3.v(xdut.xnbias.vx_hi)/op3.v(ut)
+let nd_hi = min(op3.v(xdut.vgn_hi) - op3.v(xdut.xnbias.vx_hi), op3.v(xdut.vcn_hi) - op3.v(xdut.xnbias.vx_hi))/op3.v(ut)
+let pv_hi = (op3.v(vdd) - op3.v(xdut.xpbias.vx_hi))/op3.v(ut)
+let pd_hi = min(op3.v(vdd) - op3.v(xdut.vgp_hi) - (op3.v(vdd) - op3.v(xdut.xpbias.vx_hi)), op3.v(vdd) - op3.v(xdut.vcp_hi) - (op3.v(vdd) - op3.v(xdut.xpbias.vx_hi)))/op3.v(ut)
 echo "point hi nmos V/UT $&nv_hi diodes $&nd_hi pmos V/UT $&pv_hi diodes $&pd_hi"
 
 let nbias_v   = min(nv_lo, min(nv_mid, nv_hi))

@@ -11,10 +11,11 @@ xscaler VDD VSS IMST EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
 + VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI
 + VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI range_scaler
 
-xnbias VSS ENB_LO ENB_MID ENB_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI nbias_gen
+xnbias VSS ENB_LO ENB_MID ENB_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI VX_HI nbias_gen
 xpbias VDD VSS EN_LO EN_MID EN_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI pbias_gen
 
-xsinks VDD VSS EN_LO EN_MID EN_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI
+xsinks VDD VSS EN_LO EN_MID EN_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI
++ VCN_HI VCN_HI VCN_HI VCN_HI NH0 NH1 NH2 NH3
 + ISNK0 ISNK1 ISNK2 ISNK3 nsink_bank
 xsources VDD VSS ENB_LO ENB_MID ENB_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI
 + ISRC0 ISRC1 ISRC2 ISRC3 psrc_bank

@@ -11,6 +11,7 @@
 .port VCN_MID inout
 .port VGN_HI  inout
 .port VCN_HI  inout
+.port VX_HI   out
 
 * 25 uA range
 M1H  VGN_HI VGN_HI VX_HI VSS nmos w=36u l=1u  ng=6  ; m = 6 units of M2H, so IF/IR = 1 + 6(1 + 3) = 25

@@ -15,6 +15,7 @@ C {iopin.sym} -400 240 0 0 {name=p6 lab=VGN_MID}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=VCN_MID}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=VGN_HI}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=VCN_HI}
+C {opin.sym} -400 400 0 0 {name=p10 lab=VX_HI}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1H model=sg13_lv_nmos spiceprefix=X m=1 w=36u l=1u ng=6}
 C {lab_pin.sym} 20 -30 0 0 {name=l0 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGN_HI}

@@ -15,11 +15,18 @@ C {ipin.sym} -400 240 0 0 {name=p6 lab=VCN_LO}
 C {ipin.sym} -400 280 0 0 {name=p7 lab=VGN_MID}
 C {ipin.sym} -400 320 0 0 {name=p8 lab=VCN_MID}
 C {ipin.sym} -400 360 0 0 {name=p9 lab=VGN_HI}
-C {ipin.sym} -400 400 0 0 {name=p10 lab=VCN_HI}
-C {iopin.sym} -400 440 0 0 {name=p11 lab=ISNK0}
-C {iopin.sym} -400 480 0 0 {name=p12 lab=ISNK1}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=ISNK2}
-C {iopin.sym} -400 560 0 0 {name=p14 lab=ISNK3}
+C {ipin.sym} -400 400 0 0 {name=p10 lab=VCB0}
+C {ipin.sym} -400 440 0 0 {name=p11 lab=VCB1}
+C {ipin.sym} -400 480 0 0 {name=p12 lab=VCB2}
+C {ipin.sym} -400 520 0 0 {name=p13 lab=VCB3}
+C {opin.sym} -400 560 0 0 {name=p14 lab=NH0}
+C {opin.sym} -400 600 0 0 {name=p15 lab=NH1}
+C {opin.sym} -400 640 0 0 {name=p16 lab=NH2}
+C {opin.sym} -400 680 0 0 {name=p17 lab=NH3}
+C {iopin.sym} -400 720 0 0 {name=p18 lab=ISNK0}
+C {iopin.sym} -400 760 0 0 {name=p19 lab=ISNK1}
+C {iopin.sym} -400 800 0 0 {name=p20 lab=ISNK2}
+C {iopin.sym} -400 840 0 0 {name=p21 lab=ISNK3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l0 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGN_HI}
@@ -28,7 +35,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=ISNK0}
-C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VCN_HI}
+C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VCB0}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
 T {16 units of M3H, L = 10u for output resistance} 460 40 0 0 0.15 0.15 {}
@@ -86,7 +93,7 @@ C {lab_pin.sym} 1620 200 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1660 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
 C {lab_pin.sym} 2020 170 0 0 {name=l42 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 1980 200 0 1 {name=l43 sig_type=std_logic lab=VCN_HI}
+C {lab_pin.sym} 1980 200 0 1 {name=l43 sig_type=std_logic lab=VCB1}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=NH1}
 C {lab_pin.sym} 2020 200 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {16 units of M3H, L = 10u for output resistance} 2060 240 0 0 0.15 0.15 {}
@@ -144,7 +151,7 @@ C {lab_pin.sym} 820 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 860 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
 C {lab_pin.sym} 1220 570 0 0 {name=l80 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 1180 600 0 1 {name=l81 sig_type=std_logic lab=VCN_HI}
+C {lab_pin.sym} 1180 600 0 1 {name=l81 sig_type=std_logic lab=VCB2}
 C {lab_pin.sym} 1220 630 0 0 {name=l82 sig_type=std_logic lab=NH2}
 C {lab_pin.sym} 1220 600 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {16 units of M3H, L = 10u for output resistance} 1260 640 0 0 0.15 0.15 {}
@@ -202,7 +209,7 @@ C {lab_pin.sym} 20 1000 0 0 {name=l117 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
 C {lab_pin.sym} 420 970 0 0 {name=l118 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 380 1000 0 1 {name=l119 sig_type=std_logic lab=VCN_HI}
+C {lab_pin.sym} 380 1000 0 1 {name=l119 sig_type=std_logic lab=VCB3}
 C {lab_pin.sym} 420 1030 0 0 {name=l120 sig_type=std_logic lab=NH3}
 C {lab_pin.sym} 420 1000 0 0 {name=l121 sig_type=std_logic lab=VSS}
 T {16 units of M3H, L = 10u for output resistance} 460 1040 0 0 0.15 0.15 {}

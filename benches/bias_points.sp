@@ -54,8 +54,8 @@ let nv_hi = -1000
 let nd_hi = -1000
 let pv_hi = -1000
 let pd_hi = -1000
-let nv_hi = op3.v(xdut.xnbias.vx_hi)/op3.v(ut)
-let nd_hi = min(op3.v(xdut.vgn_hi) - op3.v(xdut.xnbias.vx_hi), op3.v(xdut.vcn_hi) - op3.v(xdut.xnbias.vx_hi))/op3.v(ut)
+let nv_hi = op3.v(xdut.vx_hi)/op3.v(ut)
+let nd_hi = min(op3.v(xdut.vgn_hi) - op3.v(xdut.vx_hi), op3.v(xdut.vcn_hi) - op3.v(xdut.vx_hi))/op3.v(ut)
 let pv_hi = (op3.v(vdd) - op3.v(xdut.xpbias.vx_hi))/op3.v(ut)
 let pd_hi = min(op3.v(vdd) - op3.v(xdut.vgp_hi) - (op3.v(vdd) - op3.v(xdut.xpbias.vx_hi)), op3.v(vdd) - op3.v(xdut.vcp_hi) - (op3.v(vdd) - op3.v(xdut.xpbias.vx_hi)))/op3.v(ut)
 echo "point hi nmos V/UT $&nv_hi diodes $&nd_hi pmos V/UT $&pv_hi diodes $&pd_hi"

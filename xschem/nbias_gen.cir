@@ -30,7 +30,7 @@ MCCM VCN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum le
 * 0.25 uA range
 M1L  VGN_LO VGN_LO VX_LO VSS nmos w=3.6u l=10u ng=6 ; m = 6 units of M2L
 M2L  VX_LO  VGN_LO VSS   VSS nmos w=0.6u l=10u ng=1 ; unit, one hundredth of M2H in W/L
-M3L  VCN_LO VCN_LO VX_LO VSS nmos w=0.9u l=20u ng=3 ; 3 cascode units
+M3L  VCN_LO VCN_LO VX_LO VSS nmos w=3u   l=16u ng=3 ; 3 cascode units, density of the bank cascode
 MCGL VGN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 MCCL VCN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 

@@ -88,12 +88,12 @@ C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 2020 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VSS}
 T {unit, one hundredth of M2H in W/L} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3L model=sg13_lv_nmos spiceprefix=X m=1 w=0.9u l=20u ng=3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3L model=sg13_lv_nmos spiceprefix=X m=1 w=3u l=16u ng=3}
 C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {3 cascode units} 60 440 0 0 0.15 0.15 {}
+T {3 cascode units, density of the bank cascode} 60 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MCGL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=ENB_LO}

@@ -32,7 +32,7 @@ MB0M  NM0 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2
 MC0M  ISNK0 VCN_MID NM0 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
 MS0M  NM0 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB0L  NL0 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
-MC0L  ISNK0 VCN_LO NL0 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MC0L  ISNK0 VCN_LO NL0 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS0L  NL0 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 XW0   ISNK0 VSS cpara c=30f ; estimated wire load to the pin
 
@@ -44,7 +44,7 @@ MB1M  NM1 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2
 MC1M  ISNK1 VCN_MID NM1 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
 MS1M  NM1 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB1L  NL1 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
-MC1L  ISNK1 VCN_LO NL1 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MC1L  ISNK1 VCN_LO NL1 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS1L  NL1 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 XW1   ISNK1 VSS cpara c=30f ; estimated wire load to the pin
 
@@ -56,7 +56,7 @@ MB2M  NM2 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2
 MC2M  ISNK2 VCN_MID NM2 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
 MS2M  NM2 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB2L  NL2 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
-MC2L  ISNK2 VCN_LO NL2 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MC2L  ISNK2 VCN_LO NL2 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS2L  NL2 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 XW2   ISNK2 VSS cpara c=30f ; estimated wire load to the pin
 
@@ -68,6 +68,6 @@ MB3M  NM3 VGN_MID VSS  VSS nmos w=32u  l=13u ng=4  ; k = 4 units of M2M, 416 um2
 MC3M  ISNK3 VCN_MID NM3 VSS nmos w=24u l=20u ng=16 ; 16 units of M3M
 MS3M  NM3 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB3L  NL3 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
-MC3L  ISNK3 VCN_LO NL3 VSS nmos w=4.8u l=20u ng=16 ; 16 units of M3L
+MC3L  ISNK3 VCN_LO NL3 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS3L  NL3 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 XW3   ISNK3 VSS cpara c=30f ; estimated wire load to the pin

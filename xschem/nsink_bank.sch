@@ -69,12 +69,12 @@ C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MC0L model=sg13_lv_nmos spiceprefix=X m=1 w=4.8u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MC0L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
 C {lab_pin.sym} 420 170 0 0 {name=l28 sig_type=std_logic lab=ISNK0}
 C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=NL0}
 C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {16 units of M3L} 460 240 0 0 0.15 0.15 {}
+T {16 units of M3L, IC about 0.5 for a low knee} 460 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MS0L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 230 0 0 {name=l32 sig_type=std_logic lab=NL0}
 C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=EN_LO}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 1580 400 0 1 {name=l63 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 1620 430 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 1660 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MC1L model=sg13_lv_nmos spiceprefix=X m=1 w=4.8u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MC1L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
 C {lab_pin.sym} 2020 370 0 0 {name=l66 sig_type=std_logic lab=ISNK1}
 C {lab_pin.sym} 1980 400 0 1 {name=l67 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 2020 430 0 0 {name=l68 sig_type=std_logic lab=NL1}
 C {lab_pin.sym} 2020 400 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {16 units of M3L} 2060 440 0 0 0.15 0.15 {}
+T {16 units of M3L, IC about 0.5 for a low knee} 2060 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MS1L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 20 630 0 0 {name=l70 sig_type=std_logic lab=NL1}
 C {lab_pin.sym} -20 600 0 1 {name=l71 sig_type=std_logic lab=EN_LO}
@@ -185,12 +185,12 @@ C {lab_pin.sym} 780 800 0 1 {name=l101 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 820 830 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 800 0 0 {name=l103 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 860 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MC2L model=sg13_lv_nmos spiceprefix=X m=1 w=4.8u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MC2L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
 C {lab_pin.sym} 1220 770 0 0 {name=l104 sig_type=std_logic lab=ISNK2}
 C {lab_pin.sym} 1180 800 0 1 {name=l105 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 1220 830 0 0 {name=l106 sig_type=std_logic lab=NL2}
 C {lab_pin.sym} 1220 800 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {16 units of M3L} 1260 840 0 0 0.15 0.15 {}
+T {16 units of M3L, IC about 0.5 for a low knee} 1260 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MS2L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 1620 830 0 0 {name=l108 sig_type=std_logic lab=NL2}
 C {lab_pin.sym} 1580 800 0 1 {name=l109 sig_type=std_logic lab=EN_LO}
@@ -243,12 +243,12 @@ C {lab_pin.sym} -20 1200 0 1 {name=l139 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 20 1230 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l141 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 60 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MC3L model=sg13_lv_nmos spiceprefix=X m=1 w=4.8u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MC3L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
 C {lab_pin.sym} 420 1170 0 0 {name=l142 sig_type=std_logic lab=ISNK3}
 C {lab_pin.sym} 380 1200 0 1 {name=l143 sig_type=std_logic lab=VCN_LO}
 C {lab_pin.sym} 420 1230 0 0 {name=l144 sig_type=std_logic lab=NL3}
 C {lab_pin.sym} 420 1200 0 0 {name=l145 sig_type=std_logic lab=VSS}
-T {16 units of M3L} 460 1240 0 0 0.15 0.15 {}
+T {16 units of M3L, IC about 0.5 for a low knee} 460 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MS3L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 1230 0 0 {name=l146 sig_type=std_logic lab=NL3}
 C {lab_pin.sym} 780 1200 0 1 {name=l147 sig_type=std_logic lab=EN_LO}

@@ -18,6 +18,11 @@ shold1 xdut.xvtoi.vg 0   hold 0 clamp
 shold2 xdut.xvtoi.pg vdd hold 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
+* Held off at ss_cold, the bias lines carry only femtoampere leakage and the
+* operating point is singular, so every node gets 1 Tohm to ground. That adds
+* at most 1.3 pA to any node, far below the nanoampere currents measured here.
+.option rshunt=1e12
+
 .control
 save v(xdut.xvtoi.vr)
 tran 10n 45u

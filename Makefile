@@ -62,7 +62,7 @@ signoff: netlists
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-test: setup netlists
+test: setup netlists own-rules
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -5,19 +5,19 @@ import math
 import pathlib
 import re
 import subprocess
-import xml.etree.ElementTree as ElementTree
+import sys
 
 import pytest
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+
+from rule_report import RULES, ReportError, read_report
+
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "rules" / "essmir_own.drc"
 
-RULES = ("LU.b",
-         "M1.wide", "M2.wide", "M3.wide", "M4.wide", "M5.wide",
-         "M1.wide10", "M2.wide10", "M3.wide10", "M4.wide10", "M5.wide10",
-         "TM2.wide")
 
 LAYERS = {
     "Activ":     (1, 0),
@@ -34,55 +34,6 @@ LAYERS = {
 
 # Cases sit on a 300 um pitch, far beyond the 20 um tie reach
 PITCH = 300.0
-
-
-# ------------------------------------------------------------------------------
-# Report reading
-# ------------------------------------------------------------------------------
-class ReportError(Exception):
-    pass
-
-
-NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
-POINT  = re.compile(rf"({NUMBER}),({NUMBER})")
-
-
-def read_report(path, rules):
-    """Return {rule: [marker, ...]} from a KLayout .lyrdb report.
-
-    A marker is a list of point lists in um (one for a polygon, two for the
-    edges of an edge pair). Every rule named must be a category of the report.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ReportError(f"no report at {path}")
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise ReportError(f"{path} is no report: {error}") from error
-    if root.tag != "report-database":
-        raise ReportError(f"{path} is no report database")
-
-    categories = {element.text for element in root.findall("./categories/category/name")}
-    missing = [rule for rule in rules if rule not in categories]
-    if missing:
-        raise ReportError(f"{path} lacks categories {', '.join(missing)}")
-
-    markers = {rule: [] for rule in categories}
-    for item in root.findall("./items/item"):
-        category = (item.findtext("category") or "").strip().strip("'")
-        if category not in markers:
-            raise ReportError(f"{path} has an item of unknown category {category!r}")
-        for value in item.findall("./values/value"):
-            kind, _, text = (value.text or "").partition(":")
-            if kind.strip() not in ("polygon", "box", "edge-pair", "edge"):
-                raise ReportError(f"{path} has a marker of kind {kind!r}")
-            parts = [[(float(x), float(y)) for x, y in POINT.findall(part)]
-                     for part in text.split("/")]
-            if not all(parts):
-                raise ReportError(f"{path} has a marker without points: {value.text!r}")
-            markers[category].append(parts)
-    return markers
 
 
 def segment_distance(first, second):
@@ -351,3 +302,34 @@ def test_reader_garbled_report(tmp_path):
     path.write_text(REPORT[: len(REPORT) // 2])
     with pytest.raises(ReportError):
         read_report(path, ("M2.wide",))
+
+
+def full_report(markers):
+    names = "".join(f"  <category><name>{rule}</name></category>\n" for rule in RULES)
+    items = "".join(f"  <item><category>'{rule}'</category><cell>TOP</cell>\n"
+                    f"   <values><value>polygon: (0,0;0,1;1,1;1,0)</value></values></item>\n"
+                    for rule in markers)
+    return (f'<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <categories>\n{names}'
+            f' </categories>\n <items>\n{items} </items>\n</report-database>\n')
+
+
+@pytest.mark.parametrize("markers, code", [((), 0), (("LU.b",), 1), (("TM2.wide", "M3.wide"), 1)])
+def test_count_exit_code(tmp_path, capsys, markers, code):
+    import rule_report
+
+    path = tmp_path / "cell.lyrdb"
+    path.write_text(full_report(markers))
+    assert rule_report.main([str(path)]) == code
+    printed = capsys.readouterr().out
+    for rule in RULES:
+        assert f"{rule} {1 if rule in markers else 0}" in printed
+
+
+def test_count_fails_without_report(tmp_path):
+    import rule_report
+
+    assert rule_report.main([str(tmp_path / "absent.lyrdb")]) == 2
+    assert rule_report.main([]) == 2
+    garbled = tmp_path / "garbled.lyrdb"
+    garbled.write_text(full_report(())[:80])
+    assert rule_report.main([str(garbled)]) == 2

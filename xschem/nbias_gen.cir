@@ -34,10 +34,3 @@ M3L  VCN_LO VCN_LO VX_LO VSS nmos w=3u   l=16u ng=3 ; 3 cascode units, density o
 MCGL VGN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 MCCL VCN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 
-* bias line loads
-XW1 VGN_HI  VSS cpara c=20f ; estimated wire load
-XW2 VCN_HI  VSS cpara c=20f ; estimated wire load
-XW3 VGN_MID VSS cpara c=20f ; estimated wire load
-XW4 VCN_MID VSS cpara c=20f ; estimated wire load
-XW5 VGN_LO  VSS cpara c=20f ; estimated wire load
-XW6 VCN_LO  VSS cpara c=20f ; estimated wire load

@@ -106,27 +106,3 @@ C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=ENB_LO}
 C {lab_pin.sym} 820 430 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {off clamp, minimum length leaks least at 125 C} 860 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=XW1 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1200 370 0 0 {name=l60 sig_type=std_logic lab=VGN_HI}
-C {lab_pin.sym} 1200 430 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=XW2 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1600 370 0 0 {name=l62 sig_type=std_logic lab=VCN_HI}
-C {lab_pin.sym} 1600 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1660 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=XW3 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 2000 370 0 0 {name=l64 sig_type=std_logic lab=VGN_MID}
-C {lab_pin.sym} 2000 430 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2060 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=XW4 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 0 570 0 0 {name=l66 sig_type=std_logic lab=VCN_MID}
-C {lab_pin.sym} 0 630 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {estimated wire load} 60 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=XW5 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 400 570 0 0 {name=l68 sig_type=std_logic lab=VGN_LO}
-C {lab_pin.sym} 400 630 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {estimated wire load} 460 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=XW6 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 800 570 0 0 {name=l70 sig_type=std_logic lab=VCN_LO}
-C {lab_pin.sym} 800 630 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {estimated wire load} 860 640 0 0 0.15 0.15 {}

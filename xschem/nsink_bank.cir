@@ -34,7 +34,6 @@ MS0M  NM0 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB0L  NL0 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
 MC0L  ISNK0 VCN_LO NL0 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS0L  NL0 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
-XW0   ISNK0 VSS cpara c=30f ; estimated wire load to the pin
 
 * sink 1
 MB1H  NH1 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
@@ -46,7 +45,6 @@ MS1M  NM1 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB1L  NL1 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
 MC1L  ISNK1 VCN_LO NL1 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS1L  NL1 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
-XW1   ISNK1 VSS cpara c=30f ; estimated wire load to the pin
 
 * sink 2
 MB2H  NH2 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
@@ -58,7 +56,6 @@ MS2M  NM2 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB2L  NL2 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
 MC2L  ISNK2 VCN_LO NL2 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS2L  NL2 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
-XW2   ISNK2 VSS cpara c=30f ; estimated wire load to the pin
 
 * sink 3
 MB3H  NH3 VGN_HI  VSS  VSS nmos w=24u  l=1u  ng=4  ; k = 4 units of M2H, IC about 2 at 41.9 uA
@@ -70,4 +67,3 @@ MS3M  NM3 EN_MID  VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
 MB3L  NL3 VGN_LO  VSS  VSS nmos w=2.4u l=10u ng=4  ; k = 4 units of M2L
 MC3L  ISNK3 VCN_LO NL3 VSS nmos w=16u l=16u ng=16 ; 16 units of M3L, IC about 0.5 for a low knee
 MS3L  NL3 EN_LO   VDD  VDD pmos w=0.15u l=2u ng=1 ; off lift
-XW3   ISNK3 VSS cpara c=30f ; estimated wire load to the pin

@@ -81,181 +81,165 @@ C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=EN_LO}
 C {lab_pin.sym} 820 170 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {off lift} 860 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=XW0 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 1200 170 0 0 {name=l36 sig_type=std_logic lab=ISNK0}
-C {lab_pin.sym} 1200 230 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {estimated wire load to the pin} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MB1H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
-C {lab_pin.sym} 1620 170 0 0 {name=l38 sig_type=std_logic lab=NH1}
-C {lab_pin.sym} 1580 200 0 1 {name=l39 sig_type=std_logic lab=VGN_HI}
-C {lab_pin.sym} 1620 230 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 200 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
-C {lab_pin.sym} 2020 170 0 0 {name=l42 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 1980 200 0 1 {name=l43 sig_type=std_logic lab=VCB1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MB1H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
+C {lab_pin.sym} 1220 170 0 0 {name=l36 sig_type=std_logic lab=NH1}
+C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=VGN_HI}
+C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1260 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=ISNK1}
+C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VCB1}
+C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=NH1}
+C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
+T {16 units of M3H, L = 10u for output resistance} 1660 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MS1H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=NH1}
-C {lab_pin.sym} 2020 200 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MS1H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 20 430 0 0 {name=l46 sig_type=std_logic lab=NH1}
-C {lab_pin.sym} -20 400 0 1 {name=l47 sig_type=std_logic lab=EN_HI}
-C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 400 0 0 {name=l49 sig_type=std_logic lab=VDD}
-T {lifts the middle node when off, so the cascode is reverse biased} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MB1M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
-C {lab_pin.sym} 420 370 0 0 {name=l50 sig_type=std_logic lab=NM1}
-C {lab_pin.sym} 380 400 0 1 {name=l51 sig_type=std_logic lab=VGN_MID}
-C {lab_pin.sym} 420 430 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 400 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 460 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MC1M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
-C {lab_pin.sym} 820 370 0 0 {name=l54 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 780 400 0 1 {name=l55 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=EN_HI}
+C {lab_pin.sym} 2020 170 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
+T {lifts the middle node when off, so the cascode is reverse biased} 2060 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=NM1}
+C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VGN_MID}
+C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 60 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC1M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=ISNK1}
+C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 420 430 0 0 {name=l54 sig_type=std_logic lab=NM1}
+C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
+T {16 units of M3M} 460 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MS1M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 430 0 0 {name=l56 sig_type=std_logic lab=NM1}
-C {lab_pin.sym} 820 400 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 860 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MS1M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 1220 430 0 0 {name=l58 sig_type=std_logic lab=NM1}
-C {lab_pin.sym} 1180 400 0 1 {name=l59 sig_type=std_logic lab=EN_MID}
-C {lab_pin.sym} 1220 370 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 400 0 0 {name=l61 sig_type=std_logic lab=VDD}
-T {off lift} 1260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MB1L model=sg13_lv_nmos spiceprefix=X m=1 w=2.4u l=10u ng=4}
-C {lab_pin.sym} 1620 370 0 0 {name=l62 sig_type=std_logic lab=NL1}
-C {lab_pin.sym} 1580 400 0 1 {name=l63 sig_type=std_logic lab=VGN_LO}
-C {lab_pin.sym} 1620 430 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 400 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2L} 1660 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MC1L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
-C {lab_pin.sym} 2020 370 0 0 {name=l66 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 1980 400 0 1 {name=l67 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=EN_MID}
+C {lab_pin.sym} 820 370 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
+T {off lift} 860 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MB1L model=sg13_lv_nmos spiceprefix=X m=1 w=2.4u l=10u ng=4}
+C {lab_pin.sym} 1220 370 0 0 {name=l60 sig_type=std_logic lab=NL1}
+C {lab_pin.sym} 1180 400 0 1 {name=l61 sig_type=std_logic lab=VGN_LO}
+C {lab_pin.sym} 1220 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2L} 1260 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MC1L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {lab_pin.sym} 1620 370 0 0 {name=l64 sig_type=std_logic lab=ISNK1}
+C {lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 1620 430 0 0 {name=l66 sig_type=std_logic lab=NL1}
+C {lab_pin.sym} 1620 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {16 units of M3L, IC about 0.5 for a low knee} 1660 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MS1L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 430 0 0 {name=l68 sig_type=std_logic lab=NL1}
-C {lab_pin.sym} 2020 400 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 2060 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MS1L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 20 630 0 0 {name=l70 sig_type=std_logic lab=NL1}
-C {lab_pin.sym} -20 600 0 1 {name=l71 sig_type=std_logic lab=EN_LO}
-C {lab_pin.sym} 20 570 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 600 0 0 {name=l73 sig_type=std_logic lab=VDD}
-T {off lift} 60 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=XW1 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 400 570 0 0 {name=l74 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 400 630 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {estimated wire load to the pin} 460 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MB2H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
-C {lab_pin.sym} 820 570 0 0 {name=l76 sig_type=std_logic lab=NH2}
-C {lab_pin.sym} 780 600 0 1 {name=l77 sig_type=std_logic lab=VGN_HI}
-C {lab_pin.sym} 820 630 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2H, IC about 2 at 41.9 uA} 860 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
-C {lab_pin.sym} 1220 570 0 0 {name=l80 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 1180 600 0 1 {name=l81 sig_type=std_logic lab=VCB2}
-C {lab_pin.sym} 1220 630 0 0 {name=l82 sig_type=std_logic lab=NH2}
-C {lab_pin.sym} 1220 600 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 1260 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MS2H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 1620 630 0 0 {name=l84 sig_type=std_logic lab=NH2}
-C {lab_pin.sym} 1580 600 0 1 {name=l85 sig_type=std_logic lab=EN_HI}
-C {lab_pin.sym} 1620 570 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 600 0 0 {name=l87 sig_type=std_logic lab=VDD}
-T {lifts the middle node when off, so the cascode is reverse biased} 1660 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MB2M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
-C {lab_pin.sym} 2020 570 0 0 {name=l88 sig_type=std_logic lab=NM2}
-C {lab_pin.sym} 1980 600 0 1 {name=l89 sig_type=std_logic lab=VGN_MID}
-C {lab_pin.sym} 2020 630 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 2060 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MC2M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
-C {lab_pin.sym} 20 770 0 0 {name=l92 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} -20 800 0 1 {name=l93 sig_type=std_logic lab=VCN_MID}
-C {lab_pin.sym} 20 830 0 0 {name=l94 sig_type=std_logic lab=NM2}
-C {lab_pin.sym} 20 800 0 0 {name=l95 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MS2M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 420 830 0 0 {name=l96 sig_type=std_logic lab=NM2}
-C {lab_pin.sym} 380 800 0 1 {name=l97 sig_type=std_logic lab=EN_MID}
-C {lab_pin.sym} 420 770 0 0 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 800 0 0 {name=l99 sig_type=std_logic lab=VDD}
-T {off lift} 460 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MB2L model=sg13_lv_nmos spiceprefix=X m=1 w=2.4u l=10u ng=4}
-C {lab_pin.sym} 820 770 0 0 {name=l100 sig_type=std_logic lab=NL2}
-C {lab_pin.sym} 780 800 0 1 {name=l101 sig_type=std_logic lab=VGN_LO}
-C {lab_pin.sym} 820 830 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 800 0 0 {name=l103 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2L} 860 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MC2L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
-C {lab_pin.sym} 1220 770 0 0 {name=l104 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 1180 800 0 1 {name=l105 sig_type=std_logic lab=VCN_LO}
-C {lab_pin.sym} 1220 830 0 0 {name=l106 sig_type=std_logic lab=NL2}
-C {lab_pin.sym} 1220 800 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 1260 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MS2L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 1620 830 0 0 {name=l108 sig_type=std_logic lab=NL2}
-C {lab_pin.sym} 1580 800 0 1 {name=l109 sig_type=std_logic lab=EN_LO}
-C {lab_pin.sym} 1620 770 0 0 {name=l110 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 800 0 0 {name=l111 sig_type=std_logic lab=VDD}
-T {off lift} 1660 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 800 0 0 {name=XW2 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 2000 770 0 0 {name=l112 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 2000 830 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {estimated wire load to the pin} 2060 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MB3H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
-C {lab_pin.sym} 20 970 0 0 {name=l114 sig_type=std_logic lab=NH3}
-C {lab_pin.sym} -20 1000 0 1 {name=l115 sig_type=std_logic lab=VGN_HI}
-C {lab_pin.sym} 20 1030 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1000 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
-C {lab_pin.sym} 420 970 0 0 {name=l118 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 380 1000 0 1 {name=l119 sig_type=std_logic lab=VCB3}
-C {lab_pin.sym} 420 1030 0 0 {name=l120 sig_type=std_logic lab=NH3}
-C {lab_pin.sym} 420 1000 0 0 {name=l121 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 460 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MS3H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 820 1030 0 0 {name=l122 sig_type=std_logic lab=NH3}
-C {lab_pin.sym} 780 1000 0 1 {name=l123 sig_type=std_logic lab=EN_HI}
-C {lab_pin.sym} 820 970 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1000 0 0 {name=l125 sig_type=std_logic lab=VDD}
-T {lifts the middle node when off, so the cascode is reverse biased} 860 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MB3M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
-C {lab_pin.sym} 1220 970 0 0 {name=l126 sig_type=std_logic lab=NM3}
-C {lab_pin.sym} 1180 1000 0 1 {name=l127 sig_type=std_logic lab=VGN_MID}
-C {lab_pin.sym} 1220 1030 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1000 0 0 {name=l129 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 1260 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MC3M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
-C {lab_pin.sym} 1620 970 0 0 {name=l130 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 1580 1000 0 1 {name=l131 sig_type=std_logic lab=VCN_MID}
-C {lab_pin.sym} 1620 1030 0 0 {name=l132 sig_type=std_logic lab=NM3}
-C {lab_pin.sym} 1620 1000 0 0 {name=l133 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 1660 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MS3M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 2020 1030 0 0 {name=l134 sig_type=std_logic lab=NM3}
-C {lab_pin.sym} 1980 1000 0 1 {name=l135 sig_type=std_logic lab=EN_MID}
-C {lab_pin.sym} 2020 970 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 1000 0 0 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 400 0 1 {name=l69 sig_type=std_logic lab=EN_LO}
+C {lab_pin.sym} 2020 370 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 400 0 0 {name=l71 sig_type=std_logic lab=VDD}
+T {off lift} 2060 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MB2H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
+C {lab_pin.sym} 20 570 0 0 {name=l72 sig_type=std_logic lab=NH2}
+C {lab_pin.sym} -20 600 0 1 {name=l73 sig_type=std_logic lab=VGN_HI}
+C {lab_pin.sym} 20 630 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 0 {name=l75 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {lab_pin.sym} 420 570 0 0 {name=l76 sig_type=std_logic lab=ISNK2}
+C {lab_pin.sym} 380 600 0 1 {name=l77 sig_type=std_logic lab=VCB2}
+C {lab_pin.sym} 420 630 0 0 {name=l78 sig_type=std_logic lab=NH2}
+C {lab_pin.sym} 420 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {16 units of M3H, L = 10u for output resistance} 460 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MS2H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
+C {lab_pin.sym} 820 630 0 0 {name=l80 sig_type=std_logic lab=NH2}
+C {lab_pin.sym} 780 600 0 1 {name=l81 sig_type=std_logic lab=EN_HI}
+C {lab_pin.sym} 820 570 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 600 0 0 {name=l83 sig_type=std_logic lab=VDD}
+T {lifts the middle node when off, so the cascode is reverse biased} 860 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MB2M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {lab_pin.sym} 1220 570 0 0 {name=l84 sig_type=std_logic lab=NM2}
+C {lab_pin.sym} 1180 600 0 1 {name=l85 sig_type=std_logic lab=VGN_MID}
+C {lab_pin.sym} 1220 630 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=l87 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 1260 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MC2M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+C {lab_pin.sym} 1620 570 0 0 {name=l88 sig_type=std_logic lab=ISNK2}
+C {lab_pin.sym} 1580 600 0 1 {name=l89 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 1620 630 0 0 {name=l90 sig_type=std_logic lab=NM2}
+C {lab_pin.sym} 1620 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {16 units of M3M} 1660 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MS2M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
+C {lab_pin.sym} 2020 630 0 0 {name=l92 sig_type=std_logic lab=NM2}
+C {lab_pin.sym} 1980 600 0 1 {name=l93 sig_type=std_logic lab=EN_MID}
+C {lab_pin.sym} 2020 570 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 600 0 0 {name=l95 sig_type=std_logic lab=VDD}
+T {off lift} 2060 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MB2L model=sg13_lv_nmos spiceprefix=X m=1 w=2.4u l=10u ng=4}
+C {lab_pin.sym} 20 770 0 0 {name=l96 sig_type=std_logic lab=NL2}
+C {lab_pin.sym} -20 800 0 1 {name=l97 sig_type=std_logic lab=VGN_LO}
+C {lab_pin.sym} 20 830 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 800 0 0 {name=l99 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2L} 60 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MC2L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {lab_pin.sym} 420 770 0 0 {name=l100 sig_type=std_logic lab=ISNK2}
+C {lab_pin.sym} 380 800 0 1 {name=l101 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 420 830 0 0 {name=l102 sig_type=std_logic lab=NL2}
+C {lab_pin.sym} 420 800 0 0 {name=l103 sig_type=std_logic lab=VSS}
+T {16 units of M3L, IC about 0.5 for a low knee} 460 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS2L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
+C {lab_pin.sym} 820 830 0 0 {name=l104 sig_type=std_logic lab=NL2}
+C {lab_pin.sym} 780 800 0 1 {name=l105 sig_type=std_logic lab=EN_LO}
+C {lab_pin.sym} 820 770 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 800 0 0 {name=l107 sig_type=std_logic lab=VDD}
+T {off lift} 860 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MB3H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
+C {lab_pin.sym} 1220 770 0 0 {name=l108 sig_type=std_logic lab=NH3}
+C {lab_pin.sym} 1180 800 0 1 {name=l109 sig_type=std_logic lab=VGN_HI}
+C {lab_pin.sym} 1220 830 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 800 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1260 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {lab_pin.sym} 1620 770 0 0 {name=l112 sig_type=std_logic lab=ISNK3}
+C {lab_pin.sym} 1580 800 0 1 {name=l113 sig_type=std_logic lab=VCB3}
+C {lab_pin.sym} 1620 830 0 0 {name=l114 sig_type=std_logic lab=NH3}
+C {lab_pin.sym} 1620 800 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {16 units of M3H, L = 10u for output resistance} 1660 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MS3H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
+C {lab_pin.sym} 2020 830 0 0 {name=l116 sig_type=std_logic lab=NH3}
+C {lab_pin.sym} 1980 800 0 1 {name=l117 sig_type=std_logic lab=EN_HI}
+C {lab_pin.sym} 2020 770 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 800 0 0 {name=l119 sig_type=std_logic lab=VDD}
+T {lifts the middle node when off, so the cascode is reverse biased} 2060 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MB3M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {lab_pin.sym} 20 970 0 0 {name=l120 sig_type=std_logic lab=NM3}
+C {lab_pin.sym} -20 1000 0 1 {name=l121 sig_type=std_logic lab=VGN_MID}
+C {lab_pin.sym} 20 1030 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1000 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 60 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+C {lab_pin.sym} 420 970 0 0 {name=l124 sig_type=std_logic lab=ISNK3}
+C {lab_pin.sym} 380 1000 0 1 {name=l125 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 420 1030 0 0 {name=l126 sig_type=std_logic lab=NM3}
+C {lab_pin.sym} 420 1000 0 0 {name=l127 sig_type=std_logic lab=VSS}
+T {16 units of M3M} 460 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MS3M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
+C {lab_pin.sym} 820 1030 0 0 {name=l128 sig_type=std_logic lab=NM3}
+C {lab_pin.sym} 780 1000 0 1 {name=l129 sig_type=std_logic lab=EN_MID}
+C {lab_pin.sym} 820 970 0 0 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1000 0 0 {name=l131 sig_type=std_logic lab=VDD}
+T {off lift} 860 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MB3L model=sg13_lv_nmos spiceprefix=X m=1 w=2.4u l=10u ng=4}
+C {lab_pin.sym} 1220 970 0 0 {name=l132 sig_type=std_logic lab=NL3}
+C {lab_pin.sym} 1180 1000 0 1 {name=l133 sig_type=std_logic lab=VGN_LO}
+C {lab_pin.sym} 1220 1030 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1000 0 0 {name=l135 sig_type=std_logic lab=VSS}
+T {k = 4 units of M2L} 1260 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MC3L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {lab_pin.sym} 1620 970 0 0 {name=l136 sig_type=std_logic lab=ISNK3}
+C {lab_pin.sym} 1580 1000 0 1 {name=l137 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 1620 1030 0 0 {name=l138 sig_type=std_logic lab=NL3}
+C {lab_pin.sym} 1620 1000 0 0 {name=l139 sig_type=std_logic lab=VSS}
+T {16 units of M3L, IC about 0.5 for a low knee} 1660 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MS3L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
+C {lab_pin.sym} 2020 1030 0 0 {name=l140 sig_type=std_logic lab=NL3}
+C {lab_pin.sym} 1980 1000 0 1 {name=l141 sig_type=std_logic lab=EN_LO}
+C {lab_pin.sym} 2020 970 0 0 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1000 0 0 {name=l143 sig_type=std_logic lab=VDD}
 T {off lift} 2060 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MB3L model=sg13_lv_nmos spiceprefix=X m=1 w=2.4u l=10u ng=4}
-C {lab_pin.sym} 20 1170 0 0 {name=l138 sig_type=std_logic lab=NL3}
-C {lab_pin.sym} -20 1200 0 1 {name=l139 sig_type=std_logic lab=VGN_LO}
-C {lab_pin.sym} 20 1230 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1200 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2L} 60 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MC3L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
-C {lab_pin.sym} 420 1170 0 0 {name=l142 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 380 1200 0 1 {name=l143 sig_type=std_logic lab=VCN_LO}
-C {lab_pin.sym} 420 1230 0 0 {name=l144 sig_type=std_logic lab=NL3}
-C {lab_pin.sym} 420 1200 0 0 {name=l145 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 460 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MS3L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
-C {lab_pin.sym} 820 1230 0 0 {name=l146 sig_type=std_logic lab=NL3}
-C {lab_pin.sym} 780 1200 0 1 {name=l147 sig_type=std_logic lab=EN_LO}
-C {lab_pin.sym} 820 1170 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1200 0 0 {name=l149 sig_type=std_logic lab=VDD}
-T {off lift} 860 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=XW3 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 1200 1170 0 0 {name=l150 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 1200 1230 0 0 {name=l151 sig_type=std_logic lab=VSS}
-T {estimated wire load to the pin} 1260 1240 0 0 0.15 0.15 {}

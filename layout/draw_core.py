@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# draw_core.py                  Unit-array layout of the drawn core cells
+# ==============================================================================
+"""Draw a leaf cell from its .cir device list into a GDS file."""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+
+import klayout.db as db       # noqa: E402
+import sg13g2_pycell_lib      # noqa: E402,F401  registers SG13_dev
+from type_schematic import CirError, parse  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Layers and rules (nm)
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "activ":  (1, 0),  "poly":   (5, 0),  "cont":   (6, 0),  "metal1": (8, 0),
+    "via1":   (19, 0), "metal2": (10, 0), "via2":   (29, 0), "metal3": (30, 0),
+    "pin2":   (10, 2), "text2":  (10, 25), "pin3":  (30, 2), "text3":  (30, 25),
+    "nwell":  (31, 0), "psd":    (14, 0),
+}
+
+CONT          = 160
+VIA           = 190
+VIA_END       = 50
+POLY_ENCLOSE  = 70
+HEAD_DROP     = 450     # gate contact centre below the active
+HEAD_GAP      = 140     # widened poly head to active
+PAD           = 300     # Metal1 via landing, 0.09 um2 at least
+PAD_LENGTH    = 310
+UNIT_GAP      = 600     # active to active inside a row
+STRAP_WIDTH   = 500
+STRAP_SPACE   = 250
+TIE_WIDTH     = 1000    # also the ntap width that NBL.a needs
+TIE_GAP       = 500
+TIE_OVERHANG  = 500
+TIE_M1_INSET  = 160
+WELL_MARGIN   = 500
+TRACK_WIDTH   = 500
+TRACK_PITCH   = 800
+CHANNEL_EDGE  = 750
+SPINE_WIDTH   = 500
+SPINE_PITCH   = 1000
+SPINE_TO_ROWS = 2000
+ROW_WIDTH_MAX = 400000
+FINGER_MIN    = 150
+
+SKIPPED_KINDS = {"cpara"}   # estimated wire loads, replaced by extraction
+
+
+class DrawError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Devices and rows
+# ------------------------------------------------------------------------------
+def nanometres(text):
+    scale = {"u": 1e3, "n": 1.0, "p": 1e-3}
+    value = text.strip().lower()
+    if value[-1] in scale:
+        return round(float(value[:-1]) * scale[value[-1]])
+    return round(float(value) * 1e9)
+
+
+def units_of(device):
+    params = dict(p.split("=", 1) for p in device["params"])
+    width, length = nanometres(params["w"]), nanometres(params["l"])
+    fingers = int(params.get("ng", "1"))
+    finger = width // fingers
+    # The kit's PCells draw no contacts on fingers under 0.3 um off a 10 nm grid.
+    if finger * fingers != width or finger % 5 or finger < FINGER_MIN or \
+            (finger < 300 and finger % 10):
+        raise DrawError(f"{device['name']}: w={params['w']} ng={fingers} gives no legal finger")
+    drain, gate, source, bulk = device["nets"]
+    return dict(kind=device["kind"], width=finger, length=length, bulk=bulk,
+                nets=(source, gate, drain)), fingers
+
+
+def centroid_order(counts):
+    names = list(counts)
+    left = {name: counts[name] // 2 for name in names}
+    half, forward = [], True
+    while any(left.values()):
+        for name in names if forward else names[::-1]:
+            if left[name]:
+                half.append(name)
+                left[name] -= 1
+        forward = not forward
+    middle = [name for name in names if counts[name] % 2]
+    return half + middle + half[::-1]
+
+
+def plan_rows(devices, unit_pitch):
+    groups = {}
+    for device in devices:
+        if device["kind"] in SKIPPED_KINDS:
+            continue
+        if device["kind"] not in ("nmos", "pmos"):
+            raise DrawError(f"{device['name']}: no layout rule for kind {device['kind']}")
+        unit, fingers = units_of(device)
+        key = (unit["kind"], unit["width"], unit["length"], unit["bulk"])
+        group = groups.setdefault(key, dict(key=key, counts={}, nets={}))
+        group["counts"][device["name"]] = fingers
+        group["nets"][device["name"]] = unit["nets"]
+
+    substrate = {key[3] for key in groups if key[0] == "nmos"}
+    if len(substrate) > 1:
+        raise DrawError(f"NMOS bulks differ ({', '.join(sorted(substrate))}); the substrate is one net")
+
+    rows = []
+    for group in sorted(groups.values(), key=lambda g: g["key"][0] == "pmos"):
+        kind, width, length, bulk = group["key"]
+        counts = group["counts"]
+        common = math.gcd(*counts.values())
+        total = sum(counts.values())
+        pitch = unit_pitch(kind, width, length)
+        split = next((n for n in range(1, common + 1)
+                      if common % n == 0 and (total // n + 2) * pitch <= ROW_WIDTH_MAX), common)
+        share = {name: count // split for name, count in counts.items()}
+        dummy = (bulk, bulk, bulk)
+        for _ in range(split):
+            order = centroid_order(share)
+            nets = [dummy] + [group["nets"][name] for name in order] + [dummy]
+            rows.append(dict(kind=kind, width=width, length=length, bulk=bulk,
+                             names=["dummy"] + order + ["dummy"], nets=nets))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layers[layer]).insert(db.Box(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2 + size % 2, y + size // 2 + size % 2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            proxy = self.layout.create_cell(name, "SG13_dev", params)
+            if proxy is None:
+                raise DrawError(f"the kit has no PCell {name}")
+            static = self.layout.cell(self.layout.convert_cell_to_static(proxy.cell_index()))
+            static.name = f"{self.top.name}_{name}_{len(self.pcells)}"
+            self.layout.delete_cell(proxy.cell_index())
+            self.pcells[key] = static
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+    def extent(self, cell, layer):
+        return cell.bbox_per_layer(self.layers[layer])
+
+
+def mos_params(kind, width, length):
+    return {"model": f"sg13_lv_{kind}", "w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "ng": 1}
+
+
+def unit_shape(canvas, kind, width, length):
+    cell = canvas.pcell(kind, mos_params(kind, width, length))
+    metal = sorted({(s.bbox().left, s.bbox().right, s.bbox().top)
+                    for s in cell.shapes(canvas.layers["metal1"]).each()})
+    if len(metal) != 2:
+        raise DrawError(f"{kind} {width}/{length}: expected two source/drain columns")
+    active, poly = canvas.extent(cell, "activ"), canvas.extent(cell, "poly")
+    columns = [(left + right) // 2 for left, right, _ in metal]
+    strap = min(STRAP_WIDTH, (columns[1] - columns[0] - STRAP_SPACE) // 10 * 10)
+    pitch = max(active.width() + UNIT_GAP, columns[1] - columns[0] + strap + STRAP_SPACE)
+    return dict(cell=cell, active=active, poly=poly, columns=columns, pad_top=max(t for *_, t in metal),
+                gate=(poly.left + poly.right) // 2, strap=strap, pitch=-(-pitch // 10) * 10)
+
+
+def draw_gate_head(canvas, shape, x, y):
+    gate, poly, bottom = x + shape["gate"], shape["poly"], y + shape["active"].bottom
+    centre = bottom - HEAD_DROP
+    half = max(poly.width() // 2, CONT // 2 + POLY_ENCLOSE)
+    low = centre - CONT // 2 - POLY_ENCLOSE
+    canvas.box("poly", gate - half, low, gate + half, bottom - HEAD_GAP)
+    canvas.box("poly", x + poly.left, low, x + poly.right, y + poly.bottom + 10)
+    canvas.square("cont", gate, centre, CONT)
+    canvas.box("metal1", gate - PAD // 2, centre - 200, gate + PAD // 2, centre + 115)
+    canvas.square("via1", gate, centre, VIA)
+    return gate, centre
+
+
+def draw_row(canvas, row, shape, x0, y0, terminals):
+    """Place a row of units at x0, active bottom at y0; collect strap starts."""
+    x = x0
+    for nets in row["nets"]:
+        canvas.place(shape["cell"], x, y0)
+        source, gate, drain = nets
+        for column, net in zip(shape["columns"], (source, drain)):
+            cx, top = x + column, y0 + shape["pad_top"]
+            canvas.box("metal1", cx - PAD // 2, top - PAD_LENGTH, cx + PAD // 2, top)
+            canvas.square("via1", cx, top - PAD_LENGTH // 2, VIA)
+            terminals.append(dict(net=net, x=cx, y=top - PAD_LENGTH // 2, up=True, width=shape["strap"]))
+        gx, gy = draw_gate_head(canvas, shape, x, y0)
+        terminals.append(dict(net=gate, x=gx, y=gy, up=False, width=STRAP_WIDTH))
+        x += shape["pitch"]
+    return x - shape["pitch"] + shape["active"].right
+
+
+def draw_tie(canvas, kind, x0, x1, y0):
+    tap = canvas.pcell("ntap1" if kind == "pmos" else "ptap1",
+                       {"w": f"{(x1 - x0) / 1000:g}u", "l": f"{TIE_WIDTH / 1000:g}u"})
+    canvas.place(tap, x0, y0)
+    return y0 + TIE_WIDTH // 2
+
+
+def draw_strap(canvas, terminal, track_y):
+    half, reach = terminal["width"] // 2, VIA // 2 + VIA_END
+    low, high = sorted((terminal["y"], track_y))
+    canvas.box("metal2", terminal["x"] - half, low - reach, terminal["x"] + half, high + reach)
+    canvas.square("via2", terminal["x"], track_y, VIA)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+# Each terminal rises on a Metal2 strap at its own x to its net's Metal3 track,
+# gates below the row and sources and drains above. Straps never meet other
+# straps and tracks never meet other tracks, so a via at the crossing is the
+# only join. A Metal2 spine at the left joins the tracks and ties of one net.
+def draw_cell(name, ports, devices):
+    canvas = Canvas(name)
+    shapes = {}
+
+    def shape_of(kind, width, length):
+        if (kind, width, length) not in shapes:
+            shapes[kind, width, length] = unit_shape(canvas, kind, width, length)
+        return shapes[kind, width, length]
+
+    rows = plan_rows(devices, lambda k, w, l: shape_of(k, w, l)["pitch"])
+    if not rows:
+        raise DrawError(f"{name}: no MOS devices")
+
+    # vertical plan
+    plan, cursor = [], 0
+    for row in rows:
+        shape = shape_of(row["kind"], row["width"], row["length"])
+        gates = list(dict.fromkeys(n[1] for n in row["nets"]))
+        sides = list(dict.fromkeys(n for nets in row["nets"] for n in (nets[0], nets[2])))
+        below = [cursor + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH for i in range(len(gates))]
+        tie_low = below[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
+        head_low = -(HEAD_DROP + 200) + shape["active"].bottom
+        origin = tie_low + TIE_WIDTH + TIE_GAP - head_low
+        row_top = origin + max(shape["active"].top, shape["poly"].top, shape["pad_top"])
+        tie_high = row_top + TIE_GAP
+        above = [tie_high + TIE_WIDTH + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH
+                 for i in range(len(sides))]
+        cursor = above[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
+        plan.append(dict(row=row, shape=shape, origin=origin, tie_low=tie_low, tie_high=tie_high,
+                         tracks_below=dict(zip(gates, below)), tracks_above=dict(zip(sides, above))))
+
+    # spines for nets met in more than one channel or tie
+    places = {}
+    for item in plan:
+        for net, y in list(item["tracks_below"].items()) + list(item["tracks_above"].items()):
+            places.setdefault(net, []).append(y)
+        for tie in (item["tie_low"], item["tie_high"]):
+            places.setdefault(item["row"]["bulk"], []).append(tie + TIE_WIDTH // 2)
+    spine_nets = [net for net, ys in places.items() if len(ys) > 1]
+    spines = {net: SPINE_PITCH * (i + 1) for i, net in enumerate(spine_nets)}
+    x_rows = SPINE_PITCH * len(spines) + SPINE_TO_ROWS + TIE_OVERHANG
+
+    # rows, ties, straps and tracks
+    tracks = {}
+    for item in plan:
+        row, shape, terminals = item["row"], item["shape"], []
+        x_first = x_rows - shape["active"].left
+        x_end = draw_row(canvas, row, shape, x_first, item["origin"], terminals)
+        tie_x0, tie_x1 = x_rows - TIE_OVERHANG, x_end + TIE_OVERHANG
+        for tie in (item["tie_low"], item["tie_high"]):
+            middle = draw_tie(canvas, row["kind"], tie_x0, tie_x1, tie)
+            spine = spines[row["bulk"]]
+            canvas.box("metal1", spine - SPINE_WIDTH // 2, tie + TIE_M1_INSET,
+                       tie_x0 + TIE_OVERHANG, tie + TIE_WIDTH - TIE_M1_INSET)
+            canvas.square("via1", spine, middle, VIA)
+        if row["kind"] == "pmos":
+            canvas.box("nwell", tie_x0 - WELL_MARGIN, item["tie_low"] - WELL_MARGIN,
+                       tie_x1 + WELL_MARGIN, item["tie_high"] + TIE_WIDTH + WELL_MARGIN)
+            # one implant over the row, because the gaps between units break pSD.b
+            implant, last = canvas.extent(shape["cell"], "psd"), x_end - shape["active"].right
+            canvas.box("psd", x_first + implant.left, item["origin"] + implant.bottom,
+                       last + implant.right, item["origin"] + implant.top)
+        for terminal in terminals:
+            side = "tracks_above" if terminal["up"] else "tracks_below"
+            track_y = item[side][terminal["net"]]
+            draw_strap(canvas, terminal, track_y)
+            span = tracks.setdefault((terminal["net"], track_y), [terminal["x"], terminal["x"]])
+            span[0], span[1] = min(span[0], terminal["x"]), max(span[1], terminal["x"])
+
+    for (net, y), (x0, x1) in tracks.items():
+        if net in spines:
+            x0 = min(x0, spines[net])
+            canvas.square("via2", spines[net], y, VIA)
+        tracks[net, y] = (x0, x1)
+        canvas.box("metal3", x0 - TRACK_WIDTH // 2, y - TRACK_WIDTH // 2, x1 + TRACK_WIDTH // 2, y + TRACK_WIDTH // 2)
+
+    for net, x in spines.items():
+        low, high = min(places[net]), max(places[net])
+        canvas.box("metal2", x - SPINE_WIDTH // 2, low - SPINE_WIDTH // 2, x + SPINE_WIDTH // 2, high + SPINE_WIDTH // 2)
+
+    # pins
+    for net, _ in ports:
+        spans = sorted((y, x0, x1) for (track_net, y), (x0, x1) in tracks.items() if track_net == net)
+        if spans:
+            y, x0, x1 = spans[0]
+            canvas.box("pin3", x0 - TRACK_WIDTH // 2, y - TRACK_WIDTH // 2, x1 + TRACK_WIDTH // 2, y + TRACK_WIDTH // 2)
+            canvas.top.shapes(canvas.layers["text3"]).insert(db.Text(net, db.Trans(x0, y)))
+        elif net in spines:
+            x, y = spines[net], min(places[net])
+            canvas.box("pin2", x - SPINE_WIDTH // 2, y - SPINE_WIDTH // 2, x + SPINE_WIDTH // 2, max(places[net]) + SPINE_WIDTH // 2)
+            canvas.top.shapes(canvas.layers["text2"]).insert(db.Text(net, db.Trans(x, y)))
+        else:
+            raise DrawError(f"{name}: port {net} meets no device")
+    return canvas, rows
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cir", type=pathlib.Path)
+    parser.add_argument("-o", "--output", type=pathlib.Path, required=True)
+    args = parser.parse_args(argv)
+    name = args.cir.stem
+    try:
+        ports, devices = parse(args.cir.read_text(), str(args.cir))
+        canvas, rows = draw_cell(name, ports, devices)
+    except (CirError, DrawError, OSError) as error:
+        print(f"draw_core: {error}", file=sys.stderr)
+        return 1
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(args.output))
+    box = canvas.top.dbbox()
+    units = sum(len(row["names"]) for row in rows)
+    print(f"{name}: {len(rows)} rows, {units} units, {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,4 +20,4 @@ MI   IMST PG   VDD  VDD pmos w=4u l=2u ng=2  ; IMST copy, 1 to 2.5% high from it
 MS0  DIODE DIODE VDD   VDD pmos w=0.15u l=20u ng=1 ; diode drop holds the crowbar current near 20 nA at ff_hot
 MS1  SENSE VG    DIODE VDD pmos w=0.15u l=20u ng=1 ; weak pull-up, wins only while VG is low
 MS2  SENSE VG    VSS   VSS nmos w=0.5u  l=1u  ng=1 ; pulls SENSE low once the follower gate is up
-MS3  PG    SENSE VSS   VSS nmos w=0.15u l=4u  ng=1 ; injector, 1 uA or more at ss_cold, leaks 8 nA at ff_hot
+MS3  PG    SENSE VSS   VSS nmos w=0.15u l=160u ng=1 ; injector, long so it stays under 0.25 uA at ff_cold with VREF at 0 V

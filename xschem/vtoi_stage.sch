@@ -51,9 +51,9 @@ C {lab_pin.sym} -20 200 0 1 {name=l23 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {pulls SENSE low once the follower gate is up} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=4u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X m=1 w=0.15u l=160u ng=1}
 C {lab_pin.sym} 420 170 0 0 {name=l26 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 380 200 0 1 {name=l27 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 420 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {injector, 1 uA or more at ss_cold, leaks 8 nA at ff_hot} 460 240 0 0 0.15 0.15 {}
+T {injector, long so it stays under 0.25 uA at ff_cold with VREF at 0 V} 460 240 0 0 0.15 0.15 {}

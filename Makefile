@@ -79,3 +79,7 @@ mismatch-200: setup netlists
 	{ echo "# Mismatch, 200 samples"; echo; \
 	  echo "Written by make mismatch-200 from spec/table.md of signoff sim on commit $$(git rev-parse --short HEAD), schematic netlists."; \
 	  echo; cat $(BUILD)/signoff/essmir.sim.mismatch/spec/table.md; } > runs/mismatch_200.md
+
+.PHONY: crossings
+crossings: setup netlists layout
+	$(PYTHON) tools/crossings.py --commit $$(git rev-parse --short HEAD)

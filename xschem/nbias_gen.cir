@@ -28,7 +28,7 @@ MCGM VGN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum le
 MCCM VCN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 
 * 0.25 uA range
-M1L  VGN_LO VGN_LO VX_LO VSS nmos w=7.2u l=10u ng=12 ; m = 12 units of M2L, IF/IR = 1 + 12(1 + 3) = 49 for drain resistance
+M1L  VGN_LO VGN_LO VX_LO VSS nmos w=4.8u l=10u ng=8 ; m = 8 units of M2L, IF/IR = 1 + 8(1 + 3) = 33 for drain resistance
 M2L  VX_LO  VGN_LO VSS   VSS nmos w=0.6u l=10u ng=1 ; unit, one hundredth of M2H in W/L
 M3L  VCN_LO VCN_LO VX_LO VSS nmos w=3u   l=16u ng=3 ; 3 cascode units, density of the bank cascode
 MCGL VGN_LO ENB_LO VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C

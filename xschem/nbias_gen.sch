@@ -76,12 +76,12 @@ C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=ENB_MID}
 C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {off clamp, minimum length leaks least at 125 C} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M1L model=sg13_lv_nmos spiceprefix=X m=1 w=7.2u l=10u ng=12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M1L model=sg13_lv_nmos spiceprefix=X m=1 w=4.8u l=10u ng=8}
 C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {m = 12 units of M2L, IF/IR = 1 + 12(1 + 3) = 49 for drain resistance} 1660 240 0 0 0.15 0.15 {}
+T {m = 8 units of M2L, IF/IR = 1 + 8(1 + 3) = 33 for drain resistance} 1660 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M2L model=sg13_lv_nmos spiceprefix=X m=1 w=0.6u l=10u ng=1}
 C {lab_pin.sym} 2020 170 0 0 {name=l44 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=VGN_LO}

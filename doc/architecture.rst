@@ -47,7 +47,8 @@ sizes are listed below (W/L in um).
 ======== ============= ============== ============== ==============
 Range    NMOS M2 unit  NMOS cascode   PMOS M2 unit   PMOS cascode
 ======== ============= ============== ============== ==============
-25 uA    6/1           15/10          16/1           2.25/0.5
+25 uA    6/1           15/10, sink    16/1           2.25/0.5
+                       4.8/3.2
 2.5 uA   8/13          1.5/20         7/4.4          0.45/1
 0.25 uA  0.6/10        0.3/20         2/5            0.45/2.5
 ======== ============= ============== ============== ==============
@@ -58,6 +59,28 @@ switch (PMOS to VDD in a sink, NMOS to VSS in a source), so its cascode is
 reverse biased against the pin. NMOS clamps and switches on nanoampere nodes are
 0.3/0.13, because the kit's NMOS leaks more when longer at 125 C. The source
 cascodes are short to keep their drain junction leakage on the pin low.
+
+The 25 uA sink cascode is not biased from VCN_HI. Each sink has its own booster
+(sink_boost), which holds the sink's middle node at the generator's middle
+node VX_HI by driving the cascode gate, so the output resistance is
+r_b gm_c ro_c (1 + A). The booster is a folded cascode with a PMOS input pair
+and a PMOS mirror output. Its tail and bias legs mirror VGP_HI, so it is off
+whenever the 25 uA range is, and a clamp driven by ENB_HI then holds the
+cascode gate at VSS. The booster's figures, simulated in the macro with the
+bank extracted, are listed below.
+
+============================== ============ ============ ============ ============ ============
+Figure                         tt           ss_cold      ss_hot       ff_hot       ff_cold
+============================== ============ ============ ============ ============ ============
+Gain A (dB)                    50.4         51.7         51.4         46.7         48.2
+Loop phase margin (deg)        72.0         70.0         74.5         74.0         69.4
+Loop unity gain (MHz)          0.49         0.44         0.32         0.53         0.80
+Supply current (uA)            0.40         0.25         0.33         0.72         0.63
+Cascode gate at mid-rail (V)   0.39         0.42         0.41         0.38         0.37
+============================== ============ ============ ============ ============ ============
+
+The offset sigma at tt is 1.06 mV over 40 samples of the kit's mismatch model.
+The output swings to within 10 mV of VDD at ss_cold and to 0.99 V at ff_hot.
 
 4. Range scaler
 ===============

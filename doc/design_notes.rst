@@ -112,3 +112,39 @@ starts at ss_cold, and at the other corners leakage starts it in 0.2 to 24 us.
 At 20% utilisation the core was 18 um wide and the kit's power grid stopped
 with PDN-0185, so the die is fixed at 100 by 100 um. The slack script first
 printed 0.0000 because the path slack came back in seconds.
+
+12. Boosted sink cascode on the 25 uA range
+===========================================
+
+The plain 240u/10u cascode of the 25 uA sink gave 1.20 Mohm and 322.5 mV of
+compliance at ff_hot, because its gm ro is only about 55 there and the bottom
+device at IF/IR = 25 has about 23 kohm of drain resistance. The cascode was
+sized first. It is now 76.8u/3.2u in 16 fingers, the same W/L at a tenth of the
+area, and a scratch run of the single device at 41.9 uA and mid-rail gave
+gm ro = 36.8 at ff_hot and 40.6 at tt (5.3 at ff_hot with the pin at 0.3 V,
+where the cascode nears triode). The estimate of 17 for this length was
+pessimistic.
+
+Each sink then got a booster of its own (sink_boost) that holds the middle node
+at VX_HI by driving the cascode gate. VX_HI is only 0.09 to 0.16 V, so the
+input pair is PMOS. A stage with a plain NMOS mirror load would top out near
+VX_HI plus the VSG of its pair, about 0.6 V by estimate, while the cascode gate
+must reach 0.89 V at ff_hot with the pin at 0.15 V. The booster is therefore a
+folded cascode with a PMOS mirror output, which swings to 1.074 V at ss_cold
+and 1.08 V against the 0.42 V needed in regulation. The tail and both bias legs
+mirror VGP_HI, so the booster draws nothing outside the 25 uA range, where a
+clamp holds the cascode gate at VSS. The gain of the booster is 46.7 dB at
+ff_hot and up to 51.7 dB at ss_cold, so (1 + A) gm ro is about 8000 at ff_hot
+against the 330 needed. The cascode gate is a large enough load that no
+compensation capacitor is needed. Two more clamps tie the folding nodes to VSS
+when the booster is off, because the operating point of the bias_points bench
+at ss_cold failed on those floating nodes and ended in a wrong state.
+
+With the bank extracted, the boost bench gives a phase margin of 69.4 deg at
+ff_cold, the worst corner, and 74.0 deg at ff_hot. The compliance_25u bench
+gives 172.5 mV and 93 Mohm at ff_hot, and 90 to 150 mV and 232 to 540 Mohm at
+the other corners. The knee is now V plus the triode drop of the cascode
+rather than its slope. At ff_hot the 25 uA sink loses 0.02% at 0.3 V in the
+function bench, down from 1.33%. A 40-seed Monte Carlo of the macro at tt with
+the kit's mismatch library gave a booster offset sigma of 1.06 mV and a mean of
+0.69 mV.

@@ -15,10 +15,16 @@ xnbias VSS ENB_LO ENB_MID ENB_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI VX_
 xpbias VDD VSS EN_LO EN_MID EN_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI pbias_gen
 
 xsinks VDD VSS EN_LO EN_MID EN_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI
-+ VCN_HI VCN_HI VCN_HI VCN_HI NH0 NH1 NH2 NH3
++ VCB0 VCB1 VCB2 VCB3 NH0 NH1 NH2 NH3
 + ISNK0 ISNK1 ISNK2 ISNK3 nsink_bank
 xsources VDD VSS ENB_LO ENB_MID ENB_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI
 + ISRC0 ISRC1 ISRC2 ISRC3 psrc_bank
+
+* sink cascode boosters, 25 uA range
+xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0 sink_boost
+xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1 sink_boost
+xboost2 VDD VSS VGP_HI ENB_HI VX_HI NH2 VCB2 sink_boost
+xboost3 VDD VSS VGP_HI ENB_HI VX_HI NH3 VCB3 sink_boost
 
 * enable lines across the macro
 xwe1 EN_LO   VSS cparasitic c=40f
@@ -43,5 +49,16 @@ xwb9  VGP_MID VSS cparasitic c=30f
 xwb10 VCP_MID VSS cparasitic c=30f
 xwb11 VGP_HI  VSS cparasitic c=30f
 xwb12 VCP_HI  VSS cparasitic c=30f
+xwb13 VX_HI   VSS cparasitic c=30f
+
+* booster lines beside the bank
+xwc0 VCB0 VSS cparasitic c=5f
+xwc1 VCB1 VSS cparasitic c=5f
+xwc2 VCB2 VSS cparasitic c=5f
+xwc3 VCB3 VSS cparasitic c=5f
+xwn0 NH0  VSS cparasitic c=5f
+xwn1 NH1  VSS cparasitic c=5f
+xwn2 NH2  VSS cparasitic c=5f
+xwn3 NH3  VSS cparasitic c=5f
 
 .ends essmir

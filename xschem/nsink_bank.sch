@@ -33,12 +33,12 @@ C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=ISNK0}
 C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VCB0}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 460 40 0 0 0.15 0.15 {}
+T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 460 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MS0H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 30 0 0 {name=l8 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=EN_HI}
@@ -87,12 +87,12 @@ C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
 C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=ISNK1}
 C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VCB1}
 C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=NH1}
 C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 1660 240 0 0 0.15 0.15 {}
+T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 1660 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MS1H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=NH1}
 C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=EN_HI}
@@ -141,12 +141,12 @@ C {lab_pin.sym} -20 600 0 1 {name=l73 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 20 630 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
 C {lab_pin.sym} 420 570 0 0 {name=l76 sig_type=std_logic lab=ISNK2}
 C {lab_pin.sym} 380 600 0 1 {name=l77 sig_type=std_logic lab=VCB2}
 C {lab_pin.sym} 420 630 0 0 {name=l78 sig_type=std_logic lab=NH2}
 C {lab_pin.sym} 420 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 460 640 0 0 0.15 0.15 {}
+T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 460 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MS2H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 630 0 0 {name=l80 sig_type=std_logic lab=NH2}
 C {lab_pin.sym} 780 600 0 1 {name=l81 sig_type=std_logic lab=EN_HI}
@@ -195,12 +195,12 @@ C {lab_pin.sym} 1180 800 0 1 {name=l109 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 1220 830 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1260 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=240u l=10u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
 C {lab_pin.sym} 1620 770 0 0 {name=l112 sig_type=std_logic lab=ISNK3}
 C {lab_pin.sym} 1580 800 0 1 {name=l113 sig_type=std_logic lab=VCB3}
 C {lab_pin.sym} 1620 830 0 0 {name=l114 sig_type=std_logic lab=NH3}
 C {lab_pin.sym} 1620 800 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {16 units of M3H, L = 10u for output resistance} 1660 840 0 0 0.15 0.15 {}
+T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 1660 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MS3H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 830 0 0 {name=l116 sig_type=std_logic lab=NH3}
 C {lab_pin.sym} 1980 800 0 1 {name=l117 sig_type=std_logic lab=EN_HI}

@@ -81,7 +81,8 @@ def generators(v_lo, v_hi, diode_mid):
     inner_p = [".subckt pbias vdd"]
     top = [".subckt macro vdd"]
     for name, (vx, diode) in points.items():
-        inner_n.append(f"vx_{name} vx_{name} 0 {vx}")
+        # the 25 uA middle node is a port of the generator, so it lives in the macro
+        (top if name == "hi" else inner_n).append(f"vx_{name} vx_{name} 0 {vx}")
         inner_p.append(f"vx_{name} vdd vx_{name} {vx}")
         top += [f"vgn_{name} vgn_{name} 0 {vx + diode}", f"vcn_{name} vcn_{name} 0 {vx + 9 * UT}",
                 f"vgp_{name} vdd vgp_{name} {vx + diode}", f"vcp_{name} vdd vcp_{name} {vx + 9 * UT}"]

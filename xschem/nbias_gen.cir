@@ -21,9 +21,9 @@ MCGH VGN_HI ENB_HI VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum lengt
 MCCH VCN_HI ENB_HI VSS   VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 
 * 2.5 uA range
-M1M  VGN_MID VGN_MID VX_MID VSS nmos w=48u  l=13u ng=6 ; m = 6 units of M2M
-M2M  VX_MID  VGN_MID VSS    VSS nmos w=8u   l=13u ng=1 ; unit, one tenth of M2H in W/L, 104 um2 for matching
-M3M  VCN_MID VCN_MID VX_MID VSS nmos w=4.5u l=20u ng=3 ; 3 cascode units, long for output resistance
+M1M  VGN_MID VGN_MID VX_MID VSS nmos w=51.2u l=10u ng=8 ; m = 8 units of M2M, IF/IR = 33 for drain resistance
+M2M  VX_MID  VGN_MID VSS    VSS nmos w=6.4u l=10u ng=1 ; unit, IC about 2 at ff_hot, 64 um2, 10 um so the drawn generator keeps its area
+M3M  VCN_MID VCN_MID VX_MID VSS nmos w=18u l=20u ng=3 ; 3 cascode units, density of the bank cascode
 MCGM VGN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 MCCM VCN_MID ENB_MID VSS    VSS nmos w=0.3u l=0.13u ng=1 ; off clamp, minimum length leaks least at 125 C
 

@@ -46,24 +46,24 @@ C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=ENB_HI}
 C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {off clamp, minimum length leaks least at 125 C} 1660 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M1M model=sg13_lv_nmos spiceprefix=X m=1 w=48u l=13u ng=6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M1M model=sg13_lv_nmos spiceprefix=X m=1 w=51.2u l=10u ng=8}
 C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=VX_MID}
 C {lab_pin.sym} 2020 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {m = 6 units of M2M} 2060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2M model=sg13_lv_nmos spiceprefix=X m=1 w=8u l=13u ng=1}
+T {m = 8 units of M2M, IF/IR = 33 for drain resistance} 2060 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2M model=sg13_lv_nmos spiceprefix=X m=1 w=6.4u l=10u ng=1}
 C {lab_pin.sym} 20 170 0 0 {name=l24 sig_type=std_logic lab=VX_MID}
 C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {unit, one tenth of M2H in W/L, 104 um2 for matching} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3M model=sg13_lv_nmos spiceprefix=X m=1 w=4.5u l=20u ng=3}
+T {unit, IC about 2 at ff_hot, 64 um2, 10 um so the drawn generator keeps its area} 60 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3M model=sg13_lv_nmos spiceprefix=X m=1 w=18u l=20u ng=3}
 C {lab_pin.sym} 420 170 0 0 {name=l28 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=VX_MID}
 C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {3 cascode units, long for output resistance} 460 240 0 0 0.15 0.15 {}
+T {3 cascode units, density of the bank cascode} 460 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MCGM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 820 170 0 0 {name=l32 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=ENB_MID}

@@ -45,18 +45,18 @@ C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=EN_HI}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 T {lifts the middle node when off, so the cascode is reverse biased} 860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB0M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB0M model=sg13_lv_nmos spiceprefix=X m=1 w=25.6u l=10u ng=4}
 C {lab_pin.sym} 1220 -30 0 0 {name=l12 sig_type=std_logic lab=NM0}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+T {k = 4 units of M2M, 256 um2} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
 C {lab_pin.sym} 1620 -30 0 0 {name=l16 sig_type=std_logic lab=ISNK0}
 C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=NM0}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 1660 40 0 0 0.15 0.15 {}
+T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MS0M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 30 0 0 {name=l20 sig_type=std_logic lab=NM0}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=EN_MID}
@@ -99,18 +99,18 @@ C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=EN_HI}
 C {lab_pin.sym} 2020 170 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
 T {lifts the middle node when off, so the cascode is reverse biased} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1M model=sg13_lv_nmos spiceprefix=X m=1 w=25.6u l=10u ng=4}
 C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=NM1}
 C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC1M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+T {k = 4 units of M2M, 256 um2} 60 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC1M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=ISNK1}
 C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 420 430 0 0 {name=l54 sig_type=std_logic lab=NM1}
 C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 460 440 0 0 0.15 0.15 {}
+T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 460 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MS1M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 430 0 0 {name=l56 sig_type=std_logic lab=NM1}
 C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=EN_MID}
@@ -153,18 +153,18 @@ C {lab_pin.sym} 780 600 0 1 {name=l81 sig_type=std_logic lab=EN_HI}
 C {lab_pin.sym} 820 570 0 0 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 600 0 0 {name=l83 sig_type=std_logic lab=VDD}
 T {lifts the middle node when off, so the cascode is reverse biased} 860 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MB2M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MB2M model=sg13_lv_nmos spiceprefix=X m=1 w=25.6u l=10u ng=4}
 C {lab_pin.sym} 1220 570 0 0 {name=l84 sig_type=std_logic lab=NM2}
 C {lab_pin.sym} 1180 600 0 1 {name=l85 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 1220 630 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l87 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 1260 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MC2M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+T {k = 4 units of M2M, 256 um2} 1260 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MC2M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
 C {lab_pin.sym} 1620 570 0 0 {name=l88 sig_type=std_logic lab=ISNK2}
 C {lab_pin.sym} 1580 600 0 1 {name=l89 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 1620 630 0 0 {name=l90 sig_type=std_logic lab=NM2}
 C {lab_pin.sym} 1620 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 1660 640 0 0 0.15 0.15 {}
+T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 1660 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MS2M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 630 0 0 {name=l92 sig_type=std_logic lab=NM2}
 C {lab_pin.sym} 1980 600 0 1 {name=l93 sig_type=std_logic lab=EN_MID}
@@ -207,18 +207,18 @@ C {lab_pin.sym} 1980 800 0 1 {name=l117 sig_type=std_logic lab=EN_HI}
 C {lab_pin.sym} 2020 770 0 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 800 0 0 {name=l119 sig_type=std_logic lab=VDD}
 T {lifts the middle node when off, so the cascode is reverse biased} 2060 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MB3M model=sg13_lv_nmos spiceprefix=X m=1 w=32u l=13u ng=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MB3M model=sg13_lv_nmos spiceprefix=X m=1 w=25.6u l=10u ng=4}
 C {lab_pin.sym} 20 970 0 0 {name=l120 sig_type=std_logic lab=NM3}
 C {lab_pin.sym} -20 1000 0 1 {name=l121 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 20 1030 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {k = 4 units of M2M, 416 um2 for 0.8% sigma} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3M model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=20u ng=16}
+T {k = 4 units of M2M, 256 um2} 60 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
 C {lab_pin.sym} 420 970 0 0 {name=l124 sig_type=std_logic lab=ISNK3}
 C {lab_pin.sym} 380 1000 0 1 {name=l125 sig_type=std_logic lab=VCN_MID}
 C {lab_pin.sym} 420 1030 0 0 {name=l126 sig_type=std_logic lab=NM3}
 C {lab_pin.sym} 420 1000 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {16 units of M3M} 460 1040 0 0 0.15 0.15 {}
+T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 460 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MS3M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 1030 0 0 {name=l128 sig_type=std_logic lab=NM3}
 C {lab_pin.sym} 780 1000 0 1 {name=l129 sig_type=std_logic lab=EN_MID}

@@ -22,7 +22,7 @@ MB0H  PH0 VGP_HI  VDD  VDD pmos w=64u  l=1u  ng=4  ; k = 4 units of M2H, IC abou
 MC0H  ISRC0 VCP_HI PH0 VDD pmos w=36u l=0.5u ng=16 ; 16 units of M3H, short to keep drain leakage on the pin low at 125 C
 MS0H  PH0 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB0M  PM0 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
-MC0M  ISRC0 VCP_MID PM0 VDD pmos w=3.6u l=0.5u ng=4  ; 4 units of M3M, half the drain on the pin of the 1u cascode
+MC0M  ISRC0 VCP_MID PM0 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS0M  PM0 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB0L  PL0 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC0L  ISRC0 VCP_LO PL0 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
@@ -34,7 +34,7 @@ MB1H  PH1 VGP_HI  VDD  VDD pmos w=64u  l=1u  ng=4  ; k = 4 units of M2H, IC abou
 MC1H  ISRC1 VCP_HI PH1 VDD pmos w=36u l=0.5u ng=16 ; 16 units of M3H, short to keep drain leakage on the pin low at 125 C
 MS1H  PH1 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB1M  PM1 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
-MC1M  ISRC1 VCP_MID PM1 VDD pmos w=3.6u l=0.5u ng=4  ; 4 units of M3M, half the drain on the pin of the 1u cascode
+MC1M  ISRC1 VCP_MID PM1 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS1M  PM1 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB1L  PL1 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC1L  ISRC1 VCP_LO PL1 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
@@ -46,7 +46,7 @@ MB2H  PH2 VGP_HI  VDD  VDD pmos w=64u  l=1u  ng=4  ; k = 4 units of M2H, IC abou
 MC2H  ISRC2 VCP_HI PH2 VDD pmos w=36u l=0.5u ng=16 ; 16 units of M3H, short to keep drain leakage on the pin low at 125 C
 MS2H  PH2 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB2M  PM2 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
-MC2M  ISRC2 VCP_MID PM2 VDD pmos w=3.6u l=0.5u ng=4  ; 4 units of M3M, half the drain on the pin of the 1u cascode
+MC2M  ISRC2 VCP_MID PM2 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS2M  PM2 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB2L  PL2 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC2L  ISRC2 VCP_LO PL2 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low
@@ -58,7 +58,7 @@ MB3H  PH3 VGP_HI  VDD  VDD pmos w=64u  l=1u  ng=4  ; k = 4 units of M2H, IC abou
 MC3H  ISRC3 VCP_HI PH3 VDD pmos w=36u l=0.5u ng=16 ; 16 units of M3H, short to keep drain leakage on the pin low at 125 C
 MS3H  PH3 ENB_HI  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB3M  PM3 VGP_MID VDD  VDD pmos w=28u  l=4.4u ng=4 ; k = 4 units of M2M, 123 um2 for 0.8% sigma
-MC3M  ISRC3 VCP_MID PM3 VDD pmos w=3.6u l=0.5u ng=4  ; 4 units of M3M, half the drain on the pin of the 1u cascode
+MC3M  ISRC3 VCP_MID PM3 VDD pmos w=7.2u l=1u ng=16 ; 16 units of M3M, short for the same reason
 MS3M  PM3 ENB_MID VSS  VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle node down when off, minimum length leaks least at 125 C
 MB3L  PL3 VGP_LO  VDD  VDD pmos w=8u l=5u ng=4 ; k = 4 units of M2L
 MC3L  ISRC3 VCP_LO PL3 VDD pmos w=7.2u l=2.5u ng=16 ; 16 units of M3L, short to keep drain leakage on the pin low

@@ -44,12 +44,12 @@ C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_pmos spiceprefix=X m=1 w=3.6u l=0.5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 1620 30 0 0 {name=l16 sig_type=std_logic lab=ISRC0}
 C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 1620 -30 0 0 {name=l18 sig_type=std_logic lab=PM0}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {4 units of M3M, half the drain on the pin of the 1u cascode} 1660 40 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS0M model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=PM0}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=ENB_MID}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 380 400 0 1 {name=l51 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 400 0 0 {name=l53 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 460 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MC1M model=sg13_lv_pmos spiceprefix=X m=1 w=3.6u l=0.5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MC1M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 820 430 0 0 {name=l54 sig_type=std_logic lab=ISRC1}
 C {lab_pin.sym} 780 400 0 1 {name=l55 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 820 370 0 0 {name=l56 sig_type=std_logic lab=PM1}
 C {lab_pin.sym} 820 400 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {4 units of M3M, half the drain on the pin of the 1u cascode} 860 440 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 860 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MS1M model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 1220 370 0 0 {name=l58 sig_type=std_logic lab=PM1}
 C {lab_pin.sym} 1180 400 0 1 {name=l59 sig_type=std_logic lab=ENB_MID}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 1980 600 0 1 {name=l89 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 2020 570 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 600 0 0 {name=l91 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 2060 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MC2M model=sg13_lv_pmos spiceprefix=X m=1 w=3.6u l=0.5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MC2M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 20 830 0 0 {name=l92 sig_type=std_logic lab=ISRC2}
 C {lab_pin.sym} -20 800 0 1 {name=l93 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 20 770 0 0 {name=l94 sig_type=std_logic lab=PM2}
 C {lab_pin.sym} 20 800 0 0 {name=l95 sig_type=std_logic lab=VDD}
-T {4 units of M3M, half the drain on the pin of the 1u cascode} 60 840 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 60 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2M model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 420 770 0 0 {name=l96 sig_type=std_logic lab=PM2}
 C {lab_pin.sym} 380 800 0 1 {name=l97 sig_type=std_logic lab=ENB_MID}
@@ -218,12 +218,12 @@ C {lab_pin.sym} 1180 1000 0 1 {name=l127 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 1220 970 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1000 0 0 {name=l129 sig_type=std_logic lab=VDD}
 T {k = 4 units of M2M, 123 um2 for 0.8% sigma} 1260 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MC3M model=sg13_lv_pmos spiceprefix=X m=1 w=3.6u l=0.5u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MC3M model=sg13_lv_pmos spiceprefix=X m=1 w=7.2u l=1u ng=16}
 C {lab_pin.sym} 1620 1030 0 0 {name=l130 sig_type=std_logic lab=ISRC3}
 C {lab_pin.sym} 1580 1000 0 1 {name=l131 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 1620 970 0 0 {name=l132 sig_type=std_logic lab=PM3}
 C {lab_pin.sym} 1620 1000 0 0 {name=l133 sig_type=std_logic lab=VDD}
-T {4 units of M3M, half the drain on the pin of the 1u cascode} 1660 1040 0 0 0.15 0.15 {}
+T {16 units of M3M, short for the same reason} 1660 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MS3M model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
 C {lab_pin.sym} 2020 970 0 0 {name=l134 sig_type=std_logic lab=PM3}
 C {lab_pin.sym} 1980 1000 0 1 {name=l135 sig_type=std_logic lab=ENB_MID}

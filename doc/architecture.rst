@@ -37,20 +37,22 @@ ISRC[3:0]  output    cascoded PMOS sources, Iu each out of the pin
 3. Generator and output segments
 ================================
 
-A generator segment holds M2 (one unit), M1 (m = 6 units of M2, diode connected
+A generator segment holds M2 (one unit), M1 (m units of M2, diode connected
 above M2 and fed with Ib/n) and M3 (three cascode units, diode connected, fed
-with Ib), with n = 3. Then IF/IR of M2 is 1 + m(1 + n) = 25 at any current. An
-output segment holds a bottom device of k = 4 units of M2 and a cascode of 16
-cascode units, so Iu = 16 Ib/3 and each generator segment draws Iu/4. The unit
-sizes are listed below (W/L in um).
+with Ib), with n = 3. Then IF/IR of M2 is 1 + m(1 + n) at any current. The
+25 uA segment uses m = 6 (IF/IR = 25). The 2.5 uA and 0.25 uA segments use
+m = 8 (IF/IR = 33), because their sink bottom devices need more drain
+resistance at 125 C. An output segment holds a bottom device of k = 4 units of
+M2 and a cascode of 16 cascode units, so Iu = 16 Ib/3 and each generator
+segment draws Iu/4. The unit sizes are listed below (W/L in um).
 
 ======== ============= ============== ============== ==============
 Range    NMOS M2 unit  NMOS cascode   PMOS M2 unit   PMOS cascode
 ======== ============= ============== ============== ==============
 25 uA    6/1           15/10, sink    16/1           2.25/0.5
                        4.8/3.2
-2.5 uA   8/13          1.5/20         7/4.4          0.45/1
-0.25 uA  0.6/10        0.3/20         2/5            0.45/2.5
+2.5 uA   6.4/10        6/20           7/4.4          0.45/1
+0.25 uA  0.6/10        1/16           2/5            0.45/2.5
 ======== ============= ============== ============== ==============
 
 An idle generator segment has its two gate lines clamped to its own rail. An
@@ -105,9 +107,29 @@ A two-stage Miller OTA with a PMOS input pair drives an NMOS follower over the
 rhigh resistor. The OTA tail, its second stage and the IMST copy mirror the
 master PMOS diode, so the converter is self-biased. A start-up injector pulls
 the master PMOS gate down while the follower gate is low and is turned off once
-it rises. Compensation is 0.49 pF of cmim with a 45 kohm rhigh nulling resistor.
+it rises. The injector is a 0.15/160 NMOS, so with VREF held at 0 V its own
+drain current stays below 0.25 uA (10% of the master current) at every corner.
+Compensation is 0.49 pF of cmim with a 45 kohm rhigh nulling resistor.
 
-6. Budgets
+6. Drawn core
+=============
+
+The NMOS generator (nbias_gen), the sink bank (nsink_bank) and the sink booster
+(sink_boost) are drawn by layout/draw_core.py from the kit's PCells, one PCell
+per unit, with sizes read from the leaf netlists. Every device is split into
+one-finger units. Units of the same size share a row in common-centroid order
+(the four sinks of a range as A B C D D C B A, the generator's M2 inside its
+M1 units) with a dummy at each row end. Each row lies between two substrate or
+well tie strips, so no N+ area is more than about 9 um from a tie. PMOS rows
+sit in n-wells of their own beside the NMOS rows. Each terminal rises on a
+Metal2 strap at its own x to one Metal3 track per net, so no router is needed
+and a via at a crossing is the only join. Every port is labelled on its Metal3
+track in the top cell. The generator's units cannot share rows with the bank's
+because the two are separate cells, and they are drawn with the same unit
+sizes and orientation. Magic extracts capacitance only, and every bench of the
+macro simulates the three cells from their extracted netlists.
+
+7. Budgets
 ==========
 
 The quiescent current at tt on the 2.5 uA range, outputs excluded, is budgeted

@@ -2,8 +2,10 @@
 Essmir design notes
 ====================
 
-Each note records a design failure met while building the first cut, its
-cause and its fix. Figures are from schematic simulations at the corner named.
+Each note records a design failure, its cause and its fix. Each figure names
+the corner and says whether the blocks were simulated from schematics or from
+extracted layouts. Figures of trial sizes come from signoff sim runs on
+uncommitted edits and are marked as trials.
 
 1. Sink output resistance
 =========================
@@ -148,3 +150,122 @@ rather than its slope. At ff_hot the 25 uA sink loses 0.02% at 0.3 V in the
 function bench, down from 1.33%. A 40-seed Monte Carlo of the macro at tt with
 the kit's mismatch library gave a booster offset sigma of 1.06 mV and a mean of
 0.69 mV.
+
+13. The 0.25 uA sink segment
+============================
+
+The 0.25 uA sink read 315 mV of compliance at ff_hot and 272.5 mV at ss_hot
+(schematic) against 250 mV. A probe at ff_hot showed where the 1% goes. The
+middle node sits at V = 0.155 V (4.5 UT) and moves 6 mV as the pin goes from
+0.65 V to 0.3 V (cascode gain 57). The bottom device at IC 2 then loses 0.85%,
+because at that drain voltage its drain resistance is 1.65 Mohm, about a
+quarter of the ideal UT/IR. Below 0.3 V the idle 25 uA cascode adds a leak
+that grows as exp(-Vpin/(n UT)), 4 nA at a 0.25 V pin for the 240u/10u first
+cut.
+
+The trials below were run at ff_hot, ss_hot and tt on the schematic with the
+25 uA cascode shrunk to 12.8u/3.2u to remove that leak.
+
+================================================ ========= ========= =========
+Trial                                            ff_hot    ss_hot    tt
+================================================ ========= ========= =========
+First cut, with the 240u/10u 25 uA cascode       315 mV    272.5 mV
+Cascode 16u/16u (IC 0.5)                         287.5 mV  247.5 mV  200 mV
+Bottom and generator at IC 0.75, cascode 16u/16u 350 mV    250 mV    202.5 mV
+Bottom L = 20 um at the same W/L                 287.5 mV  247.5 mV  200 mV
+m = 3 (IF/IR = 13)                               355 mV    280 mV    307.5 mV
+m = 8 (IF/IR = 33)                               277.5 mV  240 mV    187.5 mV
+m = 12 (IF/IR = 49)                              270 mV    232.5 mV
+m = 16 (IF/IR = 65)                              267.5 mV  230 mV
+================================================ ========= ========= =========
+
+The lower inversion level that the plan asked for made the knee worse,
+because the generator's M1 then has only 0.72 UT of drain voltage (note 15)
+and V falls to 3.28 UT, which lowers the bottom device's drain resistance. The
+segment now has the 16u/16u cascode and m = 8. m = 12 made the drawn
+generator wider than its area row, and gave only 7.5 mV more.
+
+14. The 2.5 uA sink segment
+===========================
+
+Once the 25 uA sinks were boosted, the function bench at ff_hot read 2.06%
+from the 2.5 uA sink, not the 25 uA one (bank extracted, booster schematic).
+Its 24u/20u cascode ran at IC 4, and a trial compliance sweep of that range
+gave 345 mV at ff_hot with 11.7 Mohm of output resistance. A probe showed the
+same split as in note 13: the middle node moves 6.5 mV over the sweep and the
+bottom device has 0.16 Mohm of drain resistance, a quarter of the ideal. The
+cascode is now 96u/20u (IC 1) and the generator uses m = 8. The units are
+6.4u/10u instead of 8u/13u so that the drawn generator keeps its area row,
+which leaves 256 um2 per sink bottom and raises the sink mismatch sigma from
+0.45% to 0.67% (40 samples, schematic, tt). The trial sweep gives 295 mV at
+ff_hot, 252.5 mV at ss_hot and 195 mV at tt, and the function bench reads
+1.04% for this output at ff_hot (extracted). Trials with m = 16 reached 0.93%
+but made the generator 17,980 um2 against its 16,000 um2 row. A denser M3 that
+lifts the middle node by 0.5 UT gave 0.95% but moved the output 6% from VREF/R.
+
+15. Drain voltage of the generator's M1
+=======================================
+
+M1 of the NMOS generator has 1.07 UT of drain voltage at ff_hot on the 2.5 uA
+segment and 0.72 to 1.39 UT on the 0.25 uA one, against the project's 4 UT.
+M1 is diode connected, so its drain voltage is VG - V. With M1 at IC2/24, this
+is about VT0 + (n - 1)V + n UT ln(IC2/24), and with VT0 near 0.12 V at ff_hot
+it stays near 1 UT. A lower inversion level lowers it further. Three sizes
+were tried: the first cut (1.07 UT), the 0.25 uA segment at IC 0.75
+(0.72 UT), and 5 um units where the threshold peaks (0.135 V against 0.118 V
+at 20 um), which gave 1.15 and 1.69 UT. A level shift between M1's drain and
+the gate line was analysed and not built. A resistor carrying a current Ik
+from a matched sink needs Ik R of about 0.15 V, and with Ik equal to Ib/n the
+gate line's 17 pF on the 2.5 uA range puts a pole below the loop's unity gain
+unless Ik is many times Ib/n, which moves the output by the mismatch of Ik
+over I2. A source follower shifts by its own threshold, which is largest at
+ss_cold where no shift is needed and leaves too little headroom for the
+scaler's feed at 1.08 V. The middle node V stays at 3.2 UT or more at every
+corner, so the ratio of the bottom devices holds. The row stays open as out of
+reach after three recorded attempts.
+
+16. Start-up injector bound
+===========================
+
+With VREF held at 0 V the 0.15/4 injector drew 1.15 uA at ss_cold, 2.62 uA at
+tt and 5.97 uA at ff_cold, and every output carried most of its nominal
+current. The injector is now 0.15/160. The startup_bound bench holds VREF at
+0 V after a 10 us supply ramp and reads its drain current, 1.96 nA at ss_cold,
+69 nA at tt and 141 nA at ff_cold (schematic), with the follower's own leakage
+beside it (351 nA at ff_hot). The converter still starts from the ramp within
+10.4 us and from the held zero-current state within 2.3 us at ss_cold.
+
+17. Operating point of the held start-up bench
+==============================================
+
+At ss_cold the held start-up bench found no operating point. Dynamic and true
+gmin stepping and source stepping failed, and ngspice fell back to a transient
+operating point. With the converter held off, the bias lines carry only
+femtoampere leakage at -40 C, so the matrix is nearly singular. The bench now
+sets rshunt = 1e12, which adds at most 1.3 pA to any node, and the first gmin
+stepping converges at every corner.
+
+18. Off-state leakage on the source pins
+========================================
+
+With code 11 every source pin still carries 3.80 nA at ff_hot at mid-rail
+(schematic), against 2.5 nA. It is drain junction leakage of the three PMOS
+cascodes on each pin, 50.4 um of drain in all, and it halves with the pin at
+0.3 V from VDD. Three attempts are recorded below, all at ff_hot.
+
+========================================================= ========= ===========================
+Attempt                                                   Off       Cost
+========================================================= ========= ===========================
+First cut, long cascodes                                  13.9 nA
+Cascodes shortened to 0.5, 1 and 2.5 um                   3.80 nA
+2.5 uA cascodes 3.6u/0.5u                                  3.55 nA   2.5 uA source 1.20% at ff_cold
+Also 0.25 uA cascodes 2u/0.7u and 25 uA cascode ng = 8    3.20 nA   0.25 uA source 252.5 mV
+25 uA cascode 48u/0.5u for source compliance margin       4.48 nA   (280 mV instead of 295 mV)
+========================================================= ========= ===========================
+
+The 25 uA cascode's 36 um of drain is set by its knee, so the source
+compliance at 25 uA and the off-state current trade against each other. A
+series switch at the pin would add a junction of the same width. The row stays
+open as out of reach with 3.80 nA at ff_hot, and the 25 uA source keeps
+295 mV of compliance at ff_hot, exactly 5 mV inside its row.
+

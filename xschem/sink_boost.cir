@@ -27,8 +27,8 @@ MC1  VCB  VBC    F1   VSS  nmos w=2u   l=1u   ng=1 ; wide, so its VGS is small a
 MC2  P    VBC    F2   VSS  nmos w=2u   l=1u   ng=1 ; matched to MC1
 
 * output mirror
-MP1  P    P      VDD  VDD  pmos w=1u   l=10u  ng=1 ; long for output resistance and low offset
-MP2  VCB  P      VDD  VDD  pmos w=1u   l=10u  ng=1 ; matched to MP1
+MP1  P    P      VDD  VDD  pmos w=2u   l=2u   ng=1 ; short, so the mirror pole stays well above the loop unity gain
+MP2  VCB  P      VDD  VDD  pmos w=2u   l=2u   ng=1 ; matched to MP1
 
 * off clamps
 MCL  VCB  ENB_HI VSS  VSS  nmos w=0.3u l=0.13u ng=1 ; holds the cascode gate at VSS, minimum length leaks least at 125 C

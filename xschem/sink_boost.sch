@@ -78,13 +78,13 @@ C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {matched to MC1} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X m=1 w=1u l=10u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=2u ng=1}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=P}
 C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=P}
 C {lab_pin.sym} 2020 170 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
-T {long for output resistance and low offset} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X m=1 w=1u l=10u ng=1}
+T {short, so the mirror pole stays well above the loop unity gain} 2060 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=2u ng=1}
 C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=VDD}

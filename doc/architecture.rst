@@ -68,21 +68,22 @@ node VX_HI by driving the cascode gate, so the output resistance is
 r_b gm_c ro_c (1 + A). The booster is a folded cascode with a PMOS input pair
 and a PMOS mirror output. Its tail and bias legs mirror VGP_HI, so it is off
 whenever the 25 uA range is, and a clamp driven by ENB_HI then holds the
-cascode gate at VSS. The booster's figures, simulated in the macro with the
-bank extracted, are listed below.
+cascode gate at VSS. The booster's figures, with the bank and the boosters
+simulated from their extracted layouts (boost and boost_cell benches, commit
+named in the README's results), are listed below.
 
 ============================== ============ ============ ============ ============ ============
 Figure                         tt           ss_cold      ss_hot       ff_hot       ff_cold
 ============================== ============ ============ ============ ============ ============
-Gain A (dB)                    50.4         51.7         51.4         46.7         48.2
-Loop phase margin (deg)        72.0         70.0         74.5         74.0         69.4
-Loop unity gain (MHz)          0.49         0.44         0.32         0.53         0.80
-Supply current (uA)            0.40         0.25         0.33         0.72         0.63
-Cascode gate at mid-rail (V)   0.39         0.42         0.41         0.38         0.37
+Loop phase margin (deg)        71.7         66.6         71.2         75.9         72.9
+Loop unity gain (MHz)          0.49         0.43         0.31         0.53         0.82
+Loop DC gain (dB)              47.9         49.7         48.2         41.9         45.5
+Supply current (uA)            0.37         0.22         0.31         0.68         0.57
 ============================== ============ ============ ============ ============ ============
 
-The offset sigma at tt is 1.06 mV over 40 samples of the kit's mismatch model.
-The output swings to within 10 mV of VDD at ss_cold and to 0.99 V at ff_hot.
+The offset sigma at tt is 1.52 mV over 40 seeds of the kit's mismatch model,
+from a deck outside CI with the booster extracted. The output swings to within
+10 mV of VDD at ss_cold and to 0.99 V at ff_hot (booster schematic).
 
 4. Range scaler
 ===============

@@ -142,14 +142,21 @@ compensation capacitor is needed. Two more clamps tie the folding nodes to VSS
 when the booster is off, because the operating point of the bias_points bench
 at ss_cold failed on those floating nodes and ended in a wrong state.
 
-With the bank extracted, the boost bench gives a phase margin of 69.4 deg at
-ff_cold, the worst corner, and 74.0 deg at ff_hot. The compliance_25u bench
-gives 172.5 mV and 93 Mohm at ff_hot, and 90 to 150 mV and 232 to 540 Mohm at
-the other corners. The knee is now V plus the triode drop of the cascode
-rather than its slope. At ff_hot the 25 uA sink loses 0.02% at 0.3 V in the
-function bench, down from 1.33%. A 40-seed Monte Carlo of the macro at tt with
-the kit's mismatch library gave a booster offset sigma of 1.06 mV and a mean of
-0.69 mV.
+With the bank extracted and the booster on its schematic, the boost bench gave
+a phase margin of 69.4 deg at ff_cold, the worst corner, and the
+compliance_25u bench 172.5 mV and 93 Mohm at ff_hot. The knee is now V plus
+the triode drop of the cascode rather than its slope, and at ff_hot the 25 uA
+sink loses 0.02% at 0.3 V in the function bench, down from 1.33%. A 40-seed
+Monte Carlo of the macro at tt (a deck outside CI with the kit's mismatch
+library) gave a booster offset sigma of 1.06 mV.
+
+Once the booster was drawn and extracted, the phase margin at ss_cold fell to
+56.7 deg, 1.7 deg above the row. The wiring of the long drawn cell loads the
+gate of the 1u/10u output mirror, whose pole then sat near twice the loop's
+unity gain. The mirror is now 2u/2u, which gives 66.6 deg at ss_cold and 71 to
+76 deg at the other corners (extracted). The same Monte Carlo with the booster
+extracted gives an offset sigma of 1.52 mV, inside the 2 mV budget. The
+compliance_25u bench then gives 172.5 mV and 88 Mohm at ff_hot (extracted).
 
 13. The 0.25 uA sink segment
 ============================

@@ -276,3 +276,28 @@ series switch at the pin would add a junction of the same width. The row stays
 open as out of reach with 3.80 nA at ff_hot, and the 25 uA source keeps
 295 mV of compliance at ff_hot, exactly 5 mV inside its row.
 
+
+19. Extraction of the drawn core
+================================
+
+The generator, the bank and the boosters are simulated from Magic's
+capacitance-only extraction. The table below compares the sink figures of the
+same commit with those three cells extracted and on their schematics.
+
+=================================== ========= ========= ========= =========
+Figure                              Corner    Schematic Extracted Shift
+=================================== ========= ========= ========= =========
+function (worst output at 0.3 V)    tt        0.530%    0.574%    +0.044
+function                            ff_hot    1.041%    1.078%    +0.037
+function                            ss_hot    0.690%    0.759%    +0.069
+sink_compliance_25u                 ff_hot    172.5 mV  172.5 mV  0
+sink_rout                           ff_hot    83.0 Mohm 88.1 Mohm +6%
+sink_compliance_250n                ff_hot    295 mV    292.5 mV  -2.5 mV
+sink_compliance_250n                ss_hot    250 mV    250 mV    0
+=================================== ========= ========= ========= =========
+
+The extracted sink pins carry 0.7 to 1.2 pF of wiring, because every Metal3
+track of a net runs the full width of its rows, and each one-finger unit has
+its own drain, so the drain area on a pin is larger than the schematic's
+shared fingers. Neither moves a sink row by more than 0.07 points or 2.5 mV.
+The booster's phase margin moved most (note 12).

@@ -34,3 +34,4 @@ MP2  VCB  P      VDD  VDD  pmos w=2u   l=2u   ng=1 ; matched to MP1
 MCL  VCB  ENB_HI VSS  VSS  nmos w=0.3u l=0.13u ng=1 ; holds the cascode gate at VSS, minimum length leaks least at 125 C
 MF1  F1   ENB_HI VSS  VSS  nmos w=0.3u l=0.13u ng=1 ; ties the folding node down when off, else it floats and the operating point fails at ss_cold
 MF2  F2   ENB_HI VSS  VSS  nmos w=0.3u l=0.13u ng=1 ; as MF1
+MFT  TAIL ENB_HI VSS  VSS  nmos w=0.3u l=0.13u ng=1 ; ties the tail and the pair's n-well down when off, for the same reason

@@ -108,3 +108,9 @@ C {lab_pin.sym} 1180 400 0 1 {name=l61 sig_type=std_logic lab=ENB_HI}
 C {lab_pin.sym} 1220 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {as MF1} 1260 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MFT model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 1620 370 0 0 {name=l64 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=ENB_HI}
+C {lab_pin.sym} 1620 430 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {ties the tail and the pair's n-well down when off, for the same reason} 1660 440 0 0 0.15 0.15 {}

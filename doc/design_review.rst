@@ -109,24 +109,27 @@ feeds. The table below keeps the findings in the same form.
        1.96 Mohm at tt. Resizing reaches 5.3 Mohm at tt only with IF/IR = 97
        and still 1.75 Mohm at ff_hot.
      - high
-     - None yet. A gain-boosted cascode holding each middle node at the
-       generator's own node is the planned fix. It is a new feedback loop and
-       will need its own stability bench.
-     - Row sink_rout at all five corners (open, listed).
+     - A booster per 25 uA sink (sink_boost) holds each middle node at the
+       generator's own node, with a 76.8u/3.2u cascode. 88 Mohm at ff_hot
+       (extracted).
+     - Row sink_rout at all five corners (met), row boost_phase_margin for
+       the new loop (met, 66.8 deg at ss_cold).
    * - 9
      - The 25 uA sink reads 1.29% low at 0.3 V at ff_hot, 0.69% from output
        resistance and 0.6% from the knee.
      - high
-     - The gain-boosted cascode of finding 8.
-     - Rows function and sink_compliance_25u (open at ff_hot, listed).
+     - The booster of finding 8. The 25 uA sink now loses 0.02% at ff_hot and
+       its compliance is 172.5 mV.
+     - Rows function (25 uA outputs met, row open from the other ranges,
+       finding 13) and sink_compliance_25u (met, stretch row met).
    * - 10
      - The 0.25 uA outputs miss 1% at 0.25 V at ff_hot and ss_hot, the sink
        from its knee and output resistance, the source from its knee.
      - high
      - Source: wider 0.25 uA PMOS units (2u/5u), now 232.5 mV at ff_hot.
-       Sink: the gain-boosted cascode of finding 8.
+       Sink: see finding 16.
      - Rows source_compliance_250n (met) and sink_compliance_250n (open at
-       ff_hot and ss_hot, listed).
+       ff_hot, listed).
    * - 11
      - Idle segments leak into the shared pin at 125 C. The idle 25 uA sink
        cascode carries 3.9 nA at a 0.25 V pin, and the 144 um idle source
@@ -134,10 +137,10 @@ feeds. The table below keeps the findings in the same form.
      - high
      - The source cascodes of the 25 uA and 2.5 uA segments are now
        0.5 um and 1 um long, which cuts the pin leakage to 3.8 nA at ff_hot.
-       A short series switch at the pin of the 25 uA segment is the next
-       step.
-     - Rows function_off (open at ff_hot and ss_hot, listed) and
-       sink_compliance_250n.
+       A series switch at the pin would add a junction of the same width.
+       Three attempts are recorded in the design notes.
+     - Rows function_off (open at ff_hot and ss_hot, listed as out of reach
+       with three attempts) and sink_compliance_250n.
    * - 12
      - Long NMOS clamps and switches on nanoampere nodes leak more than short
        ones at ff_hot (13.9 nA for 0.15/1 against 0.84 nA for 0.3/0.13), and
@@ -145,3 +148,89 @@ feeds. The table below keeps the findings in the same form.
      - low
      - Every NMOS clamp and switch on such a node is now 0.3/0.13.
      - Row output_tracking (4.5% at ff_hot, limit 10%).
+
+3. Review of revision 2
+=======================
+
+Revision 2 of the plan added the sink boosters, the start-up bound, the
+lower-inversion 0.25 uA segments and the drawn core. Its review findings are
+listed below with the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With VREF held at 0 V on the 2.5 uA range, every output still carried
+       1.27 to 2.68 uA, because the 0.15/4 start-up injector drew 1.15 to
+       5.97 uA whenever the follower gate was low.
+     - medium
+     - The injector is now 0.15/160. Its drain current with VREF at 0 V is
+       1.96 to 141 nA, and the follower's own leakage (351 nA at ff_hot) is
+       printed beside it.
+     - Project row startup_bound on the startup_bound bench (met at every
+       corner), with rows startup and startup_held (met). The planted fault
+       startup_stuck_on is still caught, at ff_cold.
+   * - 14
+     - Range pins left at mid-rail draw crowbar current through the
+       decoder's input gates.
+     - low
+     - None in the circuit. The datasheet must state that both pins are
+       driven to a rail and give the figure from a run.
+     - Nothing yet. The datasheet's usage notes follow this revision.
+   * - 15
+     - The boosted output resistance budget counted the long cascode. A
+       cascode shrunk tenfold at the same W/L would leave a 20 dB booster
+       below 5 Mohm.
+     - high
+     - The cascode was sized first (76.8u/3.2u, gm ro of 36.8 at ff_hot),
+       then the booster, a folded cascode with 41.9 to 49.7 dB of loop gain.
+       (1 + A) gm ro is far above 330 at every corner.
+     - Row sink_rout on the extracted bank and boosters (88 Mohm at ff_hot,
+       met), and the booster's gain, offset and current in the design notes
+       with their runs.
+   * - 16
+     - The 0.25 uA sink compliance is set by its own segment, 315 mV at
+       ff_hot and 272.5 mV at ss_hot against 250 mV.
+     - high
+     - The lower inversion level that the plan asked for made it worse
+       (350 mV), because the generator's M1 then loses its drain voltage
+       and V falls. The segment now has a 16u/16u cascode at IC 0.5 and
+       m = 8, which gives 292.5 mV at ff_hot and 250 mV at ss_hot
+       (extracted). The generator's M1 keeps 1.16 UT at ff_hot, not the
+       3 UT the plan asked for.
+     - Rows sink_compliance_250n and nbias_diode_saturation (open at
+       ff_hot, listed with three recorded attempts as out of reach).
+   * - 17
+     - The crossings missed the function row (1.80% at ss, 125 C, 1.08 V
+       with bcs passives, 1.79% at ff, 125 C, 1.08 V).
+     - medium
+     - The fixes of findings 15 and 16, and the 2.5 uA sink cascode at IC 1
+       (design note 14).
+     - make crossings writes runs/crossings.md at the four crossings. The
+       function row is met at all four. The rows missed there
+       (function_off, sink_compliance_250n, nbias_diode_saturation at
+       ff_hot with 1.08 V and at ss, 125 C with bcs passives) are the rows
+       already open at the corners, and they are listed in
+       signoff/pending.
+   * - 18
+     - The error model cannot follow the boosted knee.
+     - medium
+     - The model is built in the work that follows this revision.
+     - Nothing yet. Row model_compliance is listed as not built.
+   * - 19
+     - A schematic booster would carry the extracted sink rows.
+     - medium
+     - The boosters are drawn by the same script as the bank and extracted.
+       Every bench of the macro simulates nbias_gen, nsink_bank and
+       sink_boost from their extracted layouts.
+     - The analog configurations nbias_gen, nsink_bank and sink_boost (DRC,
+       LVS and extraction, all passing), and the sink rows in the macro
+       configuration. The planted layout fault track_pitch_halved is caught
+       by LVS.
+

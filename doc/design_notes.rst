@@ -191,6 +191,10 @@ because the generator's M1 then has only 0.72 UT of drain voltage (note 15)
 and V falls to 3.28 UT, which lowers the bottom device's drain resistance. The
 segment now has the 16u/16u cascode and m = 8. m = 12 made the drawn
 generator wider than its area row, and gave only 7.5 mV more.
+A 19.2u/3.2u 25 uA cascode, a quarter of the drawn one, cuts the idle leak and
+took the function bench at ff_hot from 1.078% to 1.033% (extracted), but the
+smaller gate capacitance moved the booster's dominant pole up and left
+39.5 deg of phase margin at ss_cold, so it was not kept.
 
 14. The 2.5 uA sink segment
 ===========================

@@ -8,76 +8,125 @@ sinks and four cascoded PMOS sources. Every device is sg13_lv, the supply is
 1.08 to 1.32 V and the temperature range is -40 to 125 C.
 
 Each range has its own generator segment and its own segment in every output,
-sized to the same inversion level, so the generators keep their fixed IF/IR at
-every current. The segments of the ranges not selected are held off, with the
-middle node of each idle output segment lifted to the opposite rail.
+so the generators keep their fixed IF/IR at every current. The segments of the
+ranges not selected are held off, with the middle node of each idle output
+segment lifted to the opposite rail. On the 25 uA range each sink has a
+booster amplifier (sink_boost) that holds its middle node at the generator's
+own middle node VX_HI by driving the sink's cascode gate. The NMOS generator,
+the sink bank and the boosters are drawn from the kit's PCells by
+`layout/draw_core.py`, and every bench simulates them from their extracted
+layouts.
 
 ```
             +--------+  IMST   +--------------+ feeds per range +-----------+ VGN,VCN x3 +------------+
  VREF ----->|  vtoi  |-------->| range_scaler |---------------->| nbias_gen |----------->| nsink_bank |--> ISNK[3:0]
-            +--------+  2.5uA  |              |---------------->| pbias_gen |----------->| psrc_bank  |--> ISRC[3:0]
-                               +--------------+                 +-----------+ VGP,VCP x3 +------------+
- RNG[1:0] -->[range_decoder]--> EN_LO EN_MID EN_HI and complements, to scaler, generators and banks
+            +--------+  2.5uA  |              |                 +-----------+            +------------+
+                               |              |                   VX_HI |            NH[3:0] |  ^ VCB[3:0]
+                               |              |                         v                    v  |
+                               |              |                    +--------------------------------+
+                               |              |      VGP_HI ------>| sink_boost x4 (25 uA range)    |
+                               |              |   (from pbias_gen) +--------------------------------+
+                               |              |---------------->+-----------+ VGP,VCP x3 +------------+
+                               +--------------+                 | pbias_gen |----------->| psrc_bank  |--> ISRC[3:0]
+                                                                +-----------+            +------------+
+ RNG[1:0] -->[range_decoder]--> EN_LO EN_MID EN_HI and complements, to scaler, generators, banks and boosters
 ```
 
 ## 1. Results
 
-The table below is `spec/table.md` of `signoff run signoff/essmir.toml` on
-commit 2465af0 (first cut, all blocks simulated from their schematics with
-estimated wire loads; nothing is drawn or extracted yet). Binding rows marked missed
-are listed with their reasons in `signoff/pending`.
+The table below is taken from `spec/table.md` of `signoff run
+signoff/essmir.toml` in `make test` on commit 399d924. The column Netlist says
+how the blocks were simulated. "Extracted core" means that nbias_gen,
+nsink_bank and sink_boost were simulated from Magic's capacitance-only
+extraction of their drawn layouts and the other blocks from their schematics,
+with estimated wire loads between blocks. "Schematic" rows simulate only the
+V-to-I converter, which is not drawn yet. signoff prints every row of this
+configuration as "on the schematic" because some blocks are not drawn. Rows
+marked missed are listed with their reasons and recorded attempts in
+`signoff/pending`; the configuration ends SIGNOFF OPEN.
 
-| Row | Limit | Worst | Unit | Where | Status |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.574 | % | tt | extracted core | met |
+| Worst output error at 0.3 V from rail, three ranges | at most 1 | 1.078 | % | ff_hot | extracted core | missed |
+| Worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.69 | % | tt | extracted core | met |
+| Largest output current with the scaler off (code 11) | at most 2.5 | 3.80 | nA | ff_hot | extracted core | missed |
+| Ratio of the 25 uA range to the 0.25 uA range (stretch) | 97 to 103 | 97.41 | | ss_hot | extracted core | met |
+| Sink compliance, 25 uA range | at most 300 | 172.5 | mV | ff_hot | extracted core | met |
+| Source compliance, 25 uA range | at most 300 | 295 | mV | ff_hot | extracted core | met |
+| Sink compliance, 0.25 uA range | at most 250 | 292.5 | mV | ff_hot | extracted core | missed |
+| Source compliance, 0.25 uA range | at most 250 | 232.5 | mV | ff_hot | extracted core | met |
+| Sink output resistance at mid-rail, 25 uA range | at least 5 | 87.8 | Mohm | ff_hot | extracted core | met |
+| Sink compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 172.5 | mV | ff_hot | extracted core | met |
+| Source compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 295 | mV | ff_hot | extracted core | missed |
+| Sink mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.667 | % | tt | extracted core | met |
+| Source mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.390 | % | tt | extracted core | met |
+| V-to-I loop phase margin | at least 55 | 68.5 | deg | ff_hot | schematic | met |
+| Sink booster loop phase margin | at least 55 | 66.8 | deg | ss_cold | extracted core | met |
+| Master current to 90% from a 10 us supply ramp | at most 20 | 10.4 | us | ss_cold | schematic | met |
+| Supply current less outputs, 2.5 uA range | at most 35 | 14.1 | uA | tt | extracted core | met |
+| EKV model compliance against transistors | at most 30 | | mV | | | not built |
+| Decoder bench failures, unknown outputs after power-up | at most 0 | 0, 0 | | | RTL | met |
+| Decoder setup and hold slack, 5% derate | at least 0 | 5.10, 0.258 | ns | | routed | met |
+| Decoder detailed-route violations | at most 0 | 0 | | | routed | met |
+
+The project adds rows of its own at every corner, listed below.
+
+| Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.762 | % | tt | met on the schematic |
-| Worst output error at 0.3 V from rail, three ranges | at most 1 | 2.08 | % | ff_hot | missed on the schematic |
-| Worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.47 | % | tt | met on the schematic |
-| Largest output current with the scaler off (code 11) | at most 2.5 | 3.80 | nA | ff_hot | missed on the schematic |
-| Ratio of the 25 uA range to the 0.25 uA range (stretch) | 97 to 103 | 97.41 | | ss_hot | met on the schematic |
-| Sink compliance, 25 uA range | at most 300 | 322.5 | mV | ff_hot | missed on the schematic |
-| Source compliance, 25 uA range | at most 300 | 295 | mV | ff_hot | met on the schematic |
-| Sink compliance, 0.25 uA range | at most 250 | 315 | mV | ff_hot | missed on the schematic |
-| Source compliance, 0.25 uA range | at most 250 | 232.5 | mV | ff_hot | met on the schematic |
-| Sink output resistance at mid-rail, 25 uA range | at least 5 | 1.20 | Mohm | ff_hot | missed on the schematic |
-| Sink compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 322.5 | mV | ff_hot | missed on the schematic |
-| Source compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 295 | mV | ff_hot | missed on the schematic |
-| Sink mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.451 | % | tt | met on the schematic |
-| Source mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.336 | % | tt | met on the schematic |
-| V-to-I loop phase margin | at least 55 | 68.6 | deg | ff_hot | met on the schematic |
-| Master current to 90% from a 10 us supply ramp | at most 20 | 7.72 | us | ss_cold | met on the schematic |
-| Supply current less outputs, 2.5 uA range | at most 35 | 14.1 | uA | tt | met on the schematic |
-| EKV model compliance against transistors | at most 30 | | mV | | not built |
-| Decoder bench failures, unknown outputs after power-up | at most 0 | 0, 0 | | | met |
-| Decoder setup and hold slack, 5% derate | at least 0 | 5.10, 0.258 | ns | | met |
-| Decoder detailed-route violations | at most 0 | 0 | | | met |
+| Output current against VREF/R of a replica rhigh | at most 10% | 4.35% | ff_hot | extracted core | met |
+| Change between two readings 50 us apart | at most 0.1% | 0.00012% | ss_cold | extracted core | met |
+| NMOS generator middle node | at least 3.22 UT | 4.34 UT | ss_hot | extracted core | met |
+| PMOS generator middle node | at least 3.22 UT | 3.74 UT | ss_hot | extracted core | met |
+| NMOS generator M1 and M3 drain voltage | at least 4 UT | 0.97 UT | ff_hot | extracted core | missed |
+| PMOS generator M1 and M3 drain voltage | at least 4 UT | 4.17 UT | ff_hot | extracted core | met |
+| Start-up from the held zero-current state | at most 20 us | 5.50 us | ss_cold | extracted core | met |
+| Start-up injector current with VREF at 0 V | at most 250 nA | 141 nA | ff_cold | schematic | met |
+| Start-up branch current once running | at most 100 nA | 19.3 nA | ff_hot | schematic | met |
 
-The project adds rows of its own at every corner: output current against
-VREF/R of a replica rhigh (worst 4.5% at ff_hot, limit 10%), settling between
-two readings 50 us apart (limit 0.1%), the start-up branch current once running
-(worst 27 nA at ff_hot, limit 100 nA), the start-up time from a clamped
-zero-current state (limit 20 us), and the middle node and diode drain
-voltage of both generators in thermal voltages.
+The drawn cells have configurations of their own (`signoff/nbias_gen.toml`,
+`signoff/nsink_bank.toml`, `signoff/sink_boost.toml`), each with DRC, LVS,
+extraction and one row on the block alone. All three end SIGNOFF PASS on the
+same commit. The table below lists them.
+
+| Cell | Area | Row on the block alone | Worst | Limit |
+|---|---|---|---|---|
+| nbias_gen | 14,962 um2 (limit 16,000) | 25 uA middle node in thermal voltages | 4.05 at ff_hot | at least 3.22 |
+| nsink_bank | 96,127 um2 (limit 112,000) | sink pin current with every segment off | 0.30 nA at ff_hot | at most 2.5 nA |
+| sink_boost | 23,217 um2 (limit 24,000) | supply current of one booster | 0.68 uA at ff_hot | at most 1 uA |
+
+The layout fault `tests/faults/track_pitch_halved.patch` is caught by LVS of
+nsink_bank. The own rules in `rules/essmir_own.drc` find no marker in any
+drawn cell.
 
 ## 2. Use
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, OpenROAD-flow-scripts
-with the ihp-sg13g2 platform, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
-sign-off tool `signoff`. Only a run whose last line reads SIGNOFF PASS is signed
+The project needs ngspice, xschem, KLayout (with its Python module), Magic,
+Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts with the ihp-sg13g2
+platform, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool
+`signoff`. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure is on the list in `signoff/pending`.
 
-The main job builds the netlists from the xschem sources and runs the
-whole-macro function bench at the typical corner:
+The main job builds the netlists from the xschem sources, draws the core
+cells into `build/layout/` and runs the whole-macro function bench at the
+typical corner:
 
 ```
 make
 ```
 
-The tests run the unit tests and `signoff run` on every configuration in
-`signoff/`, as CI does (`.ci/run` calls it):
+The tests run the unit tests, the project's own layout rules on every drawn
+cell, and `signoff run` on every configuration in `signoff/`, as CI does
+(`.ci/run` calls it):
 
 ```
 make test
 ```
+
+Two recorded runs are too long for CI and are kept in `runs/`:
+`make crossings` runs the shortest bench of each block at four corner
+crossings, and `make mismatch-200` runs the mismatch bench with 200 samples.
+`make layout-plots` redraws the layout pictures in `doc/plots/`.
 
 ## 3. Layout of the sources
 
@@ -90,7 +139,10 @@ The table below lists where each part lives.
 | `rtl/` | range decoder (SystemVerilog), mapped to kit cells at build time |
 | `benches/` | ngspice benches, testbench and the figure script |
 | `flow/` | OpenROAD flow settings for the decoder |
-| `signoff/` | sign-off configuration, the locked limits and the open list |
+| `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost, and the one that plots them |
+| `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
+| `tools/` | schematic typing, decoder netlist, crossing record and rule report scripts |
+| `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
 | `doc/` | architecture, design review and design notes |
 | `runs/` | records of runs too long for CI, each naming its make target |
 | `tests/` | unit tests, test cases and planted faults |

@@ -73,11 +73,12 @@ clean:
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 .PHONY: mismatch-200
-mismatch-200: setup netlists
+mismatch-200: setup netlists layout
 	signoff sim signoff/essmir.toml mismatch --corner tt --samples 200
 	@mkdir -p runs
 	{ echo "# Mismatch, 200 samples"; echo; \
-	  echo "Written by make mismatch-200 from spec/table.md of signoff sim on commit $$(git rev-parse --short HEAD), schematic netlists."; \
+	  echo "Written by make mismatch-200 from spec/table.md of signoff sim on commit $$(git rev-parse --short HEAD)."; \
+	  echo "The drawn cells $(DRAWN_CELLS) are simulated from their extracted layouts, the other blocks from their schematics."; \
 	  echo; cat $(BUILD)/signoff/essmir.sim.mismatch/spec/table.md; } > runs/mismatch_200.md
 
 .PHONY: crossings

@@ -121,7 +121,7 @@ per unit, with sizes read from the leaf netlists. Every device is split into
 one-finger units. Units of the same size share a row in common-centroid order
 (the four sinks of a range as A B C D D C B A, the generator's M2 inside its
 M1 units) with a dummy at each row end. Each row lies between two substrate or
-well tie strips, so no N+ area is more than about 9 um from a tie. PMOS rows
+well tie strips, well inside the 20 um of rule LU.b. PMOS rows
 sit in n-wells of their own beside the NMOS rows. Each terminal rises on a
 Metal2 strap at its own x to one Metal3 track per net, so no router is needed
 and a via at a crossing is the only join. Every port is labelled on its Metal3

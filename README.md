@@ -40,8 +40,9 @@ how the blocks were simulated. "Extracted core" means that nbias_gen,
 nsink_bank and sink_boost were simulated from Magic's capacitance-only
 extraction of their drawn layouts and the other blocks from their schematics,
 with estimated wire loads between blocks. "Schematic" rows simulate only the
-V-to-I converter, which is not drawn yet. signoff prints every row of this
-configuration as "on the schematic" because some blocks are not drawn. Rows
+V-to-I converter, which is not drawn yet. signoff's own table words every row
+of this configuration "on the schematic"; the netlists in its run folders show
+the extracted drawn cells in every bench of the macro. Rows
 marked missed are listed with their reasons and recorded attempts in
 `signoff/pending`; the configuration ends SIGNOFF OPEN.
 

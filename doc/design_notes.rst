@@ -305,3 +305,18 @@ track of a net runs the full width of its rows, and each one-finger unit has
 its own drain, so the drain area on a pin is larger than the schematic's
 shared fingers. Neither moves a sink row by more than 0.07 points or 2.5 mV.
 The booster's phase margin moved most (note 12).
+
+20. Operating points with the idle segments at ss_cold
+======================================================
+
+At ss_cold the idle segments and the off boosters carry only femtoampere
+leakage, and three benches met nodes with no defined voltage. The bias-point
+bench found no operating point for code 00 once the cells were extracted, fell
+back to a transient one and reported the 0.25 uA generators in a wrong state
+(3.02 UT instead of 4.68 UT). It now reaches each code by a transient from a
+supply ramp and reads the nodes at the end of each dwell. The compliance sweep
+at ss_cold with 1.32 V ran for minutes on one point, because the off booster's
+tail and the n-well of its input pair floated. A 0.3/0.13 clamp driven by
+ENB_HI now holds the tail at VSS when the booster is off, as two clamps already
+held its folding nodes, and the sweep takes 15 s. The held start-up bench is
+note 17.

@@ -45,7 +45,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/spice/essmir_open.spice
+
+# the booster loop bench opens booster 0 in a copy of the macro
+$(BUILD)/spice/essmir_open.spice: spice/essmir.spice tools/open_booster.py
+	$(PYTHON) tools/open_booster.py $< -o $@
 
 -include mk/*.mk
 

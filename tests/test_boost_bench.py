@@ -108,21 +108,39 @@ def test_missing_probe_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Opened macro against the macro
+# Opened macro
 # ------------------------------------------------------------------------------
-def body(text, name):
-    """Instance lines of one subcircuit, continuations joined, comments dropped."""
-    block = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M | re.I)
-    assert block, f"no subcircuit {name}"
-    joined = re.sub(r"\n\+", " ", block[0])
-    lines = [" ".join(line.split()) for line in joined.splitlines()[1:-1]]
-    return [line for line in lines if line and not line.startswith("*")]
+sys.path.insert(0, str(ROOT / "tools"))
+import open_booster  # noqa: E402
+
+MACRO = """.subckt essmir VDD VSS ISNK0
+xsinks VDD VSS VCB0 NH0 ISNK0 nsink_bank
+xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0 sink_boost
+xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1 sink_boost
+.ends essmir
+"""
 
 
-def test_opened_macro_follows_the_macro():
-    macro_lines = body((ROOT / "spice/essmir.spice").read_text(), "essmir")
-    opened = body((ROOT / "benches/boost.sp").read_text(), "essmir_open")
-    booster = "xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0 sink_boost"
-    assert booster in macro_lines
-    assert opened == [booster.replace("VCB0 sink_boost", "VCBO0 sink_boost")
-                      if line == booster else line for line in macro_lines]
+def test_opened_macro_breaks_booster_zero_only():
+    opened = open_booster.open_macro(MACRO, "macro")
+    assert ".subckt essmir_open VDD VSS ISNK0 VCBO0 VCB0" in opened
+    assert "xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCBO0 sink_boost" in opened
+    assert "xsinks VDD VSS VCB0 NH0 ISNK0 nsink_bank" in opened
+    assert "xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1 sink_boost" in opened
+    assert opened.count("VCBO0") == 2
+
+
+@pytest.mark.parametrize("text", [
+    MACRO.replace("xboost0", "xboostA"),
+    MACRO.replace("xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1", "xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0"),
+    MACRO.replace(".subckt essmir ", ".subckt other "),
+    "",
+])
+def test_opened_macro_refuses_other_netlists(text):
+    with pytest.raises(open_booster.OpenError):
+        open_booster.open_macro(text, "macro")
+
+
+def test_opened_macro_of_the_project():
+    opened = open_booster.open_macro((ROOT / "spice/essmir.spice").read_text(), "spice/essmir.spice")
+    assert re.search(r"^xboost0 .* VCBO0 sink_boost", opened, re.M)

@@ -142,7 +142,7 @@ The table below lists where each part lives.
 | `flow/` | OpenROAD flow settings for the decoder |
 | `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost, and the one that plots them |
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
-| `tools/` | schematic typing, decoder netlist, crossing record and rule report scripts |
+| `tools/` | schematic typing, decoder netlist, the opened booster macro, crossing record and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
 | `doc/` | architecture, design review and design notes |
 | `runs/` | records of runs too long for CI, each naming its make target |

@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# characterize.py               Model parameters from block simulations
+# ==============================================================================
+"""Simulate the blocks that the error model needs at one corner and fit its
+parameters. The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the
+drawn cells are simulated as extracted where the configuration says so.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import essmir_model as model
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice"
+RANGE_CODES = {"hi": (0, 1), "mid": (1, 0), "lo": (0, 0)}
+SWEEP_STEP = 2e-3
+FIT_SPAN = (5e-3, 0.55)
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+def write_spiceinit(folder):
+    osdi = sorted((pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("no compiled device models under the kit")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, outputs=()):
+    """Run one deck in folder; fail on a non-zero exit, an error line or a missing output."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}")
+    # a singular matrix that gmin stepping mends is only a warning
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*error|timestep too small|no such vector|stepping failed|aborted|doAnalyses", line, re.I)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{name}: no {output}")
+    return log
+
+
+def read_figures(log, names):
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"garbled figure: {line.strip()}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"figures not printed: {', '.join(missing)}")
+    return figures
+
+
+def read_columns(path, count, monotonic=True):
+    """Scale and count vectors of an ngspice wrdata file."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 2 * count or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: {table.shape} is not {count} clean vectors")
+    if monotonic and np.any(np.diff(table[:, 0]) <= 0):
+        raise SimulationError(f"{path}: the scale does not rise")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+def prologue(title, corner):
+    return (f"{title}\n"
+            f".include \"{corner['header']}\"\n"
+            f".include \"{corner['netlist']}\"\n")
+
+
+# ------------------------------------------------------------------------------
+# Bias core: converter, scaler, generators and one booster
+# ------------------------------------------------------------------------------
+FEEDS = [  # (bank, range, leg, scaler node, generator node)
+    (bank, range_name, leg)
+    for bank in model.BANKS for range_name in model.RANGES for leg in ("m1", "cascode")
+]
+
+
+def feed_nodes(bank, range_name, leg):
+    prefix = {"sink": {"m1": "gn", "cascode": "cn"}, "source": {"m1": "gp", "cascode": "cp"}}[bank][leg]
+    return f"s{prefix}_{range_name}", f"v{prefix}_{range_name}"
+
+
+SETTLED = 60e-6
+
+
+def bias_deck(corner, range_name):
+    """Bias core brought up by a 10 us supply ramp, so no operating point can
+    settle in the zero-current state; figures are read once it has settled."""
+    code = {name: int(name == range_name) for name in model.RANGES}
+    lines = [prologue(f"Essmir model bias core, {range_name} range", corner)]
+    lines.append(f".include \"{ROOT}/spice/vtoi.spice\"")
+    lines.append("vdd vdd 0 pwl(0 0 10u {vdd})")
+    lines.append("vsrc vsrc 0 0.2\nrsrc vsrc vref 10k\ncsrc vref 0 1p")
+    lines.append("xvtoi vdd 0 vref imst vtoi")
+    for name in model.RANGES:
+        lines.append(f"ven_{name} en_{name} 0 pwl(0 0 10u {{{code[name]}*vdd}})")
+        lines.append(f"venb_{name} enb_{name} 0 pwl(0 0 10u {{{1 - code[name]}*vdd}})")
+    lines.append("xscaler vdd 0 imst en_lo en_mid en_hi enb_lo enb_mid enb_hi"
+                 " sgn_lo scn_lo sgn_mid scn_mid sgn_hi scn_hi"
+                 " sgp_lo scp_lo sgp_mid scp_mid sgp_hi scp_hi range_scaler")
+
+    # ammeters carry the feed current in its own direction
+    for bank, name, leg in FEEDS:
+        scaler, generator = feed_nodes(bank, name, leg)
+        if bank == "sink":
+            lines.append(f"va_{bank}_{name}_{leg} {scaler} {generator} 0")
+        else:
+            lines.append(f"va_{bank}_{name}_{leg} {generator} {scaler} 0")
+    lines.append("xnbias 0 enb_lo enb_mid enb_hi vgn_lo vcn_lo vgn_mid vcn_mid vgn_hi vcn_hi vx_hi nbias_gen")
+    lines.append("xpbias vdd 0 en_lo en_mid en_hi vgp_lo vcp_lo vgp_mid vcp_mid vgp_hi vcp_hi pbias_gen")
+
+    reads = {f"feed_{bank}_{leg}": f"i(va_{bank}_{name}_{leg})"
+             for bank, name, leg in FEEDS if name == range_name}
+    if range_name == "hi":
+        reads.update(booster_reference="v(vx_hi)", booster_tail_gate="v(vgp_hi)")
+    control = [".control", f"tran 0.1u {SETTLED * 1e6:g}u"]
+    for figure, vector in reads.items():
+        control += [f"let {figure} = 0",
+                    f"meas tran {figure} find {vector} at={SETTLED * 1e6:g}u",
+                    f"echo \"{figure} = $&{figure}\""]
+    control.append(".endc")
+    return "\n".join(lines + control + [".end", ""]), list(reads), ()
+
+
+def booster_deck(corner, reference, tail_gate):
+    """One sink_boost with its bias pins at the generators' values and its
+    input swept from the reference both ways. An input far above the
+    reference is left out because the open-loop operating point fails there
+    at ss_cold."""
+    lines = [prologue("Essmir model sink booster transfer", corner),
+             "vdd vdd 0 {vdd}",
+             f"vgp vgp 0 {tail_gate:.6g}",
+             f"vx vx 0 {reference:.6g}",
+             "venb enb 0 0",
+             "vnh nh 0 0",
+             "xboost vdd 0 vgp enb vx nh vcb sink_boost",
+             ".control",
+             f"dc vnh {reference:.6g} {reference + 0.03:.6g} 0.02m",
+             "wrdata booster_up.txt v(vcb)",
+             f"dc vnh {reference:.6g} 0 -0.05m",
+             "wrdata booster_down.txt v(vcb)",
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines), ("booster_up.txt", "booster_down.txt")
+
+
+def idle_deck(corner):
+    """Both banks with every segment idle, as the off code leaves them, and the
+    pins swept from their rails. On a range this counts that range's own
+    segment idle as well, which is the smallest of the three."""
+    lines = [prologue("Essmir model idle pin leakage", corner),
+             "vdd vdd 0 {vdd}",
+             "vpin pin 0 0",
+             "esnk snk 0 pin 0 1",
+             "esrc src vdd pin 0 -1"]
+    for index in range(4):
+        lines += [f"vsnk{index} snk snk{index} 0", f"vsrc{index} src{index} src 0"]
+    lines += ["xsinks vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 nh0 nh1 nh2 nh3 snk0 snk1 snk2 snk3 nsink_bank",
+              "xsources vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd src0 src1 src2 src3 psrc_bank",
+              ".control",
+              f"dc vpin 0 {corner['vdd'] - 0.02:.4g} {SWEEP_STEP}",
+              "let sink = (i(vsnk0) + i(vsnk1) + i(vsnk2) + i(vsnk3))/4",
+              "let source = (i(vsrc0) + i(vsrc1) + i(vsrc2) + i(vsrc3))/4",
+              "wrdata idle.txt sink source",
+              ".endc", ".end", ""]
+    return "\n".join(lines), ("idle.txt",)
+
+
+# ------------------------------------------------------------------------------
+# Unit devices
+# ------------------------------------------------------------------------------
+def device_block(tag, kind, width, length, current, source):
+    """A unit device biased by a diode copy at 'current', its drain on vsw and a
+    second copy with its gate on vgsw, both with the source at 'source' from the rail."""
+    model_name = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    size = f"w={width:.4g} l={length:.4g} ng=1"
+    sign = 1 if kind == "nmos" else -1
+    bulk = "0" if kind == "nmos" else "vdd"
+    rail = "0" if kind == "nmos" else "{vdd}"
+    src = f"{{{'' if kind == 'nmos' else 'vdd-'}{source:.6g}}}"
+    feed = f"0 g_{tag}" if kind == "nmos" else f"g_{tag} 0"
+    return [
+        f"* {tag}",
+        f"vs_{tag} s_{tag} 0 {src}",
+        f"i_{tag} {feed} dc {current:.6g} ac 1",
+        f"xr_{tag} g_{tag} g_{tag} s_{tag} {bulk} {model_name} {size}",
+        f"e_{tag} d_{tag} s_{tag} vsw 0 {sign}",
+        f"vm_{tag} d_{tag} dt_{tag} 0",
+        f"xt_{tag} dt_{tag} g_{tag} s_{tag} {bulk} {model_name} {size}",
+        f"eg_{tag} gg_{tag} s_{tag} vgsw 0 {sign}",
+        f"vdg_{tag} dg_{tag} s_{tag} {sign * 0.5}",
+        f"vmg_{tag} dg_{tag} dgt_{tag} 0",
+        f"xg_{tag} dgt_{tag} gg_{tag} s_{tag} {bulk} {model_name} {size}",
+    ], rail
+
+
+def noise_block(tag, kind, width, length):
+    """Copy of the unit on the diode's gate through an RC that shorts the diode's noise."""
+    model_name = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    bulk = "0" if kind == "nmos" else "vdd"
+    drain = "0.6" if kind == "nmos" else "{vdd-0.6}"
+    return [
+        f"rn_{tag} g_{tag} gn_{tag} 1meg",
+        f"cn_{tag} gn_{tag} s_{tag} 1",
+        f"vn_{tag} dn_{tag} 0 {drain}",
+        f"xn_{tag} dn_{tag} gn_{tag} s_{tag} {bulk} {model_name} w={width:.4g} l={length:.4g} ng=1",
+        f"hn_{tag} no_{tag} 0 vn_{tag} 1",
+    ]
+
+
+def device_deck(corner, devices, stage_name, noise_tags=()):
+    """devices: tag -> (kind, width, length, current, source)."""
+    lines = [prologue("Essmir model unit devices", corner), "vdd vdd 0 {vdd}", "vsw vsw 0 0", "vgsw vgsw 0 0"]
+    for tag, (kind, width, length, current, source) in devices.items():
+        block, _ = device_block(tag, kind, width, length, current, source)
+        lines += block
+        if tag in noise_tags:
+            lines += noise_block(tag, kind, width, length)
+    tags = list(devices)
+    control = [".control",
+               f"dc vsw 0 0.6 {SWEEP_STEP}",
+               f"wrdata {stage_name}_drain.txt " + " ".join(f"i(vm_{tag})" for tag in tags),
+               f"dc vgsw 0 1.0 {SWEEP_STEP}",
+               f"wrdata {stage_name}_gate.txt " + " ".join(f"i(vmg_{tag})" for tag in tags)]
+    outputs = [f"{stage_name}_drain.txt", f"{stage_name}_gate.txt"]
+    # each noise run leaves its integrated plot current, the spectrum before it
+    for tag in noise_tags:
+        control += [f"noise v(no_{tag}) i_{tag} dec 10 10 1meg",
+                    "setplot previous",
+                    f"wrdata noise_{tag}.txt onoise_spectrum"]
+        outputs.append(f"noise_{tag}.txt")
+    control.append(".endc")
+    return "\n".join(lines + control + [".end", ""]), tags, outputs
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def fit_drain_sweep(vds, current, ratio, ut):
+    """Forward current, inversion coefficient and length modulation from I(VDS) at fixed gate."""
+    current = np.abs(current)
+    keep = (vds >= FIT_SPAN[0]) & (vds <= FIT_SPAN[1])
+    if np.count_nonzero(keep) < 50 or np.any(current[keep] <= 0):
+        raise SimulationError("drain sweep has too few points or no current")
+    vds, current = vds[keep], current[keep]
+
+    def shape(p):
+        forward, ic, early, knee = np.exp(p)
+        device = {"early_voltage": early, "clm_voltage": knee}
+        pinch = ut * model.inverse_interpolation(ic)
+        channel = forward - forward / ic * model.interpolation((pinch - vds) / ut)
+        return channel * model.length_modulation(device, vds)
+
+    level = np.log(current[-1])
+    fit = least_squares(lambda p: np.log(np.maximum(shape(p), 1e-30) / current),
+                        [level, np.log(2.0), np.log(3.0), np.log(0.1)],
+                        bounds=([level - 2, np.log(1e-3), np.log(0.05), np.log(1e-3)],
+                                [level + 2, np.log(1e3), np.log(1e4), np.log(100)]))
+    forward, ic, early, knee = np.exp(fit.x)
+    return {"specific_current": forward / (ic * ratio), "early_voltage": early, "clm_voltage": knee,
+            "forward": forward, "ic": ic, "fit_error": float(np.max(np.abs(fit.fun)))}
+
+
+def fit_gate_sweep(vgs, current, source, device, ut, window):
+    """Slope factor and threshold from I(VG) in saturation, with Is and VA held."""
+    current = np.abs(current)
+    low, high = window
+    keep = (current >= low) & (current <= high)
+    if np.count_nonzero(keep) < 8:
+        raise SimulationError("gate sweep has too few points in its window")
+    gate = source + vgs[keep]
+    current = current[keep]
+    scale = device["ratio"] * device["specific_current"] * model.length_modulation(device, 0.5)
+
+    def residual(p):
+        kappa, threshold = p
+        return np.log(scale * model.interpolation((kappa * (gate - threshold) - source) / ut) / current)
+
+    fit = least_squares(residual, [0.75, 0.3], bounds=([0.3, -0.5], [1.0, 1.0]))
+    return {"kappa": float(fit.x[0]), "threshold": float(fit.x[1]),
+            "gate_fit_error": float(np.max(np.abs(fit.fun)))}
+
+
+def unit_ratio(size):
+    width, length = size
+    return width / length
+
+
+# ------------------------------------------------------------------------------
+# One corner
+# ------------------------------------------------------------------------------
+def mismatch_coefficients():
+    """Pelgrom coefficients of the kit (mV um and fraction um for threshold and mobility)."""
+    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS / "models/sg13g2_moslv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the kit's mismatch library: {error}") from None
+    values = {}
+    for kind in ("nmos", "pmos"):
+        for key, name in (("threshold", "delvto"), ("mobility", "factuo")):
+            match = re.search(rf"sg13g2_lv_{kind}_{name}_mm\s*=\s*([0-9.eE+-]+)", text)
+            if not match:
+                raise SimulationError(f"no {name} coefficient for {kind} in {path}")
+            values.setdefault(kind, {})[key] = float(match.group(1))
+    return values
+
+
+def stage(folder, name, text, outputs, simulate):
+    """Run a deck, or with simulate False take the log and outputs that an
+    earlier run left in folder."""
+    if simulate:
+        return run_deck(folder, name, text, outputs)
+    try:
+        log = (folder / f"{name}.log").read_text()
+    except OSError as error:
+        raise SimulationError(f"no earlier run of {name}: {error}") from None
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"no earlier {output}")
+    return log
+
+
+def characterize(corner, folder, simulate=True):
+    """corner: dict with name, header, netlist, vdd, temp. Returns the parameter set."""
+    folder = pathlib.Path(folder)
+    if simulate:
+        write_spiceinit(folder)
+    ut = model.thermal_voltage(corner["temp"])
+    params = {"temp": corner["temp"], "vdd": corner["vdd"], "corner": corner["name"],
+              "feeds": {bank: {} for bank in model.BANKS},
+              "devices": {bank: {name: {} for name in model.RANGES} for bank in model.BANKS},
+              "mismatch": mismatch_coefficients()}
+
+    # generator feeds
+    for range_name in model.RANGES:
+        text, names, outputs = bias_deck(corner, range_name)
+        figures = read_figures(stage(folder, f"bias_{range_name}", text, outputs, simulate), names)
+        for bank in model.BANKS:
+            params["feeds"][bank][range_name] = {leg: figures[f"feed_{bank}_{leg}"] for leg in ("m1", "cascode")}
+        if range_name == "hi":
+            reference, tail_gate = figures["booster_reference"], figures["booster_tail_gate"]
+
+    # booster transfer
+    text, outputs = booster_deck(corner, reference, tail_gate)
+    stage(folder, "booster", text, outputs, simulate)
+    up, (rising,) = read_columns(folder / "booster_up.txt", 1, monotonic=False)
+    down, (falling,) = read_columns(folder / "booster_down.txt", 1, monotonic=False)
+    sweep = np.concatenate([down[::-1], up[1:]])
+    booster_out = np.concatenate([falling[::-1], rising[1:]])
+
+    # idle segments on the pins
+    text, outputs = idle_deck(corner)
+    stage(folder, "idle", text, outputs, simulate)
+    pins, (sink_idle, source_idle) = read_columns(folder / "idle.txt", 2)
+    params["idle"] = {"distance": pins.tolist(), "sink": sink_idle.tolist(), "source": source_idle.tolist()}
+
+    # bottom units at the generator's unit current
+    bottoms = {}
+    for bank in model.BANKS:
+        kind = model.DESIGN[bank]["kind"]
+        for range_name in model.RANGES:
+            feeds = params["feeds"][bank][range_name]
+            width, length = model.DESIGN[bank][range_name]["bottom"]
+            bottoms[f"{bank}_{range_name}_b"] = (kind, width, length, feeds["m1"] + feeds["cascode"], 0.0)
+    noise_tags = ("sink_mid_b", "source_mid_b")
+    text, tags, outputs = device_deck(corner, bottoms, "bottoms", noise_tags)
+    stage(folder, "bottoms", text, outputs, simulate)
+    fit_devices(folder, "bottoms", params, bottoms, tags, "bottom", ut)
+    params["noise"] = {tag.split("_")[0]: unit_noise(folder / f"noise_{tag}.txt") for tag in noise_tags}
+
+    # cascode units with their source at the generator's middle node
+    cascodes = {}
+    for bank in model.BANKS:
+        kind = model.DESIGN[bank]["kind"]
+        for range_name in model.RANGES:
+            design = model.DESIGN[bank][range_name]
+            feeds = params["feeds"][bank][range_name]
+            bottom = params["devices"][bank][range_name]["bottom"]
+            middle = model.generator_middle_node(bottom, design["m"], feeds["m1"], feeds["cascode"], ut)["middle"]
+            width, length = design["cascode"]
+            current = design["k"] * (feeds["m1"] + feeds["cascode"]) / design["c"]
+            cascodes[f"{bank}_{range_name}_c"] = (kind, width, length, current, middle)
+    text, tags, outputs = device_deck(corner, cascodes, "cascodes")
+    stage(folder, "cascodes", text, outputs, simulate)
+    fit_devices(folder, "cascodes", params, cascodes, tags, "cascode", ut)
+
+    params["booster"] = fit_booster(params, sweep, booster_out, reference, ut)
+    return params
+
+
+def fit_devices(folder, stage_name, params, devices, tags, role, ut):
+    vds, drains = read_columns(folder / f"{stage_name}_drain.txt", len(tags))
+    vgs, gates = read_columns(folder / f"{stage_name}_gate.txt", len(tags))
+    for tag, drain, gate in zip(tags, drains, gates):
+        bank, range_name, _ = tag.split("_")
+        kind, width, length, current, source = devices[tag]
+        ratio = unit_ratio((width, length))
+        device = {"ratio": ratio}
+        device.update(fit_drain_sweep(vds, drain, ratio, ut))
+        high = 40 if (role == "cascode" and model.DESIGN[bank][range_name]["boosted"]) else 10
+        device.update(fit_gate_sweep(vgs, gate, source, device, ut, (current / 10, current * high)))
+        device["source"] = source
+        device["current"] = current
+        params["devices"][bank][range_name][role] = device
+
+
+def unit_noise(path):
+    """Drain current noise PSD of one unit at 1 kHz, A^2/Hz."""
+    frequency, (density,) = read_columns(path, 1)
+    if np.any(density <= 0):
+        raise SimulationError(f"{path}: noise density is not positive")
+    return float(np.exp(np.interp(np.log(1e3), np.log(frequency), np.log(density)))) ** 2
+
+
+def fit_booster(params, sweep, output, reference, ut):
+    """Gain, offset and ceiling of the booster about the gate that its cascode needs."""
+    design = model.DESIGN["sink"]["hi"]
+    device = params["devices"]["sink"]["hi"]["cascode"]
+    cascode = model.units(device, design["c"])
+    feeds = params["feeds"]["sink"]["hi"]
+    current = design["k"] * (feeds["m1"] + feeds["cascode"])
+
+    offset = 0.0
+    for _ in range(5):
+        pinch = model.pinch_off_for_forward_current(cascode, current, reference + offset, ut)
+        balance = device["threshold"] + pinch / device["kappa"]
+        falling = output[::-1]
+        if not falling.min() < balance < falling.max():
+            raise SimulationError(f"booster output never crosses the balance gate {balance:.3f} V")
+        crossing = float(np.interp(balance, falling, sweep[::-1]))
+        offset = crossing - reference
+    slope = np.gradient(output, sweep)
+    gain = float(-np.interp(crossing, sweep, slope))
+    if gain <= 1:
+        raise SimulationError("booster gain is not above 1 at its balance point")
+    return {"gain": gain, "offset": offset, "ceiling": float(output.max()),
+            "gate_at_balance": float(balance), "reference": reference}

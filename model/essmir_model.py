@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# essmir_model.py               EKV error model of the Essmir outputs
+# ==============================================================================
+"""EKV error model of the Essmir sinks and sources.
+
+The device equations follow Minch, "A Low-Voltage MOS Cascode Bias Circuit for
+All Current Levels" (slides "Simple EKV MOS Transistor Model" and "Low-Voltage
+Cascode Bias Circuit"). Every voltage is taken from the device's own rail, so
+one set of equations serves the NMOS sinks and the PMOS sources. Parameters come
+from model/characterize.py as a JSON file, one per corner.
+"""
+
+import json
+import math
+import pathlib
+
+import numpy as np
+from scipy.optimize import brentq
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+# Unit devices (W, L in m) and unit counts as drawn. A sink or source is k
+# bottom units under c cascode units; the generator has one bottom unit (M2),
+# m units of M1 and three cascode units (M3). The 25 uA sink cascode is driven
+# by its booster and is a device of its own.
+DESIGN = {
+    "sink": {
+        "kind": "nmos",
+        "hi":  dict(bottom=(6e-6, 1e-6),    cascode=(4.8e-6, 3.2e-6), m=6, k=4, c=16, boosted=True),
+        "mid": dict(bottom=(6.4e-6, 10e-6), cascode=(6e-6, 20e-6),    m=8, k=4, c=16, boosted=False),
+        "lo":  dict(bottom=(0.6e-6, 10e-6), cascode=(1e-6, 16e-6),    m=8, k=4, c=16, boosted=False),
+    },
+    "source": {
+        "kind": "pmos",
+        "hi":  dict(bottom=(16e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6), m=6, k=4, c=16, boosted=False),
+        "mid": dict(bottom=(7e-6, 4.4e-6),  cascode=(0.45e-6, 1e-6),   m=6, k=4, c=16, boosted=False),
+        "lo":  dict(bottom=(2e-6, 5e-6),    cascode=(0.45e-6, 2.5e-6), m=6, k=4, c=16, boosted=False),
+    },
+}
+GENERATOR_CASCODE_UNITS = 3
+BANKS = ("sink", "source")
+RANGES = ("hi", "mid", "lo")
+
+
+# ------------------------------------------------------------------------------
+# EKV device
+# ------------------------------------------------------------------------------
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def interpolation(v):
+    """EKV interpolation function log^2(1 + e^(v/2)), v in thermal voltages."""
+    v = np.asarray(v, dtype=float)
+    return np.logaddexp(0.0, v / 2) ** 2
+
+
+def inverse_interpolation(ic):
+    """Normalised voltage v with interpolation(v) = ic."""
+    ic = np.asarray(ic, dtype=float)
+    if np.any(ic <= 0):
+        raise ModelError("inversion coefficient must be positive")
+    root = np.sqrt(ic)
+    return 2 * (root + np.log(-np.expm1(-root)))
+
+
+def forward_current(device, pinch_off, source, ut):
+    """I_F = (W/L) Is F((VP - VS)/UT)."""
+    return device["ratio"] * device["specific_current"] * interpolation((pinch_off - source) / ut)
+
+
+def reverse_current(device, pinch_off, drain, ut):
+    """I_R = (W/L) Is F((VP - VD)/UT)."""
+    return device["ratio"] * device["specific_current"] * interpolation((pinch_off - drain) / ut)
+
+
+def pinch_off_voltage(device, gate):
+    """VP = kappa (VG - VT0)."""
+    return device["kappa"] * (gate - device["threshold"])
+
+
+def length_modulation(device, vds):
+    """1 + (V1/VA) log(1 + VDS/V1): drain conductance 1/VA at VDS = 0, falling as VDS grows past V1."""
+    knee = device["clm_voltage"]
+    return 1 + knee / device["early_voltage"] * np.log1p(np.maximum(vds, 0.0) / knee)
+
+
+def drain_current(device, pinch_off, source, drain, ut):
+    """I = (I_F - I_R) times the length modulation of its VDS."""
+    channel = forward_current(device, pinch_off, source, ut) - reverse_current(device, pinch_off, drain, ut)
+    return channel * length_modulation(device, drain - source)
+
+
+def inversion_coefficient(device, forward):
+    return forward / (device["ratio"] * device["specific_current"])
+
+
+def pinch_off_for_forward_current(device, forward, source, ut):
+    """The VP at which the device carries I_F with its source at VS."""
+    return source + ut * inverse_interpolation(inversion_coefficient(device, forward))
+
+
+def saturation_voltage(ic, ratio, ut):
+    """VDSsat = 2 UT log((e^sqrt(IC) - 1)/(e^sqrt(IC/A) - 1)), the VDS at which IF/IR = A."""
+    return 2 * ut * (np.log(np.expm1(np.sqrt(ic))) - np.log(np.expm1(np.sqrt(ic / ratio))))
+
+
+def units(device, count):
+    """A device of count parallel units."""
+    scaled = dict(device)
+    scaled["ratio"] = device["ratio"] * count
+    return scaled
+
+
+# ------------------------------------------------------------------------------
+# Minch generator
+# ------------------------------------------------------------------------------
+def generator_ratio(m, n):
+    """IF/IR of M2 in the generator, 1 + m(1 + n)."""
+    return 1 + m * (1 + n)
+
+
+def generator_middle_node(bottom, m, feed_m1, feed_cascode, ut):
+    """Gate pinch-off voltage and middle node V of the Minch generator.
+
+    M1 (m units, diode) takes feed_m1 with its source at V and M2 (one unit)
+    passes feed_m1 + feed_cascode. M1 is saturated, so its reverse current is
+    left out and I_R2 = I_F1/m.
+    """
+    reverse = feed_m1 / m
+    middle = 0.0
+    for _ in range(50):
+        forward = (feed_m1 + feed_cascode) / length_modulation(bottom, middle) + reverse
+        gate = ut * inverse_interpolation(inversion_coefficient(bottom, forward))
+        new = gate - ut * inverse_interpolation(inversion_coefficient(bottom, reverse))
+        if abs(new - middle) < 1e-9:
+            break
+        middle = new
+    return {"gate": float(gate), "middle": float(new), "forward": forward, "reverse": reverse}
+
+
+def generator_bias(bottom, cascode, m, feed_m1, feed_cascode, ut):
+    """Middle node, and the cascode gate's pinch-off voltage from M3 (three
+    cascode units, diode) taking feed_cascode with its source at V."""
+    bias = generator_middle_node(bottom, m, feed_m1, feed_cascode, ut)
+    bias["cascode_gate"] = pinch_off_for_forward_current(
+        units(cascode, GENERATOR_CASCODE_UNITS), feed_cascode, bias["middle"], ut)
+    return bias
+
+
+# ------------------------------------------------------------------------------
+# Booster of the 25 uA sink cascode
+# ------------------------------------------------------------------------------
+def booster_output(middle, reference, booster):
+    """Cascode gate that the booster drives: finite gain about its offset, up to its ceiling."""
+    wanted = booster["gate_at_balance"] + booster["gain"] * (reference + booster["offset"] - middle)
+    return min(max(wanted, 0.0), booster["ceiling"])
+
+
+# ------------------------------------------------------------------------------
+# Output stack
+# ------------------------------------------------------------------------------
+def stack_current(pin, bottom, cascode, gate, cascode_pinch_off, ut, booster=None, reference=None):
+    """Output current of a bottom device under a cascode, pin at 'pin' from the rail.
+
+    The middle node is found where both devices carry the same current. With a
+    booster the cascode gate follows the middle node.
+    """
+    def cascode_current(middle):
+        if booster is None:
+            pinch = cascode_pinch_off
+        else:
+            pinch = pinch_off_voltage(cascode, booster_output(middle, reference, booster))
+        return drain_current(cascode, pinch, middle, pin, ut)
+
+    def balance(middle):
+        return drain_current(bottom, gate, 0.0, middle, ut) - cascode_current(middle)
+
+    if pin <= 0:
+        return 0.0
+    middle = brentq(balance, 0.0, pin, xtol=1e-9)
+    return float(drain_current(bottom, gate, 0.0, middle, ut))
+
+
+def output_curve(params, bank, range_name, distances):
+    """Output current against the pin's distance from its rail."""
+    ut = thermal_voltage(params["temp"])
+    design = DESIGN[bank][range_name]
+    devices = params["devices"][bank][range_name]
+    feeds = params["feeds"][bank][range_name]
+
+    unit = devices["bottom"]
+    bottom = units(unit, design["k"])
+    cascode_unit = devices["cascode"]
+    cascode = units(cascode_unit, design["c"])
+
+    bias = generator_bias(unit, cascode_unit, design["m"], feeds["m1"], feeds["cascode"], ut)
+    booster = params["booster"] if design["boosted"] else None
+    stack = np.array([
+        stack_current(pin, bottom, cascode, bias["gate"], bias["cascode_gate"], ut,
+                      booster=booster, reference=bias["middle"])
+        for pin in distances
+    ])
+    return stack + idle_leakage(params, bank, distances), bias
+
+
+def idle_leakage(params, bank, distances):
+    """Current of the idle segments on a pin, from the bank with every segment idle."""
+    idle = params["idle"]
+    return np.interp(distances, idle["distance"], idle[bank])
+
+
+# ------------------------------------------------------------------------------
+# Compliance
+# ------------------------------------------------------------------------------
+BAND = 0.01
+
+
+def compliance(distance, current, middle):
+    """Distance from the rail at which the current first leaves the 1% band of its mid-rail value."""
+    distance = np.asarray(distance, dtype=float)
+    current = np.asarray(current, dtype=float)
+    held = float(np.interp(middle, distance, current))
+    if held <= 0:
+        raise ModelError("no output current at mid-rail")
+    below = distance <= middle
+    outside = below & (np.abs(current / held - 1) > BAND)
+    if not np.any(below & ~outside):
+        raise ModelError("no point of the curve lies in the band")
+    if not np.any(outside):
+        return float(distance[below].min())
+    return float(distance[outside].max())
+
+
+def compliance_delta(model, transistors):
+    """Largest difference between model and transistor compliance, over every figure they share."""
+    if set(model) != set(transistors) or not model:
+        raise ModelError("model and transistor figures do not match")
+    return max(abs(model[name] - transistors[name]) for name in model)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch and noise
+# ------------------------------------------------------------------------------
+def transconductance_over_current(device, pinch_off, ut):
+    """gm/I in saturation, kappa/UT times d(log F)/dv at v = VP/UT."""
+    half = pinch_off / ut / 2
+    logistic = 1 / (1 + np.exp(-half))
+    return float(device["kappa"] / ut * logistic / np.logaddexp(0.0, half))
+
+
+def current_mismatch_sigma(device, pinch_off, area, coefficients, ut):
+    """Relative sigma of one device's current from Pelgrom threshold and mobility mismatch."""
+    root_area = math.sqrt(area * 1e12)
+    threshold = coefficients["threshold"] / root_area
+    mobility = coefficients["mobility"] / root_area
+    return math.hypot(transconductance_over_current(device, pinch_off, ut) * threshold, mobility)
+
+
+def output_pair_sigma(params, bank, range_name):
+    """Sigma of (I_a - I_b)/I_mean for two outputs, from their bottom devices."""
+    ut = thermal_voltage(params["temp"])
+    design = DESIGN[bank][range_name]
+    devices = params["devices"][bank][range_name]
+    feeds = params["feeds"][bank][range_name]
+    bias = generator_bias(devices["bottom"], devices["cascode"], design["m"], feeds["m1"], feeds["cascode"], ut)
+    width, length = design["bottom"]
+    area = design["k"] * width * length
+    single = current_mismatch_sigma(devices["bottom"], bias["gate"], area,
+                                    params["mismatch"][DESIGN[bank]["kind"]], ut)
+    return math.sqrt(2) * single
+
+
+def output_noise_density(unit_density, k):
+    """Output current noise PSD of k bottom units and the generator unit mirrored by k."""
+    return (k + k * k) * unit_density
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+DEVICE_KEYS = ("ratio", "specific_current", "kappa", "threshold", "early_voltage", "clm_voltage")
+BOOSTER_KEYS = ("gain", "offset", "ceiling", "gate_at_balance")
+
+
+def _number(value, where):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ModelError(f"{where} is not a number")
+    return float(value)
+
+
+def check_params(params):
+    """Fail on a parameter set that is missing a value or holds one that is not a number."""
+    try:
+        _number(params["temp"], "temp")
+        _number(params["vdd"], "vdd")
+        for bank in BANKS:
+            for range_name in RANGES:
+                for role in ("bottom", "cascode"):
+                    device = params["devices"][bank][range_name][role]
+                    for key in DEVICE_KEYS:
+                        value = _number(device[key], f"{bank}.{range_name}.{role}.{key}")
+                        if key != "threshold" and value <= 0:
+                            raise ModelError(f"{bank}.{range_name}.{role}.{key} must be positive")
+                for key in ("m1", "cascode"):
+                    if _number(params["feeds"][bank][range_name][key], f"feed {key}") <= 0:
+                        raise ModelError(f"{bank}.{range_name} feed {key} must be positive")
+        idle = params["idle"]
+        if not (len(idle["distance"]) == len(idle["sink"]) == len(idle["source"]) >= 10):
+            raise ModelError("idle leakage curves are short or unequal")
+        for value in idle["distance"] + idle["sink"] + idle["source"]:
+            _number(value, "idle leakage")
+        for key in BOOSTER_KEYS:
+            _number(params["booster"][key], f"booster.{key}")
+        for kind in ("nmos", "pmos"):
+            for key in ("threshold", "mobility"):
+                _number(params["mismatch"][kind][key], f"mismatch.{kind}.{key}")
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"parameter missing: {error}") from None
+    return params
+
+
+def load_params(path):
+    path = pathlib.Path(path)
+    try:
+        params = json.loads(path.read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not JSON: {error}") from None
+    return check_params(params)

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_bench.py                Error model against the transistors, one corner
+# ==============================================================================
+"""Command bench of the error model.
+
+At the corner that signoff sets, it characterises the blocks, predicts each
+output's current against pin voltage, runs the same compliance sweeps on the
+whole macro, and prints both with their largest difference. Figures go to
+stdout as "name = number"; any failed simulation or fit exits 1.
+"""
+
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import characterize  # noqa: E402
+import essmir_model as model  # noqa: E402
+import figures  # noqa: E402
+
+ROOT = characterize.ROOT
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ------------------------------------------------------------------------------
+# Compliance sweeps of the macro
+# ------------------------------------------------------------------------------
+SWEEPS = {"25u": ("hi", "compliance_25u.sp"), "250n": ("lo", "compliance_250n.sp")}
+
+
+def sweep_deck(corner, deck):
+    """The compliance deck with the corner's header and cells in front of it."""
+    body = (ROOT / "benches" / deck).read_text().splitlines()
+    text = characterize.prologue(body[0], corner)
+    header = pathlib.Path(corner["header"]).read_text()
+    if "sg13g2_stdcell" not in header:
+        stdcell = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL
+        text += f".include \"{stdcell}\"\n"
+    return text + "\n".join(body[1:]) + "\n"
+
+
+def transistor_compliance(corner, folder, simulate=True):
+    results, curves = {}, {}
+    for label, (_, deck) in SWEEPS.items():
+        path = folder / f"compliance_{label}.txt"
+        if simulate:
+            characterize.run_deck(folder, f"sweep_{label}", sweep_deck(corner, deck), ("compliance.txt",))
+            (folder / "compliance.txt").replace(path)
+        try:
+            distance, waves = figures.read_wrdata(path, figures.OUTPUTS + ["supply"])
+            middle = float(np.median(waves["supply"])) / 2
+            for bank in model.BANKS:
+                names = [name for name in figures.OUTPUTS if name.startswith(bank)]
+                values = [figures.compliance(distance, figures.SIGNS[n] * waves[n], middle) for n in names]
+                results[f"{bank}_{label}"] = max(values) * 1e3
+                curves[f"{bank}_{label}"] = np.mean([figures.SIGNS[n] * waves[n] for n in names], axis=0)
+        except figures.FigureError as error:
+            raise characterize.SimulationError(str(error)) from None
+    return distance, middle, results, curves
+
+
+# ------------------------------------------------------------------------------
+# Model predictions
+# ------------------------------------------------------------------------------
+def model_compliance(params, distance, middle):
+    results, curves, biases = {}, {}, {}
+    for label, (range_name, _) in SWEEPS.items():
+        for bank in model.BANKS:
+            current, bias = model.output_curve(params, bank, range_name, distance)
+            results[f"{bank}_{label}"] = model.compliance(distance, current, middle) * 1e3
+            curves[f"{bank}_{label}"] = current
+            biases[f"{bank}_{label}"] = bias
+    return results, curves, biases
+
+
+def write_curves(path, distance, transistor, predicted):
+    names = sorted(predicted)
+    columns = [distance] + [transistor[name] for name in names] + [predicted[name] for name in names]
+    header = "distance " + " ".join(f"transistor_{n}" for n in names) + " " + " ".join(f"model_{n}" for n in names)
+    np.savetxt(path, np.column_stack(columns), header=header)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def corner_from_environment():
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"],
+                "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"]),
+                "folder": os.environ["SIGNOFF_DIR"]}
+    except (KeyError, ValueError) as error:
+        raise characterize.SimulationError(f"signoff environment incomplete: {error}") from None
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        # --refit FOLDER fits again from the runs that an earlier bench left there
+        if argv[:1] == ["--refit"] and len(argv) == 2:
+            folder = pathlib.Path(argv[1])
+            corner = json.loads((folder / "corner.json").read_text())
+            simulate = False
+        elif not argv:
+            corner = corner_from_environment()
+            folder = pathlib.Path(corner["folder"])
+            (folder / "corner.json").write_text(json.dumps(corner, indent=1))
+            simulate = True
+        else:
+            print("usage: model_bench.py [--refit FOLDER]", file=sys.stderr)
+            return 2
+
+        params = characterize.characterize(corner, folder, simulate)
+        (folder / "params.json").write_text(json.dumps(params, indent=1))
+        params = model.load_params(folder / "params.json")
+
+        distance, middle, transistor, transistor_curves = transistor_compliance(corner, folder, simulate)
+        predicted, predicted_curves, biases = model_compliance(params, distance, middle)
+        delta = model.compliance_delta(predicted, transistor)
+        write_curves(folder / "model_iv.txt", distance, transistor_curves, predicted_curves)
+
+        sigma = {bank: model.output_pair_sigma(params, bank, "mid") * 100 for bank in model.BANKS}
+        noise = {bank: model.output_noise_density(params["noise"][bank], model.DESIGN[bank]["mid"]["k"]) ** 0.5
+                 for bank in model.BANKS}
+    except (OSError, json.JSONDecodeError, characterize.SimulationError, model.ModelError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"compliance_delta_mv = {delta:.4g}")
+    for name in sorted(predicted):
+        print(f"model_{name}_mv = {predicted[name]:.4g}")
+        print(f"transistor_{name}_mv = {transistor[name]:.4g}")
+    for name in sorted(biases):
+        ut = model.thermal_voltage(params["temp"])
+        print(f"model_{name}_middle_ut = {biases[name]['middle'] / ut:.4g}")
+    booster = params["booster"]
+    print(f"booster_gain = {booster['gain']:.4g}")
+    print(f"booster_offset_mv = {booster['offset'] * 1e3:.4g}")
+    print(f"booster_ceiling_v = {booster['ceiling']:.4g}")
+    print(f"model_sink_sigma_pct = {sigma['sink']:.4g}")
+    print(f"model_source_sigma_pct = {sigma['source']:.4g}")
+    print("note: output noise below is an estimate from .noise of the unit devices, 2.5 uA range, 1 kHz")
+    print(f"model_sink_noise_pa_rthz = {noise['sink'] * 1e12:.4g}")
+    print(f"model_source_noise_pa_rthz = {noise['source'] * 1e12:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

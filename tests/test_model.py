@@ -1,0 +1,395 @@
+# ==============================================================================
+# test_model.py                 Known answers for the EKV error model
+# ==============================================================================
+import copy
+import json
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import characterize  # noqa: E402
+import essmir_model as model  # noqa: E402
+
+UT = model.thermal_voltage(27.0)
+
+
+def device(ratio=1.0, specific=1e-6, kappa=0.75, threshold=0.3, early=1e9, knee=1.0):
+    return {"ratio": ratio, "specific_current": specific, "kappa": kappa, "threshold": threshold,
+            "early_voltage": early, "clm_voltage": knee}
+
+
+# ------------------------------------------------------------------------------
+# EKV device
+# ------------------------------------------------------------------------------
+def test_interpolation_and_its_inverse():
+    for ic in (1e-4, 0.1, 1.0, 100.0):
+        assert model.interpolation(model.inverse_interpolation(ic)) == pytest.approx(ic, rel=1e-9)
+    # weak inversion is exponential, strong inversion square law
+    assert model.interpolation(-20) == pytest.approx(math.exp(-20), rel=1e-4)
+    assert model.interpolation(40) == pytest.approx(400, rel=1e-3)
+
+
+def test_forward_over_reverse_saturated_device():
+    # weak inversion, VDS = 6 UT: IF/IR = e^6
+    unit = device()
+    pinch = -20 * UT
+    ratio = model.forward_current(unit, pinch, 0.0, UT) / model.reverse_current(unit, pinch, 6 * UT, UT)
+    assert ratio == pytest.approx(math.exp(6), rel=1e-3)
+
+
+def test_forward_over_reverse_triode_device():
+    unit = device()
+    pinch = 0.2
+    assert model.forward_current(unit, pinch, 0.05, UT) == pytest.approx(
+        model.reverse_current(unit, pinch, 0.05, UT), rel=1e-12)
+    ratio = model.forward_current(unit, -20 * UT, 0.0, UT) / model.reverse_current(unit, -20 * UT, 0.5 * UT, UT)
+    assert ratio == pytest.approx(math.exp(0.5), rel=1e-3)
+    assert model.drain_current(unit, pinch, 0.05, 0.05, UT) == 0.0
+
+
+def test_drain_current_sign_follows_drain():
+    unit = device()
+    assert model.drain_current(unit, 0.2, 0.0, 0.3, UT) > 0
+    assert model.drain_current(unit, 0.2, 0.3, 0.0, UT) < 0
+
+
+def test_saturation_voltage_at_ic_1_and_100():
+    for ic in (1.0, 100.0):
+        for ratio in (25.0, 100.0):
+            vdssat = model.saturation_voltage(ic, ratio, UT)
+            unit = device()
+            pinch = model.pinch_off_for_forward_current(unit, ic * 1e-6, 0.0, UT)
+            forward = model.forward_current(unit, pinch, 0.0, UT)
+            reverse = model.reverse_current(unit, pinch, vdssat, UT)
+            assert forward / reverse == pytest.approx(ratio, rel=1e-6)
+    # the limits of the slides: UT log A in weak inversion, (1 - 1/sqrt(A)) VP in strong
+    assert model.saturation_voltage(1e-4, 100.0, UT) == pytest.approx(UT * math.log(100), rel=0.01)
+    strong = model.saturation_voltage(1e4, 100.0, UT)
+    assert strong == pytest.approx(0.9 * UT * model.inverse_interpolation(1e4), rel=0.01)
+
+
+def test_length_modulation():
+    unit = device(early=2.0, knee=1e6)
+    assert model.length_modulation(unit, 0.5) == pytest.approx(1.25, rel=1e-5)
+    # conductance 1/VA at the origin, falling past V1
+    bent = device(early=2.0, knee=0.1)
+    slope_low = (model.length_modulation(bent, 1e-4) - 1) / 1e-4
+    slope_high = model.length_modulation(bent, 0.5001) - model.length_modulation(bent, 0.5)
+    assert slope_low == pytest.approx(0.5, rel=1e-3)
+    assert slope_high / 1e-4 < 0.2
+
+
+# ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+def test_generator_ratio():
+    assert model.generator_ratio(6, 3) == 25
+    assert model.generator_ratio(8, 3) == 33
+
+
+def test_generator_middle_node_weak_inversion():
+    # feeds I1 and 3 I1 in weak inversion: V = UT log(1 + m(1 + n))
+    unit = device(specific=1e-3)
+    for m in (6, 8):
+        bias = model.generator_middle_node(unit, m, 1e-9, 3e-9, UT)
+        assert bias["middle"] == pytest.approx(UT * math.log(model.generator_ratio(m, 3)), rel=1e-3)
+        assert bias["forward"] / bias["reverse"] == pytest.approx(model.generator_ratio(m, 3), rel=1e-6)
+
+
+def test_generator_middle_node_rises_with_m():
+    unit = device(specific=1e-6, early=3.0, knee=0.2)
+    six = model.generator_middle_node(unit, 6, 1e-6, 3e-6, UT)["middle"]
+    sixty = model.generator_middle_node(unit, 60, 1e-6, 3e-6, UT)["middle"]
+    assert sixty > six + UT
+
+
+# ------------------------------------------------------------------------------
+# Stack and compliance
+# ------------------------------------------------------------------------------
+def test_ideal_cascode_compliance_is_ut_log_100():
+    # weak-inversion stack with no drain conductance: I = I_inf (1 - e^(-Vpin/UT)),
+    # so the current leaves the 1% band at UT log 100 whatever the sizes
+    distance = np.arange(0.002, 0.6, 1e-4)
+    for bottom_ratio, cascode_ratio in ((1.0, 4.0), (4.0, 1.0)):
+        bottom = device(ratio=bottom_ratio, specific=1e-6)
+        cascode = device(ratio=cascode_ratio, specific=1e-6)
+        current = [model.stack_current(pin, bottom, cascode, -22 * UT, -20 * UT, UT) for pin in distance]
+        found = model.compliance(distance, current, 0.55)
+        assert found == pytest.approx(UT * math.log(100), abs=2e-4)
+
+
+def test_booster_holds_middle_node_until_its_ceiling():
+    bottom = device(ratio=4.0, specific=1e-6, kappa=0.75, threshold=0.3, early=3.0, knee=1.0)
+    cascode = device(ratio=16.0, specific=1e-6, kappa=0.75, threshold=0.3, early=3.0, knee=1.0)
+    booster = {"gain": 300.0, "offset": 0.0, "ceiling": 0.9, "gate_at_balance": 0.55}
+    reference = 0.1
+    gate = 0.02
+    high = model.stack_current(0.6, bottom, cascode, gate, 0.0, UT, booster=booster, reference=reference)
+    mid = model.stack_current(0.3, bottom, cascode, gate, 0.0, UT, booster=booster, reference=reference)
+    low = model.stack_current(0.04, bottom, cascode, gate, 0.0, UT, booster=booster, reference=reference)
+    assert mid == pytest.approx(high, rel=2e-3)
+    assert low < 0.9 * high
+    # a lower ceiling gives up sooner
+    capped = dict(booster, ceiling=0.45)
+    assert model.stack_current(0.1, bottom, cascode, gate, 0.0, UT, booster=capped, reference=reference) < \
+        0.985 * model.stack_current(0.1, bottom, cascode, gate, 0.0, UT, booster=booster, reference=reference)
+
+
+def test_booster_output_gain_and_clip():
+    booster = {"gain": 100.0, "offset": 0.002, "ceiling": 1.0, "gate_at_balance": 0.5}
+    assert model.booster_output(0.102, 0.1, booster) == pytest.approx(0.5)
+    assert model.booster_output(0.101, 0.1, booster) == pytest.approx(0.6)
+    assert model.booster_output(0.0, 0.1, booster) == 1.0
+    assert model.booster_output(0.2, 0.1, booster) == 0.0
+
+
+def test_compliance_picks_outermost_excursion_both_orders():
+    distance = np.linspace(0.0, 0.6, 601)
+    for near, far in ((0.1, 0.3), (0.3, 0.1)):
+        current = np.ones_like(distance)
+        current[distance < 0.05] = 0.5
+        current[np.abs(distance - near) < 0.005] = 0.97
+        current[np.abs(distance - far) < 0.005] = 1.02
+        found = model.compliance(distance, current, 0.55)
+        assert found == pytest.approx(max(near, far) + 0.005, abs=1.5e-3)
+
+
+def test_compliance_fails_without_current():
+    distance = np.linspace(0.0, 0.6, 61)
+    with pytest.raises(model.ModelError):
+        model.compliance(distance, np.zeros_like(distance), 0.55)
+
+
+def test_compliance_delta_both_orders_and_signs():
+    low = {"sink_25u": 100.0, "source_25u": 200.0}
+    high = {"sink_25u": 130.0, "source_25u": 190.0}
+    assert model.compliance_delta(low, high) == pytest.approx(30.0)
+    assert model.compliance_delta(high, low) == pytest.approx(30.0)
+    swapped = {"source_25u": 200.0, "sink_25u": 100.0}
+    assert model.compliance_delta(swapped, high) == pytest.approx(30.0)
+    with pytest.raises(model.ModelError):
+        model.compliance_delta(low, {"sink_25u": 1.0})
+
+
+# ------------------------------------------------------------------------------
+# Mismatch and noise
+# ------------------------------------------------------------------------------
+def test_mismatch_sigma_weak_inversion():
+    # gm/I = kappa/UT in weak inversion, Pelgrom over 100 um2
+    unit = device(kappa=0.8)
+    coefficients = {"threshold": 0.004, "mobility": 0.005}
+    sigma = model.current_mismatch_sigma(unit, -20 * UT, 100e-12, coefficients, UT)
+    expected = math.hypot(0.8 / UT * 0.0004, 0.0005)
+    assert sigma == pytest.approx(expected, rel=1e-3)
+    assert model.transconductance_over_current(unit, 40 * UT, UT) == pytest.approx(
+        2 * 0.8 / (40 * UT), rel=0.02)
+
+
+def test_output_noise_density():
+    assert model.output_noise_density(1.0, 4) == 20.0
+    assert model.output_noise_density(2.0, 1) == 4.0
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+def params():
+    unit = device(ratio=1.0, specific=5e-7, early=3.0, knee=0.3)
+    return {
+        "temp": 27.0, "vdd": 1.2, "corner": "tt",
+        "devices": {bank: {name: {"bottom": dict(unit), "cascode": dict(unit)} for name in model.RANGES}
+                    for bank in model.BANKS},
+        "feeds": {bank: {name: {"m1": 1e-6, "cascode": 3e-6} for name in model.RANGES} for bank in model.BANKS},
+        "booster": {"gain": 300.0, "offset": 0.001, "ceiling": 1.2, "gate_at_balance": 0.5},
+        "mismatch": {"nmos": {"threshold": 0.0039, "mobility": 0.005},
+                     "pmos": {"threshold": 0.0022, "mobility": 0.0033}},
+        "idle": {"distance": list(np.linspace(0, 1.2, 20)), "sink": [1e-12] * 20, "source": [2e-12] * 20},
+        "noise": {"sink": 1e-24, "source": 1e-24},
+    }
+
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params()))
+    loaded = model.load_params(path)
+    current, bias = model.output_curve(loaded, "sink", "mid", np.array([0.3, 0.6]))
+    assert current[1] > current[0] > 0
+    assert bias["middle"] > 0
+
+
+def test_params_missing_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load_params(tmp_path / "none.json")
+
+
+def test_params_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params())[:-40])
+    with pytest.raises(model.ModelError):
+        model.load_params(path)
+
+
+@pytest.mark.parametrize("damage", ["missing_device_key", "string_value", "nan_value", "no_booster", "short_idle"])
+def test_params_damaged_set_fails(tmp_path, damage):
+    broken = copy.deepcopy(params())
+    if damage == "missing_device_key":
+        del broken["devices"]["source"]["lo"]["cascode"]["early_voltage"]
+    elif damage == "string_value":
+        broken["feeds"]["sink"]["hi"]["m1"] = "1e-6"
+    elif damage == "nan_value":
+        broken["devices"]["sink"]["mid"]["bottom"]["kappa"] = float("nan")
+    elif damage == "no_booster":
+        del broken["booster"]
+    else:
+        broken["idle"]["sink"] = broken["idle"]["sink"][:5]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(model.ModelError):
+        model.load_params(path)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def test_drain_fit_recovers_known_device():
+    truth = device(ratio=2.0, specific=4e-7, early=2.5, knee=0.15)
+    vds = np.arange(0.0, 0.6 + 1e-9, 2e-3)
+    pinch = model.pinch_off_for_forward_current(truth, 2e-6, 0.0, UT)
+    current = model.drain_current(truth, pinch, 0.0, vds, UT)
+    fit = characterize.fit_drain_sweep(vds, current, 2.0, UT)
+    assert fit["specific_current"] == pytest.approx(4e-7, rel=0.02)
+    assert fit["early_voltage"] == pytest.approx(2.5, rel=0.05)
+    assert fit["ic"] == pytest.approx(2e-6 / (2.0 * 4e-7), rel=0.02)
+    # a PMOS sweep reads negative and must fit the same
+    assert characterize.fit_drain_sweep(vds, -current, 2.0, UT)["ic"] == pytest.approx(fit["ic"], rel=1e-6)
+
+
+def test_drain_fit_fails_without_current():
+    vds = np.arange(0.0, 0.6, 2e-3)
+    with pytest.raises(characterize.SimulationError):
+        characterize.fit_drain_sweep(vds, np.zeros_like(vds), 1.0, UT)
+
+
+def test_gate_fit_recovers_slope_and_threshold():
+    truth = device(ratio=1.5, specific=6e-7, kappa=0.78, threshold=0.32, early=3.0, knee=0.3)
+    vgs = np.arange(0.0, 1.0, 2e-3)
+    source = 0.1
+    current = model.drain_current(truth, model.pinch_off_voltage(truth, source + vgs), source, source + 0.5, UT)
+    held = {key: truth[key] for key in ("ratio", "specific_current", "early_voltage", "clm_voltage")}
+    fit = characterize.fit_gate_sweep(vgs, current, source, held, UT, (1e-8, 1e-5))
+    assert fit["kappa"] == pytest.approx(0.78, rel=1e-3)
+    assert fit["threshold"] == pytest.approx(0.32, abs=1e-3)
+
+
+def test_booster_fit_recovers_offset_and_gain():
+    params_set = params()
+    cascode = params_set["devices"]["sink"]["hi"]["cascode"]
+    design = model.DESIGN["sink"]["hi"]
+    feeds = params_set["feeds"]["sink"]["hi"]
+    current = design["k"] * (feeds["m1"] + feeds["cascode"])
+    reference, offset, gain = 0.12, 0.0015, 250.0
+    pinch = model.pinch_off_for_forward_current(model.units(cascode, design["c"]), current, reference + offset, UT)
+    balance = cascode["threshold"] + pinch / cascode["kappa"]
+    sweep = np.arange(0.0, 0.15, 2e-5)
+    output = np.clip(balance + gain * (reference + offset - sweep), 0.0, 1.2)
+    fit = characterize.fit_booster(params_set, sweep, output, reference, UT)
+    assert fit["offset"] == pytest.approx(offset, abs=2e-5)
+    assert fit["gain"] == pytest.approx(gain, rel=0.02)
+    assert fit["ceiling"] == pytest.approx(1.2)
+    # an output that never reaches the balance gate fails
+    with pytest.raises(characterize.SimulationError):
+        characterize.fit_booster(params_set, sweep, np.full_like(sweep, 0.05), reference, UT)
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+def test_read_figures_known_missing_and_garbled():
+    log = "feed_sink_m1 = 1.5E-06\nfeed_sink_cascode   =  4.5e-06\n"
+    assert characterize.read_figures(log, ["feed_sink_m1", "feed_sink_cascode"]) == {
+        "feed_sink_m1": 1.5e-6, "feed_sink_cascode": 4.5e-6}
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_figures(log, ["feed_sink_m1", "booster_reference"])
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_figures("feed_sink_m1 = 1.5E-0x6\n", ["feed_sink_m1"])
+
+
+def test_read_columns_garbled_fails(tmp_path):
+    good = tmp_path / "good.txt"
+    np.savetxt(good, np.column_stack([np.arange(20.0), np.arange(20.0) * 2]))
+    scale, (column,) = characterize.read_columns(good, 1)
+    assert column[3] == 6.0
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 2\n3 x\n")
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_columns(bad, 1)
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_columns(tmp_path / "none.txt", 1)
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_columns(good, 2)
+
+
+def test_mismatch_coefficients_from_kit():
+    coefficients = characterize.mismatch_coefficients()
+    assert coefficients["nmos"]["threshold"] == pytest.approx(0.0039)
+    assert coefficients["pmos"]["mobility"] == pytest.approx(0.0033)
+
+
+# ------------------------------------------------------------------------------
+# Design table against the circuits
+# ------------------------------------------------------------------------------
+def devices_of(cell):
+    found = {}
+    for line in (ROOT / "xschem" / f"{cell}.cir").read_text().splitlines():
+        match = re.match(r"(M\w+)\s.*\bw=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", line)
+        if match:
+            found[match.group(1)] = (float(match.group(2)) * 1e-6, float(match.group(3)) * 1e-6, int(match.group(4)))
+    return found
+
+
+@pytest.mark.parametrize("bank,generator,cell,prefix", [
+    ("sink", "nbias_gen", "nsink_bank", "0"), ("source", "pbias_gen", "psrc_bank", "0")])
+def test_design_table_matches_circuits(bank, generator, cell, prefix):
+    gen = devices_of(generator)
+    out = devices_of(cell)
+    for range_name, suffix in (("hi", "H"), ("mid", "M"), ("lo", "L")):
+        design = model.DESIGN[bank][range_name]
+        width, length = design["bottom"]
+        assert gen[f"M2{suffix}"][:2] == pytest.approx((width, length))
+        assert gen[f"M1{suffix}"][2] == design["m"]
+        assert gen[f"M1{suffix}"][0] == pytest.approx(design["m"] * width)
+        bottom = out[f"MB{prefix}{suffix}"]
+        assert bottom[2] == design["k"] and bottom[0] == pytest.approx(design["k"] * width)
+        cascode = out[f"MC{prefix}{suffix}"]
+        assert cascode[2] == design["c"]
+        assert cascode[0] / design["c"] == pytest.approx(design["cascode"][0])
+        assert cascode[1] == pytest.approx(design["cascode"][1])
+        if not design["boosted"]:
+            m3 = gen[f"M3{suffix}"]
+            assert m3[2] == model.GENERATOR_CASCODE_UNITS
+            assert m3[0] / m3[2] == pytest.approx(design["cascode"][0])
+
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+def test_bench_fails_without_signoff_environment(monkeypatch):
+    import model_bench
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([]) == 1
+
+
+def test_bench_refit_needs_an_earlier_run(tmp_path):
+    import model_bench
+    assert model_bench.main(["--refit", str(tmp_path)]) == 1
+    (tmp_path / "corner.json").write_text(json.dumps({"name": "tt", "header": "h", "netlist": "n",
+                                                      "vdd": 1.2, "temp": 27.0, "folder": str(tmp_path)}))
+    assert model_bench.main(["--refit", str(tmp_path)]) == 1
+    assert model_bench.main(["--other"]) == 2

@@ -320,3 +320,46 @@ tail and the n-well of its input pair floated. A 0.3/0.13 clamp driven by
 ENB_HI now holds the tail at VSS when the booster is off, as two clamps already
 held its folding nodes, and the sweep takes 15 s. The held start-up bench is
 note 17.
+
+21. Error model with a straight Early voltage
+=============================================
+
+The first cut of the error model multiplied the EKV channel current by
+1 + VDS/VA, with VA taken from the saturated end of each unit's drain sweep
+(VDS from 0.35 to 0.55 V). Its compliance agreed with the transistors within
+10 mV at tt, but the 25 uA source read 37.5 mV low at ff_cold (210 mV against
+247.5 mV). That source loses its current gradually from 0.35 V down, because
+the drain conductance of its 0.5 um cascode and 1 um bottom device grows as
+VDS falls, and a single VA taken at large VDS misses it. The length modulation
+is now 1 + (V1/VA) log(1 + VDS/V1), fitted together with the forward current
+and the inversion coefficient over VDS from 5 mV to 0.55 V. Between 0.1 and
+0.5 V the worst fit error of the 25 uA source cascode at ff_cold fell from
+2.2% to 0.4%, and the model's 25 uA source compliance there from 37.5 to
+22.5 mV off (signoff sim of the model bench on the working
+tree of 91780f2, schematic converter with the drawn cells extracted).
+
+22. Idle segments in the error model
+====================================
+
+With the device fits of note 21 the model still read the 0.25 uA compliance
+25 to 27.5 mV low at ff_hot and ss_hot, on the sinks and on the sources. The
+transistor curves kept a slope of about 6 nS down from mid-rail that the
+model's cascodes could not give. It is the leakage of the idle 25 uA and
+2.5 uA segments on the same pin, which is up to 1% of a 0.25 uA output at
+125 C and rises with the reverse bias of their drains. The model now adds the
+pin current of both banks with every segment idle, from a DC sweep of the
+banks at the same corner. The 0.25 uA figures at ff_hot agree within 7.5 mV,
+and the worst corner is ff_cold at 22.5 mV. The sweep counts the selected
+range's own segment as idle too, which is the smallest of the three.
+
+23. Booster transfer at ss_cold
+===============================
+
+The model takes the booster's offset, gain and output ceiling from an open-loop
+DC sweep of one sink_boost with its bias pins at the generators' values. At
+ss_cold the sweep from 0 to 0.4 V lost its operating point above the
+reference, where the output sits at VSS, and ngspice fell back on a transient
+operating point. The sweep now starts at the reference and runs down to 0 V
+and up by 30 mV only, which covers the balance point and the ceiling. The
+bias core of the model takes its feeds from a transient after a 10 us supply
+ramp, as the bias-point bench does (note 20).

@@ -27,9 +27,10 @@ design that resulted was reviewed again in section 2.
      - Budget taken at ff_hot and 41.9 uA, m = 6 (IF/IR = 25) taken from the
        start. The kit's NMOS gain of 30 to 90 keeps the plain cascode at
        1.2 to 2.7 Mohm, so a gain-boosted cascode is still needed.
-     - Row sink_rout at all five corners (open, listed). The model's
-       output-conductance sweep and the crossing run at ff, 125 C, 1.08 V
-       are not built or run yet.
+     - Row sink_rout at all five corners (met, 87.8 Mohm at ff_hot with the
+       booster of finding 8), the crossing at ff, 125 C, 1.08 V in
+       runs/crossings.md (79.2 Mohm), and the unit-device drain sweeps of
+       the error model at every corner.
    * - 2
      - Sink mismatch at tt on the 2.5 uA range with a 160 um2 bottom device
        gives a sigma of 1.15 to 1.47%.
@@ -62,7 +63,10 @@ design that resulted was reviewed again in section 2.
        slow transistors) reads about 12 mV above ff_hot.
      - medium
      - Compliance budget of 270 mV at 41.9 uA.
-     - The crossing runs outside CI have not been run yet (listed).
+     - make crossings (runs/crossings.md, de005af). At ss, 125 C with bcs
+       passives the 25 uA rows read 172.5 mV (sink) and 292.5 mV (source),
+       met. The 0.25 uA sink reads 260 mV there, missed as at ff_hot and
+       listed.
    * - 6
      - On the 0.25 uA range at ff_hot, one device sized for IC 3 at 41.9 uA
        sits at IC 0.03, M1 of the generator loses saturation and IF/IR falls
@@ -221,8 +225,15 @@ listed below with the run or test that covers each.
    * - 18
      - The error model cannot follow the boosted knee.
      - medium
-     - The model is built in the work that follows this revision.
-     - Nothing yet. Row model_compliance is listed as not built.
+     - The error model (model/essmir_model.py) holds the sink's middle node
+       at the generator's V plus the booster's offset, with finite gain and
+       an output ceiling, all three taken at each corner from a DC sweep of
+       one sink_boost biased from the generators. The cascode's triode region
+       comes from its EKV reverse current. The model's 25 uA sink compliance
+       is within 10 mV of the transistors at every corner.
+     - Row model_compliance at all five corners (met, 22.5 mV at worst), and
+       the planted fault generator_m1_units, which moves the boosted knee by
+       52.5 to 65 mV and fails the row.
    * - 19
      - A schematic booster would carry the extracted sink rows.
      - medium

@@ -82,6 +82,8 @@ foreach pin mid near
   let gain  = mag(loopgain)
   let phase = 180*cph(loopgain)/pi
   let npts  = length(freq)
+  let gain_db = 20*log10(gain)
+  wrdata boost_{$pin}.txt gain_db phase
 
   * The crossing is found by vector arithmetic rather than meas, which would
   * keep a stale value where it finds nothing.

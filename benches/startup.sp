@@ -20,7 +20,12 @@ xmnr  imst imst 0 0 sg13_lv_nmos w=16u l=4u ng=16
 * diode and injector). A renamed device leaves no vector, and ngspice stops
 * with an error, which voids the run.
 save vsrc xdut.vr @n.xdut.xstage.xms0.nsg13_lv_pmos[ids] @n.xdut.xstage.xms3.nsg13_lv_nmos[ids]
+save vdd @n.xmnr.nsg13_lv_nmos[ids]
 tran 20n 40u 0 20n
+
+* supply and the master current copy into the scaler reference
+let imst = @n.xmnr.nsg13_lv_nmos[ids]
+wrdata startup.txt v(vdd) imst
 
 * first crossing of 0.9 VREF, interpolated
 let vr    = v(xdut.vr)

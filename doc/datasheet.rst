@@ -336,68 +336,65 @@ which the Essmir design notes give in the sections named.
 3. Typical curves
 =================
 
-The curves below are drawn by ``make datasheet``. Each caption names the
-testbench and the corners of its curves.
+The curves below are drawn by ``make datasheet`` (``doc/plots/make_plots.py``),
+which reruns every testbench that it plots. In every run nbias_gen,
+nsink_bank and sink_boost are simulated from their extracted layouts and the
+other blocks from their schematics. The current curves give each output's
+current against its own mid-rail value, with the 1% band of the compliance
+rows.
 
-.. image:: plots/iv_sink_25u.png
+.. image:: plots/compliance_25u_sink.png
 
-Sink current against pin voltage on the 25 uA range at the five corners, from
-the compliance_25u testbench with the sinks extracted, drawn by ``make
-datasheet``.
+Sink current against pin voltage on the 25 uA range, four outputs at the five
+corners, from the compliance_25u testbench.
 
-.. image:: plots/iv_source_25u.png
+.. image:: plots/compliance_25u_source.png
 
-Source current against distance from VDD on the 25 uA range at the five
-corners, from the compliance_25u testbench with the sources on their
-schematic, drawn by ``make datasheet``.
+Source current against the pin's distance from VDD on the 25 uA range, from
+the compliance_25u testbench.
 
-.. image:: plots/iv_sink_250n.png
+.. image:: plots/compliance_250n_sink.png
 
-Sink current against pin voltage on the 0.25 uA range at the five corners,
-from the compliance_250n testbench with the sinks extracted, drawn by ``make
-datasheet``.
+Sink current against pin voltage on the 0.25 uA range, from the
+compliance_250n testbench. The ff_hot curve leaves the band at 292.5 mV
+(row sink_compliance_250n, not met).
 
-.. image:: plots/iv_source_250n.png
+.. image:: plots/compliance_250n_source.png
 
-Source current against distance from VDD on the 0.25 uA range at the five
-corners, from the compliance_250n testbench with the sources on their
-schematic, drawn by ``make datasheet``.
+Source current against the pin's distance from VDD on the 0.25 uA range, from
+the compliance_250n testbench.
 
-.. image:: plots/unit_vs_temperature.png
+.. image:: plots/rout_25u_sink.png
 
-Unit current on the 2.5 uA range from -40 to 125 C at each process corner,
-with VREF/R of a replica rhigh beside it, from the temperature testbench,
-drawn by ``make datasheet``.
+Sink output resistance against pin voltage on the 25 uA range, from the slope
+of the compliance_25u sweep over 50 mV.
 
-.. image:: plots/sink_rout.png
+.. image:: plots/temperature_2u5.png
 
-Sink output resistance against pin voltage on the 25 uA range at the five
-corners, from the compliance_25u testbench with the sinks and boosters
-extracted, drawn by ``make datasheet``.
+Unit current on the 2.5 uA range from -40 to 125 C at tt, the mean of the four
+sinks and of the four sources, with VREF/R of a replica rhigh beside it, from
+the temperature testbench of ``doc/plots/datasheet.toml``.
 
-.. image:: plots/mismatch_histogram.png
+.. image:: plots/mismatch_2u5.png
 
-Histogram of the sink and source output-to-output differences on the 2.5 uA
-range at tt, from the 40 samples of the mismatch testbench, drawn by ``make
-datasheet``.
+Output 0 less output 3 over the bank's mean current on the 2.5 uA range at tt,
+for the 200 fixed-seed samples of the mismatch testbench.
 
-.. image:: plots/loop_converter.png
+.. image:: plots/loop_vtoi.png
 
 Gain and phase of the V-to-I loop, broken at the follower gate, at the five
-corners, from the loop testbench on the schematic, drawn by ``make
-datasheet``.
+corners, from the loop testbench.
 
-.. image:: plots/loop_booster.png
+.. image:: plots/loop_boost.png
 
-Gain and phase of the sink booster loop, broken at the cascode gate of sink 0
-with the pin at mid-rail and at 0.3 V, at the five corners, from the boost
-testbench with the booster and the bank extracted, drawn by ``make
-datasheet``.
+Gain and phase of the sink booster loop, broken at booster 0 with its pin at
+mid-rail and at 0.3 V from VSS, at the five corners, from the boost testbench.
 
 .. image:: plots/startup.png
 
-VR of the converter during a 10 us supply ramp at the five corners, from the
-startup testbench on the schematic, drawn by ``make datasheet``.
+Supply and master current (the current of the scaler's reference diode)
+during and after a 10 us supply ramp at the five corners, from the startup
+testbench.
 
 4. Usage notes
 ==============
@@ -695,6 +692,12 @@ The model reads the boosted sink about 10 mV low at every corner and the
 cascode is least good. The booster's fitted gain is 207 to 384, its offset
 0.5 to 2.2 mV and its ceiling the supply. The design notes 21 to 23 give the
 misses of the first cuts of the model and their fixes.
+
+.. image:: plots/model_iv.png
+
+Mean output current of the four sinks and of the four sources against their
+mid-rail value, transistors and model, at the five corners, from the model
+bench (drawn by ``make datasheet``).
 
 6.4 Mismatch and noise
 ----------------------

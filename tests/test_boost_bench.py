@@ -68,6 +68,14 @@ def test_worst_margin_in_either_order(tmp_path):
         assert figures["phase_margin_deg"] == pytest.approx(fast_margin, abs=0.5), log
         assert figures["unity_mhz"] == pytest.approx(fast_unity, rel=0.02), log
         assert figures["dc_gain_db"] == pytest.approx(60, abs=0.1), log
+
+        # each case writes its own gain and phase for the datasheet
+        for pin, loop in (("mid", mid), ("near", near)):
+            margin, unity = expected(loop)
+            frequency, gain_db, _, phase = numpy.loadtxt(tmp_path / str(order) / f"boost_{pin}.txt", unpack=True)
+            assert gain_db[0] == pytest.approx(60, abs=0.1)
+            assert numpy.interp(unity * 1e6, frequency, gain_db) == pytest.approx(0, abs=0.2)
+            assert numpy.interp(unity * 1e6, frequency, phase) == pytest.approx(margin - 180, abs=0.5)
     assert fast_unity > 2 * slow_unity
 
 

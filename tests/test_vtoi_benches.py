@@ -79,6 +79,14 @@ def test_loop_known_margin(tmp_path):
     assert figures["unity_gain_mhz"] == pytest.approx(unity, rel=0.02)
     assert figures["dc_gain_db"] == pytest.approx(60, abs=0.1)
 
+    # gain and phase against frequency for the datasheet
+    frequency, gain_db, _, phase = numpy.loadtxt(tmp_path / "loop.txt", unpack=True)
+    assert frequency[0] == pytest.approx(10) and frequency[-1] == pytest.approx(1e9)
+    assert gain_db[0] == pytest.approx(60, abs=0.1)
+    assert phase[0] == pytest.approx(0, abs=1)
+    assert numpy.interp(unity * 1e6, frequency, gain_db) == pytest.approx(0, abs=0.2)
+    assert numpy.interp(unity * 1e6, frequency, phase) == pytest.approx(margin - 180, abs=0.5)
+
 
 def test_loop_doubled_gain_moves_crossing(tmp_path):
     figures, _ = simulate(tmp_path, two_stage(g2=2 * G2), "loop.sp")
@@ -113,7 +121,7 @@ def test_loop_missing_probe_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Kit devices carry forced currents, so their ids at the end of the run are
 # known, and VR follows a piecewise-linear trace.
-PULLUP_NA, INJECTOR_NA = 20, 7
+PULLUP_NA, INJECTOR_NA, IMST_UA = 20, 7, 2.5
 
 
 def start(trace, pullup=True):
@@ -132,6 +140,8 @@ xstage vdd vss stage
 vdd  vdd  0 1.2
 vsrc vsrc 0 0.2
 xdut vdd 0 converter
+XMNR imst imst 0 0 sg13_lv_nmos w=16u l=4u ng=16
+imst vdd imst {IMST_UA}u
 """
 
 
@@ -140,6 +150,12 @@ def test_startup_known_crossing(tmp_path):
     assert figures["t90_us"] == pytest.approx(9.0, abs=0.03), log
     assert figures["vr_final_mv"] == pytest.approx(200, abs=0.1)
     assert figures["startup_branch_na"] == pytest.approx(PULLUP_NA + INJECTOR_NA, rel=0.02)
+
+    # supply and IMST against time for the datasheet
+    table = numpy.loadtxt(tmp_path / "startup.txt", ndmin=2)
+    assert table.shape[1] == 4 and table[-1, 0] == pytest.approx(40e-6)
+    assert numpy.allclose(table[:, 1], 1.2)
+    assert table[-1, 3] == pytest.approx(IMST_UA * 1e-6, rel=1e-3)
 
 
 def test_startup_takes_first_crossing(tmp_path):

@@ -128,6 +128,11 @@ Two recorded runs are too long for CI and are kept in `runs/`:
 `make crossings` runs the shortest bench of each block at four corner
 crossings, and `make mismatch-200` runs the mismatch bench with 200 samples.
 `make layout-plots` redraws the layout pictures in `doc/plots/`.
+`make datasheet` reruns every bench behind the datasheet curves, the
+200-sample mismatch run among them, and redraws the curves in `doc/plots/`.
+It also writes the supply current with the range pins at mid-rail into
+`doc/plots/usage_figures.txt`. Benches that feed no row are kept in
+`doc/plots/datasheet.toml`, outside `signoff run`.
 
 ## 3. Layout of the sources
 
@@ -144,6 +149,6 @@ The table below lists where each part lives.
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
 | `tools/` | schematic typing, decoder netlist, the opened booster macro, crossing record and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
-| `doc/` | architecture, design review and design notes |
+| `doc/` | architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |
 | `runs/` | records of runs too long for CI, each naming its make target |
 | `tests/` | unit tests, test cases and planted faults |

@@ -19,7 +19,6 @@ import essmir_model as model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice"
-RANGE_CODES = {"hi": (0, 1), "mid": (1, 0), "lo": (0, 0)}
 SWEEP_STEP = 2e-3
 FIT_SPAN = (5e-3, 0.55)
 
@@ -49,7 +48,7 @@ def run_deck(folder, name, text, outputs=()):
         (folder / output).unlink(missing_ok=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -102,7 +101,7 @@ def prologue(title, corner):
 # ------------------------------------------------------------------------------
 # Bias core: converter, scaler, generators and one booster
 # ------------------------------------------------------------------------------
-FEEDS = [  # (bank, range, leg, scaler node, generator node)
+FEEDS = [  # (bank, range, leg)
     (bank, range_name, leg)
     for bank in model.BANKS for range_name in model.RANGES for leg in ("m1", "cascode")
 ]
@@ -209,7 +208,6 @@ def device_block(tag, kind, width, length, current, source):
     size = f"w={width:.4g} l={length:.4g} ng=1"
     sign = 1 if kind == "nmos" else -1
     bulk = "0" if kind == "nmos" else "vdd"
-    rail = "0" if kind == "nmos" else "{vdd}"
     src = f"{{{'' if kind == 'nmos' else 'vdd-'}{source:.6g}}}"
     feed = f"0 g_{tag}" if kind == "nmos" else f"g_{tag} 0"
     return [
@@ -224,7 +222,7 @@ def device_block(tag, kind, width, length, current, source):
         f"vdg_{tag} dg_{tag} s_{tag} {sign * 0.5}",
         f"vmg_{tag} dg_{tag} dgt_{tag} 0",
         f"xg_{tag} dgt_{tag} gg_{tag} s_{tag} {bulk} {model_name} {size}",
-    ], rail
+    ]
 
 
 def noise_block(tag, kind, width, length):
@@ -245,8 +243,7 @@ def device_deck(corner, devices, stage_name, noise_tags=()):
     """devices: tag -> (kind, width, length, current, source)."""
     lines = [prologue("Essmir model unit devices", corner), "vdd vdd 0 {vdd}", "vsw vsw 0 0", "vgsw vgsw 0 0"]
     for tag, (kind, width, length, current, source) in devices.items():
-        block, _ = device_block(tag, kind, width, length, current, source)
-        lines += block
+        lines += device_block(tag, kind, width, length, current, source)
         if tag in noise_tags:
             lines += noise_block(tag, kind, width, length)
     tags = list(devices)

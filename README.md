@@ -66,10 +66,20 @@ marked missed are listed with their reasons and recorded attempts in
 | Sink booster loop phase margin | at least 55 | 66.8 | deg | ss_cold | extracted core | met |
 | Master current to 90% from a 10 us supply ramp | at most 20 | 10.4 | us | ss_cold | schematic | met |
 | Supply current less outputs, 2.5 uA range | at most 35 | 14.1 | uA | tt | extracted core | met |
-| EKV model compliance against transistors | at most 30 | | mV | | | not built |
+| EKV model compliance against transistors | at most 30 | 22.5 | mV | ff_cold | model, extracted core | met |
 | Decoder bench failures, unknown outputs after power-up | at most 0 | 0, 0 | | | RTL | met |
 | Decoder setup and hold slack, 5% derate | at least 0 | 5.10, 0.258 | ns | | routed | met |
 | Decoder detailed-route violations | at most 0 | 0 | | | routed | met |
+
+The model row comes from `signoff sim signoff/essmir.toml model` at the five
+corners on commit 91780f2; the circuit rows are those of 399d924, whose
+circuits are unchanged since. The error model (`model/essmir_model.py`) is
+described with its agreement table in section 6 of `doc/datasheet.rst`. Its
+mismatch sigma on the 2.5 uA range at tt is 0.61% for the sinks and 0.44% for
+the sources, printed as stretch rows beside the mismatch rows, and its output
+noise estimate from `.noise` is 3.8 pA/rtHz (sinks) and 6.6 pA/rtHz (sources)
+at 1 kHz. The planted fault `tests/faults/generator_m1_units.patch` (M1H of
+the NMOS generator with 60 units instead of 6) fails the model row.
 
 The project adds rows of its own at every corner, listed below.
 
@@ -134,6 +144,12 @@ It also writes the supply current with the range pins at mid-rail into
 `doc/plots/usage_figures.txt`. Benches that feed no row are kept in
 `doc/plots/datasheet.toml`, outside `signoff run`.
 
+The error model runs as the bench `model` of the macro configuration, for
+example `signoff sim signoff/essmir.toml model --corner ff_hot`. Each run
+folder keeps the model's parameters (`params.json`) and its curves
+(`model_iv.txt`), and `python3 model/model_bench.py --refit FOLDER` fits the
+model again from the simulations that a run left in FOLDER.
+
 ## 3. Layout of the sources
 
 The table below lists where each part lives.
@@ -149,6 +165,7 @@ The table below lists where each part lives.
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
 | `tools/` | schematic typing, decoder netlist, the opened booster macro, crossing record and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
-| `doc/` | architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |
+| `model/` | EKV error model, its characterisation and its command bench |
+| `doc/` | datasheet, architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |
 | `runs/` | records of runs too long for CI, each naming its make target |
 | `tests/` | unit tests, test cases and planted faults |

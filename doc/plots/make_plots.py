@@ -521,7 +521,7 @@ def plot_startup(runs):
 
 
 def plot_model(curves, supplies):
-    figure, grid = plt.subplots(2, 2, figsize=(7.5, 5.0), sharex=True, sharey=True)
+    figure, grid = plt.subplots(2, 2, figsize=(6.4, 4.8), sharex=True, sharey=True)
     panels = [("sink", "25u", 0.3), ("source", "25u", 0.3), ("sink", "250n", 0.25), ("source", "250n", 0.25)]
     for axes, (kind, range_name, limit) in zip(grid.flat, panels):
         axes.axhspan(-1, 1, color="0.9", lw=0)

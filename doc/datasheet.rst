@@ -232,6 +232,8 @@ pbias_diode_saturation        PMOS generator M1 and M3 drain voltage     min 4  
 startup_held                  VR to 90% from the held zero-current state max 20     5.50          us   ss_cold    schematic  640fbf4 met
 startup_bound                 Injector current with VREF at 0 V          max 250    140.7         nA   ff_cold    schematic  640fbf4 met
 startup_branch_off            Start-up branch current once running       max 100    19.3          nA   ff_hot     schematic  640fbf4 met
+model_sink_mismatch           EKV model sink mismatch sigma, 2.5 uA      max 1      0.614         %    tt         model      91780f2 met, stretch
+model_source_mismatch         EKV model source mismatch sigma, 2.5 uA    max 1      0.442         %    tt         model      91780f2 met, stretch
 nbias_cell_middle_node        nbias_gen alone, 25 uA middle node         min 3.22   4.05          UT   ff_hot     extracted  640fbf4 met
 nbias_gen_area                nbias_gen drawn area                       max 16000  14962         um2  none       layout     640fbf4 met
 nsink_cell_off                nsink_bank alone, sink pin current, off    max 2.5    0.304         nA   ff_hot     extracted  640fbf4 met
@@ -406,8 +408,21 @@ RNG0 and RNG1 are CMOS inputs. Each drives the inputs of the decoder's kit
 logic cells directly, with no pull-up, pull-down or hysteresis in the macro.
 Both pins must be driven to VDD or VSS whenever VDD is up. A pin held near
 mid-rail turns on both transistors of the gates it drives and draws crowbar
-current from VDD. That current is given per corner in the usage-figures table
-that ``make datasheet`` writes (``doc/plots/usage_figures.txt``).
+current from VDD, while every output stays off. The table below gives the
+supply current with both pins driven through 1 kohm and every output at
+mid-rail, from the rng_midrail testbench that ``make datasheet`` runs. The
+same figures, with the commit of their run, are written to
+``doc/plots/usage_figures.txt``. The supply current includes the current of
+the four source outputs, which is 1.02 uA (tt) and 1.75 uA (ff_hot) on code 00
+and below 0.02 uA otherwise.
+
+=============== ==== ================ ====================
+Range pins      Code tt supply (uA)   ff_hot supply (uA)
+=============== ==== ================ ====================
+both at VDD/2   none 96.96            368.03
+both at VSS     00   14.05            31.78
+both at VDD     11   12.84            29.88
+=============== ==== ================ ====================
 
 The pins are meant to be static. The function testbench still changes the
 code during operation, with the range pins driven through 1 kohm. It takes
@@ -582,8 +597,7 @@ Drawn nsink_bank, plotted by ``make layout-plots``.
 
 .. image:: plots/layout_sink_boost.png
 
-Drawn sink_boost, plotted by ``make layout-plots`` at commit 7857edb, before
-the booster's 2u/2u output mirror and its tail clamp were added.
+Drawn sink_boost, plotted by ``make layout-plots``.
 
 6. Error model
 ==============

@@ -184,9 +184,13 @@ listed below with the run or test that covers each.
      - Range pins left at mid-rail draw crowbar current through the
        decoder's input gates.
      - low
-     - None in the circuit. The datasheet must state that both pins are
-       driven to a rail and give the figure from a run.
-     - Nothing yet. The datasheet's usage notes follow this revision.
+     - None in the circuit, because the pins are static CMOS inputs. The
+       datasheet's usage notes state that both pins must be driven to a
+       rail and give the supply current with both at VDD/2: 96.96 uA at tt
+       and 368.03 uA at ff_hot, against 12.84 and 29.88 uA at code 11.
+     - The rng_midrail testbench of ``make datasheet``, whose figures are
+       written to doc/plots/usage_figures.txt and section 4.1 of the
+       datasheet.
    * - 15
      - The boosted output resistance budget counted the long cascode. A
        cascode shrunk tenfold at the same W/L would leave a 20 dB booster

@@ -638,6 +638,7 @@ booster_output              VCB = min(ceiling, VCB0 + A (V + Voff - VN))
 stack_current               bottom (k units) and cascode (c units) carry the same current at VN
 idle_leakage                pin current of the idle segments, added to the stack current
 compliance                  largest distance from the rail at which I leaves 1% of its mid-rail value
+                            (the compliance testbenches' own measure, so both sides read alike)
 current_mismatch_sigma      sqrt((gm/I AVT)^2 + Abeta^2) / sqrt(W L) of the bottom device
 output_pair_sigma           sqrt(2) times that, for the difference of two outputs over their mean
 output_noise_density        S_out = (k + k^2) S_unit

@@ -222,25 +222,6 @@ def idle_leakage(params, bank, distances):
 # ------------------------------------------------------------------------------
 # Compliance
 # ------------------------------------------------------------------------------
-BAND = 0.01
-
-
-def compliance(distance, current, middle):
-    """Distance from the rail at which the current first leaves the 1% band of its mid-rail value."""
-    distance = np.asarray(distance, dtype=float)
-    current = np.asarray(current, dtype=float)
-    held = float(np.interp(middle, distance, current))
-    if held <= 0:
-        raise ModelError("no output current at mid-rail")
-    below = distance <= middle
-    outside = below & (np.abs(current / held - 1) > BAND)
-    if not np.any(below & ~outside):
-        raise ModelError("no point of the curve lies in the band")
-    if not np.any(outside):
-        return float(distance[below].min())
-    return float(distance[outside].max())
-
-
 def compliance_delta(model, transistors):
     """Largest difference between model and transistor compliance, over every figure they share."""
     if set(model) != set(transistors) or not model:

@@ -72,7 +72,10 @@ def model_compliance(params, distance, middle):
     for label, (range_name, _) in SWEEPS.items():
         for bank in model.BANKS:
             current, bias = model.output_curve(params, bank, range_name, distance)
-            results[f"{bank}_{label}"] = model.compliance(distance, current, middle) * 1e3
+            try:
+                results[f"{bank}_{label}"] = figures.compliance(distance, current, middle) * 1e3
+            except figures.FigureError as error:
+                raise model.ModelError(f"model {bank} {label}: {error}") from None
             curves[f"{bank}_{label}"] = current
             biases[f"{bank}_{label}"] = bias
     return results, curves, biases

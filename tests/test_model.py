@@ -13,8 +13,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import characterize  # noqa: E402
 import essmir_model as model  # noqa: E402
+import figures  # noqa: E402
 
 UT = model.thermal_voltage(27.0)
 
@@ -120,7 +122,7 @@ def test_ideal_cascode_compliance_is_ut_log_100():
         bottom = device(ratio=bottom_ratio, specific=1e-6)
         cascode = device(ratio=cascode_ratio, specific=1e-6)
         current = [model.stack_current(pin, bottom, cascode, -22 * UT, -20 * UT, UT) for pin in distance]
-        found = model.compliance(distance, current, 0.55)
+        found = figures.compliance(distance, np.array(current), 0.55)
         assert found == pytest.approx(UT * math.log(100), abs=2e-4)
 
 
@@ -147,23 +149,6 @@ def test_booster_output_gain_and_clip():
     assert model.booster_output(0.101, 0.1, booster) == pytest.approx(0.6)
     assert model.booster_output(0.0, 0.1, booster) == 1.0
     assert model.booster_output(0.2, 0.1, booster) == 0.0
-
-
-def test_compliance_picks_outermost_excursion_both_orders():
-    distance = np.linspace(0.0, 0.6, 601)
-    for near, far in ((0.1, 0.3), (0.3, 0.1)):
-        current = np.ones_like(distance)
-        current[distance < 0.05] = 0.5
-        current[np.abs(distance - near) < 0.005] = 0.97
-        current[np.abs(distance - far) < 0.005] = 1.02
-        found = model.compliance(distance, current, 0.55)
-        assert found == pytest.approx(max(near, far) + 0.005, abs=1.5e-3)
-
-
-def test_compliance_fails_without_current():
-    distance = np.linspace(0.0, 0.6, 61)
-    with pytest.raises(model.ModelError):
-        model.compliance(distance, np.zeros_like(distance), 0.55)
 
 
 def test_compliance_delta_both_orders_and_signs():

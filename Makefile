@@ -88,3 +88,8 @@ mismatch-200: setup netlists layout
 .PHONY: crossings
 crossings: setup netlists layout
 	$(PYTHON) tools/crossings.py --commit $$(git rev-parse --short HEAD)
+
+.PHONY: booster-offset
+booster-offset: setup netlists
+	@mkdir -p runs
+	$(PYTHON) tools/booster_offset.py --commit $$(git rev-parse --short HEAD)

@@ -32,8 +32,8 @@ let nv_mid = -1000
 let nd_mid = -1000
 let pv_mid = -1000
 let pd_mid = -1000
-let nv_mid = v(xdut.xnbias.vx_mid)[$&at_mid]/v(ut)[$&at_mid]
-let nd_mid = min(v(xdut.vgn_mid)[$&at_mid] - v(xdut.xnbias.vx_mid)[$&at_mid], v(xdut.vcn_mid)[$&at_mid] - v(xdut.xnbias.vx_mid)[$&at_mid])/v(ut)[$&at_mid]
+let nv_mid = v(xdut.vx_mid)[$&at_mid]/v(ut)[$&at_mid]
+let nd_mid = min(v(xdut.vgn_mid)[$&at_mid] - v(xdut.vx_mid)[$&at_mid], v(xdut.vcn_mid)[$&at_mid] - v(xdut.vx_mid)[$&at_mid])/v(ut)[$&at_mid]
 let pv_mid = (v(vdd)[$&at_mid] - v(xdut.xpbias.vx_mid)[$&at_mid])/v(ut)[$&at_mid]
 let pd_mid = min(v(xdut.xpbias.vx_mid)[$&at_mid] - v(xdut.vgp_mid)[$&at_mid], v(xdut.xpbias.vx_mid)[$&at_mid] - v(xdut.vcp_mid)[$&at_mid])/v(ut)[$&at_mid]
 echo "point mid nmos V/UT $&nv_mid diodes $&nd_mid pmos V/UT $&pv_mid diodes $&pd_mid"
@@ -44,8 +44,8 @@ let nv_lo = -1000
 let nd_lo = -1000
 let pv_lo = -1000
 let pd_lo = -1000
-let nv_lo = v(xdut.xnbias.vx_lo)[$&at_lo]/v(ut)[$&at_lo]
-let nd_lo = min(v(xdut.vgn_lo)[$&at_lo] - v(xdut.xnbias.vx_lo)[$&at_lo], v(xdut.vcn_lo)[$&at_lo] - v(xdut.xnbias.vx_lo)[$&at_lo])/v(ut)[$&at_lo]
+let nv_lo = v(xdut.vx_lo)[$&at_lo]/v(ut)[$&at_lo]
+let nd_lo = min(v(xdut.vgn_lo)[$&at_lo] - v(xdut.vx_lo)[$&at_lo], v(xdut.vcn_lo)[$&at_lo] - v(xdut.vx_lo)[$&at_lo])/v(ut)[$&at_lo]
 let pv_lo = (v(vdd)[$&at_lo] - v(xdut.xpbias.vx_lo)[$&at_lo])/v(ut)[$&at_lo]
 let pd_lo = min(v(xdut.xpbias.vx_lo)[$&at_lo] - v(xdut.vgp_lo)[$&at_lo], v(xdut.xpbias.vx_lo)[$&at_lo] - v(xdut.vcp_lo)[$&at_lo])/v(ut)[$&at_lo]
 echo "point lo nmos V/UT $&nv_lo diodes $&nd_lo pmos V/UT $&pv_lo diodes $&pd_lo"

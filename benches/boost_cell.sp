@@ -6,20 +6,24 @@ Essmir sink booster alone, supply current on the 25 uA range
 vdd   vdd  0 {vdd}
 vddb  vddb 0 {vdd}
 
-* 25 uA range bias: the PMOS generator unit fed with 2.5 times the master
-* current of a replica converter resistor at this corner
+* bias line as the scaler makes it: the diode of two 2u/4u units fed with an
+* eighth of the master current of a replica converter resistor at this corner
 vrep  rep 0 0.2
 xrep  rep 0 0 rhigh w=0.5u l=24.6u b=0 m=1
-fbias pg 0 vrep -2.5
-xunit pg pg vdd vdd sg13_lv_pmos w=16u l=1u ng=1
+fbias vbb 0 vrep -0.125
+xline vbb vbb vdd vdd sg13_lv_pmos w=4u l=4u ng=2
 
-* inputs balanced at a typical middle node
+* 25 uA range selected, its inputs balanced at a typical middle node, the idle
+* middle nodes lifted and the idle generator nodes clamped
+ven   en  0 {vdd}
+venb  enb 0 0
 vx    vx  0 0.13
 vnh   nh  0 0.13
-venb  enb 0 0
-ccb   vcb 0 2p
+ccl   vcl 0 0.1p
+ccm   vcm 0 0.5p
+cch   vch 0 0.5p
 
-xdut  vddb 0 pg enb vx nh vcb sink_boost
+xdut  vddb 0 vbb enb vdd enb enb en vdd vdd enb 0 0 vx vdd vdd nh vcl vcm vch sink_boost
 
 .control
 op

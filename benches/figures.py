@@ -6,8 +6,9 @@
 
     python3 benches/figures.py function    [FILE]
     python3 benches/figures.py compliance  [FILE]
+    python3 benches/figures.py idle        [FILE]
 
-FILE defaults to function.txt or compliance.txt in $SIGNOFF_DIR (or the
+FILE defaults to function.txt or compliance.txt (idle reads compliance.txt) in $SIGNOFF_DIR (or the
 current folder). Figures are printed as "name = number". A missing, short or
 garbled file exits 1 with a message and prints no figure.
 """
@@ -147,23 +148,48 @@ def compliance_figures(distance, waves, supply):
 
 
 # ------------------------------------------------------------------------------
+# Idle pins
+# ------------------------------------------------------------------------------
+# The idle segments' leakage matters through its change along the pin, which
+# eats the compliance band of the lowest range.
+IDLE_NEAR = 0.25
+
+
+def idle_figures(distance, waves, supply):
+    middle = supply / 2
+    if distance.min() > IDLE_NEAR or distance.max() < middle:
+        raise FigureError("the sweep does not span 0.25 V from the rail to mid-rail")
+    span = (distance >= IDLE_NEAR) & (distance <= middle)
+    change, level = 0.0, 0.0
+    for name in OUTPUTS:
+        current = SIGNS[name] * waves[name]
+        held = float(np.interp(middle, distance, current))
+        band = np.append(current[span], np.interp(IDLE_NEAR, distance, current))
+        change = max(change, float(np.max(np.abs(band - held))))
+        level = max(level, float(np.max(np.abs(band))))
+    return {"idle_change_na": change * 1e9, "idle_pin_na": level * 1e9}
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("function", "compliance"):
-        print("usage: figures.py function|compliance [FILE]", file=sys.stderr)
+    if not argv or argv[0] not in ("function", "compliance", "idle"):
+        print("usage: figures.py function|compliance|idle [FILE]", file=sys.stderr)
         return 2
     kind = argv[0]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = pathlib.Path(argv[1]) if len(argv) > 1 else folder / f"{kind}.txt"
+    default = "function.txt" if kind == "function" else "compliance.txt"
+    path = pathlib.Path(argv[1]) if len(argv) > 1 else folder / default
     try:
         if kind == "function":
             time, waves = read_wrdata(path, FUNCTION_NAMES)
             figures = function_figures(time, waves)
         else:
             distance, waves = read_wrdata(path, OUTPUTS + ["supply"])
-            figures = compliance_figures(distance, waves, float(np.median(waves["supply"])))
+            measure = compliance_figures if kind == "compliance" else idle_figures
+            figures = measure(distance, waves, float(np.median(waves["supply"])))
     except FigureError as error:
         print(f"figures.py: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ vdd  vdd 0 {vdd}
 ivcn 0 vcn_hi {3*iu/16}
 ivgn 0 vgn_hi {iu/16}
 
-xdut 0 vdd vdd 0 vgn_lo vcn_lo vgn_mid vcn_mid vgn_hi vcn_hi vx_hi nbias_gen
+xdut 0 vdd vdd 0 vgn_lo vcn_lo vgn_mid vcn_mid vgn_hi vcn_hi vx_lo vx_mid vx_hi nbias_gen
 
 * thermal voltage at the run temperature
 but ut 0 v = 8.617333e-5*(temper + 273.15)

@@ -8,7 +8,8 @@ Sink bank alone, pin current with every segment off
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 
-xdut vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 nh0 nh1 nh2 nh3 snk0 snk1 snk2 snk3 nsink_bank
+xdut vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nl0 nl1 nl2 nl3 nm0 nm1 nm2 nm3 nh0 nh1 nh2 nh3
++ snk0 snk1 snk2 snk3 nsink_bank
 
 vsnk0 mid snk0 0
 vsnk1 mid snk1 0

@@ -21,6 +21,11 @@ shold2 xdut.xvtoi.pg vdd hold 0 clamp
 * Held off at ss_cold, the bias lines carry only femtoampere leakage and the
 * operating point is singular, so every node gets 1 Tohm to ground. That adds
 * at most 1.3 pA to any node, far below the nanoampere currents measured here.
+* With the drawn cells extracted the ss_cold point can still fall back on
+* ngspice's transient operating point. The held state does not rest on it:
+* the clamps hold the follower gate at VSS and the master gate at VDD from
+* t = 0, so the converter carries no current whatever the starting point, and
+* the figure counts only from the release at 5 us.
 .option rshunt=1e12
 
 .control

@@ -5,6 +5,12 @@ Essmir datasheet
 1. Design
 =========
 
+This datasheet describes the macro as built at commit 6e5b584, where only the
+25 uA sinks are regulated. The regulated outputs of the current design (a
+booster on every sink and every source, on every range) are not in it yet, and
+every figure below names the run that made it. The current figures are in the
+README results table and in ``signoff/pending``.
+
 Essmir is a programmable cascoded bias-distribution macro for IHP SG13G2. A
 V-to-I converter forces a 0.2 V reference across an 80 kohm rhigh resistor and
 makes a 2.5 uA master current. A range scaler copies it by decades into a unit

@@ -254,7 +254,12 @@ gmin stepping and source stepping failed, and ngspice fell back to a transient
 operating point. With the converter held off, the bias lines carry only
 femtoampere leakage at -40 C, so the matrix is nearly singular. The bench now
 sets rshunt = 1e12, which adds at most 1.3 pA to any node, and the first gmin
-stepping converges at every corner.
+stepping converged at every corner with the schematic cells. With the drawn
+cells extracted, the ss_cold run still falls back on ngspice's transient
+operating point, and signoff notes it. The held state does not depend on that
+point, because the bench clamps hold the follower gate at VSS and the master
+gate at VDD from t = 0, so the converter carries no current whatever the
+starting point, and t90 is counted only from the release at 5 us.
 
 18. Off-state leakage on the source pins
 ========================================

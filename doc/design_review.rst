@@ -35,8 +35,9 @@ design that resulted was reviewed again in section 2.
      - Sink mismatch at tt on the 2.5 uA range with a 160 um2 bottom device
        gives a sigma of 1.15 to 1.47%.
      - high
-     - W/L from compliance, area from matching. The 2.5 uA sink segment is
-       416 um2 and the source segment 123 um2 per output.
+     - W/L from compliance, area from matching. The 2.5 uA sink bottom
+       device is 256 um2 (four 6.4u/10u units) and the source bottom device
+       123 um2 per output.
      - Rows sink_mismatch and source_mismatch (40 samples, 0.45% and 0.34%),
        and the recorded 200-sample run of ``make mismatch-200`` (0.46% and
        0.39%, schematic).

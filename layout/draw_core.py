@@ -26,6 +26,8 @@ LAYERS = {
     "via1":   (19, 0), "metal2": (10, 0), "via2":   (29, 0), "metal3": (30, 0),
     "pin2":   (10, 2), "text2":  (10, 25), "pin3":  (30, 2), "text3":  (30, 25),
     "nwell":  (31, 0), "psd":    (14, 0),
+    "via3":   (49, 0), "metal4": (50, 0), "via4":   (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
 CONT          = 160
@@ -51,9 +53,24 @@ SPINE_WIDTH   = 500
 SPINE_PITCH   = 1000
 SPINE_TO_ROWS = 2000
 ROW_WIDTH_MAX = 400000
+FOLD_RATIO    = 2       # widest row against the widest row of the other groups
 FINGER_MIN    = 150
 
+MIM_ENCLOSE    = 600     # Metal5 plate around the MIM, as the PCell draws it
+MIM_AREA_MAX   = 5625e6  # MIM.g, nm2
+MIM_WIDTH_MIN  = 1140    # MIM.a
+MIM_LENGTH_MIN = 6000    # room for both plate tabs on the left side
+CAP_GAP        = 2000    # MOS block to the first riser
+CAP_SPACE      = 2000    # Metal5 plate to plate
+RISER_PITCH    = 2000
+RISER_WIDTH    = 500
+TAB_WIDTH      = 2000
+ISLAND         = 1000    # Metal5 under the top plate's TopVia1
+TOP_VIA        = 420
+VIA_STEP       = 500     # Via4 pair along a riser
+
 SKIPPED_KINDS = {"cpara"}   # estimated wire loads, replaced by extraction
+CAP_KINDS     = {"cmim"}
 
 
 class DrawError(Exception):
@@ -99,10 +116,58 @@ def centroid_order(counts):
     return half + middle + half[::-1]
 
 
+def fold_rows(counts, rows):
+    """Share a group's units over rows, each in common-centroid order."""
+    total = sum(counts.values())
+    if not 1 <= rows <= total or any(count < 1 for count in counts.values()):
+        raise DrawError(f"can't fold {total} units into {rows} rows")
+    shares = [dict.fromkeys(counts, 0) for _ in range(rows)]
+    middle_out = sorted(range(rows), key=lambda r: (abs(2 * r - rows + 1), r))
+
+    def emptiest(n):
+        return sorted(range(rows), key=lambda r: (sum(shares[r].values()), middle_out.index(r)))[:n]
+
+    # devices of one count are matched and take the same rows
+    matched = {}
+    for name, count in counts.items():
+        matched.setdefault(count, []).append(name)
+    for count in sorted(matched, reverse=True):
+        base, extra = divmod(count, rows)
+        sets = [matched[count]] if count > 1 else [[name] for name in matched[count]]
+        for names in sets:
+            chosen = emptiest(extra)
+            for name in names:
+                for r in range(rows):
+                    shares[r][name] += base + (r in chosen)
+
+    # A single unit goes to the middle of its row, between the halves of the
+    # matched devices. Every other row runs backwards, so a pair that can't
+    # be mirrored inside a row is mirrored by the next one.
+    orders = []
+    for r, share in enumerate(shares):
+        share = {name: n for name, n in share.items() if n}
+        paired = [name for name in share if counts[name] > 1]
+        single = [name for name in share if counts[name] == 1]
+        half = len(paired) // 2
+        order = centroid_order({name: share[name] for name in paired[:half] + single + paired[half:]})
+        orders.append(order[::-1] if r % 2 else order)
+    return orders
+
+
+def fold_count(counts, pitch, target):
+    """Fewest rows whose widest row, with its dummies, fits the target width."""
+    total = sum(counts.values())
+    for rows in range(1, total + 1):
+        widest = max(len(order) for order in fold_rows(counts, rows))
+        if (widest + 2) * pitch <= target:
+            return rows
+    return total
+
+
 def plan_rows(devices, unit_pitch):
     groups = {}
     for device in devices:
-        if device["kind"] in SKIPPED_KINDS:
+        if device["kind"] in SKIPPED_KINDS | CAP_KINDS:
             continue
         if device["kind"] not in ("nmos", "pmos"):
             raise DrawError(f"{device['name']}: no layout rule for kind {device['kind']}")
@@ -116,23 +181,86 @@ def plan_rows(devices, unit_pitch):
     if len(substrate) > 1:
         raise DrawError(f"NMOS bulks differ ({', '.join(sorted(substrate))}); the substrate is one net")
 
-    rows = []
-    for group in sorted(groups.values(), key=lambda g: g["key"][0] == "pmos"):
-        kind, width, length, bulk = group["key"]
+    # equal split past the widest row allowed
+    ordered = sorted(groups.values(), key=lambda g: g["key"][0] == "pmos")
+    for group in ordered:
+        kind, width, length, _ = group["key"]
         counts = group["counts"]
         common = math.gcd(*counts.values())
         total = sum(counts.values())
-        pitch = unit_pitch(kind, width, length)
-        split = next((n for n in range(1, common + 1)
-                      if common % n == 0 and (total // n + 2) * pitch <= ROW_WIDTH_MAX), common)
-        share = {name: count // split for name, count in counts.items()}
+        group["pitch"] = unit_pitch(kind, width, length)
+        group["split"] = next((n for n in range(1, common + 1) if common % n == 0
+                               and (total // n + 2) * group["pitch"] <= ROW_WIDTH_MAX), common)
+        group["share"] = {name: count // group["split"] for name, count in counts.items()}
+        group["width"] = (sum(group["share"].values()) + 2) * group["pitch"]
+
+    # fold a row far wider than the rows of every other group
+    for group in ordered:
+        others = [other["width"] for other in ordered if other is not group]
+        target = FOLD_RATIO * max(others, default=0)
+        if others and group["width"] > target:
+            group["orders"] = fold_rows(group["share"], fold_count(group["share"], group["pitch"], target))
+        else:
+            group["orders"] = [centroid_order(group["share"])]
+
+    rows = []
+    for group in ordered:
+        kind, width, length, bulk = group["key"]
         dummy = (bulk, bulk, bulk)
-        for _ in range(split):
-            order = centroid_order(share)
-            nets = [dummy] + [group["nets"][name] for name in order] + [dummy]
-            rows.append(dict(kind=kind, width=width, length=length, bulk=bulk,
-                             names=["dummy"] + order + ["dummy"], nets=nets))
+        for _ in range(group["split"]):
+            for order in group["orders"]:
+                nets = [dummy] + [group["nets"][name] for name in order] + [dummy]
+                rows.append(dict(kind=kind, width=width, length=length, bulk=bulk,
+                                 names=["dummy"] + order + ["dummy"], nets=nets))
     return rows
+
+
+def plan_capacitors(devices):
+    """MIM capacitors as PCell sizes and plate nets, top plate first."""
+    capacitors = []
+    for device in devices:
+        if device["kind"] not in CAP_KINDS:
+            continue
+        params = dict(p.split("=", 1) for p in device["params"])
+        try:
+            width, length = nanometres(params["w"]), nanometres(params["l"])
+        except (KeyError, ValueError, IndexError):
+            raise DrawError(f"{device['name']}: a cmim needs w= and l=") from None
+        if width % 10 or length % 10:
+            raise DrawError(f"{device['name']}: w and l must be on a 10 nm grid")
+        if width < MIM_WIDTH_MIN or length < MIM_LENGTH_MIN:
+            raise DrawError(f"{device['name']}: drawn from w={MIM_WIDTH_MIN / 1000:g}u "
+                            f"and l={MIM_LENGTH_MIN / 1000:g}u up")
+        if width * length > MIM_AREA_MAX:
+            raise DrawError(f"{device['name']}: over {MIM_AREA_MAX / 1e6:g} um2 (MIM.g), split it "
+                            "into parallel devices")
+        plus, minus = device["nets"]
+        capacitors.append(dict(name=device["name"], width=width, length=length, plus=plus, minus=minus))
+    return capacitors
+
+
+def place_capacitors(capacitors, right):
+    """Stack the capacitors in a column right of the MOS block at x = right.
+
+    Risers are Metal4 columns between the block and the plates, top plates
+    outermost, one per net and plate.
+    """
+    plus_nets = list(dict.fromkeys(c["plus"] for c in capacitors))
+    minus_nets = list(dict.fromkeys(c["minus"] for c in capacitors))
+    risers = {("plus", net): right + CAP_GAP + i * RISER_PITCH for i, net in enumerate(plus_nets)}
+    inner = right + CAP_GAP + len(plus_nets) * RISER_PITCH
+    risers.update({("minus", net): inner + i * RISER_PITCH for i, net in enumerate(minus_nets)})
+    x_mim = inner + (len(minus_nets) - 1) * RISER_PITCH + RISER_PITCH // 2 + ISLAND + MIM_ENCLOSE
+
+    placed, y = [], CAP_SPACE // 2 + MIM_ENCLOSE
+    for capacitor in capacitors:
+        drops = [("minus", capacitor["minus"], y + capacitor["length"] // 4 // 10 * 10),
+                 ("plus", capacitor["plus"], y + 3 * capacitor["length"] // 4 // 10 * 10)]
+        placed.append(dict(capacitor, x=x_mim, y=y,
+                           drops=[dict(plate=plate, net=net, x=risers[plate, net], y=drop_y)
+                                  for plate, net, drop_y in drops]))
+        y += capacitor["length"] + 2 * MIM_ENCLOSE + CAP_SPACE
+    return placed
 
 
 # ------------------------------------------------------------------------------
@@ -226,6 +354,32 @@ def draw_tie(canvas, kind, x0, x1, y0):
     return y0 + TIE_WIDTH // 2
 
 
+def draw_capacitor(canvas, capacitor):
+    """Place a cmim and bring both plates out to their risers on Metal4."""
+    cell = canvas.pcell("cmim", {"w": f"{capacitor['width'] / 1000:g}u", "l": f"{capacitor['length'] / 1000:g}u"})
+    canvas.place(cell, capacitor["x"], capacitor["y"])
+    top = canvas.extent(cell, "topmetal1").moved(capacitor["x"], capacitor["y"])
+    half, island = TAB_WIDTH // 2, ISLAND // 2
+
+    for drop in capacitor["drops"]:
+        x, y = drop["x"], drop["y"]
+        if drop["plate"] == "minus":
+            canvas.box("metal5", x - island, y - half, capacitor["x"], y + half)
+        else:
+            canvas.box("topmetal1", x - half, y - half, top.left + half, y + half)
+            canvas.square("topvia1", x, y, TOP_VIA)
+            canvas.square("metal5", x, y, ISLAND)
+        for step in (-VIA_STEP // 2, VIA_STEP // 2):
+            canvas.square("via4", x, y + step, VIA)
+
+
+def draw_riser(canvas, x, drop_y, track_y):
+    low = min(track_y, drop_y - VIA_STEP // 2) - RISER_WIDTH // 2
+    high = max(track_y, drop_y + VIA_STEP // 2) + RISER_WIDTH // 2
+    canvas.box("metal4", x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
+    canvas.square("via3", x, track_y, VIA)
+
+
 def draw_strap(canvas, terminal, track_y):
     half, reach = terminal["width"] // 2, VIA // 2 + VIA_END
     low, high = sorted((terminal["y"], track_y))
@@ -250,6 +404,7 @@ def draw_cell(name, ports, devices):
         return shapes[kind, width, length]
 
     rows = plan_rows(devices, lambda k, w, l: shape_of(k, w, l)["pitch"])
+    capacitors = plan_capacitors(devices)
     if not rows:
         raise DrawError(f"{name}: no MOS devices")
 
@@ -308,6 +463,18 @@ def draw_cell(name, ports, devices):
             draw_strap(canvas, terminal, track_y)
             span = tracks.setdefault((terminal["net"], track_y), [terminal["x"], terminal["x"]])
             span[0], span[1] = min(span[0], terminal["x"]), max(span[1], terminal["x"])
+
+    # capacitors right of the block, each plate down to its nearest track
+    for capacitor in place_capacitors(capacitors, canvas.top.bbox().right):
+        draw_capacitor(canvas, capacitor)
+        for drop in capacitor["drops"]:
+            found = sorted((abs(y - drop["y"]), y) for net, y in tracks if net == drop["net"])
+            if not found:
+                raise DrawError(f"{name}: {capacitor['name']} net {drop['net']} has no Metal3 track")
+            track_y = found[0][1]
+            x0, x1 = tracks[drop["net"], track_y]
+            tracks[drop["net"], track_y] = [x0, max(x1, drop["x"])]
+            draw_riser(canvas, drop["x"], drop["y"], track_y)
 
     for (net, y), (x0, x1) in tracks.items():
         if net in spines:

@@ -35,9 +35,9 @@ class ModelError(Exception):
 DESIGN = {
     "sink": {
         "kind": "nmos",
-        "hi":  dict(bottom=(6e-6, 1e-6),    cascode=(4.8e-6, 3.2e-6), m=6, k=4, c=16, boosted=True),
-        "mid": dict(bottom=(6.4e-6, 10e-6), cascode=(6e-6, 20e-6),    m=8, k=4, c=16, boosted=False),
-        "lo":  dict(bottom=(0.6e-6, 10e-6), cascode=(1e-6, 16e-6),    m=8, k=4, c=16, boosted=False),
+        "hi":  dict(bottom=(6e-6, 1e-6),    cascode=(10e-6, 5e-6),    m=6, k=4, c=2, boosted=True),
+        "mid": dict(bottom=(6.4e-6, 10e-6), cascode=(5e-6, 5e-6),     m=8, k=4, c=1, boosted=True),
+        "lo":  dict(bottom=(0.6e-6, 10e-6), cascode=(2.5e-6, 5e-6),   m=8, k=4, c=1, boosted=True),
     },
     "source": {
         "kind": "pmos",

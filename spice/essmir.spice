@@ -7,24 +7,29 @@ xdecoder RNG0 RNG1 EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI OFF OFFB VDD VSS ran
 
 xvtoi VDD VSS VREF IMST vtoi
 
-xscaler VDD VSS IMST EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
+xscaler VDD VSS IMST EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI OFF OFFB
 + VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI
-+ VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI range_scaler
++ VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI VBB range_scaler
 
-xnbias VSS ENB_LO ENB_MID ENB_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI VX_HI nbias_gen
+xnbias VSS ENB_LO ENB_MID ENB_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI VX_LO VX_MID VX_HI nbias_gen
 xpbias VDD VSS EN_LO EN_MID EN_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI pbias_gen
 
-xsinks VDD VSS EN_LO EN_MID EN_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI
-+ VCB0 VCB1 VCB2 VCB3 NH0 NH1 NH2 NH3
+xsinks VDD VSS EN_LO EN_MID EN_HI VGN_LO VGN_MID VGN_HI
++ VCL0 VCL1 VCL2 VCL3 VCM0 VCM1 VCM2 VCM3 VCH0 VCH1 VCH2 VCH3
++ NL0 NL1 NL2 NL3 NM0 NM1 NM2 NM3 NH0 NH1 NH2 NH3
 + ISNK0 ISNK1 ISNK2 ISNK3 nsink_bank
 xsources VDD VSS ENB_LO ENB_MID ENB_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI
 + ISRC0 ISRC1 ISRC2 ISRC3 psrc_bank
 
-* sink cascode boosters, 25 uA range
-xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0 sink_boost
-xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1 sink_boost
-xboost2 VDD VSS VGP_HI ENB_HI VX_HI NH2 VCB2 sink_boost
-xboost3 VDD VSS VGP_HI ENB_HI VX_HI NH3 VCB3 sink_boost
+* sink boosters, one per pin, regulating the selected segment
+xboost0 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VX_LO VX_MID VX_HI NL0 NM0 NH0 VCL0 VCM0 VCH0 sink_boost
+xboost1 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VX_LO VX_MID VX_HI NL1 NM1 NH1 VCL1 VCM1 VCH1 sink_boost
+xboost2 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VX_LO VX_MID VX_HI NL2 NM2 NH2 VCL2 VCM2 VCH2 sink_boost
+xboost3 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VX_LO VX_MID VX_HI NL3 NM3 NH3 VCL3 VCM3 VCH3 sink_boost
 
 * enable lines across the macro
 xwe1 EN_LO   VSS cparasitic c=40f
@@ -50,15 +55,34 @@ xwb10 VCP_MID VSS cparasitic c=30f
 xwb11 VGP_HI  VSS cparasitic c=30f
 xwb12 VCP_HI  VSS cparasitic c=30f
 xwb13 VX_HI   VSS cparasitic c=30f
+xwb14 VX_MID  VSS cparasitic c=30f
+xwb15 VX_LO   VSS cparasitic c=30f
+xwb16 VBB     VSS cparasitic c=60f
 
 * booster lines beside the bank
-xwc0 VCB0 VSS cparasitic c=5f
-xwc1 VCB1 VSS cparasitic c=5f
-xwc2 VCB2 VSS cparasitic c=5f
-xwc3 VCB3 VSS cparasitic c=5f
-xwn0 NH0  VSS cparasitic c=5f
-xwn1 NH1  VSS cparasitic c=5f
-xwn2 NH2  VSS cparasitic c=5f
-xwn3 NH3  VSS cparasitic c=5f
+xwc0  VCL0 VSS cparasitic c=5f
+xwc1  VCL1 VSS cparasitic c=5f
+xwc2  VCL2 VSS cparasitic c=5f
+xwc3  VCL3 VSS cparasitic c=5f
+xwc4  VCM0 VSS cparasitic c=5f
+xwc5  VCM1 VSS cparasitic c=5f
+xwc6  VCM2 VSS cparasitic c=5f
+xwc7  VCM3 VSS cparasitic c=5f
+xwc8  VCH0 VSS cparasitic c=5f
+xwc9  VCH1 VSS cparasitic c=5f
+xwc10 VCH2 VSS cparasitic c=5f
+xwc11 VCH3 VSS cparasitic c=5f
+xwn0  NL0  VSS cparasitic c=5f
+xwn1  NL1  VSS cparasitic c=5f
+xwn2  NL2  VSS cparasitic c=5f
+xwn3  NL3  VSS cparasitic c=5f
+xwn4  NM0  VSS cparasitic c=5f
+xwn5  NM1  VSS cparasitic c=5f
+xwn6  NM2  VSS cparasitic c=5f
+xwn7  NM3  VSS cparasitic c=5f
+xwn8  NH0  VSS cparasitic c=5f
+xwn9  NH1  VSS cparasitic c=5f
+xwn10 NH2  VSS cparasitic c=5f
+xwn11 NH3  VSS cparasitic c=5f
 
 .ends essmir

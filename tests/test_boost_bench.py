@@ -15,31 +15,39 @@ from test_vtoi_benches import ROOT, simulate  # noqa: E402
 # ------------------------------------------------------------------------------
 # Stand-in loops
 # ------------------------------------------------------------------------------
-# Each macro is replaced by two transconductance stages with a load on the
-# probe node, a fixed middle node and generator node, and a sink current.
+# The macro is replaced by one loop per range, each two transconductance
+# stages with a load on its probe node, fixed middle and generator nodes, and
+# a sink current that follows the range pins. One case can be given another
+# first-stage gain.
 SLOW = dict(g1=100e-6, r1=1e6, c1=159e-12, g2=100e-6, r2=100e3, c2=1e-12, cl=1e-12)
-FAST = dict(SLOW, c1=30e-12)
+SPEED = 159 / 30
+FAST = dict(SLOW, g1=SLOW["g1"] * SPEED)
+RANGES = {"lo": ("nl0", "vx_lo"), "mid": ("nm0", "vx_mid"), "hi": ("nh0", "vx_hi")}
+PINS = {"mid": "v(pin) > 0.4", "near": "(v(pin) < 0.4)*(v(pin) > 0.27)", "knee": "v(pin) < 0.27"}
 
 
-def macro(name, loop, offset=0.0, sink=25e-6):
-    return f"""
-x{name} vcbo_{name} vcb_{name} pin_{name} loop_{name}
-vprobe_{name} vcb_{name} vcbo_{name} dc 0 ac 1
-iprobe_{name} 0 vcb_{name} dc 0 ac 0
-vp{name} pin_{name} 0 0
-.subckt loop_{name} vcbo vcb pin
-g1 a 0 vcb 0 {loop['g1']}
-r1 a 0 {loop['r1']}
-c1 a 0 {loop['c1']}
-g2 0 vcbo a 0 {loop['g2']}
-r2 vcbo 0 {loop['r2']}
-c2 vcbo 0 {loop['c2']}
-cl vcb 0 {loop['cl']}
-vnh nh0 0 0.15
-vvx vx_hi 0 {0.15 + offset}
-isink pin 0 {sink}
-.ends
-"""
+def macro(special=None, factor=SPEED, offset=None, sink=1.0, g2=None):
+    """The bench's netlist with stand-in loops; special is a case such as 'lo_near'."""
+    lines = ["vdd vdd 0 1.2", "vmid mid 0 0.6", "vrng0 rng0s 0 0", "vrng1 rng1s 0 0", "vpin pin 0 0.6",
+             "x1 vcbo_lo vcb_lo vcbo_mid vcb_mid vcbo_hi vcb_hi pin rng0s rng1s loops"]
+    for name in RANGES:
+        lines += [f"vprobe_{name} vcb_{name} vcbo_{name} dc 0 ac 0", f"iprobe_{name} 0 vcb_{name} dc 0 ac 0"]
+    lines.append(".subckt loops vcbo_lo vcb_lo vcbo_mid vcb_mid vcbo_hi vcb_hi pin rng0s rng1s")
+    for name, (sense, reference) in RANGES.items():
+        boost = "0"
+        if special and special.startswith(name + "_"):
+            boost = f"{factor - 1}*({PINS[special.split('_')[1]]})"
+        gain2 = SLOW["g2"] if g2 is None or not (special or "").startswith(name + "_") else g2
+        lines += [f"b1{name} a{name} 0 i = {SLOW['g1']}*v(vcb_{name})*(1 + {boost})",
+                  f"r1{name} a{name} 0 {SLOW['r1']}", f"c1{name} a{name} 0 {SLOW['c1']}",
+                  f"g2{name} 0 vcbo_{name} a{name} 0 {gain2}",
+                  f"r2{name} vcbo_{name} 0 {SLOW['r2']}", f"c2{name} vcbo_{name} 0 {SLOW['c2']}",
+                  f"cl{name} vcb_{name} 0 {SLOW['cl']}",
+                  f"v{sense} {sense} 0 0.15",
+                  f"v{reference} {reference} 0 {0.15 + (offset if offset and special.startswith(name) else 0)}"]
+    lines += [f"bsink pin 0 i = {sink}*(0.25e-6*(v(rng0s) < 0.5)*(v(rng1s) < 0.5)"
+              " + 2.5e-6*(v(rng0s) > 0.5) + 25e-6*(v(rng1s) > 0.5))", ".ends loops"]
+    return "\n".join(lines) + "\n"
 
 
 def expected(loop):
@@ -51,37 +59,45 @@ def expected(loop):
     return 180 + numpy.degrees(numpy.angle(gain[crossing])), frequency[crossing] / 1e6
 
 
-def run(folder, mid, near):
+def run(folder, netlist):
     folder.mkdir(parents=True, exist_ok=True)
-    return simulate(folder, mid + near, "boost.sp")
+    return simulate(folder, netlist, "boost.sp")
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-def test_worst_margin_in_either_order(tmp_path):
+CASES = [f"{r}_{p}" for r in RANGES for p in PINS]
+
+
+@pytest.mark.parametrize("special", ["lo_near", "mid_mid", "hi_knee"])
+def test_worst_margin_of_any_case(tmp_path, special):
     slow_margin, slow_unity = expected(SLOW)
     fast_margin, fast_unity = expected(FAST)
     assert fast_margin < slow_margin - 10
-    for order, (mid, near) in enumerate([(SLOW, FAST), (FAST, SLOW)]):
-        figures, log = run(tmp_path / str(order), macro("mid", mid), macro("near", near))
-        assert figures["phase_margin_deg"] == pytest.approx(fast_margin, abs=0.5), log
-        assert figures["unity_mhz"] == pytest.approx(fast_unity, rel=0.02), log
-        assert figures["dc_gain_db"] == pytest.approx(60, abs=0.1), log
-
-        # each case writes its own gain and phase for the datasheet
-        for pin, loop in (("mid", mid), ("near", near)):
-            margin, unity = expected(loop)
-            frequency, gain_db, _, phase = numpy.loadtxt(tmp_path / str(order) / f"boost_{pin}.txt", unpack=True)
-            assert gain_db[0] == pytest.approx(60, abs=0.1)
-            assert numpy.interp(unity * 1e6, frequency, gain_db) == pytest.approx(0, abs=0.2)
-            assert numpy.interp(unity * 1e6, frequency, phase) == pytest.approx(margin - 180, abs=0.5)
+    figures, log = run(tmp_path, macro(special))
+    assert figures["phase_margin_deg"] == pytest.approx(fast_margin, abs=0.5), log
+    assert figures["unity_mhz"] == pytest.approx(fast_unity, rel=0.02), log
+    assert figures["dc_gain_db"] == pytest.approx(60, abs=0.1), log
     assert fast_unity > 2 * slow_unity
 
+    # each case writes its own gain and phase for the datasheet
+    for case in CASES:
+        margin, unity = expected(FAST if case == special else SLOW)
+        frequency, gain_db, _, phase = numpy.loadtxt(tmp_path / f"boost_{case}.txt", unpack=True)
+        assert numpy.interp(unity * 1e6, frequency, gain_db) == pytest.approx(0, abs=0.2)
+        assert numpy.interp(unity * 1e6, frequency, phase) == pytest.approx(margin - 180, abs=0.5)
 
-def test_dc_gain_takes_the_lower_loop(tmp_path):
-    weak = dict(SLOW, g2=SLOW["g2"] / 2)
-    figures, log = run(tmp_path, macro("mid", SLOW), macro("near", weak))
+
+def test_slow_loops_everywhere(tmp_path):
+    figures, log = run(tmp_path, macro())
+    margin, unity = expected(SLOW)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5), log
+    assert figures["unity_mhz"] == pytest.approx(unity, rel=0.02), log
+
+
+def test_dc_gain_takes_the_lowest_loop(tmp_path):
+    figures, log = run(tmp_path, macro("mid_near", factor=0.5))
     assert figures["dc_gain_db"] == pytest.approx(60 - 20 * numpy.log10(2), abs=0.1), log
 
 
@@ -89,28 +105,31 @@ def test_dc_gain_takes_the_lower_loop(tmp_path):
 # Failing cases
 # ------------------------------------------------------------------------------
 def test_positive_feedback_fails(tmp_path):
-    figures, _ = run(tmp_path, macro("mid", SLOW), macro("near", dict(SLOW, g2=-SLOW["g2"])))
+    figures, _ = run(tmp_path, macro("hi_near", g2=-SLOW["g2"]))
     assert figures["phase_margin_deg"] == -999
 
 
 def test_loop_without_gain_fails(tmp_path):
-    figures, _ = run(tmp_path, macro("mid", dict(SLOW, g2=SLOW["g2"] / 2000)), macro("near", SLOW))
+    figures, _ = run(tmp_path, macro("lo_mid", g2=SLOW["g2"] / 2000))
     assert figures["phase_margin_deg"] == -999
 
 
-def test_booster_out_of_regulation_fails(tmp_path):
-    figures, _ = run(tmp_path, macro("mid", SLOW), macro("near", SLOW, offset=0.02))
+@pytest.mark.parametrize("case", ["lo_knee", "mid_mid", "hi_near"])
+def test_booster_out_of_regulation_fails(tmp_path, case):
+    figures, _ = run(tmp_path, macro(case, factor=1.0, offset=0.02))
     assert figures["phase_margin_deg"] == -999
 
 
-def test_sink_without_current_fails(tmp_path):
-    figures, _ = run(tmp_path, macro("mid", SLOW, sink=0), macro("near", SLOW))
+def test_sink_current_is_judged_against_its_own_range(tmp_path):
+    figures, log = run(tmp_path, macro(sink=0.8))
+    assert figures["phase_margin_deg"] == pytest.approx(expected(SLOW)[0], abs=0.5), log
+    figures, _ = run(tmp_path / "short", macro(sink=0.2))
     assert figures["phase_margin_deg"] == -999
 
 
 def test_missing_probe_fails(tmp_path):
-    near = macro("near", SLOW).replace("iprobe_near 0 vcb_near dc 0 ac 0\n", "")
-    figures, log = run(tmp_path, macro("mid", SLOW), near)
+    netlist = macro().replace("iprobe_mid 0 vcb_mid dc 0 ac 0\n", "")
+    figures, log = run(tmp_path, netlist)
     assert figures.get("phase_margin_deg", -999) == -999
     assert re.search(r"error", log, re.I)
 
@@ -122,26 +141,36 @@ sys.path.insert(0, str(ROOT / "tools"))
 import open_booster  # noqa: E402
 
 MACRO = """.subckt essmir VDD VSS ISNK0
-xsinks VDD VSS VCB0 NH0 ISNK0 nsink_bank
-xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0 sink_boost
-xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1 sink_boost
+xsinks VDD VSS VCL0 VCM0 VCH0 NL0 NM0 NH0 ISNK0 nsink_bank
+xboost0 VDD VSS VBB OFF VX_LO NL0 NM0 NH0
++ VCL0 VCM0 VCH0 sink_boost
+xboost1 VDD VSS VBB OFF VX_LO NL1 NM1 NH1 VCL1 VCM1 VCH1 sink_boost
 .ends essmir
 """
 
 
 def test_opened_macro_breaks_booster_zero_only():
     opened = open_booster.open_macro(MACRO, "macro")
-    assert ".subckt essmir_open VDD VSS ISNK0 VCBO0 VCB0" in opened
-    assert "xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCBO0 sink_boost" in opened
-    assert "xsinks VDD VSS VCB0 NH0 ISNK0 nsink_bank" in opened
-    assert "xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1 sink_boost" in opened
-    assert opened.count("VCBO0") == 2
+    assert ".subckt essmir_open VDD VSS ISNK0 VCL0_OPEN VCL0 VCM0_OPEN VCM0 VCH0_OPEN VCH0" in opened
+    assert "xboost0 VDD VSS VBB OFF VX_LO NL0 NM0 NH0 VCL0_OPEN VCM0_OPEN VCH0_OPEN sink_boost" in opened
+    assert "xsinks VDD VSS VCL0 VCM0 VCH0 NL0 NM0 NH0 ISNK0 nsink_bank" in opened
+    assert "xboost1 VDD VSS VBB OFF VX_LO NL1 NM1 NH1 VCL1 VCM1 VCH1 sink_boost" in opened
+    assert opened.count("VCM0_OPEN") == 2
+
+
+def test_opened_macro_names_another_booster():
+    opened = open_booster.open_macro(MACRO, "macro", booster="xboost1", name="essmir_open1")
+    assert ".subckt essmir_open1 VDD VSS ISNK0 VCL1_OPEN VCL1 VCM1_OPEN VCM1 VCH1_OPEN VCH1" in opened
+    assert "xboost0 VDD VSS VBB OFF VX_LO NL0 NM0 NH0 VCL0 VCM0 VCH0 sink_boost" in opened
+    assert opened.rstrip().endswith(".ends essmir_open1")
 
 
 @pytest.mark.parametrize("text", [
     MACRO.replace("xboost0", "xboostA"),
-    MACRO.replace("xboost1 VDD VSS VGP_HI ENB_HI VX_HI NH1 VCB1", "xboost0 VDD VSS VGP_HI ENB_HI VX_HI NH0 VCB0"),
+    MACRO.replace("xboost1", "xboost0"),
     MACRO.replace(".subckt essmir ", ".subckt other "),
+    MACRO.replace("VCL0 VCM0 VCH0 sink_boost", "VCL0 VCL0 VCH0 sink_boost"),
+    MACRO.replace("VCL0 VCM0 VCH0 sink_boost", "VCL0 VCM0 ISNK0 sink_boost"),
     "",
 ])
 def test_opened_macro_refuses_other_netlists(text):
@@ -151,4 +180,4 @@ def test_opened_macro_refuses_other_netlists(text):
 
 def test_opened_macro_of_the_project():
     opened = open_booster.open_macro((ROOT / "spice/essmir.spice").read_text(), "spice/essmir.spice")
-    assert re.search(r"^xboost0 .* VCBO0 sink_boost", opened, re.M)
+    assert re.search(r"^xboost0 .* VCL0_OPEN VCM0_OPEN VCH0_OPEN sink_boost$", opened, re.M)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_draw_core.py             Unit split and row order of the core layout
+# test_draw_core.py             Unit split, row folding and MIM plan of the core layout
 # ==============================================================================
 import pathlib
 import sys
@@ -43,3 +43,106 @@ def test_rows_wrap_into_equal_centroid_rows():
     assert len(rows) == 4
     for row in rows:
         assert row["names"] == ["dummy"] + [f"MC{n}H" for n in "0123321001233210"] + ["dummy"]
+
+
+# ------------------------------------------------------------------------------
+# Row folding
+# ------------------------------------------------------------------------------
+def folding_sinks():
+    return [device("MNA", "0.5u", 1, l="25u"), device("MN1", "1.5u", 3, l="25u"),
+            device("MN2", "1.5u", 3, l="25u")]
+
+
+def long_pitch(kind, width, length):
+    return 30000 if length == 25000 else 20000
+
+
+def test_fold_mirrors_the_pair_between_rows():
+    rows = draw_core.fold_rows({"MNA": 1, "MN1": 3, "MN2": 3}, 3)
+    assert rows == [["MN1", "MN2"], ["MN2", "MNA", "MN1"], ["MN1", "MN2"]]
+
+
+def test_fold_keeps_rows_symmetric_where_counts_allow():
+    rows = draw_core.fold_rows({"A": 4, "B": 4, "C": 1}, 2)
+    assert [len(row) for row in rows] == [5, 4]
+    assert all(row == row[::-1] for row in rows)
+    assert all(row.count("A") == row.count("B") for row in rows)
+
+
+def test_fold_of_one_row_is_the_centroid_order():
+    counts = {"M1": 6, "M2": 1}
+    assert draw_core.fold_rows(counts, 1) == [draw_core.centroid_order(counts)]
+
+
+@pytest.mark.parametrize("rows, counts", [(0, {"A": 2}), (3, {"A": 2}), (1, {"A": 0, "B": 2})])
+def test_fold_refuses_impossible_row_counts(rows, counts):
+    with pytest.raises(draw_core.DrawError):
+        draw_core.fold_rows(counts, rows)
+
+
+def test_wide_group_folds_into_rows_with_end_dummies():
+    devices = folding_sinks() + [device("MNB", "0.3u", 1, l="20u")]
+    rows = draw_core.plan_rows(devices, long_pitch)
+    sinks = [row["names"] for row in rows if row["length"] == 25000]
+    assert [len(names) - 2 for names in sinks] == [2, 2, 2, 1]
+    assert all(names[0] == names[-1] == "dummy" and "dummy" not in names[1:-1] for names in sinks)
+    assert sorted(n for names in sinks for n in names[1:-1]) == ["MN1"] * 3 + ["MN2"] * 3 + ["MNA"]
+
+
+def test_fold_target_is_the_widest_other_row_in_either_order():
+    narrow = [device("MNB", "0.3u", 1, l="20u")]
+    wide = [device("MNC", "2u", 4, l="20u")]
+    for others in (narrow + wide, wide + narrow):
+        rows = draw_core.plan_rows(folding_sinks() + others, long_pitch)
+        assert sum(row["length"] == 25000 for row in rows) == 2
+
+
+def test_group_as_wide_as_the_others_stays_one_row():
+    devices = folding_sinks() + [device("MNB", "1.8u", 6, l="20u")]
+    rows = draw_core.plan_rows(devices, long_pitch)
+    assert [row["names"] for row in rows if row["length"] == 25000] == \
+        [["dummy", "MN1", "MN2", "MNA", "MN1", "MN2", "MN2", "MN1", "dummy"]]
+
+
+def test_single_group_never_folds():
+    rows = draw_core.plan_rows(folding_sinks(), long_pitch)
+    assert len(rows) == 1
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+def capacitor(name, plus, minus, w="14u", l="59.3u"):
+    return dict(name=name, kind="cmim", nets=[plus, minus], body=None, params=[f"w={w}", f"l={l}"], reason="")
+
+
+def test_capacitors_stay_out_of_the_rows():
+    devices = folding_sinks() + [capacitor("C1", "VCB", "VSS")]
+    rows = draw_core.plan_rows(devices, long_pitch)
+    assert all("C1" not in row["names"] for row in rows)
+    planned = draw_core.plan_capacitors(devices)
+    assert planned == [dict(name="C1", width=14000, length=59300, plus="VCB", minus="VSS")]
+
+
+def test_capacitors_stack_right_of_the_block_with_risers_per_net():
+    planned = draw_core.plan_capacitors([capacitor("C1A", "VCB", "VSS"), capacitor("C1B", "VCB", "VSS"),
+                                         capacitor("C2", "X", "VSS", l="10u")])
+    placed = draw_core.place_capacitors(planned, 100000)
+    assert all(c["x"] > 100000 + draw_core.CAP_GAP for c in placed)
+    assert [c["y"] for c in placed] == [1600, 64100, 126600]
+    risers = {(d["plate"], d["net"]): d["x"] for c in placed for d in c["drops"]}
+    assert risers == {("plus", "VCB"): 102000, ("plus", "X"): 104000, ("minus", "VSS"): 106000}
+    for c in placed:
+        minus, plus = c["drops"]
+        assert (minus["net"], plus["net"]) == (c["minus"], c["plus"])
+        assert c["y"] < minus["y"] < plus["y"] < c["y"] + c["length"]
+        assert max(d["x"] for d in c["drops"]) < c["x"] - draw_core.MIM_ENCLOSE
+
+
+@pytest.mark.parametrize("params", [["w=14u"], ["w=14u", "l=abc"], ["w=14u", "l=500u"],
+                                    ["w=1u", "l=10u"], ["w=14.005u", "l=10u"]])
+def test_capacitor_plan_refuses_garbled_or_illegal_sizes(params):
+    device = capacitor("C1", "VCB", "VSS")
+    device["params"] = params
+    with pytest.raises(draw_core.DrawError):
+        draw_core.plan_capacitors([device])

@@ -150,6 +150,49 @@ def test_sweep_that_misses_the_rail_fails():
 
 
 # ------------------------------------------------------------------------------
+# Idle pins
+# ------------------------------------------------------------------------------
+def idle_waves(leaks, conductance=0.0, pin="sink0"):
+    """Constant leakage per pin, and a conductance on one pin."""
+    distance = np.arange(0.02, 0.8001, 0.0025)
+    waves = {}
+    for name, leak in zip(figures.OUTPUTS, leaks):
+        extra = conductance * (0.6 - distance) if name == pin else np.zeros_like(distance)
+        waves[name] = figures.SIGNS[name] * (leak + extra)
+    return distance, waves
+
+
+def test_idle_known_answer():
+    # 5 nS over the 0.35 V from mid-rail to 0.25 V is 1.75 nA of change
+    distance, waves = idle_waves([0.2e-9] * 8, conductance=5e-9)
+    result = figures.idle_figures(distance, waves, 1.2)
+    assert result["idle_change_na"] == pytest.approx(1.75, rel=1e-3)
+    assert result["idle_pin_na"] == pytest.approx(1.95, rel=1e-3)
+
+
+def test_idle_constant_leak_is_no_change():
+    distance, waves = idle_waves([3e-9, 1e-9, 0, 0, 4e-9, 0, 0, 2e-9])
+    result = figures.idle_figures(distance, waves, 1.2)
+    assert result["idle_change_na"] == pytest.approx(0, abs=1e-9)
+    assert result["idle_pin_na"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_idle_worst_pin_in_either_order():
+    distance, forward = idle_waves([0.0] * 8, conductance=2e-9, pin="sink0")
+    _, backward = idle_waves([0.0] * 8, conductance=2e-9, pin="source3")
+    a = figures.idle_figures(distance, forward, 1.2)
+    b = figures.idle_figures(distance, backward, 1.2)
+    assert a["idle_change_na"] == b["idle_change_na"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_idle_sweep_short_of_the_band_fails():
+    distance, waves = idle_waves([0.0] * 8)
+    keep = distance > 0.3
+    with pytest.raises(figures.FigureError):
+        figures.idle_figures(distance[keep], {k: v[keep] for k, v in waves.items()}, 1.2)
+
+
+# ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 def test_round_trip_through_a_file(tmp_path):
@@ -157,6 +200,14 @@ def test_round_trip_through_a_file(tmp_path):
     columns = [waves[name] for name in figures.OUTPUTS] + [np.full_like(distance, 1.2)]
     path = write_wrdata(tmp_path / "compliance.txt", distance, columns)
     assert figures.main(["compliance", str(path)]) == 0
+
+
+def test_idle_round_trip_through_a_file(tmp_path):
+    distance, waves = idle_waves([0.0] * 8, conductance=5e-9)
+    columns = [waves[name] for name in figures.OUTPUTS] + [np.full_like(distance, 1.2)]
+    write_wrdata(tmp_path / "compliance.txt", distance, columns)
+    assert figures.main(["idle", str(tmp_path / "compliance.txt")]) == 0
+    assert figures.main(["idle", str(tmp_path / "none.txt")]) == 1
 
 
 def test_missing_file_fails(tmp_path):

@@ -11,34 +11,48 @@ C {ipin.sym} -400 80 0 0 {name=p2 lab=EN_LO}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=EN_MID}
 C {ipin.sym} -400 160 0 0 {name=p4 lab=EN_HI}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=VGN_LO}
-C {ipin.sym} -400 240 0 0 {name=p6 lab=VCN_LO}
-C {ipin.sym} -400 280 0 0 {name=p7 lab=VGN_MID}
-C {ipin.sym} -400 320 0 0 {name=p8 lab=VCN_MID}
-C {ipin.sym} -400 360 0 0 {name=p9 lab=VGN_HI}
-C {ipin.sym} -400 400 0 0 {name=p10 lab=VCB0}
-C {ipin.sym} -400 440 0 0 {name=p11 lab=VCB1}
-C {ipin.sym} -400 480 0 0 {name=p12 lab=VCB2}
-C {ipin.sym} -400 520 0 0 {name=p13 lab=VCB3}
-C {opin.sym} -400 560 0 0 {name=p14 lab=NH0}
-C {opin.sym} -400 600 0 0 {name=p15 lab=NH1}
-C {opin.sym} -400 640 0 0 {name=p16 lab=NH2}
-C {opin.sym} -400 680 0 0 {name=p17 lab=NH3}
-C {iopin.sym} -400 720 0 0 {name=p18 lab=ISNK0}
-C {iopin.sym} -400 760 0 0 {name=p19 lab=ISNK1}
-C {iopin.sym} -400 800 0 0 {name=p20 lab=ISNK2}
-C {iopin.sym} -400 840 0 0 {name=p21 lab=ISNK3}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=VGN_MID}
+C {ipin.sym} -400 280 0 0 {name=p7 lab=VGN_HI}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=VCL0}
+C {ipin.sym} -400 360 0 0 {name=p9 lab=VCL1}
+C {ipin.sym} -400 400 0 0 {name=p10 lab=VCL2}
+C {ipin.sym} -400 440 0 0 {name=p11 lab=VCL3}
+C {ipin.sym} -400 480 0 0 {name=p12 lab=VCM0}
+C {ipin.sym} -400 520 0 0 {name=p13 lab=VCM1}
+C {ipin.sym} -400 560 0 0 {name=p14 lab=VCM2}
+C {ipin.sym} -400 600 0 0 {name=p15 lab=VCM3}
+C {ipin.sym} -400 640 0 0 {name=p16 lab=VCH0}
+C {ipin.sym} -400 680 0 0 {name=p17 lab=VCH1}
+C {ipin.sym} -400 720 0 0 {name=p18 lab=VCH2}
+C {ipin.sym} -400 760 0 0 {name=p19 lab=VCH3}
+C {opin.sym} -400 800 0 0 {name=p20 lab=NL0}
+C {opin.sym} -400 840 0 0 {name=p21 lab=NL1}
+C {opin.sym} -400 880 0 0 {name=p22 lab=NL2}
+C {opin.sym} -400 920 0 0 {name=p23 lab=NL3}
+C {opin.sym} -400 960 0 0 {name=p24 lab=NM0}
+C {opin.sym} -400 1000 0 0 {name=p25 lab=NM1}
+C {opin.sym} -400 1040 0 0 {name=p26 lab=NM2}
+C {opin.sym} -400 1080 0 0 {name=p27 lab=NM3}
+C {opin.sym} -400 1120 0 0 {name=p28 lab=NH0}
+C {opin.sym} -400 1160 0 0 {name=p29 lab=NH1}
+C {opin.sym} -400 1200 0 0 {name=p30 lab=NH2}
+C {opin.sym} -400 1240 0 0 {name=p31 lab=NH3}
+C {iopin.sym} -400 1280 0 0 {name=p32 lab=ISNK0}
+C {iopin.sym} -400 1320 0 0 {name=p33 lab=ISNK1}
+C {iopin.sym} -400 1360 0 0 {name=p34 lab=ISNK2}
+C {iopin.sym} -400 1400 0 0 {name=p35 lab=ISNK3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0H model=sg13_lv_nmos spiceprefix=X m=1 w=24u l=1u ng=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l0 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MC0H model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=5u ng=2}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=ISNK0}
-C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VCB0}
+C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=VCH0}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 460 40 0 0 0.15 0.15 {}
+T {4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage} 460 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MS0H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 30 0 0 {name=l8 sig_type=std_logic lab=NH0}
 C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=EN_HI}
@@ -51,12 +65,12 @@ C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2M, 256 um2} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC0M model=sg13_lv_nmos spiceprefix=X m=1 w=5u l=5u ng=1}
 C {lab_pin.sym} 1620 -30 0 0 {name=l16 sig_type=std_logic lab=ISNK0}
-C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VCM0}
 C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=NM0}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 1660 40 0 0 0.15 0.15 {}
+T {one square and one drain finger for little pin leakage} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MS0M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 30 0 0 {name=l20 sig_type=std_logic lab=NM0}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=EN_MID}
@@ -69,12 +83,12 @@ C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MC0L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MC0L model=sg13_lv_nmos spiceprefix=X m=1 w=2.5u l=5u ng=1}
 C {lab_pin.sym} 420 170 0 0 {name=l28 sig_type=std_logic lab=ISNK0}
-C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VCL0}
 C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=NL0}
 C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 460 240 0 0 0.15 0.15 {}
+T {half a square, one drain finger} 460 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MS0L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 230 0 0 {name=l32 sig_type=std_logic lab=NL0}
 C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=EN_LO}
@@ -87,12 +101,12 @@ C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MC1H model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=5u ng=2}
 C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VCB1}
+C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VCH1}
 C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=NH1}
 C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 1660 240 0 0 0.15 0.15 {}
+T {4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage} 1660 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MS1H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=NH1}
 C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=EN_HI}
@@ -105,12 +119,12 @@ C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2M, 256 um2} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC1M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC1M model=sg13_lv_nmos spiceprefix=X m=1 w=5u l=5u ng=1}
 C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=VCM1}
 C {lab_pin.sym} 420 430 0 0 {name=l54 sig_type=std_logic lab=NM1}
 C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 460 440 0 0 0.15 0.15 {}
+T {one square and one drain finger for little pin leakage} 460 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MS1M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 430 0 0 {name=l56 sig_type=std_logic lab=NM1}
 C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=EN_MID}
@@ -123,12 +137,12 @@ C {lab_pin.sym} 1180 400 0 1 {name=l61 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 1220 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 1260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MC1L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MC1L model=sg13_lv_nmos spiceprefix=X m=1 w=2.5u l=5u ng=1}
 C {lab_pin.sym} 1620 370 0 0 {name=l64 sig_type=std_logic lab=ISNK1}
-C {lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=VCL1}
 C {lab_pin.sym} 1620 430 0 0 {name=l66 sig_type=std_logic lab=NL1}
 C {lab_pin.sym} 1620 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 1660 440 0 0 0.15 0.15 {}
+T {half a square, one drain finger} 1660 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MS1L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 430 0 0 {name=l68 sig_type=std_logic lab=NL1}
 C {lab_pin.sym} 1980 400 0 1 {name=l69 sig_type=std_logic lab=EN_LO}
@@ -141,12 +155,12 @@ C {lab_pin.sym} -20 600 0 1 {name=l73 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 20 630 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 60 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MC2H model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=5u ng=2}
 C {lab_pin.sym} 420 570 0 0 {name=l76 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 380 600 0 1 {name=l77 sig_type=std_logic lab=VCB2}
+C {lab_pin.sym} 380 600 0 1 {name=l77 sig_type=std_logic lab=VCH2}
 C {lab_pin.sym} 420 630 0 0 {name=l78 sig_type=std_logic lab=NH2}
 C {lab_pin.sym} 420 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 460 640 0 0 0.15 0.15 {}
+T {4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage} 460 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MS2H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 630 0 0 {name=l80 sig_type=std_logic lab=NH2}
 C {lab_pin.sym} 780 600 0 1 {name=l81 sig_type=std_logic lab=EN_HI}
@@ -159,12 +173,12 @@ C {lab_pin.sym} 1180 600 0 1 {name=l85 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 1220 630 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l87 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2M, 256 um2} 1260 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MC2M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MC2M model=sg13_lv_nmos spiceprefix=X m=1 w=5u l=5u ng=1}
 C {lab_pin.sym} 1620 570 0 0 {name=l88 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 1580 600 0 1 {name=l89 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 1580 600 0 1 {name=l89 sig_type=std_logic lab=VCM2}
 C {lab_pin.sym} 1620 630 0 0 {name=l90 sig_type=std_logic lab=NM2}
 C {lab_pin.sym} 1620 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 1660 640 0 0 0.15 0.15 {}
+T {one square and one drain finger for little pin leakage} 1660 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MS2M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 630 0 0 {name=l92 sig_type=std_logic lab=NM2}
 C {lab_pin.sym} 1980 600 0 1 {name=l93 sig_type=std_logic lab=EN_MID}
@@ -177,12 +191,12 @@ C {lab_pin.sym} -20 800 0 1 {name=l97 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 20 830 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l99 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MC2L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MC2L model=sg13_lv_nmos spiceprefix=X m=1 w=2.5u l=5u ng=1}
 C {lab_pin.sym} 420 770 0 0 {name=l100 sig_type=std_logic lab=ISNK2}
-C {lab_pin.sym} 380 800 0 1 {name=l101 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 380 800 0 1 {name=l101 sig_type=std_logic lab=VCL2}
 C {lab_pin.sym} 420 830 0 0 {name=l102 sig_type=std_logic lab=NL2}
 C {lab_pin.sym} 420 800 0 0 {name=l103 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 460 840 0 0 0.15 0.15 {}
+T {half a square, one drain finger} 460 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS2L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 830 0 0 {name=l104 sig_type=std_logic lab=NL2}
 C {lab_pin.sym} 780 800 0 1 {name=l105 sig_type=std_logic lab=EN_LO}
@@ -195,12 +209,12 @@ C {lab_pin.sym} 1180 800 0 1 {name=l109 sig_type=std_logic lab=VGN_HI}
 C {lab_pin.sym} 1220 830 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2H, IC about 2 at 41.9 uA} 1260 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=76.8u l=3.2u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC3H model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=5u ng=2}
 C {lab_pin.sym} 1620 770 0 0 {name=l112 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 1580 800 0 1 {name=l113 sig_type=std_logic lab=VCB3}
+C {lab_pin.sym} 1580 800 0 1 {name=l113 sig_type=std_logic lab=VCH3}
 C {lab_pin.sym} 1620 830 0 0 {name=l114 sig_type=std_logic lab=NH3}
 C {lab_pin.sym} 1620 800 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {W/L of 24 at a tenth of the first area, gm ro of 37 at ff_hot, the booster adds the gain} 1660 840 0 0 0.15 0.15 {}
+T {4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage} 1660 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MS3H model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 830 0 0 {name=l116 sig_type=std_logic lab=NH3}
 C {lab_pin.sym} 1980 800 0 1 {name=l117 sig_type=std_logic lab=EN_HI}
@@ -213,12 +227,12 @@ C {lab_pin.sym} -20 1000 0 1 {name=l121 sig_type=std_logic lab=VGN_MID}
 C {lab_pin.sym} 20 1030 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l123 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2M, 256 um2} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3M model=sg13_lv_nmos spiceprefix=X m=1 w=96u l=20u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC3M model=sg13_lv_nmos spiceprefix=X m=1 w=5u l=5u ng=1}
 C {lab_pin.sym} 420 970 0 0 {name=l124 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 380 1000 0 1 {name=l125 sig_type=std_logic lab=VCN_MID}
+C {lab_pin.sym} 380 1000 0 1 {name=l125 sig_type=std_logic lab=VCM3}
 C {lab_pin.sym} 420 1030 0 0 {name=l126 sig_type=std_logic lab=NM3}
 C {lab_pin.sym} 420 1000 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {16 units of M3M, IC about 1 and 20 um for gm ro of 55 at ff_hot} 460 1040 0 0 0.15 0.15 {}
+T {one square and one drain finger for little pin leakage} 460 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MS3M model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 820 1030 0 0 {name=l128 sig_type=std_logic lab=NM3}
 C {lab_pin.sym} 780 1000 0 1 {name=l129 sig_type=std_logic lab=EN_MID}
@@ -231,12 +245,12 @@ C {lab_pin.sym} 1180 1000 0 1 {name=l133 sig_type=std_logic lab=VGN_LO}
 C {lab_pin.sym} 1220 1030 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1000 0 0 {name=l135 sig_type=std_logic lab=VSS}
 T {k = 4 units of M2L} 1260 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MC3L model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=16u ng=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MC3L model=sg13_lv_nmos spiceprefix=X m=1 w=2.5u l=5u ng=1}
 C {lab_pin.sym} 1620 970 0 0 {name=l136 sig_type=std_logic lab=ISNK3}
-C {lab_pin.sym} 1580 1000 0 1 {name=l137 sig_type=std_logic lab=VCN_LO}
+C {lab_pin.sym} 1580 1000 0 1 {name=l137 sig_type=std_logic lab=VCL3}
 C {lab_pin.sym} 1620 1030 0 0 {name=l138 sig_type=std_logic lab=NL3}
 C {lab_pin.sym} 1620 1000 0 0 {name=l139 sig_type=std_logic lab=VSS}
-T {16 units of M3L, IC about 0.5 for a low knee} 1660 1040 0 0 0.15 0.15 {}
+T {half a square, one drain finger} 1660 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MS3L model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=2u ng=1}
 C {lab_pin.sym} 2020 1030 0 0 {name=l140 sig_type=std_logic lab=NL3}
 C {lab_pin.sym} 1980 1000 0 1 {name=l141 sig_type=std_logic lab=EN_LO}

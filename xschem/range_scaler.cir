@@ -10,6 +10,8 @@
 .port ENB_LO  in
 .port ENB_MID in
 .port ENB_HI  in
+.port OFF     in
+.port OFFB    in
 .port VGN_LO  inout
 .port VCN_LO  inout
 .port VGN_MID inout
@@ -22,6 +24,7 @@
 .port VCP_MID inout
 .port VGP_HI  inout
 .port VCP_HI  inout
+.port VBB     out
 
 * references, unit Iu/16 of the 2.5 uA range each
 MNR  VNR  VNR  VSS  VSS nmos w=16u l=4u ng=16 ; 16 units of 1u/4u take IMST, IC about 1
@@ -49,6 +52,14 @@ MGPH GPH ENB_HI  VPRG VDD pmos w=0.3u l=0.5u ng=1 ; gate switch
 MKPL GPL EN_LO  VDD VDD pmos w=0.3u l=0.5u ng=1 ; holds the leg gates high when off
 MKPM GPM EN_MID VDD VDD pmos w=0.3u l=0.5u ng=1 ; holds the leg gates high when off
 MKPH GPH EN_HI  VDD VDD pmos w=0.3u l=0.5u ng=1 ; holds the leg gates high when off
+
+* booster bias line, on for every range and off with code 11
+MGNB GNB  OFFB VNR  VSS nmos w=0.3u l=0.13u ng=1 ; gate switch
+MKNB GNB  OFF  VSS  VSS nmos w=0.3u l=0.13u ng=1 ; holds the leg gate low when off
+MNBB NBB  GNB  VSS  VSS nmos w=2u l=4u ng=2 ; two units, Iu/8 of the 2.5 uA range whatever the range
+MNBBC VBB IMST NBB  VSS nmos w=4u l=2u ng=2 ; leg cascode
+MPBB VBB  VBB  VDD  VDD pmos w=4u l=4u ng=2 ; diode of two 2u/4u units, each booster tail mirrors one
+MKBB VBB  OFFB VDD  VDD pmos w=0.3u l=0.5u ng=1 ; pulls the line to VDD when off, so every booster tail is cut
 
 * 2.5 uA range feeds
 MNCM NCM GNM VSS VSS nmos w=3u  l=4u ng=3  ; Ib = 3 units into the PMOS generator cascode diode
@@ -118,3 +129,4 @@ MNGLC VGP_LO NLR NGL   VSS nmos w=0.3u l=24u ng=1 ; leg cascode
 XW1 IMST VSS cpara c=20f ; estimated wire load from the converter
 XW2 VPRG VSS cpara c=10f ; estimated wire load
 XW3 VCASP VSS cpara c=10f ; estimated wire load
+XW4 VBB   VSS cpara c=40f ; estimated wire load to eight boosters

@@ -7,110 +7,275 @@ E {}
 T {sink_boost: typed by tools/type_schematic.py from sink_boost.cir, edit that file} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=VGP_HI}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=ENB_HI}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=VX_HI}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=NH}
-C {opin.sym} -400 240 0 0 {name=p6 lab=VCB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT model=sg13_lv_pmos spiceprefix=X m=1 w=0.6u l=2u ng=1}
-C {lab_pin.sym} 20 30 0 0 {name=l0 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGP_HI}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
+C {ipin.sym} -400 80 0 0 {name=p2 lab=VBB}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=OFF}
+C {ipin.sym} -400 160 0 0 {name=p4 lab=OFFB}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=EN_LO}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=EN_MID}
+C {ipin.sym} -400 280 0 0 {name=p7 lab=EN_HI}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=ENB_LO}
+C {ipin.sym} -400 360 0 0 {name=p9 lab=ENB_MID}
+C {ipin.sym} -400 400 0 0 {name=p10 lab=ENB_HI}
+C {ipin.sym} -400 440 0 0 {name=p11 lab=VX_LO}
+C {ipin.sym} -400 480 0 0 {name=p12 lab=VX_MID}
+C {ipin.sym} -400 520 0 0 {name=p13 lab=VX_HI}
+C {ipin.sym} -400 560 0 0 {name=p14 lab=NL}
+C {ipin.sym} -400 600 0 0 {name=p15 lab=NM}
+C {ipin.sym} -400 640 0 0 {name=p16 lab=NH}
+C {opin.sym} -400 680 0 0 {name=p17 lab=VCL}
+C {opin.sym} -400 720 0 0 {name=p18 lab=VCM}
+C {opin.sym} -400 760 0 0 {name=p19 lab=VCH}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MGTL model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 20 30 0 0 {name=l0 sig_type=std_logic lab=TGL}
+C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=ENB_LO}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VDD}
-T {1/53 of the generator unit, 0.29 uA at ff_hot, off when VGP_HI is clamped to VDD} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1 model=sg13_lv_pmos spiceprefix=X m=1 w=8u l=4u ng=2}
-C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 420 -30 0 0 {name=l6 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=TAIL}
-T {PMOS for an input common mode of 0.1 to 0.16 V, 32 um2 for offset, own n-well at TAIL} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 model=sg13_lv_pmos spiceprefix=X m=1 w=8u l=4u ng=2}
-C {lab_pin.sym} 820 30 0 0 {name=l8 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=VX_HI}
-C {lab_pin.sym} 820 -30 0 0 {name=l10 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=TAIL}
-T {matched to M1} 860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=4u ng=1}
-C {lab_pin.sym} 1220 30 0 0 {name=l12 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=VGP_HI}
-C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=VDD}
+T {tail gate switch, carries no DC current} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MKTL model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=TGL}
+C {lab_pin.sym} 380 0 0 1 {name=l5 sig_type=std_logic lab=EN_LO}
+C {lab_pin.sym} 420 -30 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=VDD}
+T {holds the tail gate high when the range is idle} 460 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MTL model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=4}
+C {lab_pin.sym} 820 30 0 0 {name=l8 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 780 0 0 1 {name=l9 sig_type=std_logic lab=TGL}
+C {lab_pin.sym} 820 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
+T {one unit of the bias line diode, drawn as four 0.5u units so it shares a row with MPA and MPB} 860 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSL model=sg13_lv_pmos spiceprefix=X m=1 w=16u l=4u ng=2}
+C {lab_pin.sym} 1220 30 0 0 {name=l12 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=NL}
+C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
-T {a quarter of the tail} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNA model=sg13_lv_nmos spiceprefix=X m=1 w=0.5u l=25u ng=1}
-C {lab_pin.sym} 1620 -30 0 0 {name=l16 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {long, so the sinks run at low gm/I and add little offset} 1660 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X m=1 w=1.5u l=25u ng=3}
-C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=VBN}
+T {sense, well at VDD so an idle pair with its source clamped low stays off} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MRL model=sg13_lv_pmos spiceprefix=X m=1 w=16u l=4u ng=2}
+C {lab_pin.sym} 1620 30 0 0 {name=l16 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=VX_LO}
+C {lab_pin.sym} 1620 -30 0 0 {name=l18 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
+T {reference, matched to MSL, 64 um2 for 0.4 mV of pair offset} 1660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MCTL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=ENB_LO}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {three units of MNA, 0.75 of the tail, leaves 0.1 uA for the cascodes at ff_hot} 2060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X m=1 w=1.5u l=25u ng=3}
-C {lab_pin.sym} 20 170 0 0 {name=l24 sig_type=std_logic lab=F2}
-C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {matched to MN1} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPB model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=4u ng=1}
-C {lab_pin.sym} 420 230 0 0 {name=l28 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=VGP_HI}
+T {clamps the idle pair's source node} 2060 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MGTM model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=TGM}
+C {lab_pin.sym} -20 200 0 1 {name=l25 sig_type=std_logic lab=ENB_MID}
+C {lab_pin.sym} 20 170 0 0 {name=l26 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VDD}
+T {tail gate switch, carries no DC current} 60 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MKTM model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 420 230 0 0 {name=l28 sig_type=std_logic lab=TGM}
+C {lab_pin.sym} 380 200 0 1 {name=l29 sig_type=std_logic lab=EN_MID}
 C {lab_pin.sym} 420 170 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {a quarter of the tail} 460 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNB model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=20u ng=1}
-C {lab_pin.sym} 820 170 0 0 {name=l32 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 820 230 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 200 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {weak diode, puts the folding nodes 0.1 to 0.2 V above VSS} 860 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MC1 model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=1u ng=1}
-C {lab_pin.sym} 1220 170 0 0 {name=l36 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1220 230 0 0 {name=l38 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {wide, so its VGS is small and the folding nodes stay up} 1260 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MC2 model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=1u ng=1}
-C {lab_pin.sym} 1620 170 0 0 {name=l40 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1620 230 0 0 {name=l42 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {matched to MC1} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=2u ng=1}
-C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=P}
-C {lab_pin.sym} 2020 170 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
-T {short, so the mirror pole stays well above the loop unity gain} 2060 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=2u ng=1}
-C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=P}
-C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=VDD}
+T {holds the tail gate high when the range is idle} 460 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MTM model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=4}
+C {lab_pin.sym} 820 230 0 0 {name=l32 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=TGM}
+C {lab_pin.sym} 820 170 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 200 0 0 {name=l35 sig_type=std_logic lab=VDD}
+T {one unit of the bias line diode, drawn as four 0.5u units so it shares a row with MPA and MPB} 860 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MSM model=sg13_lv_pmos spiceprefix=X m=1 w=16u l=4u ng=2}
+C {lab_pin.sym} 1220 230 0 0 {name=l36 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=NM}
+C {lab_pin.sym} 1220 170 0 0 {name=l38 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VDD}
+T {sense, well at VDD so an idle pair with its source clamped low stays off} 1260 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MRM model=sg13_lv_pmos spiceprefix=X m=1 w=16u l=4u ng=2}
+C {lab_pin.sym} 1620 230 0 0 {name=l40 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VX_MID}
+C {lab_pin.sym} 1620 170 0 0 {name=l42 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 1620 200 0 0 {name=l43 sig_type=std_logic lab=VDD}
+T {reference, matched to MSM, 64 um2 for 0.4 mV of pair offset} 1660 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MCTM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 2020 170 0 0 {name=l44 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 1980 200 0 1 {name=l45 sig_type=std_logic lab=ENB_MID}
+C {lab_pin.sym} 2020 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 200 0 0 {name=l47 sig_type=std_logic lab=VSS}
+T {clamps the idle pair's source node} 2060 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MGTH model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=TGH}
+C {lab_pin.sym} -20 400 0 1 {name=l49 sig_type=std_logic lab=ENB_HI}
+C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {matched to MP1} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
-C {lab_pin.sym} 420 370 0 0 {name=l52 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=ENB_HI}
-C {lab_pin.sym} 420 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {holds the cascode gate at VSS, minimum length leaks least at 125 C} 460 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MF1 model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
-C {lab_pin.sym} 820 370 0 0 {name=l56 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=ENB_HI}
-C {lab_pin.sym} 820 430 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 400 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {ties the folding node down when off, else it floats and the operating point fails at ss_cold} 860 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MF2 model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
-C {lab_pin.sym} 1220 370 0 0 {name=l60 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 1180 400 0 1 {name=l61 sig_type=std_logic lab=ENB_HI}
-C {lab_pin.sym} 1220 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {as MF1} 1260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MFT model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
-C {lab_pin.sym} 1620 370 0 0 {name=l64 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=ENB_HI}
-C {lab_pin.sym} 1620 430 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {ties the tail and the pair's n-well down when off, for the same reason} 1660 440 0 0 0.15 0.15 {}
+T {tail gate switch, carries no DC current} 60 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MKTH model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 420 430 0 0 {name=l52 sig_type=std_logic lab=TGH}
+C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=EN_HI}
+C {lab_pin.sym} 420 370 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VDD}
+T {holds the tail gate high when the range is idle} 460 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MTH model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=4}
+C {lab_pin.sym} 820 430 0 0 {name=l56 sig_type=std_logic lab=TH}
+C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=TGH}
+C {lab_pin.sym} 820 370 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
+T {one unit of the bias line diode, drawn as four 0.5u units so it shares a row with MPA and MPB} 860 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MSH model=sg13_lv_pmos spiceprefix=X m=1 w=16u l=4u ng=2}
+C {lab_pin.sym} 1220 430 0 0 {name=l60 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1180 400 0 1 {name=l61 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 1220 370 0 0 {name=l62 sig_type=std_logic lab=TH}
+C {lab_pin.sym} 1220 400 0 0 {name=l63 sig_type=std_logic lab=VDD}
+T {sense, well at VDD so an idle pair with its source clamped low stays off} 1260 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MRH model=sg13_lv_pmos spiceprefix=X m=1 w=16u l=4u ng=2}
+C {lab_pin.sym} 1620 430 0 0 {name=l64 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=VX_HI}
+C {lab_pin.sym} 1620 370 0 0 {name=l66 sig_type=std_logic lab=TH}
+C {lab_pin.sym} 1620 400 0 0 {name=l67 sig_type=std_logic lab=VDD}
+T {reference, matched to MSH, 64 um2 for 0.4 mV of pair offset} 1660 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MCTH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 2020 370 0 0 {name=l68 sig_type=std_logic lab=TH}
+C {lab_pin.sym} 1980 400 0 1 {name=l69 sig_type=std_logic lab=ENB_HI}
+C {lab_pin.sym} 2020 430 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 400 0 0 {name=l71 sig_type=std_logic lab=VSS}
+T {clamps the idle pair's source node} 2060 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPA model=sg13_lv_pmos spiceprefix=X m=1 w=0.5u l=4u ng=1}
+C {lab_pin.sym} 20 630 0 0 {name=l72 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -20 600 0 1 {name=l73 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 20 570 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 600 0 0 {name=l75 sig_type=std_logic lab=VDD}
+T {a quarter of a tail} 60 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNA model=sg13_lv_nmos spiceprefix=X m=1 w=0.5u l=25u ng=1}
+C {lab_pin.sym} 420 570 0 0 {name=l76 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 380 600 0 1 {name=l77 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 420 630 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {long, so the sinks run at low gm/I and add little offset} 460 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X m=1 w=1.5u l=25u ng=1}
+C {lab_pin.sym} 820 570 0 0 {name=l80 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 780 600 0 1 {name=l81 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 630 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 600 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {three times MNA, 0.75 of the tail, one finger so the long row stays short} 860 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X m=1 w=1.5u l=25u ng=1}
+C {lab_pin.sym} 1220 570 0 0 {name=l84 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1180 600 0 1 {name=l85 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1220 630 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=l87 sig_type=std_logic lab=VSS}
+T {matched to MN1} 1260 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPB model=sg13_lv_pmos spiceprefix=X m=1 w=0.5u l=4u ng=1}
+C {lab_pin.sym} 1620 630 0 0 {name=l88 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1580 600 0 1 {name=l89 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 1620 570 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 600 0 0 {name=l91 sig_type=std_logic lab=VDD}
+T {a quarter of a tail} 1660 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MNB model=sg13_lv_nmos spiceprefix=X m=1 w=0.5u l=25u ng=1}
+C {lab_pin.sym} 2020 570 0 0 {name=l92 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1980 600 0 1 {name=l93 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 2020 630 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 600 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {weak diode, puts the folding nodes 0.1 to 0.2 V above VSS, in the row of MNA} 2060 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MC1 model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=1u ng=1}
+C {lab_pin.sym} 20 770 0 0 {name=l96 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} -20 800 0 1 {name=l97 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 20 830 0 0 {name=l98 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 20 800 0 0 {name=l99 sig_type=std_logic lab=VSS}
+T {wide, so its VGS is small and the folding nodes stay up} 60 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MC2 model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=1u ng=1}
+C {lab_pin.sym} 420 770 0 0 {name=l100 sig_type=std_logic lab=P}
+C {lab_pin.sym} 380 800 0 1 {name=l101 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 420 830 0 0 {name=l102 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 420 800 0 0 {name=l103 sig_type=std_logic lab=VSS}
+T {matched to MC1} 460 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=2u ng=1}
+C {lab_pin.sym} 820 830 0 0 {name=l104 sig_type=std_logic lab=P}
+C {lab_pin.sym} 780 800 0 1 {name=l105 sig_type=std_logic lab=P}
+C {lab_pin.sym} 820 770 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 800 0 0 {name=l107 sig_type=std_logic lab=VDD}
+T {short, so the mirror pole stays well above the loop unity gain} 860 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=2u ng=1}
+C {lab_pin.sym} 1220 830 0 0 {name=l108 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 1180 800 0 1 {name=l109 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1220 770 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 800 0 0 {name=l111 sig_type=std_logic lab=VDD}
+T {matched to MP1} 1260 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=CC1 model=cap_cmim m=1 w=14u l=60u}
+C {lab_pin.sym} 1600 770 0 0 {name=l112 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 1600 830 0 0 {name=l113 sig_type=std_logic lab=VSS}
+T {half of 2.5 pF, dominant on every range whatever cascode gate is selected} 1660 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CC2 model=cap_cmim m=1 w=14u l=60u}
+C {lab_pin.sym} 2000 770 0 0 {name=l114 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 2000 830 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {other half, two narrow plates keep the cell near square} 2060 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNGL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 20 970 0 0 {name=l116 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} -20 1000 0 1 {name=l117 sig_type=std_logic lab=EN_LO}
+C {lab_pin.sym} 20 1030 0 0 {name=l118 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 20 1000 0 0 {name=l119 sig_type=std_logic lab=VSS}
+T {transmission gate, NMOS half} 60 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MPGL model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 420 1030 0 0 {name=l120 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 380 1000 0 1 {name=l121 sig_type=std_logic lab=ENB_LO}
+C {lab_pin.sym} 420 970 0 0 {name=l122 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 420 1000 0 0 {name=l123 sig_type=std_logic lab=VDD}
+T {transmission gate, PMOS half} 460 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MKGL model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 820 970 0 0 {name=l124 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 780 1000 0 1 {name=l125 sig_type=std_logic lab=ENB_LO}
+C {lab_pin.sym} 820 1030 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1000 0 0 {name=l127 sig_type=std_logic lab=VSS}
+T {holds the idle cascode gate at VSS} 860 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNGM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 1220 970 0 0 {name=l128 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1180 1000 0 1 {name=l129 sig_type=std_logic lab=EN_MID}
+C {lab_pin.sym} 1220 1030 0 0 {name=l130 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 1220 1000 0 0 {name=l131 sig_type=std_logic lab=VSS}
+T {transmission gate, NMOS half} 1260 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MPGM model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 1620 1030 0 0 {name=l132 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1580 1000 0 1 {name=l133 sig_type=std_logic lab=ENB_MID}
+C {lab_pin.sym} 1620 970 0 0 {name=l134 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 1620 1000 0 0 {name=l135 sig_type=std_logic lab=VDD}
+T {transmission gate, PMOS half} 1660 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MKGM model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 2020 970 0 0 {name=l136 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1980 1000 0 1 {name=l137 sig_type=std_logic lab=ENB_MID}
+C {lab_pin.sym} 2020 1030 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1000 0 0 {name=l139 sig_type=std_logic lab=VSS}
+T {holds the idle cascode gate at VSS} 2060 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNGH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l140 sig_type=std_logic lab=VCH}
+C {lab_pin.sym} -20 1200 0 1 {name=l141 sig_type=std_logic lab=EN_HI}
+C {lab_pin.sym} 20 1230 0 0 {name=l142 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 20 1200 0 0 {name=l143 sig_type=std_logic lab=VSS}
+T {transmission gate, NMOS half} 60 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MPGH model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 420 1230 0 0 {name=l144 sig_type=std_logic lab=VCH}
+C {lab_pin.sym} 380 1200 0 1 {name=l145 sig_type=std_logic lab=ENB_HI}
+C {lab_pin.sym} 420 1170 0 0 {name=l146 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 420 1200 0 0 {name=l147 sig_type=std_logic lab=VDD}
+T {transmission gate, PMOS half} 460 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MKGH model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 820 1170 0 0 {name=l148 sig_type=std_logic lab=VCH}
+C {lab_pin.sym} 780 1200 0 1 {name=l149 sig_type=std_logic lab=ENB_HI}
+C {lab_pin.sym} 820 1230 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1200 0 0 {name=l151 sig_type=std_logic lab=VSS}
+T {holds the idle cascode gate at VSS} 860 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MCO model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 1220 1170 0 0 {name=l152 sig_type=std_logic lab=VCBO}
+C {lab_pin.sym} 1180 1200 0 1 {name=l153 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 1220 1230 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1200 0 0 {name=l155 sig_type=std_logic lab=VSS}
+T {holds the output low, else it floats and the operating point fails at ss_cold} 1260 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MF1 model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 1620 1170 0 0 {name=l156 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1580 1200 0 1 {name=l157 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 1620 1230 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1200 0 0 {name=l159 sig_type=std_logic lab=VSS}
+T {ties the folding node down when off} 1660 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MF2 model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 2020 1170 0 0 {name=l160 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1980 1200 0 1 {name=l161 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 2020 1230 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1200 0 0 {name=l163 sig_type=std_logic lab=VSS}
+T {as MF1} 2060 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MKP model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=0.13u ng=1}
+C {lab_pin.sym} 20 1430 0 0 {name=l164 sig_type=std_logic lab=P}
+C {lab_pin.sym} -20 1400 0 1 {name=l165 sig_type=std_logic lab=OFFB}
+C {lab_pin.sym} 20 1370 0 0 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1400 0 0 {name=l167 sig_type=std_logic lab=VDD}
+T {ties the mirror gate high when off} 60 1440 0 0 0.15 0.15 {}

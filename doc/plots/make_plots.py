@@ -322,7 +322,7 @@ def read_all():
     boost = bench_folder(MACRO, "boost")
     data["loop"] = {corner: read_bode(loop / corner / "loop.txt", 10, 1e9) for corner in CORNERS}
     data["boost"] = {
-        (corner, pin): read_bode(boost / corner / f"boost_{pin}.txt", 1, 1e9)
+        (corner, pin): read_bode(boost / corner / f"boost_hi_{pin}.txt", 1, 1e9)
         for corner in CORNERS for pin in ("mid", "near")
     }
     data["startup"] = {corner: read_startup(bench_folder(MACRO, "startup") / corner) for corner in CORNERS}

@@ -368,3 +368,68 @@ operating point. The sweep now starts at the reference and runs down to 0 V
 and up by 30 mV only, which covers the balance point and the ceiling. The
 bias core of the model takes its feeds from a transient after a 10 us supply
 ramp, as the bias-point bench does (note 20).
+
+24. Generator clamps on the selected lines
+==========================================
+
+The selection-leakage bench holds each selected generator's gate line,
+cascode line and middle node at 0.3 V with M1 and M3 at zero VDS, so the
+current its sources supply is what leaves the segment through its off parts.
+With the 0.3/0.13 clamps of note 8 tied to VSS, the 0.25 uA gate line lost
+0.94% of the current of its M2 at ff_hot (schematic). Two 0.15/0.13 clamps in
+series still lost 0.54%, because the stack cut the leakage by only 1.8 times.
+Each clamp now ties its line to the segment's own middle node. An idle
+segment is still pulled down through its M2, which is then diode connected,
+and when the segment is selected the clamp's leakage flows on through M2
+into the outputs' copy instead of being lost. The worst figure fell to
+0.025%, on a sink middle node (signoff run of the macro configuration on the
+working tree of 47e2337, sink side extracted).
+
+25. Idle sink cascodes on the pin
+=================================
+
+With every sink segment regulated, its cascode only has to carry the current
+with the booster at its ceiling. The first sizes (16u/2u on the 25 uA range,
+8u/4u and 2u/4u below) changed the idle pin current by 0.81 nA between
+mid-rail and 0.25 V at ff_hot (schematic), against the 0.75 nA budget. The
+cascodes are now 20u/5u (4 squares), 5u/5u and 2.5u/5u, at the length where
+the NMOS threshold at ff_hot peaks, with one or two drain fingers. The change
+fell to 0.58 nA, and the 25 uA sink compliance at ss_cold is 97.5 mV, so the
+smaller cascode costs no headroom there.
+
+26. Area of the regulated booster
+=================================
+
+The first draw of the booster with three input pairs, transmission gates and
+a 41 um square capacitor came to 44,760 um2 against its 24,000 um2 row,
+because every unit size took a row of its own with its ties and channels,
+and the 25 um folding sinks made the widest row. The draw script now folds a
+row that is more than twice as wide as the others and draws MIM capacitors in
+a column beside the rows. The booster's sizes were merged into fewer rows:
+every switch is 0.3/0.13, the tails are drawn as 0.5u/4u units beside MPA and
+MPB, MNB moved into the row of MNA at 0.5u/25u, the folding sinks are single
+1.5u/25u fingers, and the capacitor is two 14u by 60u plates. The drawn cell
+is 19,736 um2 and passes DRC and LVS.
+
+27. Booster loop bench at ss_cold
+=================================
+
+The loop bench first held six macros (three ranges, pin at mid-rail and near
+the rail) in one netlist. At ss_cold no operating point was found by gmin or
+source stepping, and ngspice's transient operating point left every case out
+of regulation, so the row read -999. A single macro at each code converged by
+the first gmin stepping in 3 to 5 s. The bench now holds one macro and steps
+through the ranges and pin levels with alter, with an operating point and the
+two injections for each case, and reads 85.9 deg at ss_cold on the schematic.
+
+28. Offset split of the booster
+===============================
+
+The offset of the regulated booster moves the middle node of the selected
+segment and so its output. ``make booster-offset`` takes each device's gm and
+current from an operating point of the booster schematic at tt on the 25 uA
+range and refers each matched pair's threshold and current-factor mismatch
+(the kit's Pelgrom coefficients) to the input. On 47e2337 it gives 0.39 mV for
+the input pair, 0.58 mV for the folding sinks and 0.59 mV for the output
+mirror, 0.91 mV in all, inside the 1 mV budget. The record is
+runs/boost_offset.md.

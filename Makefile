@@ -47,9 +47,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS) $(BUILD)/spice/essmir_open.spice
 
-# the booster loop bench opens booster 0 in a copy of the macro
+# the booster loop bench opens sink booster 0 and source booster 0 in a copy
+# of the macro
 $(BUILD)/spice/essmir_open.spice: spice/essmir.spice tools/open_booster.py
-	$(PYTHON) tools/open_booster.py $< -o $@
+	$(PYTHON) tools/open_booster.py $< --booster xboost0 --booster xsboost0 -o $@
 
 -include mk/*.mk
 

@@ -21,7 +21,9 @@ vmid  mid  0 pwl(0 0 10u {vdd/2})
 but ut 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
-tran 0.5u 800u 0 1u
+* With a 1 us step limit the ff_cold run stopped on a timestep error in the
+* decoder during the supply ramp.
+tran 0.5u 800u 0 0.5u
 
 * A failed let keeps its old value, so each figure starts at a failing one,
 * and each is read in one expression so that a missing node fails it.
@@ -34,8 +36,8 @@ let pv_mid = -1000
 let pd_mid = -1000
 let nv_mid = v(xdut.vx_mid)[$&at_mid]/v(ut)[$&at_mid]
 let nd_mid = min(v(xdut.vgn_mid)[$&at_mid] - v(xdut.vx_mid)[$&at_mid], v(xdut.vcn_mid)[$&at_mid] - v(xdut.vx_mid)[$&at_mid])/v(ut)[$&at_mid]
-let pv_mid = (v(vdd)[$&at_mid] - v(xdut.xpbias.vx_mid)[$&at_mid])/v(ut)[$&at_mid]
-let pd_mid = min(v(xdut.xpbias.vx_mid)[$&at_mid] - v(xdut.vgp_mid)[$&at_mid], v(xdut.xpbias.vx_mid)[$&at_mid] - v(xdut.vcp_mid)[$&at_mid])/v(ut)[$&at_mid]
+let pv_mid = (v(vdd)[$&at_mid] - v(xdut.vxp_mid)[$&at_mid])/v(ut)[$&at_mid]
+let pd_mid = min(v(xdut.vxp_mid)[$&at_mid] - v(xdut.vgp_mid)[$&at_mid], v(xdut.vxp_mid)[$&at_mid] - v(xdut.vcp_mid)[$&at_mid])/v(ut)[$&at_mid]
 echo "point mid nmos V/UT $&nv_mid diodes $&nd_mid pmos V/UT $&pv_mid diodes $&pd_mid"
 
 * lo range, read at the first point after 695u
@@ -46,8 +48,8 @@ let pv_lo = -1000
 let pd_lo = -1000
 let nv_lo = v(xdut.vx_lo)[$&at_lo]/v(ut)[$&at_lo]
 let nd_lo = min(v(xdut.vgn_lo)[$&at_lo] - v(xdut.vx_lo)[$&at_lo], v(xdut.vcn_lo)[$&at_lo] - v(xdut.vx_lo)[$&at_lo])/v(ut)[$&at_lo]
-let pv_lo = (v(vdd)[$&at_lo] - v(xdut.xpbias.vx_lo)[$&at_lo])/v(ut)[$&at_lo]
-let pd_lo = min(v(xdut.xpbias.vx_lo)[$&at_lo] - v(xdut.vgp_lo)[$&at_lo], v(xdut.xpbias.vx_lo)[$&at_lo] - v(xdut.vcp_lo)[$&at_lo])/v(ut)[$&at_lo]
+let pv_lo = (v(vdd)[$&at_lo] - v(xdut.vxp_lo)[$&at_lo])/v(ut)[$&at_lo]
+let pd_lo = min(v(xdut.vxp_lo)[$&at_lo] - v(xdut.vgp_lo)[$&at_lo], v(xdut.vxp_lo)[$&at_lo] - v(xdut.vcp_lo)[$&at_lo])/v(ut)[$&at_lo]
 echo "point lo nmos V/UT $&nv_lo diodes $&nd_lo pmos V/UT $&pv_lo diodes $&pd_lo"
 
 * hi range, read at the first point after 795u
@@ -58,8 +60,8 @@ let pv_hi = -1000
 let pd_hi = -1000
 let nv_hi = v(xdut.vx_hi)[$&at_hi]/v(ut)[$&at_hi]
 let nd_hi = min(v(xdut.vgn_hi)[$&at_hi] - v(xdut.vx_hi)[$&at_hi], v(xdut.vcn_hi)[$&at_hi] - v(xdut.vx_hi)[$&at_hi])/v(ut)[$&at_hi]
-let pv_hi = (v(vdd)[$&at_hi] - v(xdut.xpbias.vx_hi)[$&at_hi])/v(ut)[$&at_hi]
-let pd_hi = min(v(xdut.xpbias.vx_hi)[$&at_hi] - v(xdut.vgp_hi)[$&at_hi], v(xdut.xpbias.vx_hi)[$&at_hi] - v(xdut.vcp_hi)[$&at_hi])/v(ut)[$&at_hi]
+let pv_hi = (v(vdd)[$&at_hi] - v(xdut.vxp_hi)[$&at_hi])/v(ut)[$&at_hi]
+let pd_hi = min(v(xdut.vxp_hi)[$&at_hi] - v(xdut.vgp_hi)[$&at_hi], v(xdut.vxp_hi)[$&at_hi] - v(xdut.vcp_hi)[$&at_hi])/v(ut)[$&at_hi]
 echo "point hi nmos V/UT $&nv_hi diodes $&nd_hi pmos V/UT $&pv_hi diodes $&pd_hi"
 
 let nbias_v   = min(nv_lo, min(nv_mid, nv_hi))

@@ -1,15 +1,16 @@
-Essmir sink booster loop gain on every range, broken at the cascode gates of sink 0
+Essmir booster loop gain on every range, broken at the cascode gates of sink 0 and source 0
 * ==============================================================================
-* boost.sp                      Sink booster loop gain and phase margin
+* boost.sp                      Booster loop gain and phase margin
 * ==============================================================================
 .include spice/vtoi.spice
 .include build/logic/range_decoder.spice
 
-* macro with booster 0's three outputs brought out beside the cascode gates
+* macro with the outputs of sink booster 0 and source booster 0 brought out
+* beside the cascode gates they drive
 .include build/spice/essmir_open.spice
 
 * ------------------------------------------------------------------------------
-* Supply, reference, range pins and sink 0
+* Supply, reference, range pins, sink 0 and source 0
 * ------------------------------------------------------------------------------
 vdd   vdd   0 {vdd}
 vmid  mid   0 {vdd/2}
@@ -21,153 +22,220 @@ vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
 vpin  pin   0 {vdd/2}
+vspin spin  0 {vdd/2}
 
-x1 vdd 0 vref rng0 rng1 pin mid mid mid mid mid mid mid
-+ vcbo_lo vcb_lo vcbo_mid vcb_mid vcbo_hi vcb_hi essmir_open
+x1 vdd 0 vref rng0 rng1 pin mid mid mid spin mid mid mid
++ vcbo_nlo vcb_nlo vcbo_nmid vcb_nmid vcbo_nhi vcb_nhi
++ vcbo_plo vcb_plo vcbo_pmid vcb_pmid vcbo_phi vcb_phi essmir_open
 
-* one probe per range, each opened in turn
-vprobe_lo  vcb_lo  vcbo_lo  dc 0 ac 0
-iprobe_lo  0       vcb_lo   dc 0 ac 0
-vprobe_mid vcb_mid vcbo_mid dc 0 ac 0
-iprobe_mid 0       vcb_mid  dc 0 ac 0
-vprobe_hi  vcb_hi  vcbo_hi  dc 0 ac 0
-iprobe_hi  0       vcb_hi   dc 0 ac 0
+* one probe per bank and range, each opened in turn
+vprobe_nlo  vcb_nlo  vcbo_nlo  dc 0 ac 0
+iprobe_nlo  0        vcb_nlo   dc 0 ac 0
+vprobe_nmid vcb_nmid vcbo_nmid dc 0 ac 0
+iprobe_nmid 0        vcb_nmid  dc 0 ac 0
+vprobe_nhi  vcb_nhi  vcbo_nhi  dc 0 ac 0
+iprobe_nhi  0        vcb_nhi   dc 0 ac 0
+vprobe_plo  vcb_plo  vcbo_plo  dc 0 ac 0
+iprobe_plo  0        vcb_plo   dc 0 ac 0
+vprobe_pmid vcb_pmid vcbo_pmid dc 0 ac 0
+iprobe_pmid 0        vcb_pmid  dc 0 ac 0
+vprobe_phi  vcb_phi  vcbo_phi  dc 0 ac 0
+iprobe_phi  0        vcb_phi   dc 0 ac 0
 
 .control
 * Each range and pin level gets its own operating point, because one netlist
-* with a macro for every case found none at ss_cold.
+* with a macro for every case found none at ss_cold. Sink 0 and source 0 sit
+* at the same distance from their own rails.
 op
 let half = v(mid)
 let supply = v(vdd)
+let near = v(vdd) - 0.3
+let knee = v(vdd) - 0.25
 set half = "$&half"
 set supply = "$&supply"
+set near = "$&near"
+set knee = "$&knee"
 
-* Every case starts failing, and the worst case is kept. The running figures
-* are variables, because each analysis opens a plot of its own.
-set worst   = 1000
-set fastest = 0
-set lowest  = 1000
-set failed  = 0
+* Every case starts failing, and the worst case of each bank is kept. The
+* running figures are variables, because each analysis opens a plot of its own.
+set worst_n   = 1000
+set fastest_n = 0
+set lowest_n  = 1000
+set failed_n  = 0
+set worst_p   = 1000
+set fastest_p = 0
+set lowest_p  = 1000
+set failed_p  = 0
 
-* Control-language if compares numbers, so ranges and pins go by index.
+* Control-language if compares numbers, so ranges, levels and banks go by index.
 foreach index 0 1 2
-  * range code, selected segment and generator nodes, nominal current
+  * range code, selected segments and generator nodes, nominal current
   if $index = 0
     set range = lo
     alter vrng0 dc = 0
     alter vrng1 dc = 0
-    set sense = nl0
-    set reference = vx_lo
+    set sense_n = nl0
+    set reference_n = vx_lo
+    set sense_p = pl0
+    set reference_p = vxp_lo
     set unit = 0.25e-6
   end
   if $index = 1
     set range = mid
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
-    set sense = nm0
-    set reference = vx_mid
+    set sense_n = nm0
+    set reference_n = vx_mid
+    set sense_p = pm0
+    set reference_p = vxp_mid
     set unit = 2.5e-6
   end
   if $index = 2
     set range = hi
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
-    set sense = nh0
-    set reference = vx_hi
+    set sense_n = nh0
+    set reference_n = vx_hi
+    set sense_p = ph0
+    set reference_p = vxp_hi
     set unit = 25e-6
   end
 
-  * pin at mid-rail, 0.3 V from VSS and near the knee
+  * pins at mid-rail, 0.3 V from their rail and near the knee
   foreach level 0 1 2
     if $level = 0
       set pin = mid
       alter vpin dc = $half
+      alter vspin dc = $half
     end
     if $level = 1
       set pin = near
       alter vpin dc = 0.3
+      alter vspin dc = $near
     end
     if $level = 2
       set pin = knee
       alter vpin dc = 0.25
+      alter vspin dc = $knee
     end
-    set case = {$range}_{$pin}
 
-    * operating point, loop closed through the probes
+    * operating point, loops closed through the probes
     op
     set point = $curplot
-    let offset = abs(v(x1.$sense) - v(x1.$reference))
-    let sink   = -i(vpin)/$unit
+    let offset_n = abs(v(x1.$sense_n) - v(x1.$reference_n))
+    let offset_p = abs(v(x1.$sense_p) - v(x1.$reference_p))
+    let current_n = -i(vpin)/$unit
+    let current_p = i(vspin)/$unit
 
-    * voltage injection
-    alter vprobe_$range acmag = 1
-    ac dec 50 1 1g
-    set voltage = $curplot
-    let tv = -v(vcbo_$range)/v(vcb_$range)
-    alter vprobe_$range acmag = 0
-
-    * current injection
-    alter iprobe_$range acmag = 1
-    ac dec 50 1 1g
-    let ithrough = -i(vprobe_$range)
-    alter iprobe_$range acmag = 0
-
-    * loop gain after Middlebrook
-    let ti = -ithrough/(ithrough + 1)
-    let tv = {$voltage}.tv
-    let loopgain = (tv*ti - 1)/(tv + ti + 2)
-    let freq  = real(frequency)
-    let gain  = mag(loopgain)
-    let phase = 180*cph(loopgain)/pi
-    let npts  = length(freq)
-    let gain_db = 20*log10(gain)
-    wrdata boost_{$case}.txt gain_db phase
-
-    * The crossing is found by vector arithmetic rather than meas, which would
-    * keep a stale value where it finds nothing.
-    let below = gain lt 1
-    let fhigh = vecmin(freq + (1 - below)*1e30)
-    let flow  = vecmax(freq*(freq lt fhigh))
-    let glow  = mean((freq eq flow)*gain)*npts
-    let ghigh = mean((freq eq fhigh)*gain)*npts
-    let plow  = mean((freq eq flow)*phase)*npts
-    let phigh = mean((freq eq fhigh)*phase)*npts
-    let peak  = vecmax((freq gt fhigh)*gain)
-    let dcdb  = 20*log10(gain[0])
-    let dcph  = abs(phase[0])
-    let offset = {$point}.offset
-    let sink   = {$point}.sink
-
-    * A loop with positive feedback at DC, no crossing, a second crossing
-    * above the first, or a booster out of regulation fails the case. The
-    * sink is read in units of its range's nominal current.
-    if fhigh > 1e29 or flow <= 0 or gain[0] <= 1 or dcph > 90 or peak >= 1 or offset > 0.01 or sink < 0.3
-      set failed = 1
-      echo "case $case: no valid crossing"
-    else
-      let frac = ln(glow)/(ln(glow) - ln(ghigh))
-      let pm   = 180 + plow + frac*(phigh - plow)
-      let ugf  = flow*exp(frac*ln(fhigh/flow))/1e6
-      echo "case $case: margin $&pm deg, unity $&ugf MHz, loop gain $&dcdb dB"
-      if pm < $worst
-        set worst = "$&pm"
+    foreach bank 0 1
+      if $bank = 0
+        set side = n
+        set case = {$range}_{$pin}
+      else
+        set side = p
+        set case = source_{$range}_{$pin}
       end
-      if ugf > $fastest
-        set fastest = "$&ugf"
+      set probe = {$side}{$range}
+
+      * voltage injection
+      alter vprobe_$probe acmag = 1
+      ac dec 50 1 1g
+      set voltage = $curplot
+      let tv = -v(vcbo_$probe)/v(vcb_$probe)
+      alter vprobe_$probe acmag = 0
+
+      * current injection
+      alter iprobe_$probe acmag = 1
+      ac dec 50 1 1g
+      let ithrough = -i(vprobe_$probe)
+      alter iprobe_$probe acmag = 0
+
+      * loop gain after Middlebrook
+      let ti = -ithrough/(ithrough + 1)
+      let tv = {$voltage}.tv
+      let loopgain = (tv*ti - 1)/(tv + ti + 2)
+      let freq  = real(frequency)
+      let gain  = mag(loopgain)
+      let phase = 180*cph(loopgain)/pi
+      let npts  = length(freq)
+      let gain_db = 20*log10(gain)
+      wrdata boost_{$case}.txt gain_db phase
+
+      * The crossing is found by vector arithmetic rather than meas, which
+      * would keep a stale value where it finds nothing.
+      let below = gain lt 1
+      let fhigh = vecmin(freq + (1 - below)*1e30)
+      let flow  = vecmax(freq*(freq lt fhigh))
+      let glow  = mean((freq eq flow)*gain)*npts
+      let ghigh = mean((freq eq fhigh)*gain)*npts
+      let plow  = mean((freq eq flow)*phase)*npts
+      let phigh = mean((freq eq fhigh)*phase)*npts
+      let peak  = vecmax((freq gt fhigh)*gain)
+      let dcdb  = 20*log10(gain[0])
+      let dcph  = abs(phase[0])
+      let offset  = {$point}.offset_$side
+      let current = {$point}.current_$side
+
+      * A loop with positive feedback at DC, no crossing, a second crossing
+      * above the first, or a booster out of regulation fails the case. The
+      * output is read in units of its range's nominal current.
+      set good = 0
+      if fhigh > 1e29 or flow <= 0 or gain[0] <= 1 or dcph > 90 or peak >= 1 or offset > 0.01 or current < 0.3
+        echo "case $case: no valid crossing"
+      else
+        set good = 1
+        let frac = ln(glow)/(ln(glow) - ln(ghigh))
+        let pm   = 180 + plow + frac*(phigh - plow)
+        let ugf  = flow*exp(frac*ln(fhigh/flow))/1e6
+        echo "case $case: margin $&pm deg, unity $&ugf MHz, loop gain $&dcdb dB"
       end
-    end
-    if dcdb < $lowest
-      set lowest = "$&dcdb"
+
+      if $bank = 0
+        if $good = 0
+          set failed_n = 1
+        else
+          if pm < $worst_n
+            set worst_n = "$&pm"
+          end
+          if ugf > $fastest_n
+            set fastest_n = "$&ugf"
+          end
+        end
+        if dcdb < $lowest_n
+          set lowest_n = "$&dcdb"
+        end
+      else
+        if $good = 0
+          set failed_p = 1
+        else
+          if pm < $worst_p
+            set worst_p = "$&pm"
+          end
+          if ugf > $fastest_p
+            set fastest_p = "$&ugf"
+          end
+        end
+        if dcdb < $lowest_p
+          set lowest_p = "$&dcdb"
+        end
+      end
     end
   end
 end
 
-if $failed > 0
-  set worst   = -999
-  set fastest = 0
+if $failed_n > 0
+  set worst_n   = -999
+  set fastest_n = 0
 end
-echo "phase_margin_deg = $worst"
-echo "unity_mhz = $fastest"
-echo "dc_gain_db = $lowest"
+if $failed_p > 0
+  set worst_p   = -999
+  set fastest_p = 0
+end
+echo "phase_margin_deg = $worst_n"
+echo "unity_mhz = $fastest_n"
+echo "dc_gain_db = $lowest_n"
+echo "source_margin_deg = $worst_p"
+echo "source_unity_mhz = $fastest_p"
+echo "source_dc_gain_db = $lowest_p"
 .endc
 .end

@@ -18,19 +18,16 @@ shold1 xdut.xvtoi.vg 0   hold 0 clamp
 shold2 xdut.xvtoi.pg vdd hold 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
-* Held off at ss_cold, the bias lines carry only femtoampere leakage and the
-* operating point is singular, so every node gets 1 Tohm to ground. That adds
-* at most 1.3 pA to any node, far below the nanoampere currents measured here.
-* With the drawn cells extracted the ss_cold point can still fall back on
-* ngspice's transient operating point. The held state does not rest on it:
-* the clamps hold the follower gate at VSS and the master gate at VDD from
-* t = 0, so the converter carries no current whatever the starting point, and
+* The run starts from every node at 0 V with no operating point. Held off,
+* the bias lines carry only femtoampere leakage and the operating point is
+* singular: ss_cold fell back on ngspice's transient operating point, and at
+* ff_cold with the boosters even that failed. The held state does not need
+* one, because the clamps hold the converter at zero current from t = 0 and
 * the figure counts only from the release at 5 us.
-.option rshunt=1e12
 
 .control
 save v(xdut.xvtoi.vr)
-tran 10n 45u
+tran 10n 45u uic
 
 * A failed measure keeps its old value, which then reads as 1e6 us.
 let held = 1

@@ -42,48 +42,43 @@ above M2 and fed with Ib/n) and M3 (three cascode units, diode connected, fed
 with Ib), with n = 3. Then IF/IR of M2 is 1 + m(1 + n) at any current. The
 25 uA segment uses m = 6 (IF/IR = 25). The 2.5 uA and 0.25 uA segments use
 m = 8 (IF/IR = 33), because their sink bottom devices need more drain
-resistance at 125 C. An output segment holds a bottom device of k = 4 units of
-M2 and a cascode of 16 cascode units, so Iu = 16 Ib/3 and each generator
-segment draws Iu/4. The unit sizes are listed below (W/L in um).
+resistance at 125 C. An output segment holds a bottom device of k = 4 units
+of M2 and a cascode, so Iu = 16 Ib/3 and each generator segment draws Iu/4. The unit sizes are
+listed below (W/L in um). The cascodes are sized for their knee and leakage
+alone, because a booster supplies the output resistance on every range.
 
-======== ============= ============== ============== ==============
-Range    NMOS M2 unit  NMOS cascode   PMOS M2 unit   PMOS cascode
-======== ============= ============== ============== ==============
-25 uA    6/1           15/10, sink    16/1           2.25/0.5
-                       4.8/3.2
-2.5 uA   6.4/10        6/20           7/4.4          0.45/1
-0.25 uA  0.6/10        1/16           2/5            0.45/2.5
-======== ============= ============== ============== ==============
+======== ============= ================ ============= ================
+Range    NMOS M2 unit  NMOS cascode     PMOS M2 unit  PMOS cascode
+======== ============= ================ ============= ================
+25 uA    6/1           20/5, 2 fingers  16/1          9/0.5, 4 fingers
+2.5 uA   6.4/10        5/5              7/4.4         3/0.5, 2 fingers
+0.25 uA  0.6/10        2.5/5            2/5           1/0.5
+======== ============= ================ ============= ================
 
-An idle generator segment has its two gate lines clamped to its own rail. An
-idle output segment has its middle node lifted to the opposite rail by a long
-switch (PMOS to VDD in a sink, NMOS to VSS in a source), so its cascode is
-reverse biased against the pin. NMOS clamps and switches on nanoampere nodes are
-0.3/0.13, because the kit's NMOS leaks more when longer at 125 C. The source
-cascodes are short to keep their drain junction leakage on the pin low.
+An idle generator segment has its two gate lines clamped to its own middle
+node, so M2 is then diode connected and pulls the segment to its rail, and a
+selected segment's clamp leakage flows on through M2 into the outputs' copy.
+An idle output segment has its middle node lifted towards the opposite rail
+(a PMOS to VDD in a sink, a PMOS to VSS in a source, which stops about a
+threshold above VSS), so its cascode is reverse biased against the pin, and
+its cascode gate is clamped to the pin's own rail by its booster. NMOS clamps
+and switches on nanoampere nodes are 0.3/0.13, because the kit's NMOS leaks
+more when longer at 125 C.
 
-The 25 uA sink cascode is not biased from VCN_HI. Each sink has its own booster
-(sink_boost), which holds the sink's middle node at the generator's middle
-node VX_HI by driving the cascode gate, so the output resistance is
-r_b gm_c ro_c (1 + A). The booster is a folded cascode with a PMOS input pair
-and a PMOS mirror output. Its tail and bias legs mirror VGP_HI, so it is off
-whenever the 25 uA range is, and a clamp driven by ENB_HI then holds the
-cascode gate at VSS. The booster's figures, with the bank and the boosters
-simulated from their extracted layouts (boost and boost_cell benches, commit
-named in the README's results), are listed below.
-
-============================== ============ ============ ============ ============ ============
-Figure                         tt           ss_cold      ss_hot       ff_hot       ff_cold
-============================== ============ ============ ============ ============ ============
-Loop phase margin (deg)        71.7         66.6         71.2         75.9         72.9
-Loop unity gain (MHz)          0.49         0.43         0.31         0.53         0.82
-Loop DC gain (dB)              47.9         49.7         48.2         41.9         45.5
-Supply current (uA)            0.37         0.22         0.31         0.68         0.57
-============================== ============ ============ ============ ============ ============
-
-The offset sigma at tt is 1.52 mV over 40 seeds of the kit's mismatch model,
-from a deck outside CI with the booster extracted. The output swings to within
-10 mV of VDD at ss_cold and to 0.99 V at ff_hot (booster schematic).
+Each output pin has a booster (sink_boost or source_boost), which holds the
+selected segment's middle node at its generator's middle node (VX_LO, VX_MID,
+VX_HI, or VXP_* for the sources) by driving that segment's cascode gate. A
+booster has one input pair per range, sense gate on the segment's middle node
+and reference gate on the generator's, with its own tail, which is off and
+has its source node clamped when its range is idle. The three pairs share the
+folding nodes of one folded cascode, whose output carries a 2.5 pF cmim and
+reaches the three cascode gates through transmission gates. The sink pairs
+are PMOS in a well at VDD, so an idle pair stays off, and the source pairs
+are NMOS, cut from the folding nodes by drain switches when idle. Every
+booster is biased from one line of the scaler, VBB, a PMOS diode fed with
+Iu/8 of the 2.5 uA range on every range, which is pulled to VDD with code 11.
+The booster figures, with the sink side simulated from its extracted layouts,
+are in the README's results and the design notes.
 
 4. Range scaler
 ===============
@@ -120,7 +115,10 @@ The NMOS generator (nbias_gen), the sink bank (nsink_bank) and the sink booster
 per unit, with sizes read from the leaf netlists. Every device is split into
 one-finger units. Units of the same size share a row in common-centroid order
 (the four sinks of a range as A B C D D C B A, the generator's M2 inside its
-M1 units) with a dummy at each row end. Each row lies between two substrate or
+M1 units) with a dummy at each row end. A row more than twice as wide as
+the others is folded into several rows, matched devices sharing each, and MIM
+capacitors are drawn in a column beside the rows with both plates brought
+down to Metal3. Each row lies between two substrate or
 well tie strips, well inside the 20 um of rule LU.b. PMOS rows
 sit in n-wells of their own beside the NMOS rows. Each terminal rises on a
 Metal2 strap at its own x to one Metal3 track per net, so no router is needed
@@ -144,6 +142,11 @@ IMST copy into the scaler reference       2.5 uA
 NMOS copy into the PMOS reference         2.5 uA
 PMOS cascode bias                         0.16 uA
 Both generator segments                   1.25 uA
+Booster bias line                         0.31 uA
+Eight boosters, about 0.4 uA each         3.2 uA
 Start-up branch once started              < 0.1 uA
-Total                                     13.9 uA
+Total                                     17.4 uA
 ========================================= ========
+
+The boosters raise the total from 13.9 uA, and the budget of the plan for
+them is 25 uA in all. Each booster must draw at most 1 uA at ff_hot.

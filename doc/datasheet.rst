@@ -640,7 +640,8 @@ saturation_voltage          VDSsat = 2 UT log((e^sqrt(IC) - 1)/(e^sqrt(IC/A) - 1
 generator_ratio             I_F2/I_R2 = 1 + m(1 + n)
 generator_middle_node       I_R2 = I_F1/m and I_F2 - I_R2 = I1 + Ib, solved for VP and V
 generator_bias              cascode VP from M3 (three units) carrying Ib with its source at V
-booster_output              VCB = min(ceiling, VCB0 + A (V + Voff - VN))
+booster_transfer            booster transfer at the pin, linear between the two nearest swept pin levels
+booster_output              VCB read from that transfer at VN - V, which holds Voff, A and the ceiling
 stack_current               bottom (k units) and cascode (c units) carry the same current at VN
 idle_leakage                pin current of the idle segments, added to the stack current
 compliance                  largest distance from the rail at which I leaves 1% of its mid-rail value
@@ -652,9 +653,14 @@ output_noise_density        S_out = (k + k^2) S_unit
 
 M1 of each generator is taken as saturated, so its reverse current is left
 out. The output's bottom device shares the generator's gate line, so it has
-the same VP as M2, and the output cascode shares VP with the generator's M3.
-The 25 uA sink cascode is driven by its booster instead, and its VP follows
-the booster's output through its own slope factor and threshold.
+the same VP as M2. Every output segment is regulated: its cascode gate is
+driven by the pin's booster, and its VP follows the booster's output through
+the cascode's own slope factor and threshold. The booster's transfer is taken
+with the cascode in place, because at 125 C the cascode's gate current loads
+the booster output (16 nA at 0.9 V on the 25 uA sink at ff_hot) and lowers
+its gain near the knee. While the source bank has no booster in the design
+(no ``xschem/source_boost.cir``), the sources are modelled as plain cascodes
+that share VP with the generator's M3.
 
 6.2 Parameters
 --------------
@@ -674,15 +680,16 @@ Is, IC, VA, V1 of each unit   one unit, gate from a diode copy at the generator'
 kappa, VT0 of each unit       one unit, gate swept, drain 0.5 V above its source  least squares of log I from 0.1 to 10
                                                                                   times the unit current (40 times for the
                                                                                   booster's cascode)
-booster Voff, A, ceiling      one sink_boost with its bias pins at the            Voff where VCB crosses the gate the
-                              generators' values, input swept from VX_HI          cascode needs, A the slope there,
-                                                                                  ceiling the highest VCB
+booster transfer              one booster on the selected range (25 and 0.25 uA), transfer tabulated against VN - VX at
+                              bias line at the scaler's level, driving its        each pin level; Voff where VCB crosses
+                              segment's cascode with the drain at the pin, input  the gate the cascode needs, A the slope
+                              swept from VX at seven pin levels to mid-rail       there and the ceiling, at mid-rail
 idle leakage                  both banks with every segment idle, pins swept      tabulated against pin voltage
 unit noise                    .noise of the 2.5 uA bottom unit at its bias        density at 1 kHz
 AVT, Abeta                    the kit's mismatch library                          read as written
 ============================= =================================================== ==========================================
 
-The design's own ratios (m, k, c, the unit sizes and which sink is boosted)
+The design's own ratios (m, k, c, the unit sizes and which segments are boosted)
 are written in the model, and a unit test holds them equal to the circuits.
 A slip in a circuit therefore shows as a disagreement between the model and
 the transistors.

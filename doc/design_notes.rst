@@ -255,11 +255,13 @@ operating point. With the converter held off, the bias lines carry only
 femtoampere leakage at -40 C, so the matrix is nearly singular. The bench now
 sets rshunt = 1e12, which adds at most 1.3 pA to any node, and the first gmin
 stepping converged at every corner with the schematic cells. With the drawn
-cells extracted, the ss_cold run still falls back on ngspice's transient
-operating point, and signoff notes it. The held state does not depend on that
-point, because the bench clamps hold the follower gate at VSS and the master
-gate at VDD from t = 0, so the converter carries no current whatever the
-starting point, and t90 is counted only from the release at 5 us.
+cells extracted the ss_cold run fell back on ngspice's transient operating
+point again, and once the boosters were in, the ff_cold run failed even
+that. The held state does not need an operating point, because the bench
+clamps hold the follower gate at VSS and the master gate at VDD from t = 0,
+so the converter carries no current whatever the starting point, and t90 is
+counted only from the release at 5 us. The bench now starts from every node
+at 0 V (uic) without rshunt.
 
 18. Off-state leakage on the source pins
 ========================================
@@ -433,3 +435,58 @@ range and refers each matched pair's threshold and current-factor mismatch
 the input pair, 0.58 mV for the folding sinks and 0.59 mV for the output
 mirror, 0.91 mV in all, inside the 1 mV budget. The record is
 runs/boost_offset.md.
+
+29. Regulated sources
+=====================
+
+Each source pin has a booster of its own (source_boost), the mirror image of
+the sink's with NMOS input pairs, because the source middle nodes sit 0.1 to
+0.16 V below VDD. The first cuts failed in the following ways, all on the
+schematic.
+
+* The 25 uA source lost 1.02% at 0.3 V at ff_hot. The booster's NMOS mirror
+  diode (4u/4u) sat at 46 mV of VGS, below 4 UT at 125 C, so the mirror split
+  1.8 to 1. The mirror devices are now 1u/32u, which keeps 4 UT of VDS.
+* The loop did not regulate at ff_hot (middle node 70 mV off), because the
+  folding nodes sat 0.38 V below VDD and left the input devices 9 mV of VDS.
+  The folding sources now run near IC 2 (2u/10u units) and the cascode bias
+  diode is weaker (0.3u/20u), which puts the folding nodes about 0.2 V below
+  VDD. The input devices are one square (8u/8u) for more VGS.
+* The booster's gain was 36 dB at ff_hot, and the output swing then cost 1%
+  at 0.3 V. The output mirror is now a low-voltage cascode mirror.
+* About 15 nA leaked into the output from the minimum-length PMOS halves of
+  the transmission gates and the idle clamps at VSG = 0, 5 to 7 mV of offset at
+  ff_hot. Those devices are now 1 um long.
+* The function bench stopped on "timestep too small" at ss_cold while the
+  compensation capacitor returned to VDD. It returns to VSS.
+* One or two of the 40 mismatch samples stopped on a timestep error during the
+  supply ramp, because a slewing pair's tail, up to 1.5 times its diode from
+  DIBL, exceeded the folding current. The folding sources now carry 1.5
+  tails, and the clamps under the mirror cascodes are 0.5 um long.
+* An idle source generator's middle node rises towards VDD, and an idle
+  NMOS reference device on it would turn on. Drain switches cut each idle pair
+  from the folding nodes, and both idle drains are tied down alike, so the
+  selected pair sees equal leakage on its two folding nodes.
+
+The source cascodes are 9u/0.5u with four fingers, 3u/0.5u with two and
+1u/0.5u with one, 15.7 um of drain perimeter per pin. At ff_hot the off-state
+source current fell from 3.80 nA to 0.99 nA. The offset split of the source
+booster at tt, from the same Pelgrom estimate as note 28 on its operating
+point, is 0.49 mV (pair), 0.57 mV (folding sources) and 0.57 mV (mirror),
+0.94 mV in all (schematic scratch run, not recorded).
+
+30. Source lifts and PMOS generator clamps
+==========================================
+
+The selection-leakage bench at ff_hot read 0.41% of Iu on the 0.25 uA source
+middle nodes, from the 0.3/0.13 NMOS lifts that pull an idle middle node to
+VSS, and 0.48% on the 0.25 uA PMOS generator gate line, whose clamps went to
+VDD. The lifts are now PMOS devices with their gate on the range enable. An
+idle middle node is pulled down to about a PMOS threshold, which is still
+below every pin level, and a selected lift has its gate 0.15 V above its
+source, so it leaks far less. The PMOS generator clamps tie their lines to the
+segment's own middle node, as the NMOS ones do (note 24). The bench now holds
+every node twice, once with the selected lifts and clamps at their rail and
+once overdriven by 0.3 V, so the junction leakage of the node itself cancels,
+and it reads 0.042% at worst (signoff sim at ff_hot, working tree after
+9238e5a, sink side extracted).

@@ -250,3 +250,95 @@ listed below with the run or test that covers each.
        configuration. The planted layout fault track_pitch_halved is caught
        by LVS.
 
+
+4. Review of revision 3
+=======================
+
+Revision 3 regulates every output on every range with one booster per pin.
+Its review findings are listed below with the run or test that covers each.
+Figures name the run of the macro configuration in the README's results,
+with the sink side extracted and the source side on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Code 01 at tt: a reference input shared by the three ranges sits on
+       an idle generator's middle node near its rail and turns fully on, so
+       the booster drives its cascode gate to the rail and the output reads
+       near zero. Transmission gates to the middle nodes instead leak about
+       0.84 nA each at ff_hot, 6% of the 0.25 uA M2 current.
+     - high
+     - Each range has its own input pair, sense gate on its segment's
+       middle node and reference gate on its own generator's middle node,
+       with its own tail switched by its gate and its source node clamped
+       when idle. The sink pairs sit in a well at VDD, so an idle pair stays
+       off whatever its gates see. The source pairs are NMOS on the
+       substrate, so drain switches cut an idle pair from the folding nodes,
+       and both idle drains are tied down alike. No switch joins an idle
+       middle node or generator node to an active one.
+     - The function bench, which steps through codes 01, 10, 00 and 11 in
+       one transient at every corner (rows function, function_off and
+       range_settling), and the project row selection_leakage at ff_hot.
+   * - 21
+     - The source boosters have no dominant pole: their cascode gates are
+       14 to 55 times smaller than the 25 uA sink gate that compensated the
+       revision 2 booster.
+     - high
+     - A fixed 2.5 pF cmim on every booster output ahead of the
+       transmission gates, sinks and sources alike.
+     - Row boost_phase_margin, now the worst of the three ranges with the
+       pin at mid-rail, 0.3 V and 0.25 V from VSS, and the project row
+       source_boost_phase_margin, the same for source 0, both at every
+       corner.
+   * - 22
+     - Regulation does not remove the pin leakage of the idle segments: at
+       125 C it gives the 0.25 uA outputs a slope of about 6 nS and grows
+       e-fold per 45 mV as the pin nears its rail.
+     - high
+     - Every cascode is sized for its knee with the booster at its ceiling
+       and for its leakage alone, with few squares and one to four drain
+       fingers (design notes 25 and 29).
+     - Project row idle_pin_change (the pin current with code 11, from
+       mid-rail to 0.25 V from the rail, at ff_hot and ss_hot), the rows
+       sink_compliance_250n and source_compliance_250n, and the error
+       model's idle sweep.
+   * - 23
+     - The drawn booster's area is set by one row of 25 um folding sinks,
+       and the three pairs, the gates and the capacitor of revision 3 would
+       take two to four times its 24,000 um2 row.
+     - medium
+     - The offset budget of 1 mV is split in the design notes, the draw
+       script folds a long row, and the booster's unit sizes were merged
+       into fewer rows (design note 26).
+     - The sink_boost area row (19,736 um2), ``make booster-offset``
+       (runs/boost_offset.md) and the mismatch rows, with the 200-sample
+       record in runs/mismatch_200.md.
+   * - 24
+     - The off-state estimate of the source pins used too few drain
+       fingers: a 9 um, 16-finger cascode beside two 7.2 um ones leaks about
+       2.3 nA at ff_hot, not 1.5 nA.
+     - medium
+     - The source cascodes are 9u/0.5u with four fingers, 3u/0.5u with two
+       and 1u/0.5u with one, 15.7 um of drain perimeter per pin.
+     - Row function_off at every corner and the crossing record in
+       runs/crossings.md.
+   * - 25
+     - With every output regulated, the leakage of the off clamps and lifts
+       on a selected generator line or middle node is no longer hidden by
+       the cascode's slope. The 0.3/0.13 NMOS clamps to VSS took 0.94% of
+       the 0.25 uA M2 current at ff_hot, and the NMOS lifts of the source
+       middle nodes 0.41% of Iu.
+     - medium
+     - Every generator clamp ties its line to the segment's own middle
+       node, so its leakage flows on through M2, and the source lifts are
+       PMOS devices whose gate sits above their source when selected
+       (design notes 24 and 30).
+     - Project row selection_leakage at ff_hot, which holds every selected
+       middle node and generator line of both banks.

@@ -53,15 +53,27 @@ def run_deck(folder, name, text, outputs=()):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}")
-    # a singular matrix that gmin stepping mends is only a warning
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*error|timestep too small|no such vector|stepping failed|aborted|doAnalyses", line, re.I)]
+    bad = log_errors(log)
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()}")
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError(f"{name}: no {output}")
     return log
+
+
+def log_errors(log):
+    """Error lines of an ngspice log. A singular matrix that gmin stepping
+    mends is only a warning, and so is a failed stepping that the transient
+    operating point then finishes: the faulty generator at ss_cold takes that
+    path at the start of the 0.25 uA compliance sweep."""
+    bad = []
+    for line in log.splitlines():
+        if re.search(r"transient op finished successfully", line, re.I):
+            bad = [earlier for earlier in bad if not re.search(r"stepping failed", earlier, re.I)]
+        elif re.search(r"^\s*error|timestep too small|no such vector|stepping failed|aborted|doAnalyses", line, re.I):
+            bad.append(line)
+    return bad
 
 
 def read_figures(log, names):
@@ -99,37 +111,42 @@ def prologue(title, corner):
 
 
 # ------------------------------------------------------------------------------
-# Bias core: converter, scaler, generators and one booster
+# Bias core: converter, scaler and generators
 # ------------------------------------------------------------------------------
 FEEDS = [  # (bank, range, leg)
     (bank, range_name, leg)
     for bank in model.BANKS for range_name in model.RANGES for leg in ("m1", "cascode")
 ]
-
-
+SETTLED = 60e-6
 def feed_nodes(bank, range_name, leg):
     prefix = {"sink": {"m1": "gn", "cascode": "cn"}, "source": {"m1": "gp", "cascode": "cp"}}[bank][leg]
     return f"s{prefix}_{range_name}", f"v{prefix}_{range_name}"
 
 
-SETTLED = 60e-6
+def enables(range_name):
+    """Decoder lines with one range selected, as (node, level in units of vdd)."""
+    levels = [("off", 0), ("offb", 1)]
+    for name in model.RANGES:
+        selected = int(name == range_name)
+        levels += [(f"en_{name}", selected), (f"enb_{name}", 1 - selected)]
+    return levels
 
 
 def bias_deck(corner, range_name):
     """Bias core brought up by a 10 us supply ramp, so no operating point can
     settle in the zero-current state; figures are read once it has settled."""
-    code = {name: int(name == range_name) for name in model.RANGES}
     lines = [prologue(f"Essmir model bias core, {range_name} range", corner)]
     lines.append(f".include \"{ROOT}/spice/vtoi.spice\"")
     lines.append("vdd vdd 0 pwl(0 0 10u {vdd})")
     lines.append("vsrc vsrc 0 0.2\nrsrc vsrc vref 10k\ncsrc vref 0 1p")
     lines.append("xvtoi vdd 0 vref imst vtoi")
-    for name in model.RANGES:
-        lines.append(f"ven_{name} en_{name} 0 pwl(0 0 10u {{{code[name]}*vdd}})")
-        lines.append(f"venb_{name} enb_{name} 0 pwl(0 0 10u {{{1 - code[name]}*vdd}})")
-    lines.append("xscaler vdd 0 imst en_lo en_mid en_hi enb_lo enb_mid enb_hi"
+
+    # enables follow the supply ramp
+    for node, level in enables(range_name):
+        lines.append(f"v{node} {node} 0 pwl(0 0 10u {{{level}*vdd}})")
+    lines.append("xscaler vdd 0 imst en_lo en_mid en_hi enb_lo enb_mid enb_hi off offb"
                  " sgn_lo scn_lo sgn_mid scn_mid sgn_hi scn_hi"
-                 " sgp_lo scp_lo sgp_mid scp_mid sgp_hi scp_hi range_scaler")
+                 " sgp_lo scp_lo sgp_mid scp_mid sgp_hi scp_hi vbb range_scaler")
 
     # ammeters carry the feed current in its own direction
     for bank, name, leg in FEEDS:
@@ -138,13 +155,16 @@ def bias_deck(corner, range_name):
             lines.append(f"va_{bank}_{name}_{leg} {scaler} {generator} 0")
         else:
             lines.append(f"va_{bank}_{name}_{leg} {generator} {scaler} 0")
-    lines.append("xnbias 0 enb_lo enb_mid enb_hi vgn_lo vcn_lo vgn_mid vcn_mid vgn_hi vcn_hi vx_hi nbias_gen")
-    lines.append("xpbias vdd 0 en_lo en_mid en_hi vgp_lo vcp_lo vgp_mid vcp_mid vgp_hi vcp_hi pbias_gen")
+    lines.append("xnbias 0 enb_lo enb_mid enb_hi vgn_lo vcn_lo vgn_mid vcn_mid vgn_hi vcn_hi"
+                 " vx_lo vx_mid vx_hi nbias_gen")
+    lines.append("xpbias vdd 0 en_lo en_mid en_hi vgp_lo vcp_lo vgp_mid vcp_mid vgp_hi vcp_hi"
+                 " vxp_lo vxp_mid vxp_hi pbias_gen")
 
     reads = {f"feed_{bank}_{leg}": f"i(va_{bank}_{name}_{leg})"
              for bank, name, leg in FEEDS if name == range_name}
-    if range_name == "hi":
-        reads.update(booster_reference="v(vx_hi)", booster_tail_gate="v(vgp_hi)")
+    reads["sink_reference"] = f"v(vx_{range_name})"
+    reads["bias_line"] = "v(vbb)"
+    reads["source_reference"] = f"v(vxp_{range_name})"
     control = [".control", f"tran 0.1u {SETTLED * 1e6:g}u"]
     for figure, vector in reads.items():
         control += [f"let {figure} = 0",
@@ -154,32 +174,108 @@ def bias_deck(corner, range_name):
     return "\n".join(lines + control + [".end", ""]), list(reads), ()
 
 
-def booster_deck(corner, reference, tail_gate):
-    """One sink_boost with its bias pins at the generators' values and its
-    input swept from the reference both ways. An input far above the
-    reference is left out because the open-loop operating point fails there
-    at ss_cold."""
-    lines = [prologue("Essmir model sink booster transfer", corner),
+# ------------------------------------------------------------------------------
+# Pin booster
+# ------------------------------------------------------------------------------
+# Every level is a distance from the bank's own rail: VSS for the sink
+# booster, VDD for the source booster.
+BOOSTER_CELLS = {
+    "sink":   {"cell": "sink_boost",   "sense": "n", "idle_sense": "{vdd}", "idle_reference": "0",
+               "device": "sg13_lv_nmos", "bulk": "0"},
+    "source": {"cell": "source_boost", "sense": "p", "idle_sense": "0",     "idle_reference": "{vdd}",
+               "device": "sg13_lv_pmos", "bulk": "vdd"},
+}
+BOOSTER_SPAN_UP = 0.03
+BOOSTER_PINS = (0.12, 0.16, 0.2, 0.25, 0.3, 0.4)
+
+
+def booster_pins(vdd):
+    """Pin levels at which the booster is swept, up to mid-rail."""
+    return [pin for pin in BOOSTER_PINS if pin < vdd / 2] + [vdd / 2]
+
+
+def booster_files(bank, range_name, index):
+    stem = f"booster_{bank}_{range_name}_{index}"
+    return f"{stem}_up.txt", f"{stem}_down.txt"
+
+
+def booster_deck(corner, bank, range_name, reference, bias_line):
+    """One pin booster driving its segment's cascode, the cascode's source on
+    the sense input and its drain at the pin, with the sense input swept from
+    the reference both ways at each pin level. The cascode is there for its
+    gate current, which at 125 C loads the booster output by tens of nA near
+    the knee. The bias line is at the scaler's level and the idle inputs sit
+    where the macro puts them: idle middle nodes at the opposite rail, idle
+    generator nodes at their own. An input far above the reference is left out
+    because the open-loop operating point fails there at ss_cold."""
+    cell = BOOSTER_CELLS[bank]
+    tag = cell["sense"]
+    sign = 1 if bank == "sink" else -1
+    rail = "0" if bank == "sink" else "vdd"
+    design = model.DESIGN[bank][range_name]
+    width, length = design["cascode"]
+    lines = [prologue(f"Essmir model {bank} booster transfer, {range_name} range", corner),
              "vdd vdd 0 {vdd}",
-             f"vgp vgp 0 {tail_gate:.6g}",
-             f"vx vx 0 {reference:.6g}",
-             "venb enb 0 0",
-             "vnh nh 0 0",
-             "xboost vdd 0 vgp enb vx nh vcb sink_boost",
-             ".control",
-             f"dc vnh {reference:.6g} {reference + 0.03:.6g} 0.02m",
-             "wrdata booster_up.txt v(vcb)",
-             f"dc vnh {reference:.6g} 0 -0.05m",
-             "wrdata booster_down.txt v(vcb)",
-             ".endc",
-             ".end", ""]
-    return "\n".join(lines), ("booster_up.txt", "booster_down.txt")
+             f"vbb vbb 0 {bias_line:.6g}",
+             "vdist dist 0 0",
+             f"esense sense {rail} dist 0 {sign}",
+             f"vpin pin {rail} 0"]
+    lines += [f"v{node} {node} 0 {{{level}*vdd}}" for node, level in enables(range_name)]
+    for name in model.RANGES:
+        if name == range_name:
+            level = f"{reference:.6g}" if bank == "sink" else f"{{vdd-{reference:.6g}}}"
+            lines.append(f"vx_{name} vx_{name} 0 {level}")
+            lines.append(f"v{tag}_{name} sense {tag}_{name} 0")
+        else:
+            lines.append(f"vx_{name} vx_{name} 0 {cell['idle_reference']}")
+            lines.append(f"v{tag}_{name} {tag}_{name} 0 {cell['idle_sense']}")
+    lines.append(f"xboost vdd 0 vbb off offb en_lo en_mid en_hi enb_lo enb_mid enb_hi"
+                 f" vx_lo vx_mid vx_hi {tag}_lo {tag}_mid {tag}_hi vc_lo vc_mid vc_hi {cell['cell']}")
+    lines.append(f"xload pin vc_{range_name} sense {cell['bulk']} {cell['device']}"
+                 f" w={design['c'] * width:.4g} l={length:.4g} ng={design['c']}")
+
+    outputs = []
+    lines.append(".control")
+    for index, pin in enumerate(booster_pins(corner["vdd"])):
+        up, down = booster_files(bank, range_name, index)
+        lines += [f"alter vpin dc={sign * pin:.6g}",
+                  f"dc vdist {reference:.6g} {reference + BOOSTER_SPAN_UP:.6g} 0.02m",
+                  f"wrdata {up} v(vc_{range_name})",
+                  f"dc vdist {reference:.6g} 0 -0.05m",
+                  f"wrdata {down} v(vc_{range_name})"]
+        outputs += [up, down]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), tuple(outputs)
 
 
+def read_booster(folder, bank, range_name, vdd):
+    """Sense input and cascode gate at each pin level, all as distances from
+    the bank's rail. Returns the pins, the rising input and one gate row a pin."""
+    rows = []
+    for index, _ in enumerate(booster_pins(vdd)):
+        up_file, down_file = booster_files(bank, range_name, index)
+        up, (rising,) = read_columns(folder / up_file, 1, monotonic=False)
+        down, (falling,) = read_columns(folder / down_file, 1, monotonic=False)
+        sweep = np.concatenate([down[::-1], up[1:]])
+        gate = np.concatenate([falling[::-1], rising[1:]])
+        if bank == "source":
+            gate = vdd - gate
+        if np.any(np.diff(sweep) <= 0):
+            raise SimulationError(f"{bank} {range_name} booster sweep does not rise")
+        if rows and (len(sweep) != len(rows[0][0]) or np.max(np.abs(sweep - rows[0][0])) > 1e-9):
+            raise SimulationError(f"{bank} {range_name} booster sweeps differ between pin levels")
+        rows.append((sweep, gate))
+    return booster_pins(vdd), rows[0][0], [gate for _, gate in rows]
+
+
+# ------------------------------------------------------------------------------
+# Idle segments
+# ------------------------------------------------------------------------------
 def idle_deck(corner):
     """Both banks with every segment idle, as the off code leaves them, and the
     pins swept from their rails. On a range this counts that range's own
-    segment idle as well, which is the smallest of the three."""
+    segment idle as well, which on the 0.25 uA range, the one that it moves,
+    is the smallest cascode of the pin."""
     lines = [prologue("Essmir model idle pin leakage", corner),
              "vdd vdd 0 {vdd}",
              "vpin pin 0 0",
@@ -187,9 +283,15 @@ def idle_deck(corner):
              "esrc src vdd pin 0 -1"]
     for index in range(4):
         lines += [f"vsnk{index} snk snk{index} 0", f"vsrc{index} src{index} src 0"]
-    lines += ["xsinks vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 nh0 nh1 nh2 nh3 snk0 snk1 snk2 snk3 nsink_bank",
-              "xsources vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd src0 src1 src2 src3 psrc_bank",
-              ".control",
+
+    # idle cascode gates at the pin's own rail, middle nodes left to the lifts
+    sink_middles = " ".join(f"n{name}{index}" for name in "lmh" for index in range(4))
+    source_middles = " ".join(f"p{name}{index}" for name in "lmh" for index in range(4))
+    lines.append("xsinks vdd 0 0 0 0 0 0 0 " + " ".join(["0"] * 12) + f" {sink_middles}"
+                 " snk0 snk1 snk2 snk3 nsink_bank")
+    lines.append("xsources vdd 0 0 0 0 vdd vdd vdd " + " ".join(["vdd"] * 12) + f" {source_middles}"
+                 " src0 src1 src2 src3 psrc_bank")
+    lines += [".control",
               f"dc vpin 0 {corner['vdd'] - 0.02:.4g} {SWEEP_STEP}",
               "let sink = (i(vsnk0) + i(vsnk1) + i(vsnk2) + i(vsnk3))/4",
               "let source = (i(vsrc0) + i(vsrc1) + i(vsrc2) + i(vsrc3))/4",
@@ -351,33 +453,39 @@ def stage(folder, name, text, outputs, simulate):
     return log
 
 
-def characterize(corner, folder, simulate=True):
-    """corner: dict with name, header, netlist, vdd, temp. Returns the parameter set."""
+def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
+    """corner: dict with name, header, netlist, vdd, temp. Boosters are
+    characterised on booster_ranges only. Returns the parameter set."""
     folder = pathlib.Path(folder)
     if simulate:
         write_spiceinit(folder)
     ut = model.thermal_voltage(corner["temp"])
     params = {"temp": corner["temp"], "vdd": corner["vdd"], "corner": corner["name"],
+              "regulated": {"sink": True, "source": True},
               "feeds": {bank: {} for bank in model.BANKS},
               "devices": {bank: {name: {} for name in model.RANGES} for bank in model.BANKS},
               "mismatch": mismatch_coefficients()}
 
-    # generator feeds
+    # generator feeds and booster levels
+    levels = {}
     for range_name in model.RANGES:
         text, names, outputs = bias_deck(corner, range_name)
         figures = read_figures(stage(folder, f"bias_{range_name}", text, outputs, simulate), names)
         for bank in model.BANKS:
             params["feeds"][bank][range_name] = {leg: figures[f"feed_{bank}_{leg}"] for leg in ("m1", "cascode")}
-        if range_name == "hi":
-            reference, tail_gate = figures["booster_reference"], figures["booster_tail_gate"]
+        levels[range_name] = figures
 
-    # booster transfer
-    text, outputs = booster_deck(corner, reference, tail_gate)
-    stage(folder, "booster", text, outputs, simulate)
-    up, (rising,) = read_columns(folder / "booster_up.txt", 1, monotonic=False)
-    down, (falling,) = read_columns(folder / "booster_down.txt", 1, monotonic=False)
-    sweep = np.concatenate([down[::-1], up[1:]])
-    booster_out = np.concatenate([falling[::-1], rising[1:]])
+    # booster transfer on each range that is asked for
+    transfers = {}
+    for bank in model.BANKS:
+        for range_name in booster_ranges:
+            figures = levels[range_name]
+            reference = figures[f"{bank}_reference"]
+            if bank == "source":
+                reference = corner["vdd"] - reference
+            text, outputs = booster_deck(corner, bank, range_name, reference, figures["bias_line"])
+            stage(folder, f"booster_{bank}_{range_name}", text, outputs, simulate)
+            transfers[bank, range_name] = (*read_booster(folder, bank, range_name, corner["vdd"]), reference)
 
     # idle segments on the pins
     text, outputs = idle_deck(corner)
@@ -415,7 +523,15 @@ def characterize(corner, folder, simulate=True):
     stage(folder, "cascodes", text, outputs, simulate)
     fit_devices(folder, "cascodes", params, cascodes, tags, "cascode", ut)
 
-    params["booster"] = fit_booster(params, sweep, booster_out, reference, ut)
+    # booster fits need the cascode that each booster drives
+    params["boosters"] = {bank: {} for bank in model.BANKS}
+    for (bank, range_name), (pins, sweep, gates, reference) in transfers.items():
+        try:
+            booster = fit_booster(params, bank, range_name, sweep, gates[-1], reference, ut)
+        except SimulationError as error:
+            raise SimulationError(f"{bank} {range_name} booster: {error}") from None
+        booster.update(pins=list(pins), input=(sweep - reference).tolist(), gate=[gate.tolist() for gate in gates])
+        params["boosters"][bank][range_name] = booster
     return params
 
 
@@ -428,7 +544,10 @@ def fit_devices(folder, stage_name, params, devices, tags, role, ut):
         ratio = unit_ratio((width, length))
         device = {"ratio": ratio}
         device.update(fit_drain_sweep(vds, drain, ratio, ut))
-        high = 40 if (role == "cascode" and model.DESIGN[bank][range_name]["boosted"]) else 10
+
+        # a boosted cascode runs up to a far higher gate than the generator's
+        boosted = model.DESIGN[bank][range_name]["boosted"] and params["regulated"][bank]
+        high = 40 if (role == "cascode" and boosted) else 10
         device.update(fit_gate_sweep(vgs, gate, source, device, ut, (current / 10, current * high)))
         device["source"] = source
         device["current"] = current
@@ -443,26 +562,28 @@ def unit_noise(path):
     return float(np.exp(np.interp(np.log(1e3), np.log(frequency), np.log(density)))) ** 2
 
 
-def fit_booster(params, sweep, output, reference, ut):
-    """Gain, offset and ceiling of the booster about the gate that its cascode needs."""
-    design = model.DESIGN["sink"]["hi"]
-    device = params["devices"]["sink"]["hi"]["cascode"]
+def fit_booster(params, bank, range_name, sweep, output, reference, ut):
+    """Gain, offset and ceiling of a booster about the gate that its cascode
+    needs, from its transfer with the pin at mid-rail. Sweep and output are
+    distances from the bank's rail, sweep rising."""
+    design = model.DESIGN[bank][range_name]
+    device = params["devices"][bank][range_name]["cascode"]
     cascode = model.units(device, design["c"])
-    feeds = params["feeds"]["sink"]["hi"]
+    feeds = params["feeds"][bank][range_name]
     current = design["k"] * (feeds["m1"] + feeds["cascode"])
 
     offset = 0.0
+    falling = output[::-1]
     for _ in range(5):
         pinch = model.pinch_off_for_forward_current(cascode, current, reference + offset, ut)
         balance = device["threshold"] + pinch / device["kappa"]
-        falling = output[::-1]
         if not falling.min() < balance < falling.max():
-            raise SimulationError(f"booster output never crosses the balance gate {balance:.3f} V")
+            raise SimulationError(f"output never crosses the balance gate {balance:.3f} V")
         crossing = float(np.interp(balance, falling, sweep[::-1]))
         offset = crossing - reference
     slope = np.gradient(output, sweep)
     gain = float(-np.interp(crossing, sweep, slope))
     if gain <= 1:
-        raise SimulationError("booster gain is not above 1 at its balance point")
+        raise SimulationError("gain is not above 1 at the balance point")
     return {"gain": gain, "offset": offset, "ceiling": float(output.max()),
             "gate_at_balance": float(balance), "reference": reference}

@@ -30,20 +30,20 @@ class ModelError(Exception):
 # ------------------------------------------------------------------------------
 # Unit devices (W, L in m) and unit counts as drawn. A sink or source is k
 # bottom units under c cascode units; the generator has one bottom unit (M2),
-# m units of M1 and three cascode units (M3). The 25 uA sink cascode is driven
-# by its booster and is a device of its own.
+# m units of M1 and three cascode units (M3). A boosted segment's cascode gate
+# is driven by the pin's booster, so its cascode need not match M3.
 DESIGN = {
     "sink": {
         "kind": "nmos",
-        "hi":  dict(bottom=(6e-6, 1e-6),    cascode=(10e-6, 5e-6),    m=6, k=4, c=2, boosted=True),
-        "mid": dict(bottom=(6.4e-6, 10e-6), cascode=(5e-6, 5e-6),     m=8, k=4, c=1, boosted=True),
-        "lo":  dict(bottom=(0.6e-6, 10e-6), cascode=(2.5e-6, 5e-6),   m=8, k=4, c=1, boosted=True),
+        "hi":  dict(bottom=(6e-6, 1e-6),    cascode=(10e-6, 5e-6),     m=6, k=4, c=2,  boosted=True),
+        "mid": dict(bottom=(6.4e-6, 10e-6), cascode=(5e-6, 5e-6),      m=8, k=4, c=1,  boosted=True),
+        "lo":  dict(bottom=(0.6e-6, 10e-6), cascode=(2.5e-6, 5e-6),    m=8, k=4, c=1,  boosted=True),
     },
     "source": {
         "kind": "pmos",
-        "hi":  dict(bottom=(16e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6), m=6, k=4, c=16, boosted=False),
-        "mid": dict(bottom=(7e-6, 4.4e-6),  cascode=(0.45e-6, 1e-6),   m=6, k=4, c=16, boosted=False),
-        "lo":  dict(bottom=(2e-6, 5e-6),    cascode=(0.45e-6, 2.5e-6), m=6, k=4, c=16, boosted=False),
+        "hi":  dict(bottom=(16e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6), m=6, k=4, c=4,  boosted=True),
+        "mid": dict(bottom=(7e-6, 4.4e-6),  cascode=(1.5e-6, 0.5e-6),  m=6, k=4, c=2,  boosted=True),
+        "lo":  dict(bottom=(2e-6, 5e-6),    cascode=(1e-6, 0.5e-6),    m=6, k=4, c=1,  boosted=True),
     },
 }
 GENERATOR_CASCODE_UNITS = 3
@@ -158,12 +158,35 @@ def generator_bias(bottom, cascode, m, feed_m1, feed_cascode, ut):
 
 
 # ------------------------------------------------------------------------------
-# Booster of the 25 uA sink cascode
+# Pin booster
 # ------------------------------------------------------------------------------
-def booster_output(middle, reference, booster):
-    """Cascode gate that the booster drives: finite gain about its offset, up to its ceiling."""
-    wanted = booster["gate_at_balance"] + booster["gain"] * (reference + booster["offset"] - middle)
-    return min(max(wanted, 0.0), booster["ceiling"])
+def booster_transfer(booster, pin):
+    """Cascode gate against (middle node - reference) with the pin at 'pin',
+    between the two nearest pin levels of the booster's sweeps."""
+    pins = np.asarray(booster["pins"], dtype=float)
+    gates = np.asarray(booster["gate"], dtype=float)
+    if pin <= pins[0]:
+        return gates[0]
+    if pin >= pins[-1]:
+        return gates[-1]
+    upper = int(np.searchsorted(pins, pin))
+    share = (pin - pins[upper - 1]) / (pins[upper] - pins[upper - 1])
+    return (1 - share) * gates[upper - 1] + share * gates[upper]
+
+
+def booster_output(middle, reference, booster, transfer):
+    """Cascode gate that the booster drives, its input held at the ends of the sweep."""
+    return float(np.interp(middle - reference, booster["input"], transfer))
+
+
+def segment_booster(params, bank, range_name):
+    """The booster regulating a segment, or None where the bank's cascodes are plain."""
+    if not (DESIGN[bank][range_name]["boosted"] and params["regulated"][bank]):
+        return None
+    try:
+        return params["boosters"][bank][range_name]
+    except KeyError:
+        raise ModelError(f"no booster characterised for the {bank} {range_name} range") from None
 
 
 # ------------------------------------------------------------------------------
@@ -173,13 +196,18 @@ def stack_current(pin, bottom, cascode, gate, cascode_pinch_off, ut, booster=Non
     """Output current of a bottom device under a cascode, pin at 'pin' from the rail.
 
     The middle node is found where both devices carry the same current. With a
-    booster the cascode gate follows the middle node.
+    booster the cascode gate follows the middle node through the booster's
+    transfer at this pin, which holds its offset, gain, ceiling and the load
+    of the cascode's own gate current.
     """
+    if booster is not None:
+        transfer = booster_transfer(booster, pin)
+
     def cascode_current(middle):
         if booster is None:
             pinch = cascode_pinch_off
         else:
-            pinch = pinch_off_voltage(cascode, booster_output(middle, reference, booster))
+            pinch = pinch_off_voltage(cascode, booster_output(middle, reference, booster, transfer))
         return drain_current(cascode, pinch, middle, pin, ut)
 
     def balance(middle):
@@ -204,7 +232,7 @@ def output_curve(params, bank, range_name, distances):
     cascode = units(cascode_unit, design["c"])
 
     bias = generator_bias(unit, cascode_unit, design["m"], feeds["m1"], feeds["cascode"], ut)
-    booster = params["booster"] if design["boosted"] else None
+    booster = segment_booster(params, bank, range_name)
     stack = np.array([
         stack_current(pin, bottom, cascode, bias["gate"], bias["cascode_gate"], ut,
                       booster=booster, reference=bias["middle"])
@@ -270,13 +298,36 @@ def output_noise_density(unit_density, k):
 # Parameter file
 # ------------------------------------------------------------------------------
 DEVICE_KEYS = ("ratio", "specific_current", "kappa", "threshold", "early_voltage", "clm_voltage")
-BOOSTER_KEYS = ("gain", "offset", "ceiling", "gate_at_balance")
+BOOSTER_KEYS = ("gain", "offset", "ceiling", "gate_at_balance", "reference")
 
 
 def _number(value, where):
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         raise ModelError(f"{where} is not a number")
     return float(value)
+
+
+def _rising(values, where, shortest):
+    values = [_number(value, where) for value in values]
+    if len(values) < shortest or any(b <= a for a, b in zip(values, values[1:])):
+        raise ModelError(f"{where} is short or does not rise")
+    return values
+
+
+def check_booster(booster, where):
+    for key in BOOSTER_KEYS:
+        _number(booster[key], f"{where} {key}")
+    if booster["gain"] <= 1 or booster["ceiling"] <= booster["gate_at_balance"]:
+        raise ModelError(f"{where} has no gain or no headroom")
+    _rising(booster["pins"], f"{where} pins", 1)
+    inputs = _rising(booster["input"], f"{where} input", 10)
+    if len(booster["gate"]) != len(booster["pins"]):
+        raise ModelError(f"{where} has {len(booster['gate'])} transfers for {len(booster['pins'])} pins")
+    for row in booster["gate"]:
+        if len(row) != len(inputs):
+            raise ModelError(f"{where} transfer and input differ in length")
+        for value in row:
+            _number(value, f"{where} gate")
 
 
 def check_params(params):
@@ -300,8 +351,16 @@ def check_params(params):
             raise ModelError("idle leakage curves are short or unequal")
         for value in idle["distance"] + idle["sink"] + idle["source"]:
             _number(value, "idle leakage")
-        for key in BOOSTER_KEYS:
-            _number(params["booster"][key], f"booster.{key}")
+        for bank in BANKS:
+            if not isinstance(params["regulated"][bank], bool):
+                raise ModelError(f"regulated.{bank} is not true or false")
+            boosters = params["boosters"][bank]
+            if params["regulated"][bank] and not boosters:
+                raise ModelError(f"the {bank} bank is regulated but no booster is characterised")
+            for range_name, booster in boosters.items():
+                if range_name not in RANGES:
+                    raise ModelError(f"booster for an unknown range {range_name}")
+                check_booster(booster, f"{bank}.{range_name} booster")
         for kind in ("nmos", "pmos"):
             for key in ("threshold", "mobility"):
                 _number(params["mismatch"][kind][key], f"mismatch.{kind}.{key}")

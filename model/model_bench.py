@@ -120,7 +120,8 @@ def main(argv=None):
             print("usage: model_bench.py [--refit FOLDER]", file=sys.stderr)
             return 2
 
-        params = characterize.characterize(corner, folder, simulate)
+        ranges = tuple(sorted({range_name for range_name, _ in SWEEPS.values()}))
+        params = characterize.characterize(corner, folder, simulate, booster_ranges=ranges)
         (folder / "params.json").write_text(json.dumps(params, indent=1))
         params = model.load_params(folder / "params.json")
 
@@ -140,13 +141,16 @@ def main(argv=None):
     for name in sorted(predicted):
         print(f"model_{name}_mv = {predicted[name]:.4g}")
         print(f"transistor_{name}_mv = {transistor[name]:.4g}")
+    ut = model.thermal_voltage(params["temp"])
     for name in sorted(biases):
-        ut = model.thermal_voltage(params["temp"])
         print(f"model_{name}_middle_ut = {biases[name]['middle'] / ut:.4g}")
-    booster = params["booster"]
-    print(f"booster_gain = {booster['gain']:.4g}")
-    print(f"booster_offset_mv = {booster['offset'] * 1e3:.4g}")
-    print(f"booster_ceiling_v = {booster['ceiling']:.4g}")
+    for bank in model.BANKS:
+        for range_name, booster in sorted(params["boosters"][bank].items()):
+            name = f"booster_{bank}_{range_name}"
+            print(f"{name}_gain = {booster['gain']:.4g}")
+            print(f"{name}_offset_mv = {booster['offset'] * 1e3:.4g}")
+            print(f"{name}_ceiling_v = {booster['ceiling']:.4g}")
+            print(f"{name}_reference_ut = {booster['reference'] / ut:.4g}")
     print(f"model_sink_sigma_pct = {sigma['sink']:.4g}")
     print(f"model_source_sigma_pct = {sigma['source']:.4g}")
     print("note: output noise below is an estimate from .noise of the unit devices, 2.5 uA range, 1 kHz")

@@ -12,13 +12,15 @@ xscaler VDD VSS IMST EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI OFF OFFB
 + VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI VBB range_scaler
 
 xnbias VSS ENB_LO ENB_MID ENB_HI VGN_LO VCN_LO VGN_MID VCN_MID VGN_HI VCN_HI VX_LO VX_MID VX_HI nbias_gen
-xpbias VDD VSS EN_LO EN_MID EN_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI pbias_gen
+xpbias VDD VSS EN_LO EN_MID EN_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI VXP_LO VXP_MID VXP_HI pbias_gen
 
 xsinks VDD VSS EN_LO EN_MID EN_HI VGN_LO VGN_MID VGN_HI
 + VCL0 VCL1 VCL2 VCL3 VCM0 VCM1 VCM2 VCM3 VCH0 VCH1 VCH2 VCH3
 + NL0 NL1 NL2 NL3 NM0 NM1 NM2 NM3 NH0 NH1 NH2 NH3
 + ISNK0 ISNK1 ISNK2 ISNK3 nsink_bank
-xsources VDD VSS ENB_LO ENB_MID ENB_HI VGP_LO VCP_LO VGP_MID VCP_MID VGP_HI VCP_HI
+xsources VDD VSS EN_LO EN_MID EN_HI VGP_LO VGP_MID VGP_HI
++ VSL0 VSL1 VSL2 VSL3 VSM0 VSM1 VSM2 VSM3 VSH0 VSH1 VSH2 VSH3
++ PL0 PL1 PL2 PL3 PM0 PM1 PM2 PM3 PH0 PH1 PH2 PH3
 + ISRC0 ISRC1 ISRC2 ISRC3 psrc_bank
 
 * sink boosters, one per pin, regulating the selected segment
@@ -30,6 +32,16 @@ xboost2 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
 + VX_LO VX_MID VX_HI NL2 NM2 NH2 VCL2 VCM2 VCH2 sink_boost
 xboost3 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
 + VX_LO VX_MID VX_HI NL3 NM3 NH3 VCL3 VCM3 VCH3 sink_boost
+
+* source boosters, one per pin, regulating the selected segment
+xsboost0 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VXP_LO VXP_MID VXP_HI PL0 PM0 PH0 VSL0 VSM0 VSH0 source_boost
+xsboost1 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VXP_LO VXP_MID VXP_HI PL1 PM1 PH1 VSL1 VSM1 VSH1 source_boost
+xsboost2 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VXP_LO VXP_MID VXP_HI PL2 PM2 PH2 VSL2 VSM2 VSH2 source_boost
+xsboost3 VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI
++ VXP_LO VXP_MID VXP_HI PL3 PM3 PH3 VSL3 VSM3 VSH3 source_boost
 
 * enable lines across the macro
 xwe1 EN_LO   VSS cparasitic c=40f
@@ -58,6 +70,9 @@ xwb13 VX_HI   VSS cparasitic c=30f
 xwb14 VX_MID  VSS cparasitic c=30f
 xwb15 VX_LO   VSS cparasitic c=30f
 xwb16 VBB     VSS cparasitic c=60f
+xwb17 VXP_HI  VSS cparasitic c=30f
+xwb18 VXP_MID VSS cparasitic c=30f
+xwb19 VXP_LO  VSS cparasitic c=30f
 
 * booster lines beside the bank
 xwc0  VCL0 VSS cparasitic c=5f
@@ -84,5 +99,31 @@ xwn8  NH0  VSS cparasitic c=5f
 xwn9  NH1  VSS cparasitic c=5f
 xwn10 NH2  VSS cparasitic c=5f
 xwn11 NH3  VSS cparasitic c=5f
+
+* source booster lines beside the bank
+xws0  VSL0 VSS cparasitic c=5f
+xws1  VSL1 VSS cparasitic c=5f
+xws2  VSL2 VSS cparasitic c=5f
+xws3  VSL3 VSS cparasitic c=5f
+xws4  VSM0 VSS cparasitic c=5f
+xws5  VSM1 VSS cparasitic c=5f
+xws6  VSM2 VSS cparasitic c=5f
+xws7  VSM3 VSS cparasitic c=5f
+xws8  VSH0 VSS cparasitic c=5f
+xws9  VSH1 VSS cparasitic c=5f
+xws10 VSH2 VSS cparasitic c=5f
+xws11 VSH3 VSS cparasitic c=5f
+xwp0  PL0  VSS cparasitic c=5f
+xwp1  PL1  VSS cparasitic c=5f
+xwp2  PL2  VSS cparasitic c=5f
+xwp3  PL3  VSS cparasitic c=5f
+xwp4  PM0  VSS cparasitic c=5f
+xwp5  PM1  VSS cparasitic c=5f
+xwp6  PM2  VSS cparasitic c=5f
+xwp7  PM3  VSS cparasitic c=5f
+xwp8  PH0  VSS cparasitic c=5f
+xwp9  PH1  VSS cparasitic c=5f
+xwp10 PH2  VSS cparasitic c=5f
+xwp11 PH3  VSS cparasitic c=5f
 
 .ends essmir

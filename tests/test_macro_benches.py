@@ -77,20 +77,16 @@ UT = 8.617333e-5 * 300.15
 def generators(v_lo, v_hi, diode_mid):
     """Fixed generator nodes; the middle node and one diode differ by range."""
     points = {"lo": (v_lo, 6 * UT), "mid": (4 * UT, diode_mid), "hi": (v_hi, 6 * UT)}
-    inner_n = ["but ut 0 v = 8.617333e-5*(temper + 273.15)", ".subckt nbias", "rnbias idle 0 1"]
-    inner_p = [".subckt pbias vdd"]
-    top = [".subckt macro vdd"]
+    # every middle node is a port of its generator, so all of them live in the macro
+    macro = [".subckt macro vdd"]
     for name, (vx, diode) in points.items():
-        # the NMOS middle nodes are ports of the generator, so they live in the macro
-        top.append(f"vx_{name} vx_{name} 0 {vx}")
-        inner_p.append(f"vx_{name} vdd vx_{name} {vx}")
-        top += [f"vgn_{name} vgn_{name} 0 {vx + diode}", f"vcn_{name} vcn_{name} 0 {vx + 9 * UT}",
-                f"vgp_{name} vdd vgp_{name} {vx + diode}", f"vcp_{name} vdd vcp_{name} {vx + 9 * UT}"]
-    inner_n.append(".ends")
-    inner_p.append(".ends")
-    top += ["xnbias nbias", "xpbias vdd pbias", ".ends"]
-    rest = ["vdd vdd 0 1.2", "vrng0 rng0s 0 0", "vrng1 rng1s 0 0", "xdut vdd macro"]
-    return "\n".join(inner_n[1:] + inner_p + top + [inner_n[0]] + rest) + "\n"
+        macro += [f"vx_{name} vx_{name} 0 {vx}", f"vxp_{name} vdd vxp_{name} {vx}",
+                  f"vgn_{name} vgn_{name} 0 {vx + diode}", f"vcn_{name} vcn_{name} 0 {vx + 9 * UT}",
+                  f"vgp_{name} vdd vgp_{name} {vx + diode}", f"vcp_{name} vdd vcp_{name} {vx + 9 * UT}"]
+    macro.append(".ends")
+    rest = ["but ut 0 v = 8.617333e-5*(temper + 273.15)", "vdd vdd 0 1.2", "vrng0 rng0s 0 0",
+            "vrng1 rng1s 0 0", "xdut vdd macro"]
+    return "\n".join(macro + rest) + "\n"
 
 
 def test_bias_points_known_answer(tmp_path):

@@ -126,10 +126,19 @@ def test_ideal_cascode_compliance_is_ut_log_100():
         assert found == pytest.approx(UT * math.log(100), abs=2e-4)
 
 
+def linear_booster(gain=300.0, offset=0.0, ceiling=0.9, balance=0.55, reference=0.1, pins=(0.6,)):
+    """Tabulated booster of known gain, offset and ceiling, the same at every pin level."""
+    inputs = np.arange(-reference, 0.03, 1e-5)
+    gate = np.clip(balance + gain * (offset - inputs), 0.0, ceiling)
+    return {"gain": gain, "offset": offset, "ceiling": ceiling, "gate_at_balance": balance,
+            "reference": reference, "pins": list(pins), "input": inputs.tolist(),
+            "gate": [gate.tolist() for _ in pins]}
+
+
 def test_booster_holds_middle_node_until_its_ceiling():
     bottom = device(ratio=4.0, specific=1e-6, kappa=0.75, threshold=0.3, early=3.0, knee=1.0)
     cascode = device(ratio=16.0, specific=1e-6, kappa=0.75, threshold=0.3, early=3.0, knee=1.0)
-    booster = {"gain": 300.0, "offset": 0.0, "ceiling": 0.9, "gate_at_balance": 0.55}
+    booster = linear_booster()
     reference = 0.1
     gate = 0.02
     high = model.stack_current(0.6, bottom, cascode, gate, 0.0, UT, booster=booster, reference=reference)
@@ -138,17 +147,66 @@ def test_booster_holds_middle_node_until_its_ceiling():
     assert mid == pytest.approx(high, rel=2e-3)
     assert low < 0.9 * high
     # a lower ceiling gives up sooner
-    capped = dict(booster, ceiling=0.45)
+    capped = linear_booster(ceiling=0.45)
     assert model.stack_current(0.1, bottom, cascode, gate, 0.0, UT, booster=capped, reference=reference) < \
         0.985 * model.stack_current(0.1, bottom, cascode, gate, 0.0, UT, booster=booster, reference=reference)
 
 
+def test_booster_middle_node_sits_at_reference_plus_offset():
+    bottom = device(ratio=4.0, specific=1e-6, early=3.0, knee=1.0)
+    cascode = device(ratio=16.0, specific=1e-6, early=3.0, knee=1.0)
+    gate = 0.02
+    plain = model.stack_current(0.6, bottom, cascode, gate, 0.0, UT, booster=linear_booster(gain=1e4),
+                                reference=0.1)
+    shifted = model.stack_current(0.6, bottom, cascode, gate, 0.0, UT,
+                                  booster=linear_booster(gain=1e4, offset=0.01), reference=0.1)
+    # the same bottom device with its drain held 10 mV higher
+    assert plain == pytest.approx(float(model.drain_current(bottom, gate, 0.0, 0.1, UT)), rel=1e-3)
+    assert shifted == pytest.approx(float(model.drain_current(bottom, gate, 0.0, 0.11, UT)), rel=1e-3)
+
+
 def test_booster_output_gain_and_clip():
-    booster = {"gain": 100.0, "offset": 0.002, "ceiling": 1.0, "gate_at_balance": 0.5}
-    assert model.booster_output(0.102, 0.1, booster) == pytest.approx(0.5)
-    assert model.booster_output(0.101, 0.1, booster) == pytest.approx(0.6)
-    assert model.booster_output(0.0, 0.1, booster) == 1.0
-    assert model.booster_output(0.2, 0.1, booster) == 0.0
+    booster = linear_booster(gain=100.0, offset=0.002, ceiling=1.0, balance=0.5)
+    transfer = model.booster_transfer(booster, 0.6)
+    assert model.booster_output(0.102, 0.1, booster, transfer) == pytest.approx(0.5)
+    assert model.booster_output(0.101, 0.1, booster, transfer) == pytest.approx(0.6)
+    assert model.booster_output(0.0, 0.1, booster, transfer) == 1.0
+    assert model.booster_output(0.2, 0.1, booster, transfer) == 0.0
+
+
+def test_booster_transfer_between_pin_levels():
+    booster = linear_booster(pins=(0.2, 0.4))
+    booster["gate"][0] = [0.2] * len(booster["input"])
+    booster["gate"][1] = [0.6] * len(booster["input"])
+    assert model.booster_transfer(booster, 0.25)[0] == pytest.approx(0.3)
+    assert model.booster_transfer(booster, 0.35)[0] == pytest.approx(0.5)
+    # held at the nearest level outside the swept pins
+    assert model.booster_transfer(booster, 0.1)[0] == pytest.approx(0.2)
+    assert model.booster_transfer(booster, 0.6)[0] == pytest.approx(0.6)
+
+
+def test_segment_booster_selection():
+    regulated = params()
+    assert model.segment_booster(regulated, "sink", "hi") is regulated["boosters"]["sink"]["hi"]
+    plain = copy.deepcopy(regulated)
+    plain["regulated"]["source"] = False
+    assert model.segment_booster(plain, "source", "hi") is None
+    missing = copy.deepcopy(regulated)
+    del missing["boosters"]["sink"]["lo"]
+    with pytest.raises(model.ModelError):
+        model.segment_booster(missing, "sink", "lo")
+
+
+def test_regulated_sink_knee_below_plain_cascode():
+    regulated = params()
+    plain = copy.deepcopy(regulated)
+    plain["regulated"]["sink"] = False
+    distance = np.arange(0.02, 0.8, 2.5e-3)
+    knees = {}
+    for name, values in (("regulated", regulated), ("plain", plain)):
+        current, _ = model.output_curve(values, "sink", "hi", distance)
+        knees[name] = figures.compliance(distance, current, 0.6)
+    assert knees["regulated"] < knees["plain"]
 
 
 def test_compliance_delta_both_orders_and_signs():
@@ -191,7 +249,9 @@ def params():
         "devices": {bank: {name: {"bottom": dict(unit), "cascode": dict(unit)} for name in model.RANGES}
                     for bank in model.BANKS},
         "feeds": {bank: {name: {"m1": 1e-6, "cascode": 3e-6} for name in model.RANGES} for bank in model.BANKS},
-        "booster": {"gain": 300.0, "offset": 0.001, "ceiling": 1.2, "gate_at_balance": 0.5},
+        "regulated": {"sink": True, "source": True},
+        "boosters": {bank: {name: linear_booster(offset=0.001, ceiling=1.2, balance=0.5, pins=(0.2, 0.6))
+                            for name in ("hi", "lo")} for bank in model.BANKS},
         "mismatch": {"nmos": {"threshold": 0.0039, "mobility": 0.005},
                      "pmos": {"threshold": 0.0022, "mobility": 0.0033}},
         "idle": {"distance": list(np.linspace(0, 1.2, 20)), "sink": [1e-12] * 20, "source": [2e-12] * 20},
@@ -203,9 +263,13 @@ def test_params_round_trip(tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params()))
     loaded = model.load_params(path)
-    current, bias = model.output_curve(loaded, "sink", "mid", np.array([0.3, 0.6]))
-    assert current[1] > current[0] > 0
-    assert bias["middle"] > 0
+    for bank in model.BANKS:
+        current, bias = model.output_curve(loaded, bank, "lo", np.array([0.3, 0.6]))
+        assert current[1] > current[0] > 0
+        assert bias["middle"] > 0
+    # no booster was characterised on the 2.5 uA range
+    with pytest.raises(model.ModelError):
+        model.output_curve(loaded, "sink", "mid", np.array([0.3, 0.6]))
 
 
 def test_params_missing_file_fails(tmp_path):
@@ -220,7 +284,10 @@ def test_params_garbled_file_fails(tmp_path):
         model.load_params(path)
 
 
-@pytest.mark.parametrize("damage", ["missing_device_key", "string_value", "nan_value", "no_booster", "short_idle"])
+@pytest.mark.parametrize("damage", [
+    "missing_device_key", "string_value", "nan_value", "no_booster", "short_idle", "regulated_unset",
+    "regulated_string", "regulated_without_booster", "unknown_booster_range", "short_transfer",
+    "transfers_for_pins", "pins_falling", "booster_without_gain"])
 def test_params_damaged_set_fails(tmp_path, damage):
     broken = copy.deepcopy(params())
     if damage == "missing_device_key":
@@ -230,9 +297,25 @@ def test_params_damaged_set_fails(tmp_path, damage):
     elif damage == "nan_value":
         broken["devices"]["sink"]["mid"]["bottom"]["kappa"] = float("nan")
     elif damage == "no_booster":
-        del broken["booster"]
-    else:
+        del broken["boosters"]
+    elif damage == "short_idle":
         broken["idle"]["sink"] = broken["idle"]["sink"][:5]
+    elif damage == "regulated_unset":
+        del broken["regulated"]["source"]
+    elif damage == "regulated_string":
+        broken["regulated"]["sink"] = "yes"
+    elif damage == "regulated_without_booster":
+        broken["boosters"]["source"] = {}
+    elif damage == "unknown_booster_range":
+        broken["boosters"]["sink"]["top"] = broken["boosters"]["sink"]["hi"]
+    elif damage == "short_transfer":
+        broken["boosters"]["sink"]["hi"]["gate"][1] = broken["boosters"]["sink"]["hi"]["gate"][1][:-3]
+    elif damage == "transfers_for_pins":
+        broken["boosters"]["source"]["lo"]["pins"] = [0.2, 0.4, 0.6]
+    elif damage == "pins_falling":
+        broken["boosters"]["sink"]["lo"]["pins"] = [0.6, 0.2]
+    else:
+        broken["boosters"]["sink"]["hi"]["gain"] = 0.5
     path = tmp_path / "params.json"
     path.write_text(json.dumps(broken))
     with pytest.raises(model.ModelError):
@@ -283,13 +366,13 @@ def test_booster_fit_recovers_offset_and_gain():
     balance = cascode["threshold"] + pinch / cascode["kappa"]
     sweep = np.arange(0.0, 0.15, 2e-5)
     output = np.clip(balance + gain * (reference + offset - sweep), 0.0, 1.2)
-    fit = characterize.fit_booster(params_set, sweep, output, reference, UT)
+    fit = characterize.fit_booster(params_set, "sink", "hi", sweep, output, reference, UT)
     assert fit["offset"] == pytest.approx(offset, abs=2e-5)
     assert fit["gain"] == pytest.approx(gain, rel=0.02)
     assert fit["ceiling"] == pytest.approx(1.2)
     # an output that never reaches the balance gate fails
     with pytest.raises(characterize.SimulationError):
-        characterize.fit_booster(params_set, sweep, np.full_like(sweep, 0.05), reference, UT)
+        characterize.fit_booster(params_set, "sink", "hi", sweep, np.full_like(sweep, 0.05), reference, UT)
 
 
 # ------------------------------------------------------------------------------
@@ -303,6 +386,17 @@ def test_read_figures_known_missing_and_garbled():
         characterize.read_figures(log, ["feed_sink_m1", "booster_reference"])
     with pytest.raises(characterize.SimulationError):
         characterize.read_figures("feed_sink_m1 = 1.5E-0x6\n", ["feed_sink_m1"])
+
+
+def test_log_errors_recovered_operating_point():
+    recovered = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                 "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert characterize.log_errors(recovered) == []
+    # a failure after the recovery still counts, as does one never recovered
+    assert characterize.log_errors(recovered + "Warning: source stepping failed\n")
+    assert characterize.log_errors("Warning: source stepping failed\nNote: Transient op started\n")
+    assert characterize.log_errors("Error: no such vector v(x)\nNote: Transient op finished successfully\n")
+    assert characterize.log_errors("doAnalyses: TRAN:  Timestep too small\n")
 
 
 def test_read_columns_garbled_fails(tmp_path):
@@ -355,10 +449,114 @@ def test_design_table_matches_circuits(bank, generator, cell, prefix):
         assert cascode[2] == design["c"]
         assert cascode[0] / design["c"] == pytest.approx(design["cascode"][0])
         assert cascode[1] == pytest.approx(design["cascode"][1])
-        if not design["boosted"]:
-            m3 = gen[f"M3{suffix}"]
-            assert m3[2] == model.GENERATOR_CASCODE_UNITS
-            assert m3[0] / m3[2] == pytest.approx(design["cascode"][0])
+        assert design["boosted"]
+
+
+# ------------------------------------------------------------------------------
+# Decks against the cells' ports
+# ------------------------------------------------------------------------------
+SOURCE_BOOST_PORTS = ("VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID ENB_HI"
+                      " VX_LO VX_MID VX_HI PL PM PH VCL VCM VCH").split()
+PSRC_BANK_PORTS = (["VDD", "VSS", "EN_LO", "EN_MID", "EN_HI", "VGP_LO", "VGP_MID", "VGP_HI"]
+                   + [f"VC{name}{index}" for name in "LMH" for index in range(4)]
+                   + [f"P{name}{index}" for name in "LMH" for index in range(4)]
+                   + [f"ISRC{index}" for index in range(4)])
+
+
+def ports_of(cell):
+    return [line.split()[1] for line in (ROOT / "xschem" / f"{cell}.cir").read_text().splitlines()
+            if line.startswith(".port")]
+
+
+def instance(deck, name):
+    """Nodes and cell of the first instance whose name starts with 'name'."""
+    for line in deck.splitlines():
+        if line.startswith(name):
+            words = line.split()
+            cell = next(word for word in reversed(words) if "=" not in word)
+            return words[1:words.index(cell)], cell
+    raise AssertionError(f"no {name} in the deck")
+
+
+CORNER = {"name": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "temp": 27.0}
+
+
+def test_bias_deck_ports():
+    deck, reads, _ = characterize.bias_deck(CORNER, "lo")
+    for name, cell in (("xscaler", "range_scaler"), ("xnbias", "nbias_gen"), ("xpbias", "pbias_gen")):
+        nodes, found = instance(deck, name)
+        assert found == cell and len(nodes) == len(ports_of(cell))
+    assert {"sink_reference", "source_reference", "bias_line"} <= set(reads)
+
+
+@pytest.mark.parametrize("bank", ["sink", "source"])
+def test_booster_deck_ports_and_levels(bank):
+    deck, outputs = characterize.booster_deck(CORNER, bank, "lo", 0.12, 0.95)
+    nodes, cell = instance(deck, "xboost")
+    ports = ports_of(cell)
+    if bank == "source":
+        assert ports == SOURCE_BOOST_PORTS
+    assert len(nodes) == len(ports)
+    wiring = dict(zip(ports, nodes))
+    # the selected pair senses the swept node against the reference, the cascode gate comes back
+    sense = wiring["NL" if bank == "sink" else "PL"]
+    assert wiring["VCL"] == "vc_lo"
+    assert f" sense {sense} 0" in deck
+    reference = "0.12" if bank == "sink" else "{vdd-0.12}"
+    assert f"vx_lo {wiring['VX_LO']} 0 {reference}" in deck
+    load, _ = instance(deck, "xload")
+    assert load[1] == "vc_lo" and load[2] == "sense"
+    width, length = model.DESIGN[bank]["lo"]["cascode"]
+    assert f"ng={model.DESIGN[bank]['lo']['c']}" in deck
+    pins = characterize.booster_pins(CORNER["vdd"])
+    assert pins[-1] == pytest.approx(0.6) and len(outputs) == 2 * len(pins)
+    # the source booster's levels are below VDD
+    sign = "-" if bank == "source" else ""
+    assert f"alter vpin dc={sign}0.12" in deck
+
+
+def test_idle_deck_ports():
+    deck, _ = characterize.idle_deck(CORNER)
+    nodes, cell = instance(deck, "xsinks")
+    assert cell == "nsink_bank" and len(nodes) == len(ports_of("nsink_bank"))
+    nodes, cell = instance(deck, "xsources")
+    assert ports_of("psrc_bank") == PSRC_BANK_PORTS
+    assert cell == "psrc_bank" and len(nodes) == len(PSRC_BANK_PORTS)
+    # every segment idle: sink gates at VSS, source gates at VDD, pins last
+    sinks, _ = instance(deck, "xsinks")
+    assert set(sinks[2:20]) == {"0"} and sinks[-4:] == ["snk0", "snk1", "snk2", "snk3"]
+    sources, _ = instance(deck, "xsources")
+    assert sources[-4:] == ["src0", "src1", "src2", "src3"]
+
+
+def write_booster_sweeps(folder, bank, reference, vdd, shift=0.0):
+    for index, pin in enumerate(characterize.booster_pins(vdd)):
+        up_file, down_file = characterize.booster_files(bank, "hi", index)
+        up = np.arange(reference, reference + 0.03, 2e-4)
+        down = np.arange(reference, -1e-9, -5e-4)
+        level = pin if bank == "sink" else vdd - pin
+        np.savetxt(folder / up_file, np.column_stack([up, np.full_like(up, level)]))
+        np.savetxt(folder / down_file, np.column_stack([down + shift * index, np.full_like(down, level)]))
+
+
+@pytest.mark.parametrize("bank", model.BANKS)
+def test_read_booster_levels(tmp_path, bank):
+    write_booster_sweeps(tmp_path, bank, 0.12, 1.2)
+    pins, sweep, gates = characterize.read_booster(tmp_path, bank, "hi", 1.2)
+    assert np.all(np.diff(sweep) > 0)
+    assert sweep[0] == pytest.approx(0.0, abs=1e-9) and sweep[-1] == pytest.approx(0.12 + 0.03 - 2e-4)
+    # every gate read back as a distance from the bank's own rail
+    for pin, gate in zip(pins, gates):
+        assert gate[0] == pytest.approx(pin)
+
+
+def test_read_booster_uneven_or_missing_sweeps_fail(tmp_path):
+    write_booster_sweeps(tmp_path, "sink", 0.12, 1.2, shift=1e-4)
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_booster(tmp_path, "sink", "hi", 1.2)
+    (tmp_path / characterize.booster_files("sink", "hi", 0)[0]).unlink()
+    with pytest.raises(characterize.SimulationError):
+        characterize.read_booster(tmp_path, "sink", "hi", 1.2)
 
 
 # ------------------------------------------------------------------------------

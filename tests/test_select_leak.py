@@ -13,19 +13,21 @@ from test_vtoi_benches import simulate  # noqa: E402
 UNITS = {"lo": 0.25e-6, "mid": 2.5e-6, "hi": 25e-6}
 
 
-def stand_in(leaks=None, master=2.5e-6, drop=None):
-    """Held nodes drawing known currents; leaks maps a source name to amperes."""
+def stand_in(leaks=None, junction=0.0, master=2.5e-6, drop=None):
+    """Held nodes drawing known currents. Every source of the nominal copy
+    draws its leak from 'leaks' plus a junction current that the overdriven
+    copy draws as well."""
     leaks = leaks or {}
-    lines = ["vhold hold 0 0.15", "vgate gate 0 0.3",
-             "vrep rep 0 0.2", f"rrep rep 0 {0.2 / master}"]
-    names = [(f"vn_{r}{n}", "hold") for r in UNITS for n in range(4)]
-    names += [(f"v{kind}_{r}", "gate") for r in UNITS for kind in "gc"]
+    lines = ["vhold hold 0 0.15", "vgate gate 0 0.3", "vrep rep 0 0.2", f"rrep rep 0 {0.2 / master}"]
+    names = [(f"v{bank}n_{r}{n}", "hold") for bank in ("", "p") for r in UNITS for n in range(4)]
+    names += [(f"v{kind}_{r}", "gate") for r in UNITS for kind in ("g", "c", "pg", "pc")]
     for name, level in names:
-        if name == drop:
-            continue
-        current = leaks.get(name, 1e-15)
         volts = 0.15 if level == "hold" else 0.3
-        lines += [f"{name} {level} n_{name} 0", f"r_{name} n_{name} 0 {volts / current}"]
+        stem, tail = name.split("_")
+        for copy, current in ((name, leaks.get(name, 0.0) + junction), (f"{stem}o_{tail}", junction)):
+            if copy == drop:
+                continue
+            lines += [f"{copy} {level} n_{copy} 0", f"r_{copy} n_{copy} 0 {volts / max(current, 1e-15)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -41,10 +43,22 @@ def test_middle_node_leak_in_percent_of_its_range(tmp_path):
     assert figures["select_leak_pct"] == pytest.approx(0.2, rel=1e-3), log
 
 
+def test_junction_current_of_both_copies_cancels(tmp_path):
+    figures, log = run(tmp_path, stand_in({"vn_lo2": 0.5e-9}, junction=2e-9))
+    assert figures["select_leak_pct"] == pytest.approx(0.2, rel=1e-3), log
+
+
 def test_generator_line_in_percent_of_its_m2(tmp_path):
     # 0.5 nA against Iu/4 = 62.5 nA on the 0.25 uA range
     figures, log = run(tmp_path, stand_in({"vc_lo": 0.5e-9}))
     assert figures["select_leak_pct"] == pytest.approx(0.8, rel=1e-3), log
+
+
+@pytest.mark.parametrize("name, leak, expected", [("vpn_hi0", 30e-9, 0.12), ("vpg_mid", 2e-9, 0.32)])
+def test_source_side_counts(tmp_path, name, leak, expected):
+    # 30 nA against 25 uA, and 2 nA against Iu/4 = 625 nA
+    figures, log = run(tmp_path, stand_in({name: leak}))
+    assert figures["select_leak_pct"] == pytest.approx(expected, rel=1e-3), log
 
 
 def test_scaled_by_the_master_current_of_the_corner(tmp_path):
@@ -53,7 +67,7 @@ def test_scaled_by_the_master_current_of_the_corner(tmp_path):
 
 
 @pytest.mark.parametrize("leaks", [{"vn_hi3": 50e-9, "vg_lo": 0.1e-9},
-                                   {"vn_hi3": 0.1e-9 * 100, "vg_lo": 0.5e-9}])
+                                   {"vn_hi3": 10e-9, "vg_lo": 0.5e-9}])
 def test_worst_node_in_either_order(tmp_path, leaks):
     expected = max(100 * leaks["vn_hi3"] / 25e-6, 100 * leaks["vg_lo"] / (0.25e-6 / 4))
     figures, log = run(tmp_path, stand_in(leaks))
@@ -63,7 +77,7 @@ def test_worst_node_in_either_order(tmp_path, leaks):
 # ------------------------------------------------------------------------------
 # Failing cases
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("drop", ["vn_mid0", "vg_hi", "vrep"])
+@pytest.mark.parametrize("drop", ["vn_mid0", "vno_mid0", "vg_hi", "vpn_lo3", "vpco_mid", "vrep"])
 def test_missing_source_fails(tmp_path, drop):
     netlist = stand_in(drop=drop)
     if drop == "vrep":

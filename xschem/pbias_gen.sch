@@ -16,6 +16,9 @@ C {iopin.sym} -400 280 0 0 {name=p7 lab=VGP_MID}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=VCP_MID}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=VGP_HI}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=VCP_HI}
+C {opin.sym} -400 440 0 0 {name=p11 lab=VX_LO}
+C {opin.sym} -400 480 0 0 {name=p12 lab=VX_MID}
+C {opin.sym} -400 520 0 0 {name=p13 lab=VX_HI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1H model=sg13_lv_pmos spiceprefix=X m=1 w=96u l=1u ng=6}
 C {lab_pin.sym} 20 30 0 0 {name=l0 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VGP_HI}
@@ -37,15 +40,15 @@ T {3 cascode units, PMOS gain allows L = 0.5u} 860 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCGH model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=2u ng=1}
 C {lab_pin.sym} 1220 30 0 0 {name=l12 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 sig_type=std_logic lab=EN_HI}
-C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=VX_HI}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
-T {off clamp} 1260 40 0 0 0.15 0.15 {}
+T {off clamp of the gate line to its own middle node, so its leakage when selected still flows through M2H} 1260 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCCH model=sg13_lv_pmos spiceprefix=X m=1 w=0.3u l=2u ng=1}
 C {lab_pin.sym} 1620 30 0 0 {name=l16 sig_type=std_logic lab=VCP_HI}
 C {lab_pin.sym} 1580 0 0 1 {name=l17 sig_type=std_logic lab=EN_HI}
-C {lab_pin.sym} 1620 -30 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -30 0 0 {name=l18 sig_type=std_logic lab=VX_HI}
 C {lab_pin.sym} 1620 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {off clamp} 1660 40 0 0 0.15 0.15 {}
+T {off clamp of the cascode line to its own middle node, so its leakage when selected still flows through M2H} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M1M model=sg13_lv_pmos spiceprefix=X m=1 w=42u l=4.4u ng=6}
 C {lab_pin.sym} 2020 30 0 0 {name=l20 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=VGP_MID}
@@ -67,15 +70,15 @@ T {3 cascode units} 460 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MCGM model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=4u ng=1}
 C {lab_pin.sym} 820 230 0 0 {name=l32 sig_type=std_logic lab=VGP_MID}
 C {lab_pin.sym} 780 200 0 1 {name=l33 sig_type=std_logic lab=EN_MID}
-C {lab_pin.sym} 820 170 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 170 0 0 {name=l34 sig_type=std_logic lab=VX_MID}
 C {lab_pin.sym} 820 200 0 0 {name=l35 sig_type=std_logic lab=VDD}
-T {off clamp} 860 240 0 0 0.15 0.15 {}
+T {off clamp of the gate line to its own middle node, so its leakage when selected still flows through M2M} 860 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MCCM model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=4u ng=1}
 C {lab_pin.sym} 1220 230 0 0 {name=l36 sig_type=std_logic lab=VCP_MID}
 C {lab_pin.sym} 1180 200 0 1 {name=l37 sig_type=std_logic lab=EN_MID}
-C {lab_pin.sym} 1220 170 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 170 0 0 {name=l38 sig_type=std_logic lab=VX_MID}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=VDD}
-T {off clamp} 1260 240 0 0 0.15 0.15 {}
+T {off clamp of the cascode line to its own middle node, so its leakage when selected still flows through M2M} 1260 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M1L model=sg13_lv_pmos spiceprefix=X m=1 w=12u l=5u ng=6}
 C {lab_pin.sym} 1620 230 0 0 {name=l40 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 1580 200 0 1 {name=l41 sig_type=std_logic lab=VGP_LO}
@@ -97,15 +100,15 @@ T {3 cascode units} 60 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MCGL model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=4u ng=1}
 C {lab_pin.sym} 420 430 0 0 {name=l52 sig_type=std_logic lab=VGP_LO}
 C {lab_pin.sym} 380 400 0 1 {name=l53 sig_type=std_logic lab=EN_LO}
-C {lab_pin.sym} 420 370 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 370 0 0 {name=l54 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 420 400 0 0 {name=l55 sig_type=std_logic lab=VDD}
-T {off clamp} 460 440 0 0 0.15 0.15 {}
+T {off clamp of the gate line to its own middle node, so its leakage when selected still flows through M2L} 460 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MCCL model=sg13_lv_pmos spiceprefix=X m=1 w=0.15u l=4u ng=1}
 C {lab_pin.sym} 820 430 0 0 {name=l56 sig_type=std_logic lab=VCP_LO}
 C {lab_pin.sym} 780 400 0 1 {name=l57 sig_type=std_logic lab=EN_LO}
-C {lab_pin.sym} 820 370 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 370 0 0 {name=l58 sig_type=std_logic lab=VX_LO}
 C {lab_pin.sym} 820 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {off clamp} 860 440 0 0 0.15 0.15 {}
+T {off clamp of the cascode line to its own middle node, so its leakage when selected still flows through M2L} 860 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=XW1 model=cparasitic spiceprefix=X C=20f}
 C {lab_pin.sym} 1200 370 0 0 {name=l60 sig_type=std_logic lab=VGP_HI}
 C {lab_pin.sym} 1200 430 0 0 {name=l61 sig_type=std_logic lab=VSS}

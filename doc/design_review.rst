@@ -38,9 +38,9 @@ design that resulted was reviewed again in section 2.
      - W/L from compliance, area from matching. The 2.5 uA sink bottom
        device is 256 um2 (four 6.4u/10u units) and the source bottom device
        123 um2 per output.
-     - Rows sink_mismatch and source_mismatch (40 samples, 0.45% and 0.34%),
-       and the recorded 200-sample run of ``make mismatch-200`` (0.46% and
-       0.39%, schematic).
+     - Rows sink_mismatch and source_mismatch (40 samples), and the
+       recorded 200-sample run of ``make mismatch-200`` (0.68% and 0.45% with
+       every output regulated, sink side extracted, runs/mismatch_200.md).
    * - 3
      - At ss_cold the converter could stay at zero current, or the start-up
        branch could stay on, and every relative row would still pass.

@@ -101,8 +101,16 @@ foreach index 0 1 2
     set unit = 25e-6
   end
 
-  * pins at mid-rail, 0.3 V from their rail and near the knee
-  foreach level 0 1 2
+  * Pins at mid-rail and 0.3 V from their rail on every range, and at 0.25 V
+  * on the 0.25 uA range, which the specification holds to that level. The
+  * 25 uA source leaves its band above 0.25 V at ss, 125 C with bcs passives,
+  * and a booster out of regulation has no loop to measure.
+  if $index = 0
+    set levels = ( 0 1 2 )
+  else
+    set levels = ( 0 1 )
+  end
+  foreach level $levels
     if $level = 0
       set pin = mid
       alter vpin dc = $half

@@ -490,3 +490,17 @@ every node twice, once with the selected lifts and clamps at their rail and
 once overdriven by 0.3 V, so the junction leakage of the node itself cancels,
 and it reads 0.042% at worst (signoff sim at ff_hot, working tree after
 9238e5a, sink side extracted).
+
+31. Booster loop at the crossings
+================================
+
+The first record of ``make crossings`` with every output regulated (commit
+5f55886) missed the source booster's phase margin at ss, 125 C with bcs
+passives, where the 25 uA source carries 41.9 uA on slow transistors. Its
+compliance there is 265 mV, so with the pin 0.25 V from VDD the booster sits
+at its output limit, the middle node leaves the generator's, and the case
+has no loop to measure. The specification holds the 25 uA outputs to 0.3 V
+and only the 0.25 uA outputs to 0.25 V (0.25 V on the 25 uA range is a
+stretch row), so the loop bench now reads every range at mid-rail and
+0.3 V and the 0.25 uA range at 0.25 V as well. The 25 uA sink at 0.25 V there
+still had 12.7 dB of loop gain and 103 deg of margin.

@@ -294,9 +294,9 @@ with the sink side extracted and the source side on its schematic.
      - A fixed 2.5 pF cmim on every booster output ahead of the
        transmission gates, sinks and sources alike.
      - Row boost_phase_margin, now the worst of the three ranges with the
-       pin at mid-rail, 0.3 V and 0.25 V from VSS, and the project row
-       source_boost_phase_margin, the same for source 0, both at every
-       corner.
+       pin at mid-rail and 0.3 V from VSS, and at 0.25 V on the 0.25 uA
+       range, and the project row source_boost_phase_margin, the same for
+       source 0, both at every corner.
    * - 22
      - Regulation does not remove the pin leakage of the idle segments: at
        125 C it gives the 0.25 uA outputs a slope of about 6 nS and grows

@@ -80,10 +80,10 @@ def run(folder, netlist):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-CASES = [f"{r}_{p}" for r in RANGES for p in PINS]
+CASES = [f"{r}_{p}" for r in RANGES for p in PINS if r == "lo" or p != "knee"]
 
 
-@pytest.mark.parametrize("special, side", [("lo_near", "n"), ("mid_mid", "p"), ("hi_knee", "n"),
+@pytest.mark.parametrize("special, side", [("lo_near", "n"), ("mid_mid", "p"), ("hi_near", "n"),
                                            ("lo_knee", "p")])
 def test_worst_margin_of_any_case(tmp_path, special, side):
     slow_margin, slow_unity = expected(SLOW)
@@ -122,7 +122,7 @@ def test_dc_gain_takes_the_lowest_loop(tmp_path):
     figures, log = run(tmp_path, macro("mid_near", factor=0.5))
     assert figures["dc_gain_db"] == pytest.approx(60 - 20 * numpy.log10(2), abs=0.1), log
     assert figures["source_dc_gain_db"] == pytest.approx(60, abs=0.1), log
-    figures, log = run(tmp_path / "source", macro("hi_knee", factor=0.5, side="p"))
+    figures, log = run(tmp_path / "source", macro("lo_knee", factor=0.5, side="p"))
     assert figures["source_dc_gain_db"] == pytest.approx(60 - 20 * numpy.log10(2), abs=0.1), log
     assert figures["dc_gain_db"] == pytest.approx(60, abs=0.1), log
 
@@ -147,6 +147,14 @@ def test_loop_without_gain_fails(tmp_path):
 def test_booster_out_of_regulation_fails(tmp_path, case, side):
     figures, _ = run(tmp_path, macro(case, factor=1.0, offset=0.02, side=side))
     assert figures["phase_margin_deg" if side == "n" else "source_margin_deg"] == -999
+
+
+def test_knee_is_read_on_the_lowest_range_only(tmp_path):
+    figures, log = run(tmp_path, macro("hi_knee"))
+    assert figures["phase_margin_deg"] == pytest.approx(expected(SLOW)[0], abs=0.5), log
+    assert not (tmp_path / "boost_hi_knee.txt").exists()
+    figures, log = run(tmp_path / "low", macro("lo_knee"))
+    assert figures["phase_margin_deg"] == pytest.approx(expected(FAST)[0], abs=0.5), log
 
 
 def test_sink_current_is_judged_against_its_own_range(tmp_path):

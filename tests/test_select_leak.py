@@ -84,3 +84,26 @@ def test_missing_source_fails(tmp_path, drop):
         netlist = netlist.replace("vrep rep 0 0.2\n", "")
     figures, log = run(tmp_path, netlist)
     assert figures.get("select_leak_pct", 1000) >= 1000, log
+
+
+# ------------------------------------------------------------------------------
+# Generated deck
+# ------------------------------------------------------------------------------
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import select_leak_deck  # noqa: E402
+
+
+def test_committed_deck_is_the_generators_output():
+    committed = (pathlib.Path(__file__).resolve().parents[1] / "benches/select_leak.sp").read_text()
+    assert committed == select_leak_deck.deck()
+
+
+def test_second_copy_overdrives_only_the_selected_gates():
+    block = select_leak_deck.copy_block("mid", "o")
+    assert "xbanko_mid vdd 0 0 pos 0 0 neg 0\n" in block
+    assert "xsbanko_mid vdd 0 0 pos 0 vdd pos vdd\n" in block
+    assert "xgeno_mid 0 vdd neg vdd " in block
+    assert "xpgeno_mid vdd 0 0 pos 0 " in block
+    nominal = select_leak_deck.copy_block("mid", "")
+    assert "xbank_mid vdd 0 0 vdd 0 0 neg 0\n" in nominal
+    assert "xgen_mid 0 vdd 0 vdd " in nominal

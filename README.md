@@ -172,7 +172,7 @@ The table below lists where each part lives.
 | `flow/` | OpenROAD flow settings for the decoder |
 | `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows and MIM capacitors), and the one that plots them |
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
-| `tools/` | schematic typing, decoder netlist, the opened booster macro, crossing record, booster offset split and rule report scripts |
+| `tools/` | schematic typing, decoder netlist, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
 | `model/` | EKV error model, its characterisation and its command bench |
 | `doc/` | datasheet, architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by make crossings on commit 5f55886. Each case runs the benches loop, startup_bound, bias_points, compliance_25u, compliance_250n, boost, function once; the drawn cells are simulated from their extracted netlists and the others from their schematics.
+Written by make crossings on commit 3b0d890. Each case runs the benches loop, startup_bound, bias_points, compliance_25u, compliance_250n, boost, function once; the drawn cells are simulated from their extracted netlists and the others from their schematics.
 
 ## ss_cold at 1.32 V
 
@@ -11,7 +11,7 @@ Written by make crossings on commit 5f55886. Each case runs the benches loop, st
 | bias_points | nbias_v_ut=4.6116, pbias_v_ut=3.8114, nbias_diode_ut=9.6409, pbias_diode_ut=17.887 |
 | compliance_25u | sink_mv=97.5, source_mv=100, sink_rout_mohm=317.73 |
 | compliance_250n | sink_mv=92.5, source_mv=72.5, sink_rout_mohm=40452 |
-| boost | phase_margin_deg=82.817, unity_mhz=0.079877, dc_gain_db=42.034, source_margin_deg=83.72, source_unity_mhz=0.062055, source_dc_gain_db=56.964 |
+| boost | phase_margin_deg=82.817, unity_mhz=0.079877, dc_gain_db=42.034, source_margin_deg=83.72, source_unity_mhz=0.062055, source_dc_gain_db=57.329 |
 | function | err_pct=0.00824, unit_err_pct=30.501, off_na=0.00053032, range_ratio=99.287, settle_pct=0.00016553, track_pct=2.0067 |
 
 | Row | Verdict | Figure |
@@ -48,7 +48,7 @@ Written by make crossings on commit 5f55886. Each case runs the benches loop, st
 | bias_points | nbias_v_ut=4.4275, pbias_v_ut=3.9459, nbias_diode_ut=0.96889, pbias_diode_ut=4.1548 |
 | compliance_25u | sink_mv=235, source_mv=232.5, sink_rout_mohm=68.906 |
 | compliance_250n | sink_mv=175, source_mv=132.5, sink_rout_mohm=6900.6 |
-| boost | phase_margin_deg=80.072, unity_mhz=0.13903, dc_gain_db=14.121, source_margin_deg=83.169, source_unity_mhz=0.072226, source_dc_gain_db=7.3753 |
+| boost | phase_margin_deg=80.072, unity_mhz=0.13903, dc_gain_db=28.908, source_margin_deg=83.169, source_unity_mhz=0.072226, source_dc_gain_db=31.226 |
 | function | err_pct=0.17605, unit_err_pct=75.587, off_na=0.82026, range_ratio=97.957, settle_pct=0.00018525, track_pct=4.7729 |
 
 | Row | Verdict | Figure |
@@ -85,7 +85,7 @@ Written by make crossings on commit 5f55886. Each case runs the benches loop, st
 | bias_points | nbias_v_ut=4.8999, pbias_v_ut=4.0823, nbias_diode_ut=7.3773, pbias_diode_ut=13.724 |
 | compliance_25u | sink_mv=110, source_mv=125, sink_rout_mohm=547.79 |
 | compliance_250n | sink_mv=100, source_mv=77.5, sink_rout_mohm=39223 |
-| boost | phase_margin_deg=74.02, unity_mhz=0.21156, dc_gain_db=53.765, source_margin_deg=82.069, source_unity_mhz=0.11117, source_dc_gain_db=52.13 |
+| boost | phase_margin_deg=74.02, unity_mhz=0.21156, dc_gain_db=54.267, source_margin_deg=82.069, source_unity_mhz=0.11117, source_dc_gain_db=53.224 |
 | function | err_pct=0.0024018, unit_err_pct=16.26, off_na=0.0055171, range_ratio=99.31, settle_pct=6.5036e-05, track_pct=1.5599 |
 
 | Row | Verdict | Figure |
@@ -122,7 +122,7 @@ Written by make crossings on commit 5f55886. Each case runs the benches loop, st
 | bias_points | nbias_v_ut=4.8879, pbias_v_ut=3.9983, nbias_diode_ut=2.2173, pbias_diode_ut=7.0322 |
 | compliance_25u | sink_mv=232.5, source_mv=265, sink_rout_mohm=119.38 |
 | compliance_250n | sink_mv=172.5, source_mv=135, sink_rout_mohm=14626 |
-| boost | phase_margin_deg=79.543, unity_mhz=0.14178, dc_gain_db=12.659, source_margin_deg=-999, source_unity_mhz=0, source_dc_gain_db=-3.0651 |
+| boost | phase_margin_deg=79.543, unity_mhz=0.14178, dc_gain_db=36.182, source_margin_deg=82.226, source_unity_mhz=0.077594, source_dc_gain_db=11.494 |
 | function | err_pct=0.33493, unit_err_pct=71.751, off_na=0.68431, range_ratio=97.977, settle_pct=0.0007843, track_pct=2.4841 |
 
 | Row | Verdict | Figure |
@@ -148,10 +148,9 @@ Written by make crossings on commit 5f55886. Each case runs the benches loop, st
 | nbias_diode_saturation | missed | 2.2173 (at least 4) at ss_hot_bcs |
 | pbias_diode_saturation | met | 7.03216 (at least 4) at ss_hot_bcs |
 | startup_bound | met | 25.1991 nA (at most 250) at ss_hot_bcs |
-| source_boost_phase_margin | missed | -999 deg (at least 55) at ss_hot_bcs |
+| source_boost_phase_margin | met | 82.2261 deg (at least 55) at ss_hot_bcs |
 
 ## Rows not met at a crossing
 
 - nbias_diode_saturation at ff_hot at 1.08 V: missed, 0.968887 (at least 4) at ff_hot vdd=1.08
 - nbias_diode_saturation at ss at 125 C, bcs passives: missed, 2.2173 (at least 4) at ss_hot_bcs
-- source_boost_phase_margin at ss at 125 C, bcs passives: missed, -999 deg (at least 55) at ss_hot_bcs

@@ -38,9 +38,8 @@ their extracted layouts. The source side is simulated from its schematics.
 ## 1. Results
 
 The table below is taken from `spec/table.md` of `signoff run
-signoff/essmir.toml` on commit 5f55886, with the bias-point and held start-up
-rows at ff_cold from `signoff sim` of those two benches after their fixes on
-the same commit. The column Netlist says how the blocks were simulated.
+signoff/essmir.toml` in `make test` of `.ci/run` on a fresh clone of commit
+1b5b41f. The column Netlist says how the blocks were simulated.
 "Extracted sinks" means that nbias_gen, nsink_bank and sink_boost were
 simulated from Magic's capacitance-only extraction of their drawn layouts and
 the other blocks from their schematics, with estimated wire loads between

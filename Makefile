@@ -48,8 +48,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 netlists: $(NETLISTS) $(BUILD)/spice/essmir_open.spice
 
 # the booster loop bench opens sink booster 0 and source booster 0 in a copy
-# of the macro
-$(BUILD)/spice/essmir_open.spice: spice/essmir.spice tools/open_booster.py
+# of the analog core
+$(BUILD)/spice/essmir_open.spice: spice/essmir_core.spice tools/open_booster.py
 	$(PYTHON) tools/open_booster.py $< --booster xboost0 --booster xsboost0 -o $@
 
 -include mk/*.mk

@@ -24,7 +24,12 @@ rrng1 rng1s rng1 1k
 vpin  pin   0 {vdd/2}
 vspin spin  0 {vdd/2}
 
+* trim inputs at static codes
+.include benches/trim_static.inc
+
 x1 vdd 0 vref rng0 rng1 pin mid mid mid spin mid mid mid
++ tsnk0 tsnk1 tsnk2 tsnk3 tsnk4 tsnk5 tsnk6 tsnk7 tsnk8 tsnk9 tsnk10 tsnk11 tsnk12 tsnk13 tsnk14 tsnk15 tsnk16 tsnk17 tsnk18 tsnk19
++ tsrcb0 tsrcb1 tsrcb2 tsrcb3 tsrcb4 tsrcb5 tsrcb6 tsrcb7 tsrcb8 tsrcb9 tsrcb10 tsrcb11 tsrcb12 tsrcb13 tsrcb14 tsrcb15 tsrcb16 tsrcb17 tsrcb18 tsrcb19
 + vcbo_nlo vcb_nlo vcbo_nmid vcb_nmid vcbo_nhi vcb_nhi
 + vcbo_plo vcb_plo vcbo_pmid vcb_pmid vcbo_phi vcb_phi essmir_open
 

@@ -180,12 +180,12 @@ def test_missing_probe_fails(tmp_path):
 sys.path.insert(0, str(ROOT / "tools"))
 import open_booster  # noqa: E402
 
-MACRO = """.subckt essmir VDD VSS ISNK0
+MACRO = """.subckt essmir_core VDD VSS ISNK0
 xsinks VDD VSS VCL0 VCM0 VCH0 NL0 NM0 NH0 ISNK0 nsink_bank
 xboost0 VDD VSS VBB OFF VX_LO NL0 NM0 NH0
 + VCL0 VCM0 VCH0 sink_boost
 xboost1 VDD VSS VBB OFF VX_LO NL1 NM1 NH1 VCL1 VCM1 VCH1 sink_boost
-.ends essmir
+.ends essmir_core
 """
 
 
@@ -208,7 +208,7 @@ def test_opened_macro_names_another_booster():
 @pytest.mark.parametrize("text", [
     MACRO.replace("xboost0", "xboostA"),
     MACRO.replace("xboost1", "xboost0"),
-    MACRO.replace(".subckt essmir ", ".subckt other "),
+    MACRO.replace(".subckt essmir_core ", ".subckt other "),
     MACRO.replace("VCL0 VCM0 VCH0 sink_boost", "VCL0 VCL0 VCH0 sink_boost"),
     MACRO.replace("VCL0 VCM0 VCH0 sink_boost", "VCL0 VCM0 ISNK0 sink_boost"),
     "",
@@ -216,6 +216,13 @@ def test_opened_macro_names_another_booster():
 def test_opened_macro_refuses_other_netlists(text):
     with pytest.raises(open_booster.OpenError):
         open_booster.open_macro(text, "macro")
+
+
+def test_opened_macro_keeps_ports_on_continuation_lines():
+    text = MACRO.replace(".subckt essmir_core VDD VSS ISNK0", ".subckt essmir_core VDD VSS\n+ ISNK0 TRIM0")
+    opened = open_booster.open_macro(text, "macro")
+    assert ".subckt essmir_open VDD VSS ISNK0 TRIM0 VCL0_OPEN VCL0 VCM0_OPEN VCM0 VCH0_OPEN VCH0" in opened
+    assert "+ ISNK0" not in opened
 
 
 def test_opened_macro_takes_boosters_in_order():
@@ -227,7 +234,7 @@ def test_opened_macro_takes_boosters_in_order():
 
 
 def test_opened_macro_of_the_project():
-    opened = open_booster.open_macro((ROOT / "spice/essmir.spice").read_text(), "spice/essmir.spice",
+    opened = open_booster.open_macro((ROOT / "spice/essmir_core.spice").read_text(), "spice/essmir_core.spice",
                                      boosters=["xboost0", "xsboost0"])
     assert re.search(r"^xboost0 .* VCL0_OPEN VCM0_OPEN VCH0_OPEN sink_boost$", opened, re.M)
     assert re.search(r"^xsboost0 .* VSL0_OPEN VSM0_OPEN VSH0_OPEN source_boost$", opened, re.M)

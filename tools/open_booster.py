@@ -31,11 +31,12 @@ def logical_lines(body):
     return lines
 
 
-def open_macro(text, source, boosters=("xboost0",), name="essmir_open"):
-    block = re.search(r"^\.subckt\s+essmir\s+(.*?)$(.*?)^\.ends\b.*$", text, re.M | re.S | re.I)
+def open_macro(text, source, boosters=("xboost0",), name="essmir_open", cell="essmir_core"):
+    block = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
     if not block:
-        raise OpenError(f"{source}: no subcircuit essmir")
-    ports, body = block.group(1).split(), logical_lines(block.group(2))
+        raise OpenError(f"{source}: no subcircuit {cell}")
+    lines = logical_lines(block.group(0))
+    ports, body = lines[0].split()[2:], lines[1:-1]
 
     extra = []
     for booster in boosters:
@@ -62,10 +63,11 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--booster", action="append", help="instance to open, repeatable (default xboost0)")
     parser.add_argument("--name", default="essmir_open")
+    parser.add_argument("--cell", default="essmir_core", help="subcircuit to open")
     args = parser.parse_args(argv)
     try:
         text = open_macro(pathlib.Path(args.source).read_text(), args.source,
-                          args.booster or ["xboost0"], args.name)
+                          args.booster or ["xboost0"], args.name, args.cell)
     except (OpenError, OSError) as error:
         print(f"open_booster: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,12 @@
 .port VGP_HI  inout
 .port VCP_HI  inout
 .port VBB     out
+.port VGT_LO   out
+.port VGT_MID  out
+.port VGT_HI   out
+.port VGTP_LO  out
+.port VGTP_MID out
+.port VGTP_HI  out
 
 * references, unit Iu/16 of the 2.5 uA range each
 MNR  VNR  VNR  VSS  VSS nmos w=16u l=4u ng=16 ; 16 units of 1u/4u take IMST, IC about 1
@@ -124,6 +130,29 @@ MNCL  NCL  GNL  VSS    VSS nmos w=1.5u l=20u ng=3 ; Ib = 3 units into the PMOS g
 MNCLC VCP_LO NLR NCL   VSS nmos w=0.9u l=24u ng=3 ; leg cascode, density of MNLRC
 MNGL  NGL  GNL  VSS    VSS nmos w=0.5u l=20u ng=1 ; Ib/n = 1 unit into the PMOS generator M1
 MNGLC VGP_LO NLR NGL   VSS nmos w=0.3u l=24u ng=1 ; leg cascode
+
+* trim line feeds, one unit of each range into the replica of each bank
+MPTM  PTM  GPM  VDD VDD pmos w=2u  l=4u ng=1  ; one unit into the sink trim replica
+MPTMC VGT_MID VCASP PTM VDD pmos w=4u l=2u ng=1 ; leg cascode
+MPTH  PTH  GPH  VDD VDD pmos w=20u l=4u ng=10 ; ten units, one unit of the 25 uA range
+MPTHC VGT_HI VCASP PTH VDD pmos w=40u l=2u ng=10 ; leg cascode
+MNTM  NTM  GNM  VSS VSS nmos w=1u  l=4u ng=1  ; one unit into the source trim replica
+MNTMC VGTP_MID IMST NTM VSS nmos w=2u l=2u ng=1 ; leg cascode
+MNTH  NTH  GNH  VSS VSS nmos w=10u l=4u ng=10 ; ten units, one unit of the 25 uA range
+MNTHC VGTP_HI IMST NTH VSS nmos w=20u l=2u ng=10 ; leg cascode
+MNTL  NTL  GNL  VSS VSS nmos w=0.5u l=20u ng=1 ; one unit of the 0.25 uA range
+MNTLC VGTP_LO NLR NTL VSS nmos w=0.3u l=24u ng=1 ; leg cascode
+MPTL0 PTL_1 GPL VDD VDD pmos w=2u l=4u ng=1 ; series unit 1 of 10
+MPTL1 PTL_2 GPL PTL_1 VDD pmos w=2u l=4u ng=1 ; series unit 2 of 10
+MPTL2 PTL_3 GPL PTL_2 VDD pmos w=2u l=4u ng=1 ; series unit 3 of 10
+MPTL3 PTL_4 GPL PTL_3 VDD pmos w=2u l=4u ng=1 ; series unit 4 of 10
+MPTL4 PTL_5 GPL PTL_4 VDD pmos w=2u l=4u ng=1 ; series unit 5 of 10
+MPTL5 PTL_6 GPL PTL_5 VDD pmos w=2u l=4u ng=1 ; series unit 6 of 10
+MPTL6 PTL_7 GPL PTL_6 VDD pmos w=2u l=4u ng=1 ; series unit 7 of 10
+MPTL7 PTL_8 GPL PTL_7 VDD pmos w=2u l=4u ng=1 ; series unit 8 of 10
+MPTL8 PTL_9 GPL PTL_8 VDD pmos w=2u l=4u ng=1 ; series unit 9 of 10
+MPTL9 PTL_10 GPL PTL_9 VDD pmos w=2u l=4u ng=1 ; series unit 10 of 10
+MPTLC VGT_LO VCASP PTL_10 VDD pmos w=0.4u l=2u ng=1 ; leg cascode
 
 * inner loads
 XW1 IMST VSS cpara c=20f ; estimated wire load from the converter

@@ -29,6 +29,12 @@ C {iopin.sym} -400 800 0 0 {name=p20 lab=VCP_MID}
 C {iopin.sym} -400 840 0 0 {name=p21 lab=VGP_HI}
 C {iopin.sym} -400 880 0 0 {name=p22 lab=VCP_HI}
 C {opin.sym} -400 920 0 0 {name=p23 lab=VBB}
+C {opin.sym} -400 960 0 0 {name=p24 lab=VGT_LO}
+C {opin.sym} -400 1000 0 0 {name=p25 lab=VGT_MID}
+C {opin.sym} -400 1040 0 0 {name=p26 lab=VGT_HI}
+C {opin.sym} -400 1080 0 0 {name=p27 lab=VGTP_LO}
+C {opin.sym} -400 1120 0 0 {name=p28 lab=VGTP_MID}
+C {opin.sym} -400 1160 0 0 {name=p29 lab=VGTP_HI}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNR model=sg13_lv_nmos spiceprefix=X m=1 w=16u l=4u ng=16}
 C {lab_pin.sym} 20 -30 0 0 {name=l0 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=VNR}
@@ -521,19 +527,145 @@ C {lab_pin.sym} 1180 2600 0 1 {name=l325 sig_type=std_logic lab=NLR}
 C {lab_pin.sym} 1220 2630 0 0 {name=l326 sig_type=std_logic lab=NGL}
 C {lab_pin.sym} 1220 2600 0 0 {name=l327 sig_type=std_logic lab=VSS}
 T {leg cascode} 1260 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2600 0 0 {name=XW1 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1600 2570 0 0 {name=l328 sig_type=std_logic lab=IMST}
-C {lab_pin.sym} 1600 2630 0 0 {name=l329 sig_type=std_logic lab=VSS}
-T {estimated wire load from the converter} 1660 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2600 0 0 {name=XW2 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 2000 2570 0 0 {name=l330 sig_type=std_logic lab=VPRG}
-C {lab_pin.sym} 2000 2630 0 0 {name=l331 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2060 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2800 0 0 {name=XW3 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 0 2770 0 0 {name=l332 sig_type=std_logic lab=VCASP}
-C {lab_pin.sym} 0 2830 0 0 {name=l333 sig_type=std_logic lab=VSS}
-T {estimated wire load} 60 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2800 0 0 {name=XW4 model=cparasitic spiceprefix=X C=40f}
-C {lab_pin.sym} 400 2770 0 0 {name=l334 sig_type=std_logic lab=VBB}
-C {lab_pin.sym} 400 2830 0 0 {name=l335 sig_type=std_logic lab=VSS}
-T {estimated wire load to eight boosters} 460 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=MPTM model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 1620 2630 0 0 {name=l328 sig_type=std_logic lab=PTM}
+C {lab_pin.sym} 1580 2600 0 1 {name=l329 sig_type=std_logic lab=GPM}
+C {lab_pin.sym} 1620 2570 0 0 {name=l330 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 2600 0 0 {name=l331 sig_type=std_logic lab=VDD}
+T {one unit into the sink trim replica} 1660 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2600 0 0 {name=MPTMC model=sg13_lv_pmos spiceprefix=X m=1 w=4u l=2u ng=1}
+C {lab_pin.sym} 2020 2630 0 0 {name=l332 sig_type=std_logic lab=VGT_MID}
+C {lab_pin.sym} 1980 2600 0 1 {name=l333 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 2020 2570 0 0 {name=l334 sig_type=std_logic lab=PTM}
+C {lab_pin.sym} 2020 2600 0 0 {name=l335 sig_type=std_logic lab=VDD}
+T {leg cascode} 2060 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MPTH model=sg13_lv_pmos spiceprefix=X m=1 w=20u l=4u ng=10}
+C {lab_pin.sym} 20 2830 0 0 {name=l336 sig_type=std_logic lab=PTH}
+C {lab_pin.sym} -20 2800 0 1 {name=l337 sig_type=std_logic lab=GPH}
+C {lab_pin.sym} 20 2770 0 0 {name=l338 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2800 0 0 {name=l339 sig_type=std_logic lab=VDD}
+T {ten units, one unit of the 25 uA range} 60 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2800 0 0 {name=MPTHC model=sg13_lv_pmos spiceprefix=X m=1 w=40u l=2u ng=10}
+C {lab_pin.sym} 420 2830 0 0 {name=l340 sig_type=std_logic lab=VGT_HI}
+C {lab_pin.sym} 380 2800 0 1 {name=l341 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 420 2770 0 0 {name=l342 sig_type=std_logic lab=PTH}
+C {lab_pin.sym} 420 2800 0 0 {name=l343 sig_type=std_logic lab=VDD}
+T {leg cascode} 460 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MNTM model=sg13_lv_nmos spiceprefix=X m=1 w=1u l=4u ng=1}
+C {lab_pin.sym} 820 2770 0 0 {name=l344 sig_type=std_logic lab=NTM}
+C {lab_pin.sym} 780 2800 0 1 {name=l345 sig_type=std_logic lab=GNM}
+C {lab_pin.sym} 820 2830 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2800 0 0 {name=l347 sig_type=std_logic lab=VSS}
+T {one unit into the source trim replica} 860 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=MNTMC model=sg13_lv_nmos spiceprefix=X m=1 w=2u l=2u ng=1}
+C {lab_pin.sym} 1220 2770 0 0 {name=l348 sig_type=std_logic lab=VGTP_MID}
+C {lab_pin.sym} 1180 2800 0 1 {name=l349 sig_type=std_logic lab=IMST}
+C {lab_pin.sym} 1220 2830 0 0 {name=l350 sig_type=std_logic lab=NTM}
+C {lab_pin.sym} 1220 2800 0 0 {name=l351 sig_type=std_logic lab=VSS}
+T {leg cascode} 1260 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=MNTH model=sg13_lv_nmos spiceprefix=X m=1 w=10u l=4u ng=10}
+C {lab_pin.sym} 1620 2770 0 0 {name=l352 sig_type=std_logic lab=NTH}
+C {lab_pin.sym} 1580 2800 0 1 {name=l353 sig_type=std_logic lab=GNH}
+C {lab_pin.sym} 1620 2830 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2800 0 0 {name=l355 sig_type=std_logic lab=VSS}
+T {ten units, one unit of the 25 uA range} 1660 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=MNTHC model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=2u ng=10}
+C {lab_pin.sym} 2020 2770 0 0 {name=l356 sig_type=std_logic lab=VGTP_HI}
+C {lab_pin.sym} 1980 2800 0 1 {name=l357 sig_type=std_logic lab=IMST}
+C {lab_pin.sym} 2020 2830 0 0 {name=l358 sig_type=std_logic lab=NTH}
+C {lab_pin.sym} 2020 2800 0 0 {name=l359 sig_type=std_logic lab=VSS}
+T {leg cascode} 2060 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MNTL model=sg13_lv_nmos spiceprefix=X m=1 w=0.5u l=20u ng=1}
+C {lab_pin.sym} 20 2970 0 0 {name=l360 sig_type=std_logic lab=NTL}
+C {lab_pin.sym} -20 3000 0 1 {name=l361 sig_type=std_logic lab=GNL}
+C {lab_pin.sym} 20 3030 0 0 {name=l362 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 3000 0 0 {name=l363 sig_type=std_logic lab=VSS}
+T {one unit of the 0.25 uA range} 60 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MNTLC model=sg13_lv_nmos spiceprefix=X m=1 w=0.3u l=24u ng=1}
+C {lab_pin.sym} 420 2970 0 0 {name=l364 sig_type=std_logic lab=VGTP_LO}
+C {lab_pin.sym} 380 3000 0 1 {name=l365 sig_type=std_logic lab=NLR}
+C {lab_pin.sym} 420 3030 0 0 {name=l366 sig_type=std_logic lab=NTL}
+C {lab_pin.sym} 420 3000 0 0 {name=l367 sig_type=std_logic lab=VSS}
+T {leg cascode} 460 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPTL0 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 820 3030 0 0 {name=l368 sig_type=std_logic lab=PTL_1}
+C {lab_pin.sym} 780 3000 0 1 {name=l369 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 820 2970 0 0 {name=l370 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 3000 0 0 {name=l371 sig_type=std_logic lab=VDD}
+T {series unit 1 of 10} 860 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MPTL1 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 1220 3030 0 0 {name=l372 sig_type=std_logic lab=PTL_2}
+C {lab_pin.sym} 1180 3000 0 1 {name=l373 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 1220 2970 0 0 {name=l374 sig_type=std_logic lab=PTL_1}
+C {lab_pin.sym} 1220 3000 0 0 {name=l375 sig_type=std_logic lab=VDD}
+T {series unit 2 of 10} 1260 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3000 0 0 {name=MPTL2 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 1620 3030 0 0 {name=l376 sig_type=std_logic lab=PTL_3}
+C {lab_pin.sym} 1580 3000 0 1 {name=l377 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 1620 2970 0 0 {name=l378 sig_type=std_logic lab=PTL_2}
+C {lab_pin.sym} 1620 3000 0 0 {name=l379 sig_type=std_logic lab=VDD}
+T {series unit 3 of 10} 1660 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3000 0 0 {name=MPTL3 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 2020 3030 0 0 {name=l380 sig_type=std_logic lab=PTL_4}
+C {lab_pin.sym} 1980 3000 0 1 {name=l381 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 2020 2970 0 0 {name=l382 sig_type=std_logic lab=PTL_3}
+C {lab_pin.sym} 2020 3000 0 0 {name=l383 sig_type=std_logic lab=VDD}
+T {series unit 4 of 10} 2060 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MPTL4 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 20 3230 0 0 {name=l384 sig_type=std_logic lab=PTL_5}
+C {lab_pin.sym} -20 3200 0 1 {name=l385 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 20 3170 0 0 {name=l386 sig_type=std_logic lab=PTL_4}
+C {lab_pin.sym} 20 3200 0 0 {name=l387 sig_type=std_logic lab=VDD}
+T {series unit 5 of 10} 60 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MPTL5 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 420 3230 0 0 {name=l388 sig_type=std_logic lab=PTL_6}
+C {lab_pin.sym} 380 3200 0 1 {name=l389 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 420 3170 0 0 {name=l390 sig_type=std_logic lab=PTL_5}
+C {lab_pin.sym} 420 3200 0 0 {name=l391 sig_type=std_logic lab=VDD}
+T {series unit 6 of 10} 460 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3200 0 0 {name=MPTL6 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 820 3230 0 0 {name=l392 sig_type=std_logic lab=PTL_7}
+C {lab_pin.sym} 780 3200 0 1 {name=l393 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 820 3170 0 0 {name=l394 sig_type=std_logic lab=PTL_6}
+C {lab_pin.sym} 820 3200 0 0 {name=l395 sig_type=std_logic lab=VDD}
+T {series unit 7 of 10} 860 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3200 0 0 {name=MPTL7 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 1220 3230 0 0 {name=l396 sig_type=std_logic lab=PTL_8}
+C {lab_pin.sym} 1180 3200 0 1 {name=l397 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 1220 3170 0 0 {name=l398 sig_type=std_logic lab=PTL_7}
+C {lab_pin.sym} 1220 3200 0 0 {name=l399 sig_type=std_logic lab=VDD}
+T {series unit 8 of 10} 1260 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3200 0 0 {name=MPTL8 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 1620 3230 0 0 {name=l400 sig_type=std_logic lab=PTL_9}
+C {lab_pin.sym} 1580 3200 0 1 {name=l401 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 1620 3170 0 0 {name=l402 sig_type=std_logic lab=PTL_8}
+C {lab_pin.sym} 1620 3200 0 0 {name=l403 sig_type=std_logic lab=VDD}
+T {series unit 9 of 10} 1660 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3200 0 0 {name=MPTL9 model=sg13_lv_pmos spiceprefix=X m=1 w=2u l=4u ng=1}
+C {lab_pin.sym} 2020 3230 0 0 {name=l404 sig_type=std_logic lab=PTL_10}
+C {lab_pin.sym} 1980 3200 0 1 {name=l405 sig_type=std_logic lab=GPL}
+C {lab_pin.sym} 2020 3170 0 0 {name=l406 sig_type=std_logic lab=PTL_9}
+C {lab_pin.sym} 2020 3200 0 0 {name=l407 sig_type=std_logic lab=VDD}
+T {series unit 10 of 10} 2060 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MPTLC model=sg13_lv_pmos spiceprefix=X m=1 w=0.4u l=2u ng=1}
+C {lab_pin.sym} 20 3430 0 0 {name=l408 sig_type=std_logic lab=VGT_LO}
+C {lab_pin.sym} -20 3400 0 1 {name=l409 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 20 3370 0 0 {name=l410 sig_type=std_logic lab=PTL_10}
+C {lab_pin.sym} 20 3400 0 0 {name=l411 sig_type=std_logic lab=VDD}
+T {leg cascode} 60 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3400 0 0 {name=XW1 model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 400 3370 0 0 {name=l412 sig_type=std_logic lab=IMST}
+C {lab_pin.sym} 400 3430 0 0 {name=l413 sig_type=std_logic lab=VSS}
+T {estimated wire load from the converter} 460 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3400 0 0 {name=XW2 model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 800 3370 0 0 {name=l414 sig_type=std_logic lab=VPRG}
+C {lab_pin.sym} 800 3430 0 0 {name=l415 sig_type=std_logic lab=VSS}
+T {estimated wire load} 860 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3400 0 0 {name=XW3 model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 1200 3370 0 0 {name=l416 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 1200 3430 0 0 {name=l417 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1260 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 3400 0 0 {name=XW4 model=cparasitic spiceprefix=X C=40f}
+C {lab_pin.sym} 1600 3370 0 0 {name=l418 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 1600 3430 0 0 {name=l419 sig_type=std_logic lab=VSS}
+T {estimated wire load to eight boosters} 1660 3440 0 0 0.15 0.15 {}

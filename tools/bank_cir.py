@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# bank_cir.py                   Writes the two output bank device lists
+# ==============================================================================
+"""Write xschem/nsink_bank.cir and xschem/psrc_bank.cir.
+
+Each of the four outputs of a bank has three segments, one per range. The
+trim cells of a segment repeat for five bits and four outputs, so the lists
+are typed here and the schematics are typed from them by type_schematic.py.
+
+    bank_cir.py [--check]
+"""
+
+import argparse
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BITS = 5
+
+# Trim replica of each range: REPLICA cells in parallel take one scaler unit,
+# which is a sixteenth of the bank's output current, so the step is
+# Iu / (16 REPLICA) = 0.223% of Iu on every range.
+REPLICA = 28
+
+
+# ------------------------------------------------------------------------------
+# Sink bank
+# ------------------------------------------------------------------------------
+SINK_SEGMENTS = {
+    # range: (middle node, gate line, cascode gate, enable, fixed units, partial unit,
+    #         cascode, lift, cell, switch)
+    "H": dict(
+        node="NH", gate="VGN_HI", cascode="VCH", enable="EN_HI", trim="VGT_HI",
+        fixed=("w=18u l=1u ng=3", "3 units of M2H, IC about 2 at 41.9 uA"),
+        partial=("w=5.14u l=1u ng=1", "six sevenths of a unit, so 16 steps make up the fourth"),
+        cas=("w=20u l=5u ng=2", "4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage"),
+        lift=("w=0.15u l=2u ng=1", "lifts the middle node when off, so the cascode is reverse biased"),
+        cell=("0.6u", "11u", "6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment"),
+        switch="single",
+    ),
+    "M": dict(
+        node="NM", gate="VGN_MID", cascode="VCM", enable="EN_MID", trim="VGT_MID",
+        fixed=("w=19.2u l=10u ng=3", "3 units of M2M"),
+        partial=("w=5.49u l=10u ng=1", "six sevenths of a unit, so 16 steps make up the fourth"),
+        cas=("w=5u l=5u ng=1", "one square and one drain finger for little pin leakage"),
+        lift=("w=0.15u l=2u ng=1", "off lift"),
+        cell=("0.32u", "55u", "17.6 um2 for DNL at 3 sigma, density of the segment"),
+        switch="single",
+    ),
+    "L": dict(
+        node="NL", gate="VGN_LO", cascode="VCL", enable="EN_LO", trim="VGT_LO",
+        fixed=("w=1.8u l=10u ng=3", "3 units of M2L"),
+        partial=("w=0.6u l=11.67u ng=1", "seven sixths of the length, so the narrow unit keeps its width"),
+        cas=("w=2.5u l=5u ng=1", "half a square, one drain finger"),
+        lift=("w=0.15u l=2u ng=1", "off lift"),
+        cell=("0.15u", "120u", "18 um2 for DNL at 3 sigma, at 0.4 of the segment density, which the source switch allows"),
+        switch="tee",
+    ),
+}
+
+
+def sink_bank():
+    lines = [
+        "* ==============================================================================",
+        "* nsink_bank.cir                Four regulated NMOS sinks with trim cells",
+        "* ==============================================================================",
+        "* Written by tools/bank_cir.py; do not edit.",
+    ]
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("EN_LO", "in"), ("EN_MID", "in"), ("EN_HI", "in"),
+             ("VGN_LO", "in"), ("VGN_MID", "in"), ("VGN_HI", "in")]
+    ports += [(f"VC{r}{i}", "in") for r in "LMH" for i in range(4)]
+    ports += [(f"N{r}{i}", "out") for r in "LMH" for i in range(4)]
+    ports += [(f"ISNK{i}", "inout") for i in range(4)]
+    ports += [("VGT_LO", "inout"), ("VGT_MID", "inout"), ("VGT_HI", "inout")]
+    ports += [(f"TRIM{i}_{b}", "in") for i in range(4) for b in range(BITS)]
+    lines += [f".port {name:<8} {direction}" for name, direction in ports]
+
+    for i in range(4):
+        lines += ["", f"* sink {i}"]
+        for r in "HML":
+            seg = SINK_SEGMENTS[r]
+            node = f"{seg['node']}{i}"
+            lines.append(f"MB{i}{r}  {node} {seg['gate']} VSS VSS nmos {seg['fixed'][0]} ; {seg['fixed'][1]}")
+            lines.append(f"MF{i}{r}  {node} {seg['gate']} VSS VSS nmos {seg['partial'][0]} ; {seg['partial'][1]}")
+            lines.append(f"MC{i}{r}  ISNK{i} {seg['cascode']}{i} {node} VSS nmos {seg['cas'][0]} ; {seg['cas'][1]}")
+            lines.append(f"MS{i}{r}  {node} {seg['enable']} VDD VDD pmos {seg['lift'][0]} ; {seg['lift'][1]}")
+            lines += sink_trim(i, r, seg, node)
+
+    lines += ["", "* trim replicas, one scaler unit each"]
+    for r in "HML":
+        seg = SINK_SEGMENTS[r]
+        width, length, _ = seg["cell"]
+        lines.append(f"MR{r}   {seg['trim']} {seg['trim']} VSS VSS nmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
+                     f" ; {REPLICA} cells set the trim line for one scaler unit")
+    return "\n".join(lines) + "\n"
+
+
+def sink_trim(i, r, seg, node):
+    width, length, reason = seg["cell"]
+    lines = []
+    for b in reversed(range(BITS)):
+        source = f"T{node}_{b}"
+        count = 2 ** b
+        why = reason if b == 0 else f"{count} cells"
+        lines.append(f"MT{i}{r}{b} {node} {seg['trim']} {source} VSS nmos w={scale(width, count)} l={length} ng={count} ; {why}")
+        gate = f"TRIM{i}_{b}"
+        if seg["switch"] == "single":
+            sw = scale("0.3u", count) if r == "H" else "0.3u"
+            why = ("source switch scaled with the bit, a few mV at most across it" if r == "H"
+                   else "source switch, under 0.3 mV at 16 cells")
+            lines.append(f"MW{i}{r}{b} {source} {gate} VSS VSS nmos w={sw} l=0.13u ng=1 ; {why}")
+        else:
+            tee = f"U{node}_{b}"
+            lines.append(f"MW{i}{r}{b} {source} {gate} {tee} VSS nmos w=0.3u l=0.13u ng=1 ; upper switch, its source lifted to VDD when off, so it leaks about 0.13 nA at ff_hot instead of 0.7 nA")
+            lines.append(f"MV{i}{r}{b} {tee} {gate} VSS VSS nmos w=0.3u l=0.13u ng=1 ; lower switch")
+            lines.append(f"MU{i}{r}{b} {tee} {gate} VDD VDD pmos w=0.3u l=0.13u ng=1 ; lifts the middle of the switch when off")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Source bank
+# ------------------------------------------------------------------------------
+LIFT = ("w=0.3u l=0.13u ng=1", "pulls the middle node down to about a PMOS threshold when idle; "
+        "selected, its gate sits above its source and it leaks far less than an NMOS lift")
+
+SOURCE_SEGMENTS = {
+    "H": dict(
+        node="PH", gate="VGP_HI", cascode="VCH", enable="EN_HI", trim="VGTP_HI",
+        fixed=("w=48u l=1u ng=3", "3 units of M2H, IC about 2 at 41.9 uA"),
+        partial=("w=13.71u l=1u ng=1", "six sevenths of a unit, so 16 steps make up the fourth"),
+        cas=("w=9u l=0.5u ng=4", "18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter"),
+        cell=("1.6u", "11u", "17.6 um2, density of the segment"),
+        switch="single",
+    ),
+    "M": dict(
+        node="PM", gate="VGP_MID", cascode="VCM", enable="EN_MID", trim="VGTP_MID",
+        fixed=("w=21u l=4.4u ng=3", "3 units of M2M"),
+        partial=("w=6u l=4.4u ng=1", "six sevenths of a unit, so 16 steps make up the fourth"),
+        cas=("w=3u l=0.5u ng=2", "6 squares, one drain finger for little pin leakage"),
+        cell=("0.35u", "24.5u", "8.6 um2 for DNL at 3 sigma, density of the segment"),
+        switch="single",
+    ),
+    "L": dict(
+        node="PL", gate="VGP_LO", cascode="VCL", enable="EN_LO", trim="VGTP_LO",
+        fixed=("w=6u l=5u ng=3", "3 units of M2L"),
+        partial=("w=2u l=5.83u ng=1", "seven sixths of the length, so 16 steps make up the fourth"),
+        cas=("w=1u l=0.5u ng=1", "2 squares, the smallest drain"),
+        cell=("0.2u", "55u", "11 um2 for DNL at 3 sigma, density of the segment"),
+        switch="tee",
+    ),
+}
+
+
+def source_bank():
+    lines = [
+        "* ==============================================================================",
+        "* psrc_bank.cir                 Four regulated PMOS sources with trim cells",
+        "* ==============================================================================",
+        "* Written by tools/bank_cir.py; do not edit.",
+    ]
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("EN_LO", "in"), ("EN_MID", "in"), ("EN_HI", "in"),
+             ("VGP_LO", "in"), ("VGP_MID", "in"), ("VGP_HI", "in")]
+    ports += [(f"VC{r}{i}", "in") for r in "LMH" for i in range(4)]
+    ports += [(f"P{r}{i}", "out") for r in "LMH" for i in range(4)]
+    ports += [(f"ISRC{i}", "inout") for i in range(4)]
+    ports += [("VGTP_LO", "inout"), ("VGTP_MID", "inout"), ("VGTP_HI", "inout")]
+    ports += [(f"TRIMB{i}_{b}", "in") for i in range(4) for b in range(BITS)]
+    lines += [f".port {name:<8} {direction}" for name, direction in ports]
+
+    for i in range(4):
+        lines += ["", f"* source {i}"]
+        for r in "HML":
+            seg = SOURCE_SEGMENTS[r]
+            node = f"{seg['node']}{i}"
+            lines.append(f"MB{i}{r}  {node} {seg['gate']} VDD VDD pmos {seg['fixed'][0]} ; {seg['fixed'][1]}")
+            lines.append(f"MF{i}{r}  {node} {seg['gate']} VDD VDD pmos {seg['partial'][0]} ; {seg['partial'][1]}")
+            lines.append(f"MC{i}{r}  ISRC{i} {seg['cascode']}{i} {node} VDD pmos {seg['cas'][0]} ; {seg['cas'][1]}")
+            lines.append(f"MS{i}{r}  {node} {seg['enable']} VSS VDD pmos {LIFT[0]} ; {LIFT[1]}")
+            lines += source_trim(i, r, seg, node)
+        lines.append(f"XW{i}   ISRC{i} VSS cpara c=30f ; estimated wire load to the pin")
+
+    lines += ["", "* trim replicas, one scaler unit each"]
+    for r in "HML":
+        seg = SOURCE_SEGMENTS[r]
+        width, length, _ = seg["cell"]
+        lines.append(f"MR{r}   {seg['trim']} {seg['trim']} VDD VDD pmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
+                     f" ; {REPLICA} cells set the trim line for one scaler unit")
+    return "\n".join(lines) + "\n"
+
+
+def source_trim(i, r, seg, node):
+    width, length, reason = seg["cell"]
+    lines = []
+    for b in reversed(range(BITS)):
+        source = f"T{node}_{b}"
+        count = 2 ** b
+        why = reason if b == 0 else f"{count} cells"
+        lines.append(f"MT{i}{r}{b} {node} {seg['trim']} {source} VDD pmos w={scale(width, count)} l={length} ng={count} ; {why}")
+        gate = f"TRIMB{i}_{b}"
+        if seg["switch"] == "single":
+            sw = scale("0.3u", count) if r == "H" else "0.3u"
+            why = ("source switch scaled with the bit" if r == "H" else "source switch")
+            lines.append(f"MW{i}{r}{b} {source} {gate} VDD VDD pmos w={sw} l=0.13u ng=1 ; {why}")
+        else:
+            tee = f"U{node}_{b}"
+            lines.append(f"MW{i}{r}{b} {source} {gate} {tee} VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off")
+            lines.append(f"MV{i}{r}{b} {tee} {gate} VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch")
+            lines.append(f"MU{i}{r}{b} {tee} {gate} VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off")
+    return lines
+
+
+def scale(width, count):
+    value = float(width.rstrip("u")) * count
+    return f"{value:.4g}u"
+
+
+OUTPUTS = {"xschem/nsink_bank.cir": sink_bank, "xschem/psrc_bank.cir": source_bank}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--check", action="store_true", help="fail if a committed list differs")
+    args = parser.parse_args(argv)
+    status = 0
+    for path, make in OUTPUTS.items():
+        text = make()
+        target = ROOT / path
+        if args.check:
+            if not target.exists() or target.read_text() != text:
+                print(f"bank_cir: {path} differs from its generator", file=sys.stderr)
+                status = 1
+        else:
+            target.write_text(text)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

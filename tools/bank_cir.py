@@ -210,6 +210,14 @@ def source_trim(i, r, seg, node):
     return lines
 
 
+def full_unit(seg):
+    """Size of the untrimmed bottom of a segment: the fixed units and one more."""
+    words = dict(word.split("=") for word in seg["fixed"][0].split())
+    units = int(words["ng"])
+    width = float(words["w"].rstrip("u")) / units
+    return f"w={width * (units + 1):.4g}u l={words['l']} ng={units + 1}"
+
+
 def scale(width, count):
     value = float(width.rstrip("u")) * count
     return f"{value:.4g}u"

@@ -2,8 +2,11 @@
 # ==============================================================================
 # trim_lines.py                 Writes the static trim code include
 # ==============================================================================
-"""Write benches/trim_static.inc: the 40 trim inputs of the analog core held
-at the codes trim0 to trim7 (default 16), each through its own resistor.
+"""Write the trim includes of the benches: benches/trim_static.inc holds the
+40 trim inputs of the analog core at the codes trim0 to trim7 (default 16),
+benches/trim_swept.inc sets every output to the code given by the voltage of
+node code, and benches/trim_refs.inc places the untrimmed four-unit bottom
+and the fixed bottom of every segment at its own gate line and middle node.
 
     trim_lines.py [--check]
 """
@@ -12,8 +15,10 @@ import argparse
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bank_cir  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TARGET = ROOT / "benches" / "trim_static.inc"
 BITS = 5
 OUTPUTS = 8
 
@@ -45,17 +50,72 @@ def text():
     return "\n".join(lines) + "\n"
 
 
+def swept():
+    lines = [
+        "* ==============================================================================",
+        "* trim_swept.inc                Every trim code set by the voltage of node code",
+        "* ==============================================================================",
+        "* Written by tools/trim_lines.py; do not edit.",
+        "* One volt is one code step; half a step is added so that floor() never",
+        "* sees a value just under an integer.",
+    ]
+    for k in range(OUTPUTS):
+        sink = k < 4
+        pin = "tsnk" if sink else "tsrcb"
+        lines.append(f"* output {k}")
+        for b in range(BITS):
+            index = 5 * (k % 4) + b
+            level = bit("(v(code) + 0.5)", b)
+            if not sink:
+                level = f"(1 - {level})"
+            lines.append(f"btr{k}_{b} tdrv{k}_{b} 0 v = v(vdd)*{level}")
+            lines.append(f"rtr{k}_{b} tdrv{k}_{b} {pin}{index} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def references():
+    lines = [
+        "* ==============================================================================",
+        "* trim_refs.inc                 Untrimmed and fixed bottoms beside every segment",
+        "* ==============================================================================",
+        "* Written by tools/trim_lines.py from the sizes in tools/bank_cir.py; do not edit.",
+        "* Each reference sits on its segment's gate line with its drain held at the",
+        "* segment's middle node, so i(efull...) is the untrimmed build's output and",
+        "* i(efixed...) the trimmed build's bottom with every trim cell off.",
+    ]
+    banks = (("n", bank_cir.SINK_SEGMENTS, "nmos", "0 0"), ("p", bank_cir.SOURCE_SEGMENTS, "pmos", "vdd vdd"))
+    for side, segments, kind, rails in banks:
+        for r, seg in segments.items():
+            full = bank_cir.full_unit(seg)
+            lines.append(f"* {'sink' if side == 'n' else 'source'} segments, range {r}")
+            for i in range(4):
+                node = f"{seg['node']}{i}".lower()
+                gate = f"xdut.{seg['gate'].lower()}"
+                lines.append(f"efull{side}{r.lower()}{i} rfull{side}{r.lower()}{i} 0 xdut.{node} 0 1")
+                lines.append(f"xfull{side}{r.lower()}{i} rfull{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {full}")
+                lines.append(f"efixed{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} 0 xdut.{node} 0 1")
+                lines.append(f"xfixa{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {seg['fixed'][0]}")
+                lines.append(f"xfixb{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {seg['partial'][0]}")
+    return "\n".join(lines) + "\n"
+
+
+TARGETS = {"trim_static.inc": text, "trim_swept.inc": swept, "trim_refs.inc": references}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--check", action="store_true", help="fail if the committed include differs")
+    parser.add_argument("--check", action="store_true", help="fail if a committed include differs")
     args = parser.parse_args(argv)
-    if args.check:
-        if not TARGET.exists() or TARGET.read_text() != text():
-            print(f"trim_lines: {TARGET.name} differs from its generator", file=sys.stderr)
-            return 1
-        return 0
-    TARGET.write_text(text())
-    return 0
+    status = 0
+    for name, make in TARGETS.items():
+        target = ROOT / "benches" / name
+        if args.check:
+            if not target.exists() or target.read_text() != make():
+                print(f"trim_lines: {name} differs from its generator", file=sys.stderr)
+                status = 1
+        else:
+            target.write_text(make())
+    return status
 
 
 if __name__ == "__main__":

@@ -1,0 +1,61 @@
+Essmir fine trim, every code on every range with the outputs at mid-rail
+* ==============================================================================
+* trim_dac.sp                   Trim transfer of every output, three ranges
+* ==============================================================================
+.include spice/essmir_core.spice
+.include spice/vtoi.spice
+.include build/logic/range_decoder.spice
+
+* ------------------------------------------------------------------------------
+* Supply, reference, range pins and trim code
+* ------------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vmid  mid   0 {vdd/2}
+vsrc  vsrc  0 0.2
+rsrc  vsrc  vref 10k
+csrc  vref  0 1p
+vrng0 rng0s 0 0
+vrng1 rng1s 0 0
+rrng0 rng0s rng0 1k
+rrng1 rng1s rng1 1k
+vcode code  0 16
+.include benches/trim_swept.inc
+
+xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3
++ tsnk0 tsnk1 tsnk2 tsnk3 tsnk4 tsnk5 tsnk6 tsnk7 tsnk8 tsnk9 tsnk10 tsnk11 tsnk12 tsnk13 tsnk14 tsnk15 tsnk16 tsnk17 tsnk18 tsnk19
++ tsrcb0 tsrcb1 tsrcb2 tsrcb3 tsrcb4 tsrcb5 tsrcb6 tsrcb7 tsrcb8 tsrcb9 tsrcb10 tsrcb11 tsrcb12 tsrcb13 tsrcb14 tsrcb15 tsrcb16 tsrcb17 tsrcb18 tsrcb19 essmir_core
+.include benches/outputs_mid.inc
+
+* untrimmed and fixed bottoms of every segment
+.include benches/trim_refs.inc
+
+.control
+save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* one sweep of every code for each range, outputs at mid-rail; the control
+* language compares numbers only, so the ranges go by index
+foreach index 0 1 2
+  if $index = 0
+    alter vrng0 dc = 0
+    alter vrng1 dc = 0
+    dc vcode 0 31 1
+    wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
+  end
+  if $index = 1
+    alter vrng0 dc = $supply
+    alter vrng1 dc = 0
+    dc vcode 0 31 1
+    wrdata trim_mid.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3)
+  end
+  if $index = 2
+    alter vrng0 dc = 0
+    alter vrng1 dc = $supply
+    dc vcode 0 31 1
+    wrdata trim_hi.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
+  end
+end
+.endc
+.end

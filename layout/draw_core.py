@@ -8,6 +8,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -56,6 +57,15 @@ ROW_WIDTH_MAX = 400000
 FOLD_RATIO    = 2       # widest row against the widest row of the other groups
 FINGER_MIN    = 150
 
+TURNED_STRAP  = 290     # Via1 with 50 nm of Metal2 on every side
+ACTIVE_SPACE  = 210     # Act.b, units under one gate sheet
+SHEET_HEAD    = 460     # gate sheet head left of its first dummy
+SHEET_CONTACT = 300     # head contact to the sheet's edge
+SWITCH_HEAD   = 360     # head contact to the right of a turned switch
+SWITCH_POLY   = 510     # head poly right of the switch active
+POLY_SPACE    = 180
+LANDING       = 520     # Metal2 and Metal3 under a Metal4 strap, 0.144 um2 at least
+
 MIM_ENCLOSE    = 600     # Metal5 plate around the MIM, as the PCell draws it
 MIM_AREA_MAX   = 5625e6  # MIM.g, nm2
 MIM_WIDTH_MIN  = 1140    # MIM.a
@@ -71,6 +81,10 @@ VIA_STEP       = 500     # Via4 pair along a riser
 
 SKIPPED_KINDS = {"cpara"}   # estimated wire loads, replaced by extraction
 CAP_KINDS     = {"cmim"}
+
+# trim cells MT<sink><range><bit>, switches MW and MV, lifts MU, replicas MR<range>
+TRIM_NAME     = re.compile(r"M(?P<role>[TWVU])(?P<sink>\d+)(?P<range>[A-Z])(?P<bit>\d+)$")
+REPLICA_NAME  = re.compile(r"MR(?P<range>[A-Z])$")
 
 
 class DrawError(Exception):
@@ -213,6 +227,86 @@ def plan_rows(devices, unit_pitch):
                 rows.append(dict(kind=kind, width=width, length=length, bulk=bulk,
                                  names=["dummy"] + order + ["dummy"], nets=nets))
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Trim blocks
+# ------------------------------------------------------------------------------
+def plan_trim(devices):
+    """Group the trim cells, replicas, switches and lifts of each range.
+
+    Each sink's cells share a group with an equal share of their range's
+    replica, in common-centroid order. Returns the ranges in list order and
+    the names they take.
+    """
+    ranges, replicas = {}, []
+    for device in devices:
+        cell = TRIM_NAME.match(device["name"])
+        if REPLICA_NAME.match(device["name"]):
+            replicas.append(device)
+        if not cell:
+            continue
+        unit, fingers = units_of(device)
+        trim = ranges.setdefault(cell["range"], dict(range=cell["range"], cells={}, replica=None,
+                                                     switches={}, lifts={}, nets={}, shapes={}))
+        trim["nets"][device["name"]] = unit["nets"]
+        trim["shapes"][device["name"]] = (unit["kind"], unit["width"], unit["length"], unit["bulk"])
+        if cell["role"] == "T":
+            trim["cells"].setdefault(int(cell["sink"]), {})[device["name"]] = fingers
+        elif fingers != 1:
+            raise DrawError(f"{device['name']}: a trim switch is drawn as one finger")
+        else:
+            side = trim["lifts"] if cell["role"] == "U" else trim["switches"]
+            side.setdefault(int(cell["sink"]), []).append(device["name"])
+
+    # a replica belongs to a range only where that range has trim cells
+    for device in replicas:
+        trim = ranges.get(REPLICA_NAME.match(device["name"])["range"])
+        if trim:
+            unit, fingers = units_of(device)
+            trim["nets"][device["name"]] = unit["nets"]
+            trim["shapes"][device["name"]] = (unit["kind"], unit["width"], unit["length"], unit["bulk"])
+            trim["replica"] = (device["name"], fingers)
+
+    def falling(name):
+        match = TRIM_NAME.match(name)
+        return match["role"] != "W", -int(match["bit"])
+
+    planned, taken = [], set()
+    for letter, trim in ranges.items():
+        sinks = sorted(trim["cells"])
+        if not sinks or trim["replica"] is None:
+            raise DrawError(f"range {letter}: trim cells need a replica MR{letter} and cells of their own")
+        name, fingers = trim["replica"]
+        cells = [name] + [cell for sink in sinks for cell in trim["cells"][sink]]
+        if len({trim["shapes"][cell] for cell in cells}) > 1 or len({trim["nets"][cell][1] for cell in cells}) > 1:
+            raise DrawError(f"range {letter}: trim cells and replica differ in size or gate line")
+        if fingers % len(sinks):
+            raise DrawError(f"{name}: {fingers} units don't share evenly over {len(sinks)} sinks")
+        if set(trim["switches"]) - set(sinks) or set(trim["lifts"]) - set(trim["switches"]):
+            raise DrawError(f"range {letter}: a switch has no trim cells of its sink")
+        groups = [centroid_order({**trim["cells"][sink], name: fingers // len(sinks)}) for sink in sinks]
+        switches = [sorted(trim["switches"].get(sink, []), key=falling) for sink in sinks]
+        lifts = [sorted(trim["lifts"].get(sink, []), key=falling) for sink in sinks]
+        drains = {trim["nets"][cell][2] for cell in cells[1:]}
+        planned.append(dict(trim, groups=groups, switches=switches, lifts=lifts, drains=drains,
+                            unit=trim["shapes"][name], gate=trim["nets"][name][1]))
+        taken |= set(trim["nets"])
+    return planned, taken
+
+
+def pack_tracks(spans, gap):
+    """Share tracks between nets whose spans lie at least gap apart."""
+    ends, assigned = [], {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[1][1])):
+        if x1 < x0:
+            raise DrawError(f"net {net}: span ends before it starts")
+        track = next((t for t, end in enumerate(ends) if end + gap <= x0), len(ends))
+        if track == len(ends):
+            ends.append(x1)
+        ends[track] = x1
+        assigned[net] = track
+    return assigned
 
 
 def plan_capacitors(devices):
@@ -383,8 +477,136 @@ def draw_riser(canvas, x, drop_y, track_y):
 def draw_strap(canvas, terminal, track_y):
     half, reach = terminal["width"] // 2, VIA // 2 + VIA_END
     low, high = sorted((terminal["y"], track_y))
-    canvas.box("metal2", terminal["x"] - half, low - reach, terminal["x"] + half, high + reach)
-    canvas.square("via2", terminal["x"], track_y, VIA)
+    metal, via = ("metal4", "via3") if terminal.get("high") else ("metal2", "via2")
+    canvas.box(metal, terminal["x"] - half, low - reach, terminal["x"] + half, high + reach)
+    canvas.square(via, terminal["x"], track_y, VIA)
+
+
+# ------------------------------------------------------------------------------
+# Turned units of the trim blocks
+# ------------------------------------------------------------------------------
+# A trim block stands its units upright: source pad at the bottom, drain pad
+# at the top, so the straps of a cell row and of its switch row meet in the
+# channel between them. Every cell of a range shares one gate line, so the
+# cells of a group share one poly sheet with its head at the left.
+def turned_shape(canvas, kind, width, length):
+    cell = canvas.pcell(kind, mos_params(kind, width, length))
+    turn = db.Trans(db.Trans.R90)
+    active = canvas.extent(cell, "activ").transformed(turn)
+    trans = db.Trans(db.Vector(-active.left, -active.bottom)) * turn
+    active, poly = (canvas.extent(cell, layer).transformed(trans) for layer in ("activ", "poly"))
+    pads = sorted({s.bbox().transformed(trans).center().y for s in cell.shapes(canvas.layers["metal1"]).each()})
+    if len(pads) != 2:
+        raise DrawError(f"{kind} {width}/{length}: expected two source/drain columns")
+    outline = cell.bbox().transformed(trans)
+    return dict(cell=cell, trans=trans, active=active, poly=poly, pads=pads, x=active.center().x,
+                psd=canvas.extent(cell, "psd").transformed(trans),
+                low=min(outline.bottom, pads[0] - PAD_LENGTH // 2),
+                high=max(outline.top, pads[1] + PAD_LENGTH // 2),
+                overhang=active.left - poly.left, gate=poly.center().y,
+                sheet_pitch=-(-max(active.width() + ACTIVE_SPACE, TURNED_STRAP + ACTIVE_SPACE) // 10) * 10,
+                head_pitch=-(-(active.width() + SWITCH_POLY + 2 * POLY_SPACE) // 10) * 10)
+
+
+def trim_stack(trim, turned):
+    """Rows of one range's trim block, bottom up, with x from the block's left."""
+    kind, width, length, bulk = trim["unit"]
+    shape = turned(kind, width, length)
+    dummy = (trim["gate"],) * 3     # on the sheet, so tied to the gate line
+    units, sheets, ties, starts, x = [], [], [], [], 0
+    for order in trim["groups"]:
+        ties.append(x)
+        x += TIE_WIDTH + TIE_GAP
+        left = x + SHEET_HEAD
+        first = left + shape["overhang"]
+        names = ["dummy"] + order + ["dummy"]
+        for k, name in enumerate(names):
+            source, _, drain = trim["nets"].get(name, dummy)
+            units.append(dict(name=name, shape=shape, x=first + k * shape["sheet_pitch"], bottom=source, top=drain))
+        right = units[-1]["x"] + shape["active"].width() + shape["overhang"]
+        sheets.append(dict(x0=left, x1=right, net=trim["gate"]))
+        starts.append(left)
+        x = right + TIE_GAP
+    ties.append(x)
+    cells = dict(kind=kind, bulk=bulk, units=units, sheets=sheets, ties=ties, end=x + TIE_WIDTH)
+
+    def switch_row(groups, head):
+        units, kinds = [], set()
+        for start, names in zip(starts, groups):
+            x = start
+            for name in names:
+                kind, width, length, bulk = trim["shapes"][name]
+                shape = turned(kind, width, length)
+                source, gate, drain = trim["nets"][name]
+                # the lower switch turns over, so its drain meets the lift below
+                bottom, top = (drain, source) if TRIM_NAME.match(name)["role"] == "V" else (source, drain)
+                units.append(dict(name=name, shape=shape, x=x, bottom=bottom, top=top, gate=gate, head=head))
+                kinds.add((kind, bulk))
+                x += shape["head_pitch"]
+        if len(kinds) != 1:
+            raise DrawError(f"range {trim['range']}: a switch row needs one kind and bulk")
+        (kind, bulk), = kinds
+        end = max(u["x"] + u["shape"]["head_pitch"] for u in units)
+        return dict(kind=kind, bulk=bulk, units=units, sheets=[], ties=[], end=end)
+
+    rows = [switch_row(trim["switches"], "down"), cells]
+    if any(trim["lifts"]):
+        rows.insert(0, switch_row(trim["lifts"], "up"))
+    for k, row in enumerate(rows):
+        row.update(stack=True, shared=k > 0, covered=k + 1 < len(rows), names=[u["name"] for u in row["units"]])
+    return rows
+
+
+def stack_terminals(row, x0):
+    """Pads, heads and sheet heads of a turned row, y from its active bottom.
+
+    Straps rising into a channel that the next row's straps come down into
+    run on Metal4, so the two sides never meet.
+    """
+    terminals, high = [], row.get("covered", False)
+    for unit in row["units"]:
+        shape, x = unit["shape"], x0 + unit["x"]
+        for dy, net, up in ((shape["pads"][0], unit["bottom"], False), (shape["pads"][1], unit["top"], True)):
+            terminals.append(dict(net=net, x=x + shape["x"], dy=dy, up=up, width=TURNED_STRAP, high=up and high))
+        if "head" in unit:
+            up = unit["head"] == "up"
+            terminals.append(dict(net=unit["gate"], x=x + shape["active"].right + SWITCH_HEAD, dy=shape["gate"],
+                                  up=up, width=TURNED_STRAP, high=up and high))
+    for sheet in row["sheets"]:
+        shape = row["units"][0]["shape"]
+        terminals.append(dict(net=sheet["net"], x=x0 + sheet["x0"] - SHEET_CONTACT,
+                              dy=shape["poly"].bottom + PAD // 2, up=False, width=TURNED_STRAP, high=False))
+    return terminals
+
+
+def draw_stack_row(canvas, row, x0, y0, terminals):
+    """Place a turned row at x0, active bottom at y0; return its right end."""
+    for unit in row["units"]:
+        shape, x = unit["shape"], x0 + unit["x"]
+        canvas.top.insert(db.CellInstArray(shape["cell"].cell_index(), db.Trans(db.Vector(x, y0)) * shape["trans"]))
+        if "head" in unit:
+            right, gate = x + shape["active"].right, y0 + shape["gate"]
+            canvas.box("poly", right + HEAD_GAP, gate - PAD // 2, right + SWITCH_POLY, gate + PAD // 2)
+            canvas.square("cont", right + SWITCH_HEAD, gate, CONT)
+    for sheet in row["sheets"]:
+        poly = row["units"][0]["shape"]["poly"]
+        left, bottom = x0 + sheet["x0"], y0 + poly.bottom
+        canvas.box("poly", left, bottom, x0 + sheet["x1"], y0 + poly.top)
+        canvas.box("poly", left - SHEET_HEAD, bottom, left, bottom + PAD)
+        canvas.square("cont", left - SHEET_CONTACT, bottom + PAD // 2, CONT)
+    for terminal in stack_terminals(row, x0):
+        y = y0 + terminal["dy"]
+        canvas.box("metal1", terminal["x"] - PAD // 2, y - PAD_LENGTH // 2, terminal["x"] + PAD // 2, y + PAD_LENGTH // 2)
+        canvas.square("via1", terminal["x"], y, VIA)
+        # The landings reach upwards only, clear of the strap below the unit.
+        if terminal["high"]:
+            low = y - VIA // 2 - VIA_END
+            for metal in ("metal2", "metal3"):
+                canvas.box(metal, terminal["x"] - TURNED_STRAP // 2, low, terminal["x"] + TURNED_STRAP // 2, low + LANDING)
+            canvas.square("via2", terminal["x"], y, VIA)
+            canvas.square("via3", terminal["x"], y, VIA)
+        terminals.append(dict(terminal, y=y))
+    return x0 + row["end"]
 
 
 # ------------------------------------------------------------------------------
@@ -394,55 +616,129 @@ def draw_strap(canvas, terminal, track_y):
 # gates below the row and sources and drains above. Straps never meet other
 # straps and tracks never meet other tracks, so a via at the crossing is the
 # only join. A Metal2 spine at the left joins the tracks and ties of one net.
+# The rows of a trim block share the channel between them, and there nets
+# that never reach a spine share tracks.
 def draw_cell(name, ports, devices):
     canvas = Canvas(name)
-    shapes = {}
+    shapes, turned = {}, {}
 
     def shape_of(kind, width, length):
         if (kind, width, length) not in shapes:
             shapes[kind, width, length] = unit_shape(canvas, kind, width, length)
         return shapes[kind, width, length]
 
-    rows = plan_rows(devices, lambda k, w, l: shape_of(k, w, l)["pitch"])
+    def turned_of(kind, width, length):
+        if (kind, width, length) not in turned:
+            turned[kind, width, length] = turned_shape(canvas, kind, width, length)
+        return turned[kind, width, length]
+
+    trims, taken = plan_trim(devices)
+    rows = plan_rows([d for d in devices if d["name"] not in taken], lambda k, w, l: shape_of(k, w, l)["pitch"])
     capacitors = plan_capacitors(devices)
     if not rows:
         raise DrawError(f"{name}: no MOS devices")
 
-    # vertical plan
-    plan, cursor = [], 0
+    # each trim block goes below the first row that its cells feed
+    for trim in trims:
+        at = next((k for k, row in enumerate(rows) if not row.get("stack")
+                   and trim["drains"] & {nets[2] for nets in row["nets"]}), len(rows))
+        rows[at:at] = trim_stack(trim, turned_of)
+
+    # channels
+    plan, channels = [], []
     for row in rows:
-        shape = shape_of(row["kind"], row["width"], row["length"])
-        gates = list(dict.fromkeys(n[1] for n in row["nets"]))
-        sides = list(dict.fromkeys(n for nets in row["nets"] for n in (nets[0], nets[2])))
-        below = [cursor + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH for i in range(len(gates))]
-        tie_low = below[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
-        head_low = -(HEAD_DROP + 200) + shape["active"].bottom
-        origin = tie_low + TIE_WIDTH + TIE_GAP - head_low
-        row_top = origin + max(shape["active"].top, shape["poly"].top, shape["pad_top"])
-        tie_high = row_top + TIE_GAP
-        above = [tie_high + TIE_WIDTH + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH
-                 for i in range(len(sides))]
-        cursor = above[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
-        plan.append(dict(row=row, shape=shape, origin=origin, tie_low=tie_low, tie_high=tie_high,
-                         tracks_below=dict(zip(gates, below)), tracks_above=dict(zip(sides, above))))
+        if row.get("stack"):
+            ends = stack_terminals(row, 0)
+            below = [t["net"] for t in ends if not t["up"]]
+            above = [t["net"] for t in ends if t["up"]]
+            shape = None
+        else:
+            shape = shape_of(row["kind"], row["width"], row["length"])
+            below = [n[1] for n in row["nets"]]
+            above = [n for nets in row["nets"] for n in (nets[0], nets[2])]
+        if row.get("shared"):
+            lower = plan[-1]["upper"]
+            channels[lower] += [net for net in dict.fromkeys(below) if net not in channels[lower]]
+        else:
+            lower = len(channels)
+            channels.append(list(dict.fromkeys(below)))
+        channels.append(list(dict.fromkeys(above)))
+        plan.append(dict(row=row, shape=shape, lower=lower, upper=len(channels) - 1))
 
     # spines for nets met in more than one channel or tie
+    met = {}
+    for item in plan:
+        for channel in ([] if item["row"].get("shared") else [item["lower"]]) + [item["upper"]]:
+            for net in channels[channel]:
+                met[net] = met.get(net, 0) + 1
+        met[item["row"]["bulk"]] = met.get(item["row"]["bulk"], 0) + 2
+    spine_nets = [net for net, count in met.items() if count > 1]
+    spines = {net: SPINE_PITCH * (i + 1) for i, net in enumerate(spine_nets)}
+    x_rows = SPINE_PITCH * len(spines) + SPINE_TO_ROWS + TIE_OVERHANG
+
+    # tracks of a trim block's channels, shared where spans allow
+    packed = {}
+    for item in plan:
+        if item["row"].get("stack"):
+            item["ends"] = stack_terminals(item["row"], x_rows)
+            for channel, up in ((item["lower"], False), (item["upper"], True)):
+                spans = packed.setdefault(channel, {})
+                for end in item["ends"]:
+                    if end["up"] == up:
+                        x0, x1 = spans.get(end["net"], (spines.get(end["net"], end["x"]), end["x"]))
+                        spans[end["net"]] = (min(x0, end["x"]), max(x1, end["x"]))
+    packed = {channel: pack_tracks(spans, TRACK_PITCH) for channel, spans in packed.items()}
+
+    def track_of(channel, net):
+        return packed[channel][net] if channel in packed else channels[channel].index(net)
+
+    def track_count(channel):
+        return max(packed[channel].values()) + 1 if channel in packed else len(channels[channel])
+
+    # vertical plan
+    cursor, tracks_at = 0, {}
+    for item in plan:
+        row, shape = item["row"], item["shape"]
+        if row.get("shared"):
+            tie_low = cursor
+        else:
+            below = [cursor + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH for i in range(track_count(item["lower"]))]
+            tracks_at[item["lower"]] = below
+            tie_low = below[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
+        if shape:
+            low = -(HEAD_DROP + 200) + shape["active"].bottom
+            high = max(shape["active"].top, shape["poly"].top, shape["pad_top"])
+        else:
+            low = min(u["shape"]["low"] for u in row["units"])
+            high = max(u["shape"]["high"] for u in row["units"])
+        origin = tie_low + TIE_WIDTH + TIE_GAP - low
+        row_top = origin + high
+        tie_high = row_top + TIE_GAP
+        above = [tie_high + TIE_WIDTH + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH
+                 for i in range(track_count(item["upper"]))]
+        tracks_at[item["upper"]] = above
+        cursor = above[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
+        item.update(origin=origin, tie_low=tie_low, tie_high=tie_high)
+    for item in plan:
+        for side, channel in (("tracks_below", item["lower"]), ("tracks_above", item["upper"])):
+            item[side] = {net: tracks_at[channel][track_of(channel, net)] for net in channels[channel]}
+
     places = {}
     for item in plan:
         for net, y in list(item["tracks_below"].items()) + list(item["tracks_above"].items()):
             places.setdefault(net, []).append(y)
         for tie in (item["tie_low"], item["tie_high"]):
             places.setdefault(item["row"]["bulk"], []).append(tie + TIE_WIDTH // 2)
-    spine_nets = [net for net, ys in places.items() if len(ys) > 1]
-    spines = {net: SPINE_PITCH * (i + 1) for i, net in enumerate(spine_nets)}
-    x_rows = SPINE_PITCH * len(spines) + SPINE_TO_ROWS + TIE_OVERHANG
 
     # rows, ties, straps and tracks
     tracks = {}
     for item in plan:
         row, shape, terminals = item["row"], item["shape"], []
-        x_first = x_rows - shape["active"].left
-        x_end = draw_row(canvas, row, shape, x_first, item["origin"], terminals)
+        if shape:
+            x_first = x_rows - shape["active"].left
+            x_end = draw_row(canvas, row, shape, x_first, item["origin"], terminals)
+        else:
+            x_end = draw_stack_row(canvas, row, x_rows, item["origin"], terminals)
         tie_x0, tie_x1 = x_rows - TIE_OVERHANG, x_end + TIE_OVERHANG
         for tie in (item["tie_low"], item["tie_high"]):
             middle = draw_tie(canvas, row["kind"], tie_x0, tie_x1, tie)
@@ -450,13 +746,30 @@ def draw_cell(name, ports, devices):
             canvas.box("metal1", spine - SPINE_WIDTH // 2, tie + TIE_M1_INSET,
                        tie_x0 + TIE_OVERHANG, tie + TIE_WIDTH - TIE_M1_INSET)
             canvas.square("via1", spine, middle, VIA)
+
+        # Ties across a tall row keep every cell within reach of LU.b. Their
+        # Metal1 runs on into the ties above and below.
+        for x in row.get("ties", []):
+            top = item["tie_high"] - TIE_GAP
+            bottom = item["tie_low"] + TIE_WIDTH + TIE_GAP
+            tap = canvas.pcell("ptap1", {"w": f"{TIE_WIDTH / 1000:g}u", "l": f"{(top - bottom) / 1000:g}u"})
+            canvas.place(tap, x_rows + x, bottom)
+            canvas.box("metal1", x_rows + x + TIE_M1_INSET, item["tie_low"] + TIE_M1_INSET,
+                       x_rows + x + TIE_WIDTH - TIE_M1_INSET, item["tie_high"] + TIE_WIDTH - TIE_M1_INSET)
+
         if row["kind"] == "pmos":
             canvas.box("nwell", tie_x0 - WELL_MARGIN, item["tie_low"] - WELL_MARGIN,
                        tie_x1 + WELL_MARGIN, item["tie_high"] + TIE_WIDTH + WELL_MARGIN)
             # one implant over the row, because the gaps between units break pSD.b
-            implant, last = canvas.extent(shape["cell"], "psd"), x_end - shape["active"].right
-            canvas.box("psd", x_first + implant.left, item["origin"] + implant.bottom,
-                       last + implant.right, item["origin"] + implant.top)
+            if shape:
+                implant, last = canvas.extent(shape["cell"], "psd"), x_end - shape["active"].right
+                canvas.box("psd", x_first + implant.left, item["origin"] + implant.bottom,
+                           last + implant.right, item["origin"] + implant.top)
+            else:
+                first, last = row["units"][0], row["units"][-1]
+                low, high = first["shape"]["psd"], last["shape"]["psd"]
+                canvas.box("psd", x_rows + first["x"] + low.left, item["origin"] + low.bottom,
+                           x_rows + last["x"] + high.right, item["origin"] + high.top)
         for terminal in terminals:
             side = "tracks_above" if terminal["up"] else "tracks_below"
             track_y = item[side][terminal["net"]]

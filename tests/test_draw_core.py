@@ -146,3 +146,58 @@ def test_capacitor_plan_refuses_garbled_or_illegal_sizes(params):
     device["params"] = params
     with pytest.raises(draw_core.DrawError):
         draw_core.plan_capacitors([device])
+
+
+# ------------------------------------------------------------------------------
+# Trim blocks
+# ------------------------------------------------------------------------------
+def trim_range(sinks=2, replica=4, letter="L"):
+    devices = []
+    for sink in range(sinks):
+        node = f"N{letter}{sink}"
+        for bit, count in ((1, 2), (0, 1)):
+            source = f"T{node}_{bit}"
+            devices.append(dict(name=f"MT{sink}{letter}{bit}", kind="nmos", nets=[node, "VGT", source, "VSS"],
+                                body=None, params=[f"w={0.15 * count:g}u", "l=120u", f"ng={count}"], reason=""))
+            devices.append(dict(name=f"MW{sink}{letter}{bit}", kind="nmos", nets=[source, f"TRIM{sink}_{bit}", "VSS", "VSS"],
+                                body=None, params=["w=0.3u", "l=0.13u", "ng=1"], reason=""))
+    devices.append(dict(name=f"MR{letter}", kind="nmos", nets=["VGT", "VGT", "VSS", "VSS"], body=None,
+                        params=[f"w={0.15 * replica:g}u", "l=120u", f"ng={replica}"], reason=""))
+    return devices
+
+
+def test_trim_groups_share_the_replica_in_centroid_order():
+    (trim,), taken = draw_core.plan_trim(trim_range() + [device("MB0L", "1.8u", 3)])
+    assert trim["groups"] == [["MT0L1", "MRL", "MT0L0", "MRL", "MT0L1"], ["MT1L1", "MRL", "MT1L0", "MRL", "MT1L1"]]
+    assert trim["switches"] == [["MW0L1", "MW0L0"], ["MW1L1", "MW1L0"]]
+    assert trim["drains"] == {"NL0", "NL1"} and trim["gate"] == "VGT"
+    assert "MB0L" not in taken and "MRL" in taken
+
+
+def test_replica_of_another_cell_is_left_alone():
+    assert draw_core.plan_trim([device("MRL", "16u", 2)]) == ([], set())
+
+
+@pytest.mark.parametrize("change", ["no replica", "odd replica", "other length", "orphan switch"])
+def test_trim_plan_refuses_broken_blocks(change):
+    devices = trim_range()
+    if change == "no replica":
+        devices = devices[:-1]
+    elif change == "odd replica":
+        devices = trim_range(replica=3)
+    elif change == "other length":
+        devices[0]["params"][1] = "l=100u"
+    else:
+        devices.append(dict(devices[1], name="MW7L0"))
+    with pytest.raises(draw_core.DrawError):
+        draw_core.plan_trim(devices)
+
+
+def test_tracks_are_shared_only_between_spans_apart():
+    spans = {"A": (0, 5000), "B": (5800, 9000), "C": (4000, 7000), "D": (5700, 6000)}
+    assert draw_core.pack_tracks(spans, 800) == {"A": 0, "C": 1, "D": 2, "B": 0}
+
+
+def test_track_packing_refuses_a_reversed_span():
+    with pytest.raises(draw_core.DrawError):
+        draw_core.pack_tracks({"A": (5000, 0)}, 800)

@@ -120,9 +120,9 @@ trim-logic-bench:
 # Each run starts from an empty folder, so no report can be left over from an
 # earlier run.
 FLOW_WORK    = $(LOGIC_BUILD)/flow
-FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/range_decoder/base
-FLOW_REPORTS = $(FLOW_WORK)/reports/ihp-sg13g2/range_decoder/base
-FLOW_LOGS    = $(FLOW_WORK)/logs/ihp-sg13g2/range_decoder/base
+FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/essmir_logic/base
+FLOW_REPORTS = $(FLOW_WORK)/reports/ihp-sg13g2/essmir_logic/base
+FLOW_LOGS    = $(FLOW_WORK)/logs/ihp-sg13g2/essmir_logic/base
 FLOW_LIB     = $(FLOW_HOME)/platforms/ihp-sg13g2/lib
 SLOW_LIB     = $(FLOW_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 FAST_LIB     = $(FLOW_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -136,7 +136,7 @@ flow-report:
 	  NUM_CORES=2 > $(FLOW_WORK)/flow.log 2>&1 || status=1; \
 	for corner in slow fast; do \
 	  if [ $$corner = slow ]; then lib=$(SLOW_LIB); else lib=$(FAST_LIB); fi; \
-	  LIBERTY=$$lib ODB=$(FLOW_RESULTS)/6_final.odb SDC=flow/range_decoder.sdc \
+	  LIBERTY=$$lib ODB=$(FLOW_RESULTS)/6_final.odb SDC=flow/essmir_logic.sdc \
 	  SPEF=$(FLOW_RESULTS)/6_final.spef \
 	  openroad -exit -no_init -threads 2 flow/corner_timing.tcl \
 	    > $(FLOW_WORK)/timing_$$corner.log 2>&1 || status=1; \

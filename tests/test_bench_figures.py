@@ -13,6 +13,7 @@ import bench_figures
 
 CASES = pathlib.Path(__file__).parent / "cases"
 PASSING = (CASES / "decoder_bench_rtl.log").read_text()
+TRIM    = (CASES / "trim_bench_rtl.log").read_text()
 
 
 def run(tmp_path, capsys, *texts):
@@ -45,6 +46,15 @@ def test_counts_add_over_logs(tmp_path, capsys):
 def test_parse_reads_every_count():
     counts = bench_figures.parse(PASSING)
     assert counts == {"checks": 32, "reset_checks": 16, "failures": 0, "unknown_outputs": 0}
+    counts = bench_figures.parse(TRIM)
+    assert counts == {"checks": 17496, "reset_checks": 9, "failures": 0, "unknown_outputs": 0}
+
+
+def test_trim_failures_add(tmp_path, capsys):
+    cells = TRIM.replace("failures = 0", "failures = 159")
+    status, lines = run(tmp_path, capsys, TRIM, cells)
+    assert status == 0
+    assert lines == ["failures = 159", "unknown_outputs = 0"]
 
 
 # ------------------------------------------------------------------------------
@@ -61,6 +71,7 @@ FAILING = ["failures = 999", "unknown_outputs = 999"]
     PASSING.replace("checks = 32", "checks = 0"),
     PASSING.replace("reset_checks = 16", "reset_checks = 0"),
     PASSING + "failures = 0\n",
+    TRIM.replace("trim_register_tb done", "trim_register_tb"),
 ])
 def test_garbled_log_fails(tmp_path, capsys, text):
     status, lines = run(tmp_path, capsys, PASSING, text)

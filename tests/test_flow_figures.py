@@ -18,6 +18,10 @@ FAST    = (CASES / "corner_timing_fast.log").read_text()
 METRICS = (CASES / "route_metrics.json").read_text()
 DRC     = (CASES / "route_drc.rpt").read_text()
 
+# Decoder and trim register, with register data and reset pins
+LOGIC_SLOW = (CASES / "corner_timing_logic_slow.log").read_text()
+LOGIC_FAST = (CASES / "corner_timing_logic_fast.log").read_text()
+
 
 def run(tmp_path, capsys, timing, metrics=METRICS, drc=""):
     arguments = []
@@ -56,6 +60,23 @@ def test_negative_slack_is_worst():
     assert flow_figures.worst_slacks({"slow": SLOW, "fast": early})["hold"] == -0.02
 
 
+# Setup is worst at the slow corner (EN_MID) and hold at the fast one, on the
+# data pin of a shift register stage
+def test_worst_over_register_pins(tmp_path, capsys):
+    status, lines = run(tmp_path, capsys, {"slow": LOGIC_SLOW, "fast": LOGIC_FAST})
+    assert status == 0
+    assert lines == ["setup_slack_ns = 5.1818", "hold_slack_ns = 0.1804", "route_violations = 0"]
+
+
+def test_register_pins_are_read():
+    stage = "trim.shift[35]$_DFFE_PN0N_/D"
+    late = LOGIC_FAST.replace(f"slack setup {stage} 9.8102", f"slack setup {stage} -0.0100")
+    assert flow_figures.worst_slacks({"slow": LOGIC_SLOW, "fast": late})["setup"] == -0.01
+    slacks = flow_figures.corner_slacks(LOGIC_SLOW)
+    assert slacks["hold"]["trim.codes[9]$_DLATCH_PN1_/RESET_B"] == 80.8393
+    assert len(slacks["setup"]) == len(slacks["hold"]) == 11
+
+
 def test_route_counts():
     assert flow_figures.route_violations(METRICS, "") == 0
     assert flow_figures.route_violations(METRICS, DRC) == 2
@@ -84,6 +105,18 @@ FAILED_TIMING = ["setup_slack_ns = -999.0000", "hold_slack_ns = -999.0000"]
 ])
 def test_garbled_timing_fails(tmp_path, capsys, text):
     status, lines = run(tmp_path, capsys, {"slow": text, "fast": FAST})
+    assert status == 1
+    assert lines == FAILED_TIMING + ["route_violations = 0"]
+
+
+@pytest.mark.parametrize("text", [
+    LOGIC_SLOW.replace("slack hold trim.sdo_stage$_DFF_NN1_/D 50.3679",
+                       "slack hold trim.sdo_stage$_DFF_NN1_/D unconstrained"),
+    LOGIC_SLOW.replace("slack setup trim.codes[9]$_DLATCH_PN1_/RESET_B 8.9357\n", ""),
+    LOGIC_SLOW.replace("trim.shift[39]", "trim.shift[38]"),
+])
+def test_garbled_register_timing_fails(tmp_path, capsys, text):
+    status, lines = run(tmp_path, capsys, {"slow": text, "fast": LOGIC_FAST})
     assert status == 1
     assert lines == FAILED_TIMING + ["route_violations = 0"]
 

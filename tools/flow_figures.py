@@ -4,8 +4,9 @@
 # ==============================================================================
 """Print the worst setup and hold slack over corners and the route violations.
 
-Each timing log holds lines "slack setup|hold PORT NS" written by
-flow/corner_timing.tcl for one corner. Route violations are the detailed
+Each timing log holds lines "slack setup|hold ENDPOINT NS" written by
+flow/corner_timing.tcl for one corner, an endpoint being an output port or a
+register's data or reset pin. Route violations are the detailed
 router's count (the larger of its metrics and its report) plus the nets that
 break the antenna rule. A figure that can't be read is printed as a failing
 value, and the script then exits 1.
@@ -35,28 +36,28 @@ class ReportError(Exception):
 
 
 def corner_slacks(text):
-    """Return {check: {port: slack_ns}} from one corner's timing log."""
+    """Return {check: {endpoint: slack_ns}} from one corner's timing log."""
     slacks = {"setup": {}, "hold": {}}
     for line in text.splitlines():
         match = SLACK.match(line.strip())
         if not match:
             continue
-        check, port, value = match.groups()
+        check, endpoint, value = match.groups()
         if value == "unconstrained":
-            raise ReportError(f"{check} at {port} is unconstrained")
+            raise ReportError(f"{check} at {endpoint} is unconstrained")
         try:
             slack = float(value)
         except ValueError as error:
-            raise ReportError(f"{check} slack at {port} reads {value}") from error
+            raise ReportError(f"{check} slack at {endpoint} reads {value}") from error
         if not math.isfinite(slack):
-            raise ReportError(f"{check} slack at {port} reads {value}")
-        if port in slacks[check]:
-            raise ReportError(f"{check} at {port} printed twice")
-        slacks[check][port] = slack
+            raise ReportError(f"{check} slack at {endpoint} reads {value}")
+        if endpoint in slacks[check]:
+            raise ReportError(f"{check} at {endpoint} printed twice")
+        slacks[check][endpoint] = slack
     if not slacks["setup"]:
         raise ReportError("no slack lines")
     if set(slacks["setup"]) != set(slacks["hold"]):
-        raise ReportError("setup and hold name different ports")
+        raise ReportError("setup and hold name different endpoints")
     return slacks
 
 
@@ -64,16 +65,16 @@ def worst_slacks(corners):
     """Return the worst setup and hold slack over {corner: log text}."""
     if not corners:
         raise ReportError("no corner given")
-    ports = None
+    endpoints = None
     worst = {"setup": math.inf, "hold": math.inf}
     for corner, text in corners.items():
         try:
             slacks = corner_slacks(text)
         except ReportError as error:
             raise ReportError(f"{corner}: {error}") from error
-        if ports is not None and set(slacks["setup"]) != ports:
-            raise ReportError(f"{corner} times other ports than the first corner")
-        ports = set(slacks["setup"])
+        if endpoints is not None and set(slacks["setup"]) != endpoints:
+            raise ReportError(f"{corner} times other endpoints than the first corner")
+        endpoints = set(slacks["setup"])
         for check in worst:
             worst[check] = min(worst[check], min(slacks[check].values()))
     return worst

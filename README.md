@@ -152,6 +152,13 @@ It also writes the supply current with the range pins at mid-rail into
 `doc/plots/usage_figures.txt`. Benches that feed no row are kept in
 `doc/plots/datasheet.toml`, outside `signoff run`.
 
+The serial trim register (`rtl/trim_register.sv`) is mapped to kit cells by
+`make netlists`, which writes `build/logic/trim_register.spice`. Its
+testbench runs on the RTL and on the kit-cell netlist with `make
+trim-logic-bench` (the bench `trim_logic` of the macro configuration), and
+`make flow-report` places and routes the register with the range decoder and
+times both at the slow and fast corners.
+
 The error model runs as the bench `model` of the macro configuration, for
 example `signoff sim signoff/essmir.toml model --corner ff_hot`. Each run
 folder keeps the model's parameters (`params.json`) and its curves
@@ -166,12 +173,12 @@ The table below lists where each part lives.
 |---|---|
 | `xschem/*.cir`, `xschem/*.sch` | leaf cells; each schematic is typed from its device list by `tools/type_schematic.py` |
 | `spice/` | hand-written levels above the leaves (`vtoi`, `essmir`) |
-| `rtl/` | range decoder (SystemVerilog), mapped to kit cells at build time |
-| `benches/` | ngspice benches, testbench and the figure script |
-| `flow/` | OpenROAD flow settings for the decoder |
+| `rtl/` | range decoder, serial trim register and the top that holds both for the flow (SystemVerilog), mapped to kit cells at build time |
+| `benches/` | ngspice benches, the decoder and trim register testbenches, and the figure script |
+| `flow/` | OpenROAD flow settings, constraints and corner timing script for the decoder and trim register |
 | `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows and MIM capacitors), and the one that plots them |
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
-| `tools/` | schematic typing, decoder netlist, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
+| `tools/` | schematic typing, decoder and trim register netlists, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
 | `model/` | EKV error model, its characterisation and its command bench |
 | `doc/` | datasheet, architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |

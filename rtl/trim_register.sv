@@ -40,7 +40,7 @@ module trim_register (
   // The latches are open while CSB is high and the shift register holds, so
   // the switches take a new frame when CSB rises and the shift register holds
   // the live codes when CSB falls. SCK must not rise near either edge of CSB,
-  // which the SDC states as half a period of SCK on each side.
+  // and the SDC times both edges 10 ns away from a rising edge of SCK.
   always_latch
     if (!RSTN)
       codes <= MID_FRAME;

@@ -23,8 +23,16 @@ import figures  # noqa: E402
 
 RANGES = ("lo", "mid", "hi")
 CODES = 32
+BITS = 5
 OUTPUTS = figures.OUTPUTS
 COLUMNS = OUTPUTS + [f"full_{name}" for name in OUTPUTS] + [f"fixed_{name}" for name in OUTPUTS]
+
+# codes that the trim bench holds in turn, each for the range's dwell, read
+# just before the next; code 16 is read the second time
+SEQUENCE = (16, 0, 1, 2, 4, 8, 16, 31)
+HELD = (16, 0, 1, 2, 4, 8, 31)
+DWELL = {"lo": 150e-6, "mid": 30e-6, "hi": 15e-6}
+READ_EARLY = 0.5e-6
 
 
 class TrimError(Exception):
@@ -34,43 +42,61 @@ class TrimError(Exception):
 # ------------------------------------------------------------------------------
 # Transfer of one output
 # ------------------------------------------------------------------------------
-def transfer(codes, current, full, fixed):
+def transfer(levels, full, fixed):
     """Step, mid-scale error, DNL, INL and off-cell leakage of one output.
 
-    current is the output at each code, full the untrimmed bottom and fixed
-    the bottom without trim cells, each at the same gate line and middle
-    node. Step and errors are in % of the untrimmed output, DNL and INL in
-    steps of the mean step.
+    levels maps each held code to the output there; the other codes are the
+    sum of the bit weights, I(c) = I(0) + sum of (I(2^b) - I(0)) over the bits
+    of c. full is the untrimmed bottom at code 16 and fixed the bottom
+    without trim cells at code 0, each at the same gate line and middle node.
+    Step and errors are in % of the untrimmed output, DNL and INL in steps
+    of the mean step from code 0 to code 31.
     """
-    codes = np.asarray(codes)
-    current, full, fixed = (np.abs(np.asarray(x, dtype=float)) for x in (current, full, fixed))
-    if len(codes) != CODES or not np.array_equal(np.round(codes), np.arange(CODES)):
-        raise TrimError(f"expected codes 0 to {CODES - 1}")
-    reference = full[16]
+    missing = [code for code in (0, 16, 31) + tuple(2 ** b for b in range(BITS)) if code not in levels]
+    if missing:
+        raise TrimError(f"no reading at codes {missing}")
+    level = {code: abs(float(value)) for code, value in levels.items()}
+    reference, fixed = abs(float(full)), abs(float(fixed))
     if reference <= 0:
-        raise TrimError("no untrimmed output at code 16")
-    step = (current[-1] - current[0]) / (CODES - 1)
+        raise TrimError("no untrimmed output")
+    weights = [level[2 ** b] - level[0] for b in range(BITS)]
+    curve = np.array([level[0] + sum(w for b, w in enumerate(weights) if code >> b & 1) for code in range(CODES)])
+    curve[-1] = level[31]
+    step = (level[31] - level[0]) / (CODES - 1)
     if step <= 0:
         raise TrimError("the output does not rise with the code")
-    line = current[0] + step * np.arange(CODES)
+    line = level[0] + step * np.arange(CODES)
     return dict(
         lsb_pct=100 * step / reference,
-        mid_pct=100 * abs(current[16] - reference) / reference,
-        dnl_lsb=float(np.max(np.abs(np.diff(current) / step - 1))),
-        inl_lsb=float(np.max(np.abs(current - line) / step)),
-        leak_pct=100 * abs(current[0] - fixed[0]) / reference,
+        mid_pct=100 * abs(level[16] - reference) / reference,
+        dnl_lsb=float(np.max(np.abs(np.diff(curve) / step - 1))),
+        inl_lsb=float(np.max(np.abs(curve - line) / step)),
+        leak_pct=100 * abs(level[0] - fixed) / reference,
     )
 
 
-def dac_figures(sweeps):
-    """Worst figures over the outputs of every range; sweeps maps range to (codes, waves)."""
+def held_levels(time, wave, dwell):
+    """The output at the end of each held code."""
+    levels = {}
+    for k, code in enumerate(SEQUENCE):
+        levels[code] = figures.sample(time, wave, (k + 1) * dwell - READ_EARLY)
+    return levels
+
+
+def dac_figures(runs):
+    """Worst figures over the outputs of every range; runs maps range to (time, waves)."""
     results = []
     for name in RANGES:
-        if name not in sweeps:
-            raise TrimError(f"no sweep of the {name} range")
-        codes, waves = sweeps[name]
+        if name not in runs:
+            raise TrimError(f"no run of the {name} range")
+        time, waves = runs[name]
+        dwell = DWELL[name]
+        at16 = (len(SEQUENCE) - 1) * dwell - READ_EARLY
+        at0 = (SEQUENCE.index(0) + 1) * dwell - READ_EARLY
         for output in OUTPUTS:
-            results.append(transfer(codes, waves[output], waves[f"full_{output}"], waves[f"fixed_{output}"]))
+            full = figures.sample(time, waves[f"full_{output}"], at16)
+            fixed = figures.sample(time, waves[f"fixed_{output}"], at0)
+            results.append(transfer(held_levels(time, waves[output], dwell), full, fixed))
     steps = [r["lsb_pct"] for r in results]
     return {
         "lsb_min_pct": min(steps),
@@ -82,14 +108,11 @@ def dac_figures(sweeps):
     }
 
 
-def read_sweep(path):
+def read_run(path):
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise TrimError(f"cannot read {path}: {error}") from None
-    if table.shape != (CODES, 2 * len(COLUMNS)) or not np.all(np.isfinite(table)):
-        raise TrimError(f"{path}: expected {CODES} rows of {2 * len(COLUMNS)} numbers")
-    return table[:, 0], {name: table[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+        return figures.read_wrdata(path, COLUMNS)
+    except figures.FigureError as error:
+        raise TrimError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -127,7 +150,7 @@ def main(argv=None):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[0] == "dac":
-            results = dac_figures({name: read_sweep(folder / f"trim_{name}.txt") for name in RANGES})
+            results = dac_figures({name: read_run(folder / f"trim_{name}.txt") for name in RANGES})
         else:
             results = compliance_figures(folder)
     except (TrimError, figures.FigureError) as error:

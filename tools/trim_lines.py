@@ -12,6 +12,7 @@ and the fixed bottom of every segment at its own gate line and middle node.
 """
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -50,14 +51,21 @@ def text():
     return "\n".join(lines) + "\n"
 
 
+def smooth_bit(b):
+    """Bit b of the code on node code, each step of 1 V eased over about a
+    third of a step, so a transient that ramps the code sees no jump."""
+    gain = 0.6 / math.sin(math.pi / 2 ** (b + 1))
+    return f"min(max(0.5 - {gain:.4g}*sin({math.pi / 2 ** b:.6g}*(v(code) + 0.5)), 0), 1)"
+
+
 def swept():
     lines = [
         "* ==============================================================================",
         "* trim_swept.inc                Every trim code set by the voltage of node code",
         "* ==============================================================================",
         "* Written by tools/trim_lines.py; do not edit.",
-        "* One volt is one code step; half a step is added so that floor() never",
-        "* sees a value just under an integer.",
+        "* One volt is one code step. Each bit is exact at whole codes and changes",
+        "* smoothly in between, so a ramped code needs no step in the solution.",
     ]
     for k in range(OUTPUTS):
         sink = k < 4
@@ -65,9 +73,7 @@ def swept():
         lines.append(f"* output {k}")
         for b in range(BITS):
             index = 5 * (k % 4) + b
-            level = bit("(v(code) + 0.5)", b)
-            if not sink:
-                level = f"(1 - {level})"
+            level = smooth_bit(b) if sink else f"(1 - {smooth_bit(b)})"
             lines.append(f"btr{k}_{b} tdrv{k}_{b} 0 v = v(vdd)*{level}")
             lines.append(f"rtr{k}_{b} tdrv{k}_{b} {pin}{index} 1k")
     return "\n".join(lines) + "\n"

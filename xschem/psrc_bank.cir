@@ -64,7 +64,7 @@
 
 * source 0
 MB0H  PH0 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF0H  PH0 VGP_HI VDD VDD pmos w=13.71u l=1u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF0H  PH0 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
 MC0H  ISRC0 VCH0 PH0 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS0H  PH0 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT0H4 PH0 VGTP_HI TPH0_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -119,7 +119,7 @@ XW0   ISRC0 VSS cpara c=30f ; estimated wire load to the pin
 
 * source 1
 MB1H  PH1 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF1H  PH1 VGP_HI VDD VDD pmos w=13.71u l=1u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF1H  PH1 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
 MC1H  ISRC1 VCH1 PH1 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS1H  PH1 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT1H4 PH1 VGTP_HI TPH1_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -174,7 +174,7 @@ XW1   ISRC1 VSS cpara c=30f ; estimated wire load to the pin
 
 * source 2
 MB2H  PH2 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF2H  PH2 VGP_HI VDD VDD pmos w=13.71u l=1u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF2H  PH2 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
 MC2H  ISRC2 VCH2 PH2 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS2H  PH2 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT2H4 PH2 VGTP_HI TPH2_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -229,7 +229,7 @@ XW2   ISRC2 VSS cpara c=30f ; estimated wire load to the pin
 
 * source 3
 MB3H  PH3 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF3H  PH3 VGP_HI VDD VDD pmos w=13.71u l=1u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF3H  PH3 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
 MC3H  ISRC3 VCH3 PH3 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS3H  PH3 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT3H4 PH3 VGTP_HI TPH3_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells

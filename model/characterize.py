@@ -117,10 +117,20 @@ FEEDS = [  # (bank, range, leg)
     (bank, range_name, leg)
     for bank in model.BANKS for range_name in model.RANGES for leg in ("m1", "cascode")
 ]
+TRIM_FEEDS = [(bank, range_name) for bank in model.BANKS for range_name in model.RANGES]
 SETTLED = 60e-6
+
+
 def feed_nodes(bank, range_name, leg):
     prefix = {"sink": {"m1": "gn", "cascode": "cn"}, "source": {"m1": "gp", "cascode": "cp"}}[bank][leg]
     return f"s{prefix}_{range_name}", f"v{prefix}_{range_name}"
+
+
+def trim_feed_nodes(bank, range_name):
+    """Scaler node, held node and the generator gate that holds it, for one trim feed."""
+    tag = "gt" if bank == "sink" else "gtp"
+    gate = "vgn" if bank == "sink" else "vgp"
+    return f"s{tag}_{range_name}", f"h{tag}_{range_name}", f"{gate}_{range_name}"
 
 
 def enables(range_name):
@@ -146,7 +156,8 @@ def bias_deck(corner, range_name):
         lines.append(f"v{node} {node} 0 pwl(0 0 10u {{{level}*vdd}})")
     lines.append("xscaler vdd 0 imst en_lo en_mid en_hi enb_lo enb_mid enb_hi off offb"
                  " sgn_lo scn_lo sgn_mid scn_mid sgn_hi scn_hi"
-                 " sgp_lo scp_lo sgp_mid scp_mid sgp_hi scp_hi vbb range_scaler")
+                 " sgp_lo scp_lo sgp_mid scp_mid sgp_hi scp_hi vbb"
+                 " sgt_lo sgt_mid sgt_hi sgtp_lo sgtp_mid sgtp_hi range_scaler")
 
     # ammeters carry the feed current in its own direction
     for bank, name, leg in FEEDS:
@@ -155,6 +166,16 @@ def bias_deck(corner, range_name):
             lines.append(f"va_{bank}_{name}_{leg} {scaler} {generator} 0")
         else:
             lines.append(f"va_{bank}_{name}_{leg} {generator} {scaler} 0")
+
+    # trim feeds held at the generator gate of their range, where the replicas sit
+    for bank, name in TRIM_FEEDS:
+        scaler, held, gate = trim_feed_nodes(bank, name)
+        if bank == "sink":
+            lines.append(f"va_{bank}_{name}_trim {scaler} {held} 0")
+        else:
+            lines.append(f"va_{bank}_{name}_trim {held} {scaler} 0")
+        lines.append(f"et_{bank}_{name} {held} 0 {gate} 0 1")
+
     lines.append("xnbias 0 enb_lo enb_mid enb_hi vgn_lo vcn_lo vgn_mid vcn_mid vgn_hi vcn_hi"
                  " vx_lo vx_mid vx_hi nbias_gen")
     lines.append("xpbias vdd 0 en_lo en_mid en_hi vgp_lo vcp_lo vgp_mid vcp_mid vgp_hi vcp_hi"
@@ -162,6 +183,8 @@ def bias_deck(corner, range_name):
 
     reads = {f"feed_{bank}_{leg}": f"i(va_{bank}_{name}_{leg})"
              for bank, name, leg in FEEDS if name == range_name}
+    reads.update({f"feed_{bank}_trim": f"i(va_{bank}_{name}_trim)"
+                  for bank, name in TRIM_FEEDS if name == range_name})
     reads["sink_reference"] = f"v(vx_{range_name})"
     reads["bias_line"] = "v(vbb)"
     reads["source_reference"] = f"v(vxp_{range_name})"
@@ -271,6 +294,11 @@ def read_booster(folder, bank, range_name, vdd):
 # ------------------------------------------------------------------------------
 # Idle segments
 # ------------------------------------------------------------------------------
+def trim_code_levels(code, on, off, outputs=4, bits=5):
+    """Trim input nodes of a bank, every output at one code, bit 0 first."""
+    return [on if (code >> bit) & 1 else off for _ in range(outputs) for bit in range(bits)]
+
+
 def idle_deck(corner):
     """Both banks with every segment idle, as the off code leaves them, and the
     pins swept from their rails. On a range this counts that range's own
@@ -287,10 +315,13 @@ def idle_deck(corner):
     # idle cascode gates at the pin's own rail, middle nodes left to the lifts
     sink_middles = " ".join(f"n{name}{index}" for name in "lmh" for index in range(4))
     source_middles = " ".join(f"p{name}{index}" for name in "lmh" for index in range(4))
+    # trim lines at the rail, as the off scaler leaves them, and every code at 16
+    sink_codes = " ".join(trim_code_levels(16, "vdd", "0"))
+    source_codes = " ".join(trim_code_levels(16, "0", "vdd"))
     lines.append("xsinks vdd 0 0 0 0 0 0 0 " + " ".join(["0"] * 12) + f" {sink_middles}"
-                 " snk0 snk1 snk2 snk3 nsink_bank")
+                 f" snk0 snk1 snk2 snk3 0 0 0 {sink_codes} nsink_bank")
     lines.append("xsources vdd 0 0 0 0 vdd vdd vdd " + " ".join(["vdd"] * 12) + f" {source_middles}"
-                 " src0 src1 src2 src3 psrc_bank")
+                 f" src0 src1 src2 src3 vdd vdd vdd {source_codes} psrc_bank")
     lines += [".control",
               f"dc vpin 0 {corner['vdd'] - 0.02:.4g} {SWEEP_STEP}",
               "let sink = (i(vsnk0) + i(vsnk1) + i(vsnk2) + i(vsnk3))/4",
@@ -438,6 +469,45 @@ def mismatch_coefficients():
     return values
 
 
+BANK_CELLS = {"sink": "nsink_bank", "source": "psrc_bank"}
+RANGE_LETTERS = {"hi": "H", "mid": "M", "lo": "L"}
+SIZE = re.compile(r"\bw=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)")
+
+
+def trim_cells(text, where="bank"):
+    """Trim cell (W, L in m) and replica count of each range, from output 0
+    of a bank's device list. Every bit must be 2^b cells of the same size."""
+    sizes = {}
+    for line in text.splitlines():
+        words = line.split()
+        match = SIZE.search(line)
+        if words and match and re.fullmatch(r"MT0[HML][0-4]|MR[HML]", words[0]):
+            sizes[words[0]] = (float(match.group(1)) * 1e-6, float(match.group(2)) * 1e-6, int(match.group(3)))
+    found = {}
+    for range_name, letter in RANGE_LETTERS.items():
+        try:
+            width, length, count = sizes[f"MT0{letter}0"]
+            bits = [sizes[f"MT0{letter}{bit}"] for bit in range(model.BITS)]
+            replica = sizes[f"MR{letter}"]
+        except KeyError as error:
+            raise SimulationError(f"{where}: no trim device {error}") from None
+        for bit, (bit_width, bit_length, bit_count) in enumerate(bits):
+            if bit_count != 2 ** bit or abs(bit_width - 2 ** bit * width) > 1e-3 * bit_width or bit_length != length:
+                raise SimulationError(f"{where}: bit {bit} of the {range_name} range is not {2 ** bit} cells")
+        if count != 1 or abs(replica[0] - replica[2] * width) > 1e-3 * replica[0] or replica[1] != length:
+            raise SimulationError(f"{where}: the {range_name} replica is not made of trim cells")
+        found[range_name] = {"cell": [width, length], "replica": replica[2]}
+    return found
+
+
+def read_trim_cells(bank):
+    path = ROOT / "xschem" / f"{BANK_CELLS[bank]}.cir"
+    try:
+        return trim_cells(path.read_text(), path.name)
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+
+
 def stage(folder, name, text, outputs, simulate):
     """Run a deck, or with simulate False take the log and outputs that an
     earlier run left in folder."""
@@ -466,13 +536,15 @@ def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
               "devices": {bank: {name: {} for name in model.RANGES} for bank in model.BANKS},
               "mismatch": mismatch_coefficients()}
 
-    # generator feeds and booster levels
+    # generator and trim feeds and booster levels
     levels = {}
+    params["trim"] = {bank: read_trim_cells(bank) for bank in model.BANKS}
     for range_name in model.RANGES:
         text, names, outputs = bias_deck(corner, range_name)
         figures = read_figures(stage(folder, f"bias_{range_name}", text, outputs, simulate), names)
         for bank in model.BANKS:
             params["feeds"][bank][range_name] = {leg: figures[f"feed_{bank}_{leg}"] for leg in ("m1", "cascode")}
+            params["trim"][bank][range_name]["feed"] = figures[f"feed_{bank}_trim"]
         levels[range_name] = figures
 
     # booster transfer on each range that is asked for
@@ -522,6 +594,18 @@ def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
     text, tags, outputs = device_deck(corner, cascodes, "cascodes")
     stage(folder, "cascodes", text, outputs, simulate)
     fit_devices(folder, "cascodes", params, cascodes, tags, "cascode", ut)
+
+    # trim cells at their replica's current
+    cells = {}
+    for bank in model.BANKS:
+        kind = model.DESIGN[bank]["kind"]
+        for range_name in model.RANGES:
+            trim = params["trim"][bank][range_name]
+            width, length = trim["cell"]
+            cells[f"{bank}_{range_name}_t"] = (kind, width, length, trim["feed"] / trim["replica"], 0.0)
+    text, tags, outputs = device_deck(corner, cells, "trims")
+    stage(folder, "trims", text, outputs, simulate)
+    fit_devices(folder, "trims", params, cells, tags, "trim", ut)
 
     # booster fits need the cascode that each booster drives
     params["boosters"] = {bank: {} for bank in model.BANKS}

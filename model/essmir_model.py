@@ -28,22 +28,30 @@ class ModelError(Exception):
 # ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
-# Unit devices (W, L in m) and unit counts as drawn. A sink or source is k
-# bottom units under c cascode units; the generator has one bottom unit (M2),
-# m units of M1 and three cascode units (M3). A boosted segment's cascode gate
-# is driven by the pin's booster, so its cascode need not match M3.
+# Unit devices (W, L in m) and unit counts as drawn. A sink or source carries
+# k units of current: f fixed bottom units, a partial unit and, at mid-scale,
+# sixteen trim cells, which together make up the last unit. The generator has
+# one bottom unit (M2), m units of M1 and three cascode units (M3). A boosted
+# segment's cascode gate is driven by the pin's booster, so its cascode need
+# not match M3.
 DESIGN = {
     "sink": {
         "kind": "nmos",
-        "hi":  dict(bottom=(6e-6, 1e-6),    cascode=(10e-6, 5e-6),     m=6, k=4, c=2,  boosted=True),
-        "mid": dict(bottom=(6.4e-6, 10e-6), cascode=(5e-6, 5e-6),      m=8, k=4, c=1,  boosted=True),
-        "lo":  dict(bottom=(0.6e-6, 10e-6), cascode=(2.5e-6, 5e-6),    m=8, k=4, c=1,  boosted=True),
+        "hi":  dict(bottom=(6e-6, 1e-6),    partial=(5.14e-6, 1e-6),    cascode=(10e-6, 5e-6),
+                    m=6, k=4, f=3, c=2, boosted=True),
+        "mid": dict(bottom=(6.4e-6, 10e-6), partial=(5.49e-6, 10e-6),   cascode=(5e-6, 5e-6),
+                    m=8, k=4, f=3, c=1, boosted=True),
+        "lo":  dict(bottom=(0.6e-6, 10e-6), partial=(0.6e-6, 11.67e-6), cascode=(2.5e-6, 5e-6),
+                    m=8, k=4, f=3, c=1, boosted=True),
     },
     "source": {
         "kind": "pmos",
-        "hi":  dict(bottom=(16e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6), m=6, k=4, c=4,  boosted=True),
-        "mid": dict(bottom=(7e-6, 4.4e-6),  cascode=(1.5e-6, 0.5e-6),  m=6, k=4, c=2,  boosted=True),
-        "lo":  dict(bottom=(2e-6, 5e-6),    cascode=(1e-6, 0.5e-6),    m=6, k=4, c=1,  boosted=True),
+        "hi":  dict(bottom=(16e-6, 1e-6),   partial=(13.71e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6),
+                    m=6, k=4, f=3, c=4, boosted=True),
+        "mid": dict(bottom=(7e-6, 4.4e-6),  partial=(6e-6, 4.4e-6),     cascode=(1.5e-6, 0.5e-6),
+                    m=6, k=4, f=3, c=2, boosted=True),
+        "lo":  dict(bottom=(2e-6, 5e-6),    partial=(2e-6, 5.83e-6),    cascode=(1e-6, 0.5e-6),
+                    m=6, k=4, f=3, c=1, boosted=True),
     },
 }
 GENERATOR_CASCODE_UNITS = 3
@@ -192,13 +200,14 @@ def segment_booster(params, bank, range_name):
 # ------------------------------------------------------------------------------
 # Output stack
 # ------------------------------------------------------------------------------
-def stack_current(pin, bottom, cascode, gate, cascode_pinch_off, ut, booster=None, reference=None):
+def stack_current(pin, bottom, cascode, gate, cascode_pinch_off, ut, booster=None, reference=None, trim=None):
     """Output current of a bottom device under a cascode, pin at 'pin' from the rail.
 
     The middle node is found where both devices carry the same current. With a
     booster the cascode gate follows the middle node through the booster's
     transfer at this pin, which holds its offset, gain, ceiling and the load
-    of the cascode's own gate current.
+    of the cascode's own gate current. trim is the (device, pinch-off) of the
+    trim cells that are switched on beside the bottom device.
     """
     if booster is not None:
         transfer = booster_transfer(booster, pin)
@@ -210,13 +219,19 @@ def stack_current(pin, bottom, cascode, gate, cascode_pinch_off, ut, booster=Non
             pinch = pinch_off_voltage(cascode, booster_output(middle, reference, booster, transfer))
         return drain_current(cascode, pinch, middle, pin, ut)
 
+    def bottom_current(middle):
+        current = drain_current(bottom, gate, 0.0, middle, ut)
+        if trim is not None:
+            current = current + drain_current(trim[0], trim[1], 0.0, middle, ut)
+        return current
+
     def balance(middle):
-        return drain_current(bottom, gate, 0.0, middle, ut) - cascode_current(middle)
+        return bottom_current(middle) - cascode_current(middle)
 
     if pin <= 0:
         return 0.0
     middle = brentq(balance, 0.0, pin, xtol=1e-9)
-    return float(drain_current(bottom, gate, 0.0, middle, ut))
+    return float(bottom_current(middle))
 
 
 def output_curve(params, bank, range_name, distances):
@@ -227,15 +242,16 @@ def output_curve(params, bank, range_name, distances):
     feeds = params["feeds"][bank][range_name]
 
     unit = devices["bottom"]
-    bottom = units(unit, design["k"])
+    bottom = units(unit, fixed_units(bank, range_name))
     cascode_unit = devices["cascode"]
     cascode = units(cascode_unit, design["c"])
+    cells = (units(devices["trim"], MID_SCALE), trim_line(params, bank, range_name))
 
     bias = generator_bias(unit, cascode_unit, design["m"], feeds["m1"], feeds["cascode"], ut)
     booster = segment_booster(params, bank, range_name)
     stack = np.array([
         stack_current(pin, bottom, cascode, bias["gate"], bias["cascode_gate"], ut,
-                      booster=booster, reference=bias["middle"])
+                      booster=booster, reference=bias["middle"], trim=cells)
         for pin in distances
     ])
     return stack + idle_leakage(params, bank, distances), bias
@@ -276,22 +292,177 @@ def current_mismatch_sigma(device, pinch_off, area, coefficients, ut):
 
 
 def output_pair_sigma(params, bank, range_name):
-    """Sigma of (I_a - I_b)/I_mean for two outputs, from their bottom devices."""
+    """Sigma of (I_a - I_b)/I_mean for two outputs at mid-scale, from their bottom devices."""
+    return math.sqrt(2) * output_sigma(params, bank, range_name)
+
+
+def output_sigma(params, bank, range_name, code=16):
+    """Relative current sigma of one output at a code, from its fixed units,
+    its partial unit and the trim cells switched on. Each part is weighted by
+    its share of the output current."""
     ut = thermal_voltage(params["temp"])
     design = DESIGN[bank][range_name]
     devices = params["devices"][bank][range_name]
     feeds = params["feeds"][bank][range_name]
+    coefficients = params["mismatch"][DESIGN[bank]["kind"]]
     bias = generator_bias(devices["bottom"], devices["cascode"], design["m"], feeds["m1"], feeds["cascode"], ut)
+    step = trim_step(params, bank, range_name)
+
     width, length = design["bottom"]
-    area = design["k"] * width * length
-    single = current_mismatch_sigma(devices["bottom"], bias["gate"], area,
-                                    params["mismatch"][DESIGN[bank]["kind"]], ut)
-    return math.sqrt(2) * single
+    partial_width, partial_length = design["partial"]
+    unit_sigma = current_mismatch_sigma(devices["bottom"], bias["gate"], width * length, coefficients, ut)
+    partial_sigma = current_mismatch_sigma(devices["bottom"], bias["gate"], partial_width * partial_length,
+                                           coefficients, ut)
+    parts = [(design["f"] * step["unit"], unit_sigma / math.sqrt(design["f"])),
+             (partial_ratio(bank, range_name) * step["unit"], partial_sigma)]
+    cells = sum(code_bits(code))
+    if cells:
+        parts.append((cells * step["cell"], trim_cell_sigma(params, bank, range_name) / math.sqrt(cells)))
+    total = sum(current for current, _ in parts)
+    return math.sqrt(sum((current / total * sigma) ** 2 for current, sigma in parts))
 
 
 def output_noise_density(unit_density, k):
     """Output current noise PSD of k bottom units and the generator unit mirrored by k."""
     return (k + k * k) * unit_density
+
+
+# ------------------------------------------------------------------------------
+# Fine trim
+# ------------------------------------------------------------------------------
+# Each output's code T switches 2^b trim cells in for every bit b that is set.
+# The cells' gates sit on a trim line that a replica of 'replica' cells sets
+# from one scaler feed, so one cell carries about feed/replica at its own VDS.
+BITS = 5
+CODES = 2 ** BITS
+MID_SCALE = 16
+
+
+def code_bits(code):
+    """Cells switched on by each bit of a code, bit 0 first."""
+    if not isinstance(code, (int, np.integer)) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise ModelError(f"trim code {code!r} is not 0 to {CODES - 1}")
+    return [2 ** bit if (code >> bit) & 1 else 0 for bit in range(BITS)]
+
+
+def code_currents(fixed, cell, errors=None):
+    """Output current at every code, from the fixed part, one cell's current and
+    each bit's relative error."""
+    errors = np.zeros(BITS) if errors is None else np.asarray(errors, dtype=float)
+    if errors.shape != (BITS,) or not np.all(np.isfinite(errors)):
+        raise ModelError(f"bit errors must be {BITS} numbers")
+    if not (math.isfinite(fixed) and math.isfinite(cell)) or fixed <= 0 or cell <= 0:
+        raise ModelError("fixed and cell currents must be positive")
+    weights = cell * 2.0 ** np.arange(BITS) * (1 + errors)
+    bits = (np.arange(CODES)[:, None] >> np.arange(BITS)) & 1
+    return fixed + bits @ weights
+
+
+def fixed_units(bank, range_name):
+    """Fixed bottom units of a segment, the partial unit counted by its W/L."""
+    return DESIGN[bank][range_name]["f"] + partial_ratio(bank, range_name)
+
+
+def partial_ratio(bank, range_name):
+    design = DESIGN[bank][range_name]
+    width, length = design["bottom"]
+    partial_width, partial_length = design["partial"]
+    return (partial_width / partial_length) / (width / length)
+
+
+def trim_line(params, bank, range_name):
+    """Pinch-off voltage of the trim line: the replica, diode connected, takes the trim feed."""
+    ut = thermal_voltage(params["temp"])
+    trim = params["trim"][bank][range_name]
+    replica = units(params["devices"][bank][range_name]["trim"], trim["replica"])
+
+    def residual(pinch):
+        gate = replica["threshold"] + pinch / replica["kappa"]
+        return drain_current(replica, pinch, 0.0, gate, ut) - trim["feed"]
+
+    start = pinch_off_for_forward_current(replica, trim["feed"], 0.0, ut)
+    try:
+        return float(brentq(residual, start - 0.3, start + 0.3, xtol=1e-9))
+    except ValueError:
+        raise ModelError(f"no trim line found for the {bank} {range_name} replica") from None
+
+
+def trim_step(params, bank, range_name):
+    """Currents of one unit and one cell, both at the segment's middle node,
+    the output at mid-scale, and the step in parts of it."""
+    ut = thermal_voltage(params["temp"])
+    design = DESIGN[bank][range_name]
+    devices = params["devices"][bank][range_name]
+    feeds = params["feeds"][bank][range_name]
+    bias = generator_bias(devices["bottom"], devices["cascode"], design["m"], feeds["m1"], feeds["cascode"], ut)
+    middle = bias["middle"]
+    unit = float(drain_current(devices["bottom"], bias["gate"], 0.0, middle, ut))
+    cell = float(drain_current(devices["trim"], trim_line(params, bank, range_name), 0.0, middle, ut))
+    fixed = fixed_units(bank, range_name) * unit
+    levels = code_currents(fixed, cell)
+    return {"unit": unit, "cell": cell, "fixed": fixed, "levels": levels,
+            "lsb": cell / levels[MID_SCALE]}
+
+
+def trim_cell_sigma(params, bank, range_name):
+    """Relative current sigma of one trim cell."""
+    ut = thermal_voltage(params["temp"])
+    width, length = params["trim"][bank][range_name]["cell"]
+    return current_mismatch_sigma(params["devices"][bank][range_name]["trim"], trim_line(params, bank, range_name),
+                                  width * length, params["mismatch"][DESIGN[bank]["kind"]], ut)
+
+
+def step_sigma(cell_sigma, output_sigma, replica):
+    """Relative sigma of one output's mean step (I(31) - I(0))/(31 I(16)) over
+    samples: the 31 cells, the bank's replica and the output's own spread."""
+    full = CODES - 1
+    return math.sqrt(cell_sigma ** 2 * (1 / replica + 1 / full) + output_sigma ** 2)
+
+
+def midscale_dnl_sigma(cell_sigma):
+    """Sigma in steps of the DNL from code 15 to 16, where 16 cells replace 15."""
+    return cell_sigma * math.sqrt(CODES - 1)
+
+
+def trimmed_spread(lsb, cell_sigma, fixed_sigma, replica, outputs=4, draws=4000, seed=1):
+    """Seeded Monte Carlo of a bank trimmed to its own mean at mid-scale.
+
+    Each output's fixed part and every bit have their own draw, the replica one
+    draw for the bank. Each output takes the code nearest the bank mean.
+    Returns the sigma of (I_0 - I_last)/mean in parts of Iu and the share of
+    outputs whose best code is at an end of the span and still more than half
+    a step from the mean."""
+    for value in (lsb, cell_sigma, fixed_sigma):
+        if not math.isfinite(value) or value < 0:
+            raise ModelError("trim spread needs finite, non-negative sigmas and step")
+    if lsb <= 0 or outputs < 2 or draws < 100:
+        raise ModelError("trim spread needs a step, two outputs and a hundred draws")
+    generator = np.random.default_rng(seed)
+    bits = (np.arange(CODES)[:, None] >> np.arange(BITS)) & 1
+    cells = 2.0 ** np.arange(BITS)
+
+    fixed = (1 - MID_SCALE * lsb) * (1 + fixed_sigma * generator.standard_normal((draws, outputs, 1)))
+    errors = cell_sigma / np.sqrt(cells) * generator.standard_normal((draws, outputs, BITS))
+    gain = 1 + cell_sigma / math.sqrt(replica) * generator.standard_normal((draws, 1, 1))
+    levels = fixed + lsb * gain * np.einsum("cb,dob->doc", bits, cells * (1 + errors))
+
+    target = levels[:, :, MID_SCALE].mean(axis=1, keepdims=True)
+    best = np.argmin(np.abs(levels - target[:, :, None]), axis=2)
+    trimmed = np.take_along_axis(levels, best[:, :, None], axis=2)[:, :, 0]
+    pair = (trimmed[:, 0] - trimmed[:, -1]) / trimmed.mean(axis=1)
+    outside = (np.isin(best, (0, CODES - 1))) & (np.abs(trimmed - target) > lsb / 2)
+    return {"pair_sigma": float(np.std(pair)), "out_of_span": float(outside.mean())}
+
+
+def out_of_span_share(lsb, output_sigma, outputs=4):
+    """Share of outputs left outside the span, from the Gaussian tails of an
+    output about its bank mean, for the seeded draws that see none."""
+    spread = output_sigma * math.sqrt(1 - 1 / outputs)
+    if spread <= 0 or lsb <= 0:
+        raise ModelError("out-of-span share needs a spread and a step")
+    low = (MID_SCALE + 0.5) * lsb / spread
+    high = (CODES - 1 - MID_SCALE + 0.5) * lsb / spread
+    return 0.5 * (math.erfc(low / math.sqrt(2)) + math.erfc(high / math.sqrt(2)))
 
 
 # ------------------------------------------------------------------------------
@@ -330,6 +501,17 @@ def check_booster(booster, where):
             _number(value, f"{where} gate")
 
 
+def check_trim(trim, where):
+    size = [_number(value, f"{where} cell") for value in trim["cell"]]
+    if len(size) != 2 or min(size) <= 0:
+        raise ModelError(f"{where} cell size is not a width and a length")
+    replica = trim["replica"]
+    if not isinstance(replica, int) or isinstance(replica, bool) or replica < 1:
+        raise ModelError(f"{where} replica is not a count of cells")
+    if _number(trim["feed"], f"{where} feed") <= 0:
+        raise ModelError(f"{where} feed must be positive")
+
+
 def check_params(params):
     """Fail on a parameter set that is missing a value or holds one that is not a number."""
     try:
@@ -337,7 +519,7 @@ def check_params(params):
         _number(params["vdd"], "vdd")
         for bank in BANKS:
             for range_name in RANGES:
-                for role in ("bottom", "cascode"):
+                for role in ("bottom", "cascode", "trim"):
                     device = params["devices"][bank][range_name][role]
                     for key in DEVICE_KEYS:
                         value = _number(device[key], f"{bank}.{range_name}.{role}.{key}")
@@ -346,6 +528,7 @@ def check_params(params):
                 for key in ("m1", "cascode"):
                     if _number(params["feeds"][bank][range_name][key], f"feed {key}") <= 0:
                         raise ModelError(f"{bank}.{range_name} feed {key} must be positive")
+                check_trim(params["trim"][bank][range_name], f"{bank}.{range_name} trim")
         idle = params["idle"]
         if not (len(idle["distance"]) == len(idle["sink"]) == len(idle["source"]) >= 10):
             raise ModelError("idle leakage curves are short or unequal")

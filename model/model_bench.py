@@ -81,6 +81,29 @@ def model_compliance(params, distance, middle):
     return results, curves, biases
 
 
+OUTPUTS_PER_BANK = 4
+
+
+def trim_prediction(params, bank, range_name):
+    """Step, its spread and the trimmed spread of one bank on one range, in % of Iu."""
+    step = model.trim_step(params, bank, range_name)
+    replica = params["trim"][bank][range_name]["replica"]
+    cell_sigma = model.trim_cell_sigma(params, bank, range_name)
+    output_sigma = model.output_sigma(params, bank, range_name)
+    fixed_sigma = model.output_sigma(params, bank, range_name, code=0)
+    spread = model.trimmed_spread(step["lsb"], cell_sigma, fixed_sigma, replica, OUTPUTS_PER_BANK)
+    levels = step["levels"]
+    return {
+        "lsb_pct": 100 * step["lsb"],
+        "lsb_sigma_pct": 100 * step["lsb"] * model.step_sigma(cell_sigma, output_sigma, replica),
+        "dnl_sigma_lsb": model.midscale_dnl_sigma(cell_sigma),
+        "code0_pct": 100 * (levels[0] / levels[model.MID_SCALE] - 1),
+        "code31_pct": 100 * (levels[-1] / levels[model.MID_SCALE] - 1),
+        "trimmed_sigma_pct": 100 * spread["pair_sigma"],
+        "out_of_span_pct": 100 * model.out_of_span_share(step["lsb"], output_sigma, OUTPUTS_PER_BANK),
+    }
+
+
 def write_curves(path, distance, transistor, predicted):
     names = sorted(predicted)
     columns = [distance] + [transistor[name] for name in names] + [predicted[name] for name in names]
@@ -131,6 +154,7 @@ def main(argv=None):
         write_curves(folder / "model_iv.txt", distance, transistor_curves, predicted_curves)
 
         sigma = {bank: model.output_pair_sigma(params, bank, "mid") * 100 for bank in model.BANKS}
+        trims = {bank: trim_prediction(params, bank, "mid") for bank in model.BANKS}
         noise = {bank: model.output_noise_density(params["noise"][bank], model.DESIGN[bank]["mid"]["k"]) ** 0.5
                  for bank in model.BANKS}
     except (OSError, json.JSONDecodeError, characterize.SimulationError, model.ModelError, ValueError) as error:
@@ -153,6 +177,11 @@ def main(argv=None):
             print(f"{name}_reference_ut = {booster['reference'] / ut:.4g}")
     print(f"model_sink_sigma_pct = {sigma['sink']:.4g}")
     print(f"model_source_sigma_pct = {sigma['source']:.4g}")
+    for bank in model.BANKS:
+        for name, value in trims[bank].items():
+            print(f"model_{bank}_{name} = {value:.4g}")
+    inside = np.prod([(1 - trims[bank]["out_of_span_pct"] / 100) ** OUTPUTS_PER_BANK for bank in model.BANKS])
+    print(f"model_out_of_span_pct = {100 * (1 - inside):.3g}")
     print("note: output noise below is an estimate from .noise of the unit devices, 2.5 uA range, 1 kHz")
     print(f"model_sink_noise_pa_rthz = {noise['sink'] * 1e12:.4g}")
     print(f"model_source_noise_pa_rthz = {noise['source'] * 1e12:.4g}")

@@ -240,15 +240,163 @@ def test_output_noise_density():
 
 
 # ------------------------------------------------------------------------------
+# Fine trim
+# ------------------------------------------------------------------------------
+def test_code_bits_known_and_garbled():
+    assert model.code_bits(16) == [0, 0, 0, 0, 16]
+    assert model.code_bits(31) == [1, 2, 4, 8, 16]
+    assert model.code_bits(5) == [1, 0, 4, 0, 0]
+    assert sum(model.code_bits(0)) == 0
+    for bad in (-1, 32, 3.5, True, "5", None):
+        with pytest.raises(model.ModelError):
+            model.code_bits(bad)
+
+
+def test_code_currents_known_answers():
+    levels = model.code_currents(1.0, 0.01)
+    assert len(levels) == 32
+    assert levels[0] == pytest.approx(1.0)
+    assert levels[16] == pytest.approx(1.16)
+    assert levels[31] == pytest.approx(1.31)
+    assert np.all(np.diff(levels) == pytest.approx(0.01))
+    # a strong bit 4 lifts every code above 15 and makes a wide step at mid-scale
+    skewed = model.code_currents(1.0, 0.01, [0, 0, 0, 0, 0.1])
+    assert skewed[16] == pytest.approx(1.176) and skewed[15] == pytest.approx(1.15)
+    assert skewed[16] - skewed[15] == pytest.approx(0.026)
+
+
+@pytest.mark.parametrize("fixed,cell,errors", [
+    (1.0, 0.01, [0, 0, 0, 0]), (1.0, 0.01, [0, 0, float("nan"), 0, 0]), (-1.0, 0.01, None),
+    (1.0, 0.0, None), (float("inf"), 0.01, None)])
+def test_code_currents_garbled_fails(fixed, cell, errors):
+    with pytest.raises(model.ModelError):
+        model.code_currents(fixed, cell, errors)
+
+
+def trim_params(feed=1e-6):
+    """Weak-inversion devices with no length modulation, so the currents follow UT alone.
+    The high threshold keeps every diode's drain many UT above its source."""
+    values = params()
+    weak = device(ratio=1.0, specific=1e-3, threshold=0.8, early=1e9, knee=1.0)
+    for bank in model.BANKS:
+        for name in model.RANGES:
+            values["devices"][bank][name] = {"bottom": dict(weak), "cascode": dict(weak),
+                                             "trim": dict(weak, ratio=0.05)}
+            values["trim"][bank][name]["feed"] = feed
+    return values
+
+
+def test_trim_line_weak_inversion():
+    # the replica's diode carries the feed: VP = UT ln(feed / (28 W/L Is))
+    values = trim_params(feed=1e-9)
+    pinch = model.trim_line(values, "sink", "mid")
+    assert pinch == pytest.approx(UT * math.log(1e-9 / (28 * 0.05 * 1e-3)), abs=1e-4)
+    # a replica of half as many cells sits UT ln 2 higher
+    values["trim"]["sink"]["mid"]["replica"] = 14
+    assert model.trim_line(values, "sink", "mid") - pinch == pytest.approx(UT * math.log(2), abs=1e-4)
+
+
+def test_trim_step_weak_inversion():
+    # a cell at the middle node V = UT ln 33 loses 1/33 of the replica cell's current
+    values = trim_params(feed=1e-6)
+    step = model.trim_step(values, "sink", "mid")
+    ratio = model.generator_ratio(model.DESIGN["sink"]["mid"]["m"], 3)
+    assert step["cell"] == pytest.approx(1e-6 / 28 * (1 - 1 / ratio), rel=1e-3)
+    assert step["unit"] == pytest.approx(4e-6, rel=1e-3)
+    partial = (5.49 / 10) / (6.4 / 10)
+    assert step["fixed"] == pytest.approx((3 + partial) * 4e-6, rel=1e-3)
+    assert step["levels"][16] == pytest.approx(step["fixed"] + 16 * step["cell"], rel=1e-9)
+    assert step["lsb"] == pytest.approx(step["cell"] / step["levels"][16], rel=1e-9)
+
+
+def test_output_sigma_parts():
+    values = trim_params()
+    coefficients = values["mismatch"]["nmos"]
+    width, length = model.DESIGN["sink"]["mid"]["bottom"]
+    partial_width, partial_length = model.DESIGN["sink"]["mid"]["partial"]
+    unit = values["devices"]["sink"]["mid"]["bottom"]
+    feeds = values["feeds"]["sink"]["mid"]
+    gate = model.generator_bias(unit, unit, 8, feeds["m1"], feeds["cascode"], UT)["gate"]
+    slope = model.transconductance_over_current(unit, gate, UT)
+
+    def pelgrom(area):
+        root = math.sqrt(area * 1e12)
+        return math.hypot(slope * coefficients["threshold"] / root, coefficients["mobility"] / root)
+
+    partial = model.partial_ratio("sink", "mid")
+    total = 3 + partial
+    expected = math.hypot(3 / total * pelgrom(width * length) / math.sqrt(3),
+                          partial / total * pelgrom(partial_width * partial_length))
+    assert model.output_sigma(values, "sink", "mid", code=0) == pytest.approx(expected, rel=0.01)
+    # at mid-scale the cells add their own term; the pair is root two of one output
+    assert model.output_sigma(values, "sink", "mid") != pytest.approx(expected, rel=1e-6)
+    assert model.output_pair_sigma(values, "sink", "mid") == pytest.approx(
+        math.sqrt(2) * model.output_sigma(values, "sink", "mid"), rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.output_sigma(values, "sink", "mid", code=40)
+
+
+def test_trim_cell_sigma_from_its_area():
+    values = trim_params()
+    values["trim"]["sink"]["mid"]["cell"] = [0.32e-6, 55e-6]
+    small = model.trim_cell_sigma(values, "sink", "mid")
+    values["trim"]["sink"]["mid"]["cell"] = [1.28e-6, 55e-6]
+    assert model.trim_cell_sigma(values, "sink", "mid") == pytest.approx(small / 2, rel=1e-6)
+
+
+def test_step_and_dnl_sigma():
+    assert model.step_sigma(0.02, 0.0, 28) == pytest.approx(0.02 * math.sqrt(1 / 28 + 1 / 31))
+    assert model.step_sigma(0.0, 0.004, 28) == pytest.approx(0.004)
+    assert model.midscale_dnl_sigma(0.02) == pytest.approx(0.02 * math.sqrt(31))
+
+
+def test_trimmed_spread_quantisation():
+    # with ideal cells every output lands within half a step: the pair is lsb / root 6
+    spread = model.trimmed_spread(0.002, 0.0, 0.006, 28, draws=4000, seed=3)
+    assert spread["pair_sigma"] == pytest.approx(0.002 / math.sqrt(6), rel=0.05)
+    assert spread["out_of_span"] == 0
+    # cell mismatch can only widen it
+    assert model.trimmed_spread(0.002, 0.05, 0.006, 28, draws=4000, seed=3)["pair_sigma"] > spread["pair_sigma"]
+
+
+def test_trimmed_spread_out_of_span_against_tails():
+    # a spread far beyond the span leaves about as many outside as the Gaussian tails say
+    spread = model.trimmed_spread(0.002, 0.0, 0.05, 28, draws=4000, seed=5)
+    tails = model.out_of_span_share(0.002, 0.05 * (1 - 16 * 0.002))
+    assert tails == pytest.approx(0.445, abs=0.005)
+    assert spread["out_of_span"] == pytest.approx(tails, abs=0.03)
+
+
+@pytest.mark.parametrize("arguments", [
+    (-0.002, 0.0, 0.01, 28), (0.002, float("nan"), 0.01, 28), (0.002, 0.0, -0.01, 28), (0.0, 0.0, 0.01, 28)])
+def test_trimmed_spread_garbled_fails(arguments):
+    with pytest.raises(model.ModelError):
+        model.trimmed_spread(*arguments)
+    with pytest.raises(model.ModelError):
+        model.trimmed_spread(0.002, 0.0, 0.01, 28, draws=10)
+
+
+def test_out_of_span_share_known_and_garbled():
+    # 16.5 and 15.5 steps at a spread of one step each side
+    assert model.out_of_span_share(0.01, 0.01 / math.sqrt(0.75)) == pytest.approx(
+        0.5 * (math.erfc(16.5 / math.sqrt(2)) + math.erfc(15.5 / math.sqrt(2))), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.out_of_span_share(0.002, 0.0)
+
+
+# ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
 def params():
     unit = device(ratio=1.0, specific=5e-7, early=3.0, knee=0.3)
     return {
         "temp": 27.0, "vdd": 1.2, "corner": "tt",
-        "devices": {bank: {name: {"bottom": dict(unit), "cascode": dict(unit)} for name in model.RANGES}
+        "devices": {bank: {name: {"bottom": dict(unit), "cascode": dict(unit), "trim": dict(unit, ratio=0.05)}
+                           for name in model.RANGES}
                     for bank in model.BANKS},
         "feeds": {bank: {name: {"m1": 1e-6, "cascode": 3e-6} for name in model.RANGES} for bank in model.BANKS},
+        "trim": {bank: {name: {"cell": [0.5e-6, 10e-6], "replica": 28, "feed": 1e-6} for name in model.RANGES}
+                 for bank in model.BANKS},
         "regulated": {"sink": True, "source": True},
         "boosters": {bank: {name: linear_booster(offset=0.001, ceiling=1.2, balance=0.5, pins=(0.2, 0.6))
                             for name in ("hi", "lo")} for bank in model.BANKS},
@@ -287,7 +435,8 @@ def test_params_garbled_file_fails(tmp_path):
 @pytest.mark.parametrize("damage", [
     "missing_device_key", "string_value", "nan_value", "no_booster", "short_idle", "regulated_unset",
     "regulated_string", "regulated_without_booster", "unknown_booster_range", "short_transfer",
-    "transfers_for_pins", "pins_falling", "booster_without_gain"])
+    "transfers_for_pins", "pins_falling", "booster_without_gain", "no_trim_cell", "trim_replica_fraction",
+    "trim_feed_negative", "trim_cell_one_size", "no_trim"])
 def test_params_damaged_set_fails(tmp_path, damage):
     broken = copy.deepcopy(params())
     if damage == "missing_device_key":
@@ -314,6 +463,16 @@ def test_params_damaged_set_fails(tmp_path, damage):
         broken["boosters"]["source"]["lo"]["pins"] = [0.2, 0.4, 0.6]
     elif damage == "pins_falling":
         broken["boosters"]["sink"]["lo"]["pins"] = [0.6, 0.2]
+    elif damage == "no_trim_cell":
+        del broken["devices"]["source"]["mid"]["trim"]
+    elif damage == "trim_replica_fraction":
+        broken["trim"]["sink"]["mid"]["replica"] = 27.5
+    elif damage == "trim_feed_negative":
+        broken["trim"]["source"]["hi"]["feed"] = -1e-7
+    elif damage == "trim_cell_one_size":
+        broken["trim"]["sink"]["lo"]["cell"] = [0.5e-6]
+    elif damage == "no_trim":
+        del broken["trim"]
     else:
         broken["boosters"]["sink"]["hi"]["gain"] = 0.5
     path = tmp_path / "params.json"
@@ -444,12 +603,42 @@ def test_design_table_matches_circuits(bank, generator, cell, prefix):
         assert gen[f"M1{suffix}"][2] == design["m"]
         assert gen[f"M1{suffix}"][0] == pytest.approx(design["m"] * width)
         bottom = out[f"MB{prefix}{suffix}"]
-        assert bottom[2] == design["k"] and bottom[0] == pytest.approx(design["k"] * width)
+        assert bottom[2] == design["f"] and bottom[0] == pytest.approx(design["f"] * width)
+        assert bottom[1] == pytest.approx(length)
+        partial = out[f"MF{prefix}{suffix}"]
+        assert partial[2] == 1 and partial[:2] == pytest.approx(design["partial"])
+        # the partial unit and sixteen trim cells make up the last unit
+        assert design["k"] - design["f"] - model.partial_ratio(bank, range_name) == pytest.approx(1 / 7, abs=1e-3)
         cascode = out[f"MC{prefix}{suffix}"]
         assert cascode[2] == design["c"]
         assert cascode[0] / design["c"] == pytest.approx(design["cascode"][0])
         assert cascode[1] == pytest.approx(design["cascode"][1])
         assert design["boosted"]
+
+
+@pytest.mark.parametrize("bank", model.BANKS)
+def test_trim_cells_from_the_banks(bank):
+    cells = characterize.read_trim_cells(bank)
+    out = devices_of(characterize.BANK_CELLS[bank])
+    for range_name, letter in characterize.RANGE_LETTERS.items():
+        width, length, count = out[f"MT0{letter}0"]
+        assert count == 1 and cells[range_name]["cell"] == pytest.approx([width, length])
+        assert cells[range_name]["replica"] == out[f"MR{letter}"][2] == 28
+    assert cells["mid"]["cell"] == pytest.approx([0.32e-6, 55e-6] if bank == "sink" else [0.35e-6, 24.5e-6])
+
+
+def test_trim_cells_damaged_lists_fail():
+    text = (ROOT / "xschem" / "nsink_bank.cir").read_text()
+    assert characterize.trim_cells(text)["lo"]["cell"] == pytest.approx([0.15e-6, 120e-6])
+    for old, new in (("MT0M3 NM0 VGT_MID TNM0_3 VSS nmos w=2.56u l=55u ng=8", "MT0M3 NM0 VGT_MID TNM0_3 VSS nmos w=2.56u l=55u ng=4"),
+                     ("MT0H2 NH0 VGT_HI TNH0_2 VSS nmos w=2.4u l=11u", "MT0H2 NH0 VGT_HI TNH0_2 VSS nmos w=2.4u l=12u"),
+                     ("MRL   VGT_LO", "* MRL   VGT_LO"),
+                     ("MRM   VGT_MID VGT_MID VSS VSS nmos w=8.96u", "MRM   VGT_MID VGT_MID VSS VSS nmos w=9.6u")):
+        assert old in text
+        with pytest.raises(characterize.SimulationError):
+            characterize.trim_cells(text.replace(old, new))
+    with pytest.raises(characterize.SimulationError):
+        characterize.trim_cells("")
 
 
 # ------------------------------------------------------------------------------
@@ -460,7 +649,9 @@ SOURCE_BOOST_PORTS = ("VDD VSS VBB OFF OFFB EN_LO EN_MID EN_HI ENB_LO ENB_MID EN
 PSRC_BANK_PORTS = (["VDD", "VSS", "EN_LO", "EN_MID", "EN_HI", "VGP_LO", "VGP_MID", "VGP_HI"]
                    + [f"VC{name}{index}" for name in "LMH" for index in range(4)]
                    + [f"P{name}{index}" for name in "LMH" for index in range(4)]
-                   + [f"ISRC{index}" for index in range(4)])
+                   + [f"ISRC{index}" for index in range(4)]
+                   + ["VGTP_LO", "VGTP_MID", "VGTP_HI"]
+                   + [f"TRIMB{index}_{bit}" for index in range(4) for bit in range(5)])
 
 
 def ports_of(cell):
@@ -487,6 +678,14 @@ def test_bias_deck_ports():
         nodes, found = instance(deck, name)
         assert found == cell and len(nodes) == len(ports_of(cell))
     assert {"sink_reference", "source_reference", "bias_line"} <= set(reads)
+    # each trim feed is held at its range's generator gate and read on the selected range
+    wiring = dict(zip(ports_of("range_scaler"), instance(deck, "xscaler")[0]))
+    assert reads == ["feed_sink_m1", "feed_sink_cascode", "feed_source_m1", "feed_source_cascode",
+                     "feed_sink_trim", "feed_source_trim", "sink_reference", "bias_line", "source_reference"]
+    assert f"va_sink_lo_trim {wiring['VGT_LO']} hgt_lo 0" in deck
+    assert f"va_source_mid_trim hgtp_mid {wiring['VGTP_MID']} 0" in deck
+    assert "et_sink_hi hgt_hi 0 vgn_hi 0 1" in deck and "et_source_lo hgtp_lo 0 vgp_lo 0 1" in deck
+    assert "i(va_sink_lo_trim) at=" in deck and "i(va_sink_mid_trim) at=" not in deck
 
 
 @pytest.mark.parametrize("bank", ["sink", "source"])
@@ -519,14 +718,25 @@ def test_idle_deck_ports():
     deck, _ = characterize.idle_deck(CORNER)
     nodes, cell = instance(deck, "xsinks")
     assert cell == "nsink_bank" and len(nodes) == len(ports_of("nsink_bank"))
+    sinks = dict(zip(ports_of("nsink_bank"), nodes))
     nodes, cell = instance(deck, "xsources")
     assert ports_of("psrc_bank") == PSRC_BANK_PORTS
     assert cell == "psrc_bank" and len(nodes) == len(PSRC_BANK_PORTS)
-    # every segment idle: sink gates at VSS, source gates at VDD, pins last
-    sinks, _ = instance(deck, "xsinks")
-    assert set(sinks[2:20]) == {"0"} and sinks[-4:] == ["snk0", "snk1", "snk2", "snk3"]
-    sources, _ = instance(deck, "xsources")
-    assert sources[-4:] == ["src0", "src1", "src2", "src3"]
+    sources = dict(zip(PSRC_BANK_PORTS, nodes))
+
+    # every segment idle: enables low, sink gates at VSS, source gates at VDD
+    assert {sinks[name] for name in sinks if name.startswith(("EN_", "VGN_", "VC"))} == {"0"}
+    assert {sources[name] for name in sources if name.startswith("EN_")} == {"0"}
+    assert {sources[name] for name in sources if name.startswith(("VGP_", "VC"))} == {"vdd"}
+    assert [sinks[f"ISNK{index}"] for index in range(4)] == ["snk0", "snk1", "snk2", "snk3"]
+    assert [sources[f"ISRC{index}"] for index in range(4)] == ["src0", "src1", "src2", "src3"]
+
+    # trim lines at their rail, every code at 16: bit 4 on, sinks high and sources low
+    assert {sinks[f"VGT_{name}"] for name in ("LO", "MID", "HI")} == {"0"}
+    assert {sources[f"VGTP_{name}"] for name in ("LO", "MID", "HI")} == {"vdd"}
+    for index in range(4):
+        assert [sinks[f"TRIM{index}_{bit}"] for bit in range(5)] == ["0", "0", "0", "0", "vdd"]
+        assert [sources[f"TRIMB{index}_{bit}"] for bit in range(5)] == ["vdd", "vdd", "vdd", "vdd", "0"]
 
 
 def write_booster_sweeps(folder, bank, reference, vdd, shift=0.0):

@@ -500,6 +500,32 @@ def trim_cells(text, where="bank"):
     return found
 
 
+FEED_LEGS = {"sink": "MPT", "source": "MNT"}
+
+
+def trim_feed_legs(text, where="range_scaler"):
+    """Bottom device (W, L in m) of the scaler leg that feeds each trim line;
+    a series stack counts as one device of its summed length."""
+    sizes = {}
+    for line in text.splitlines():
+        words = line.split()
+        match = SIZE.search(line)
+        if words and match and re.fullmatch(r"M[PN]T[HML]\d?", words[0]):
+            sizes[words[0]] = (float(match.group(1)) * 1e-6, float(match.group(2)) * 1e-6)
+    found = {bank: {} for bank in model.BANKS}
+    for bank, prefix in FEED_LEGS.items():
+        for range_name, letter in RANGE_LETTERS.items():
+            name = prefix + letter
+            stack = [size for device, size in sorted(sizes.items()) if re.fullmatch(rf"{name}\d", device)]
+            if (name in sizes) == bool(stack):
+                raise SimulationError(f"{where}: no single trim feed leg {name}")
+            legs = stack or [sizes[name]]
+            if len({width for width, _ in legs}) != 1:
+                raise SimulationError(f"{where}: the stack {name} has units of different widths")
+            found[bank][range_name] = [legs[0][0], sum(length for _, length in legs)]
+    return found
+
+
 def read_trim_cells(bank):
     path = ROOT / "xschem" / f"{BANK_CELLS[bank]}.cir"
     try:
@@ -539,6 +565,14 @@ def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
     # generator and trim feeds and booster levels
     levels = {}
     params["trim"] = {bank: read_trim_cells(bank) for bank in model.BANKS}
+    path = ROOT / "xschem" / "range_scaler.cir"
+    try:
+        legs = trim_feed_legs(path.read_text(), path.name)
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    for bank in model.BANKS:
+        for range_name in model.RANGES:
+            params["trim"][bank][range_name]["leg"] = legs[bank][range_name]
     for range_name in model.RANGES:
         text, names, outputs = bias_deck(corner, range_name)
         figures = read_figures(stage(folder, f"bias_{range_name}", text, outputs, simulate), names)
@@ -606,6 +640,18 @@ def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
     text, tags, outputs = device_deck(corner, cells, "trims")
     stage(folder, "trims", text, outputs, simulate)
     fit_devices(folder, "trims", params, cells, tags, "trim", ut)
+
+    # scaler legs that feed the trim lines, of the opposite kind to their bank
+    legs = {}
+    for bank in model.BANKS:
+        kind = "pmos" if model.DESIGN[bank]["kind"] == "nmos" else "nmos"
+        for range_name in model.RANGES:
+            trim = params["trim"][bank][range_name]
+            width, length = trim["leg"]
+            legs[f"{bank}_{range_name}_l"] = (kind, width, length, trim["feed"], 0.0)
+    text, tags, outputs = device_deck(corner, legs, "legs")
+    stage(folder, "legs", text, outputs, simulate)
+    fit_devices(folder, "legs", params, legs, tags, "leg", ut)
 
     # booster fits need the cascode that each booster drives
     params["boosters"] = {bank: {} for bank in model.BANKS}

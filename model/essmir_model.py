@@ -412,11 +412,24 @@ def trim_cell_sigma(params, bank, range_name):
                                   width * length, params["mismatch"][DESIGN[bank]["kind"]], ut)
 
 
-def step_sigma(cell_sigma, output_sigma, replica):
-    """Relative sigma of one output's mean step (I(31) - I(0))/(31 I(16)) over
-    samples: the 31 cells, the bank's replica and the output's own spread."""
-    full = CODES - 1
-    return math.sqrt(cell_sigma ** 2 * (1 / replica + 1 / full) + output_sigma ** 2)
+def feed_leg_sigma(params, bank, range_name):
+    """Relative current sigma of the scaler leg that feeds a trim line."""
+    ut = thermal_voltage(params["temp"])
+    trim = params["trim"][bank][range_name]
+    leg = params["devices"][bank][range_name]["leg"]
+    width, length = trim["leg"]
+    kind = "pmos" if DESIGN[bank]["kind"] == "nmos" else "nmos"
+    pinch = pinch_off_for_forward_current(leg, trim["feed"], 0.0, ut)
+    return current_mismatch_sigma(leg, pinch, width * length, params["mismatch"][kind], ut)
+
+
+def step_sigma(cell_sigma, output_sigma, replica, feed_sigma=0.0, outputs=1):
+    """Relative sigma over samples of the mean step (I(31) - I(0))/(31 I(16))
+    of 'outputs' outputs of a bank. The replica and its feed leg are common to
+    the bank; the 31 cells and the output's own spread are not."""
+    common = cell_sigma ** 2 / replica + feed_sigma ** 2
+    own = cell_sigma ** 2 / (CODES - 1) + output_sigma ** 2
+    return math.sqrt(common + own / outputs)
 
 
 def midscale_dnl_sigma(cell_sigma):
@@ -424,15 +437,15 @@ def midscale_dnl_sigma(cell_sigma):
     return cell_sigma * math.sqrt(CODES - 1)
 
 
-def trimmed_spread(lsb, cell_sigma, fixed_sigma, replica, outputs=4, draws=4000, seed=1):
+def trimmed_spread(lsb, cell_sigma, fixed_sigma, replica, outputs=4, draws=4000, seed=1, feed_sigma=0.0):
     """Seeded Monte Carlo of a bank trimmed to its own mean at mid-scale.
 
-    Each output's fixed part and every bit have their own draw, the replica one
-    draw for the bank. Each output takes the code nearest the bank mean.
+    Each output's fixed part and every bit have their own draw, the replica
+    and its feed leg one draw for the bank. Each output takes the code nearest the bank mean.
     Returns the sigma of (I_0 - I_last)/mean in parts of Iu and the share of
     outputs whose best code is at an end of the span and still more than half
     a step from the mean."""
-    for value in (lsb, cell_sigma, fixed_sigma):
+    for value in (lsb, cell_sigma, fixed_sigma, feed_sigma):
         if not math.isfinite(value) or value < 0:
             raise ModelError("trim spread needs finite, non-negative sigmas and step")
     if lsb <= 0 or outputs < 2 or draws < 100:
@@ -443,7 +456,8 @@ def trimmed_spread(lsb, cell_sigma, fixed_sigma, replica, outputs=4, draws=4000,
 
     fixed = (1 - MID_SCALE * lsb) * (1 + fixed_sigma * generator.standard_normal((draws, outputs, 1)))
     errors = cell_sigma / np.sqrt(cells) * generator.standard_normal((draws, outputs, BITS))
-    gain = 1 + cell_sigma / math.sqrt(replica) * generator.standard_normal((draws, 1, 1))
+    common = math.sqrt(cell_sigma ** 2 / replica + feed_sigma ** 2)
+    gain = 1 + common * generator.standard_normal((draws, 1, 1))
     levels = fixed + lsb * gain * np.einsum("cb,dob->doc", bits, cells * (1 + errors))
 
     target = levels[:, :, MID_SCALE].mean(axis=1, keepdims=True)
@@ -502,9 +516,10 @@ def check_booster(booster, where):
 
 
 def check_trim(trim, where):
-    size = [_number(value, f"{where} cell") for value in trim["cell"]]
-    if len(size) != 2 or min(size) <= 0:
-        raise ModelError(f"{where} cell size is not a width and a length")
+    for part in ("cell", "leg"):
+        size = [_number(value, f"{where} {part}") for value in trim[part]]
+        if len(size) != 2 or min(size) <= 0:
+            raise ModelError(f"{where} {part} size is not a width and a length")
     replica = trim["replica"]
     if not isinstance(replica, int) or isinstance(replica, bool) or replica < 1:
         raise ModelError(f"{where} replica is not a count of cells")
@@ -519,7 +534,7 @@ def check_params(params):
         _number(params["vdd"], "vdd")
         for bank in BANKS:
             for range_name in RANGES:
-                for role in ("bottom", "cascode", "trim"):
+                for role in ("bottom", "cascode", "trim", "leg"):
                     device = params["devices"][bank][range_name][role]
                     for key in DEVICE_KEYS:
                         value = _number(device[key], f"{bank}.{range_name}.{role}.{key}")

@@ -89,13 +89,17 @@ def trim_prediction(params, bank, range_name):
     step = model.trim_step(params, bank, range_name)
     replica = params["trim"][bank][range_name]["replica"]
     cell_sigma = model.trim_cell_sigma(params, bank, range_name)
+    feed_sigma = model.feed_leg_sigma(params, bank, range_name)
     output_sigma = model.output_sigma(params, bank, range_name)
     fixed_sigma = model.output_sigma(params, bank, range_name, code=0)
-    spread = model.trimmed_spread(step["lsb"], cell_sigma, fixed_sigma, replica, OUTPUTS_PER_BANK)
+    spread = model.trimmed_spread(step["lsb"], cell_sigma, fixed_sigma, replica, OUTPUTS_PER_BANK,
+                                  feed_sigma=feed_sigma)
     levels = step["levels"]
+    # the step's spread is that of the bank's mean step, as the trim search prints it
+    spread_of_step = model.step_sigma(cell_sigma, output_sigma, replica, feed_sigma, OUTPUTS_PER_BANK)
     return {
         "lsb_pct": 100 * step["lsb"],
-        "lsb_sigma_pct": 100 * step["lsb"] * model.step_sigma(cell_sigma, output_sigma, replica),
+        "lsb_sigma_pct": 100 * step["lsb"] * spread_of_step,
         "dnl_sigma_lsb": model.midscale_dnl_sigma(cell_sigma),
         "code0_pct": 100 * (levels[0] / levels[model.MID_SCALE] - 1),
         "code31_pct": 100 * (levels[-1] / levels[model.MID_SCALE] - 1),

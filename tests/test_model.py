@@ -281,7 +281,7 @@ def trim_params(feed=1e-6):
     for bank in model.BANKS:
         for name in model.RANGES:
             values["devices"][bank][name] = {"bottom": dict(weak), "cascode": dict(weak),
-                                             "trim": dict(weak, ratio=0.05)}
+                                             "trim": dict(weak, ratio=0.05), "leg": dict(weak, ratio=0.5)}
             values["trim"][bank][name]["feed"] = feed
     return values
 
@@ -336,6 +336,24 @@ def test_output_sigma_parts():
         model.output_sigma(values, "sink", "mid", code=40)
 
 
+def test_feed_leg_sigma_weak_inversion():
+    # the sink's trim line is fed by a PMOS leg, the source's by an NMOS one
+    values = trim_params(feed=1e-9)
+    for bank, kind in (("sink", "pmos"), ("source", "nmos")):
+        coefficients = values["mismatch"][kind]
+        expected = math.hypot(0.75 / UT * coefficients["threshold"], coefficients["mobility"]) / math.sqrt(8)
+        assert model.feed_leg_sigma(values, bank, "mid") == pytest.approx(expected, rel=0.01)
+
+
+def test_trimmed_spread_feed_leg_moves_the_step_only():
+    # a common gain error of the step leaves the quantisation of the pair alone
+    plain = model.trimmed_spread(0.002, 0.0, 0.006, 28, draws=4000, seed=3)
+    fed = model.trimmed_spread(0.002, 0.0, 0.006, 28, draws=4000, seed=3, feed_sigma=0.05)
+    assert fed["pair_sigma"] == pytest.approx(plain["pair_sigma"], rel=0.1)
+    with pytest.raises(model.ModelError):
+        model.trimmed_spread(0.002, 0.0, 0.006, 28, feed_sigma=float("nan"))
+
+
 def test_trim_cell_sigma_from_its_area():
     values = trim_params()
     values["trim"]["sink"]["mid"]["cell"] = [0.32e-6, 55e-6]
@@ -347,6 +365,10 @@ def test_trim_cell_sigma_from_its_area():
 def test_step_and_dnl_sigma():
     assert model.step_sigma(0.02, 0.0, 28) == pytest.approx(0.02 * math.sqrt(1 / 28 + 1 / 31))
     assert model.step_sigma(0.0, 0.004, 28) == pytest.approx(0.004)
+    assert model.step_sigma(0.0, 0.0, 28, feed_sigma=0.03) == pytest.approx(0.03)
+    # over four outputs the own parts average down, the common ones do not
+    assert model.step_sigma(0.0, 0.004, 28, outputs=4) == pytest.approx(0.002)
+    assert model.step_sigma(0.0, 0.004, 28, 0.03, outputs=4) == pytest.approx(math.hypot(0.03, 0.002))
     assert model.midscale_dnl_sigma(0.02) == pytest.approx(0.02 * math.sqrt(31))
 
 
@@ -391,11 +413,13 @@ def params():
     unit = device(ratio=1.0, specific=5e-7, early=3.0, knee=0.3)
     return {
         "temp": 27.0, "vdd": 1.2, "corner": "tt",
-        "devices": {bank: {name: {"bottom": dict(unit), "cascode": dict(unit), "trim": dict(unit, ratio=0.05)}
+        "devices": {bank: {name: {"bottom": dict(unit), "cascode": dict(unit), "trim": dict(unit, ratio=0.05),
+                                  "leg": dict(unit, ratio=0.5)}
                            for name in model.RANGES}
                     for bank in model.BANKS},
         "feeds": {bank: {name: {"m1": 1e-6, "cascode": 3e-6} for name in model.RANGES} for bank in model.BANKS},
-        "trim": {bank: {name: {"cell": [0.5e-6, 10e-6], "replica": 28, "feed": 1e-6} for name in model.RANGES}
+        "trim": {bank: {name: {"cell": [0.5e-6, 10e-6], "replica": 28, "feed": 1e-6, "leg": [2e-6, 4e-6]}
+                        for name in model.RANGES}
                  for bank in model.BANKS},
         "regulated": {"sink": True, "source": True},
         "boosters": {bank: {name: linear_booster(offset=0.001, ceiling=1.2, balance=0.5, pins=(0.2, 0.6))
@@ -436,7 +460,7 @@ def test_params_garbled_file_fails(tmp_path):
     "missing_device_key", "string_value", "nan_value", "no_booster", "short_idle", "regulated_unset",
     "regulated_string", "regulated_without_booster", "unknown_booster_range", "short_transfer",
     "transfers_for_pins", "pins_falling", "booster_without_gain", "no_trim_cell", "trim_replica_fraction",
-    "trim_feed_negative", "trim_cell_one_size", "no_trim"])
+    "trim_feed_negative", "trim_cell_one_size", "no_trim", "no_feed_leg", "feed_leg_string"])
 def test_params_damaged_set_fails(tmp_path, damage):
     broken = copy.deepcopy(params())
     if damage == "missing_device_key":
@@ -473,6 +497,10 @@ def test_params_damaged_set_fails(tmp_path, damage):
         broken["trim"]["sink"]["lo"]["cell"] = [0.5e-6]
     elif damage == "no_trim":
         del broken["trim"]
+    elif damage == "no_feed_leg":
+        del broken["devices"]["sink"]["hi"]["leg"]
+    elif damage == "feed_leg_string":
+        broken["trim"]["source"]["lo"]["leg"] = ["2u", "4u"]
     else:
         broken["boosters"]["sink"]["hi"]["gain"] = 0.5
     path = tmp_path / "params.json"
@@ -625,6 +653,21 @@ def test_trim_cells_from_the_banks(bank):
         assert count == 1 and cells[range_name]["cell"] == pytest.approx([width, length])
         assert cells[range_name]["replica"] == out[f"MR{letter}"][2] == 28
     assert cells["mid"]["cell"] == pytest.approx([0.32e-6, 55e-6] if bank == "sink" else [0.35e-6, 24.5e-6])
+
+
+def test_trim_feed_legs_from_the_scaler():
+    text = (ROOT / "xschem" / "range_scaler.cir").read_text()
+    legs = characterize.trim_feed_legs(text)
+    assert legs["sink"]["mid"] == pytest.approx([2e-6, 4e-6])
+    assert legs["source"]["hi"] == pytest.approx([10e-6, 4e-6])
+    # the 0.25 uA sink feed is ten 2u/4u units in series
+    assert legs["sink"]["lo"] == pytest.approx([2e-6, 40e-6])
+    assert legs["source"]["lo"] == pytest.approx([0.5e-6, 20e-6])
+    for old, new in (("MPTM  PTM", "* MPTM  PTM"), ("MPTL4 PTL_5 GPL PTL_4 VDD pmos w=2u", "MPTL4 PTL_5 GPL PTL_4 VDD pmos w=3u"),
+                     ("MNTHC VGTP_HI", "MNTH0 NTH GNH VSS VSS nmos w=1u l=4u ng=1\nMNTHC VGTP_HI")):
+        assert old in text
+        with pytest.raises(characterize.SimulationError):
+            characterize.trim_feed_legs(text.replace(old, new))
 
 
 def test_trim_cells_damaged_lists_fail():

@@ -29,22 +29,23 @@ LAST_CODE = model.CODES - 1
 # Timing
 # ------------------------------------------------------------------------------
 # The first dwell brings the macro up from a supply ramp and charges the trim
-# lines; every later dwell follows a code step of every output at once. The
-# step from 0 to 31 turns on 124 cells of a trim line fed by one scaler unit,
-# which then takes about 40 us to recover; the steps of the second pass are
-# smaller.
-RAMP = 10e-6
-FIRST_DWELL = 80e-6
-WIDE_DWELL = 40e-6
+# lines, and every later dwell follows a code step of every output at once.
+# The step from 0 to 31 turns on 124 cells of a trim line fed by one scaler
+# unit, which then takes about 40 us to recover (design note 32).
+RAMP         = 10e-6
+FIRST_DWELL  = 80e-6
+WIDE_DWELL   = 40e-6
 NARROW_DWELL = 30e-6
-EDGE = 0.1e-6
-SETTLE_GAP = 5e-6
+EDGE         = 0.1e-6
+SETTLE_GAP   = 5e-6
+
 # Two readings SETTLE_GAP apart must agree within a twentieth of a step, which
 # is about 0.22% of the output.
 SETTLE_STEPS = 0.05
-STEP_SHARE = 0.0022
+STEP_SHARE   = 0.0022
+
 # The second pass must see the same draw as the first at mid-scale.
-SAME_DRAW = 1e-5
+SAME_DRAW    = 1e-5
 
 
 class SearchError(Exception):

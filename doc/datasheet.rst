@@ -642,13 +642,28 @@ generator_middle_node       I_R2 = I_F1/m and I_F2 - I_R2 = I1 + Ib, solved for 
 generator_bias              cascode VP from M3 (three units) carrying Ib with its source at V
 booster_transfer            booster transfer at the pin, linear between the two nearest swept pin levels
 booster_output              VCB read from that transfer at VN - V, which holds Voff, A and the ceiling
-stack_current               bottom (k units) and cascode (c units) carry the same current at VN
+stack_current               bottom (three units and the partial unit, with the trim cells of the code
+                            beside it) and cascode (c units) carry the same current at VN
 idle_leakage                pin current of the idle segments, added to the stack current
 compliance                  largest distance from the rail at which I leaves 1% of its mid-rail value
                             (the compliance testbenches' own measure, so both sides read alike)
 current_mismatch_sigma      sqrt((gm/I AVT)^2 + Abeta^2) / sqrt(W L) of the bottom device
-output_pair_sigma           sqrt(2) times that, for the difference of two outputs over their mean
+output_sigma                the fixed units, the partial unit and the trim cells switched on, each
+                            weighted by its share of the output current
+output_pair_sigma           sqrt(2) times output_sigma at code 16, for the difference of two outputs
+                            over their mean
 output_noise_density        S_out = (k + k^2) S_unit
+trim_line                   VP of the trim line, where the replica of 28 cells, diode connected,
+                            carries the trim feed
+trim_step                   one unit and one cell at the generator's V, and the output at every code
+code_currents               I(T) = I_fixed + I_cell sum of 2^b (1 + e_b) over the bits b set in T
+trim_cell_sigma             current_mismatch_sigma of one trim cell
+feed_leg_sigma              current_mismatch_sigma of the scaler leg that feeds the trim line
+step_sigma                  sqrt(s_cell^2/28 + s_feed^2 + (s_cell^2/31 + s_out^2)/n), the mean step of
+                            n outputs of a bank
+midscale_dnl_sigma          s_cell sqrt(31), the step from code 15 to 16
+trimmed_spread              seeded Monte Carlo of a bank trimmed to its own mean at code 16
+out_of_span_share           Gaussian tails of an output about its bank mean beyond 16.5 and 15.5 steps
 =========================== ===========================================================================
 
 M1 of each generator is taken as saturated, so its reverse current is left
@@ -684,13 +699,21 @@ booster transfer              one booster on the selected range (25 and 0.25 uA)
                               bias line at the scaler's level, driving its        each pin level; Voff where VCB crosses
                               segment's cascode with the drain at the pin, input  the gate the cascode needs, A the slope
                               swept from VX at seven pin levels to mid-rail       there and the ceiling, at mid-rail
+trim feed per segment         the bias-core run above, each trim feed held at its read after the supply ramp
+                              range's generator gate
+Is, IC, kappa, VT0 of a trim  one cell at the trim feed over 28, and the feed     as the units above
+cell and of its feed leg      leg at the trim feed, each as the units above
+trim cell and feed leg sizes  none: output 0 of each bank and the feed legs of    every bit must be 2^b cells of one size
+                              the range scaler, read from their device lists
 idle leakage                  both banks with every segment idle, pins swept      tabulated against pin voltage
 unit noise                    .noise of the 2.5 uA bottom unit at its bias        density at 1 kHz
 AVT, Abeta                    the kit's mismatch library                          read as written
 ============================= =================================================== ==========================================
 
-The design's own ratios (m, k, c, the unit sizes and which segments are boosted)
-are written in the model, and a unit test holds them equal to the circuits.
+The design's own ratios (m, k, c, the fixed units, the unit and partial-unit
+sizes and which segments are boosted) are written in the model, and a unit test
+holds them equal to the circuits. The trim cells and their feed legs are read
+from the device lists at each run.
 A slip in a circuit therefore shows as a disagreement between the model and
 the transistors.
 
@@ -731,15 +754,15 @@ bench (drawn by ``make datasheet``).
 ----------------------
 
 The model's mismatch sigma is that of the difference of two outputs over
-their mean, as the mismatch testbench measures it, from the bottom devices
-alone. The table below sets it beside the transistor runs at tt on the 2.5 uA
+their mean, as the mismatch testbench measures it, from the fixed units, the
+partial unit and the sixteen trim cells of code 16 alone. The table below sets it beside the transistor runs at tt on the 2.5 uA
 range.
 
 ====== =========== ============================= ================================
 Bank   Model (%)   Transistors, 40 samples (%)   Transistors, 200 samples (%)
 ====== =========== ============================= ================================
-Sinks  0.614       0.667 (640fbf4, extracted)    0.602 (a4024ca, extracted)
-Source 0.442       0.390 (640fbf4, schematic)    0.408 (a4024ca, schematic)
+Sinks  0.605       0.667 (640fbf4, extracted)    0.602 (a4024ca, extracted)
+Source 0.434       0.390 (640fbf4, schematic)    0.408 (a4024ca, schematic)
 ====== =========== ============================= ================================
 
 The output current noise is an estimate from ``.noise``, because ngspice has
@@ -750,7 +773,52 @@ cascodes' noise are left out. At 1 kHz on the 2.5 uA range it is 3.8 pA/rtHz
 for a sink and 6.6 pA/rtHz for a source at tt, and 3.2 to 4.8 and 5.4 to
 9.0 pA/rtHz over the five corners (model bench, 91780f2).
 
-6.5 Planted fault
+6.5 Fine trim
+-------------
+
+Each output's 5-bit code switches 2^b trim cells beside the fixed bottom of
+every segment, on a trim line that a replica of 28 cells sets from one scaler
+unit, so a cell carries about Iu/448 and code 16 gives the untrimmed output.
+A cell sits at the segment's middle node, a few UT above its source, while the
+replica is a diode, so the model's step is about 4% below Iu/448. The model
+gives each bank's step and its spread over samples, the mid-scale DNL, the
+span and the spread left after each output is trimmed to its bank mean.
+
+The trim search (``model/trim_search.py``, bench ``trim_search``) runs one
+seeded sample at a time on the 2.5 uA range with the outputs at mid-rail. A
+first run reads every output at codes 16, 0 and 31 in one ramped transient
+and picks the code nearest its bank mean at 16. A second run reads that code
+and both neighbours and keeps the nearest, after reading code 16 again to
+prove that it sees the same draw. A sample prints each bank's difference of
+outputs 0 and 3 over its mean, trimmed and untrimmed, its mean step, the
+chosen codes and the number of outputs left at an end of the span more than
+half a step from the mean.
+
+The table below sets the model beside the trim search at tt on the 2.5 uA
+range. The search figures are the sigma over 40 samples (mean for the step),
+with every block simulated from its schematic.
+
+=========================================== ================ ===============
+Figure                                      Sinks            Sources
+                                            model / search   model / search
+=========================================== ================ ===============
+Untrimmed output-to-output sigma (%)        0.605 / 0.539    0.434 / 0.432
+Step (% of Iu)                              0.213 / 0.218    0.216 / 0.215
+Spread of the bank's mean step (% of Iu)    0.0030 / 0.0034  0.0082 / 0.0089
+Mid-scale DNL sigma (steps)                 0.095            0.072
+Span at codes 0 and 31 (%)                  -3.42, +3.20     -3.45, +3.24
+Trimmed output-to-output sigma (%)          0.089 / 0.093    0.089 / 0.079
+Outputs out of span, 40 samples             0 / 0            0 / 0
+=========================================== ================ ===============
+
+The trimmed spread is set by the step: a bank trimmed to its mean with ideal
+cells leaves each output within half a step, so the pair has a sigma of
+LSB/sqrt(6), 0.087%. The rows trim_sink_sigma and trim_source_sigma bound it at
+0.15%, and trim_out_of_span holds every sample inside the span. The model puts
+the chance of a sample out of span below 1e-10 at every corner, because the
+span is more than seven sigma of an output about its bank mean.
+
+6.6 Planted fault
 -----------------
 
 The planted circuit fault ``tests/faults/generator_m1_units.patch`` draws M1H

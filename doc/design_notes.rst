@@ -504,3 +504,29 @@ and only the 0.25 uA outputs to 0.25 V (0.25 V on the 25 uA range is a
 stretch row), so the loop bench now reads every range at mid-rail and
 0.3 V and the 0.25 uA range at 0.25 V as well. The 25 uA sink at 0.25 V there
 still had 12.7 dB of loop gain and 103 deg of margin.
+
+32. Settling of the trim search
+===============================
+
+The trim search reads its codes in one ramped transient per run, each code a
+dwell after the last. With 25 us dwells the sinks still moved by 0.075% in the
+last 5 us after the step from code 0 to 31, a third of a step. That step turns
+on 124 cells of the VGT_MID line at once, and the line is fed by one scaler
+unit (158 nA at tt). The first run now dwells 40 us on each code after the
+first 80 us, the second run 30 us, and a sample fails if two readings 5 us
+apart differ by more than a twentieth of a step. At tt the worst change in the
+last 5 us was 0.018 of a step in the first run and 0.002 in the second (seed
+1, schematic).
+
+33. Spread of the trim step
+===========================
+
+The model's first estimate of the spread of a bank's mean step counted the
+trim cells and the replica alone, 0.0013% of Iu for the sinks and 0.0010% for
+the sources. The trim search over 40 samples read 0.0034% and 0.0089% (tt,
+schematic). The step follows the trim feed, which comes from one scaler leg
+of its own (2u/4u PMOS for VGT_MID, 1u/4u NMOS for VGTP_MID), and that leg's
+mismatch is common to the four outputs of a bank. The model now reads the leg
+sizes from the scaler's device list, fits the leg at its current and counts
+it, and gives 0.0030% and 0.0082%. The leg does not widen the trimmed spread,
+because every output of the bank is trimmed against the same step.

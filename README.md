@@ -158,6 +158,11 @@ folder keeps the model's parameters (`params.json`) and its curves
 (`model_iv.txt`), and `python3 model/model_bench.py --refit FOLDER` fits the
 model again from the simulations that a run left in FOLDER.
 
+The trim search runs as the bench `trim_search`, one seeded mismatch sample
+a run, for example `signoff sim signoff/essmir.toml trim_search --corner tt
+--schematic -j 3`. A sample takes about 35 s on one core, in two ngspice runs,
+and `python3 model/trim_search.py --refit FOLDER` reads its runs again.
+
 ## 3. Layout of the sources
 
 The table below lists where each part lives.
@@ -173,7 +178,7 @@ The table below lists where each part lives.
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
 | `tools/` | schematic typing, decoder netlist, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
-| `model/` | EKV error model, its characterisation and its command bench |
+| `model/` | EKV error model, its characterisation and its command bench, and the trim search |
 | `doc/` | datasheet, architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |
 | `runs/` | records of runs too long for CI, each naming its make target |
 | `tests/` | unit tests, test cases and planted faults |

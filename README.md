@@ -109,7 +109,7 @@ same commit. The table below lists them.
 | Cell | Area | Row on the block alone | Worst | Limit |
 |---|---|---|---|---|
 | nbias_gen | 15,288 um2 (limit 16,000) | 25 uA middle node in thermal voltages | 4.05 at ff_hot | at least 3.22 |
-| nsink_bank | 30,476 um2 (limit 112,000) | sink pin current with every segment off | 0.037 nA at ff_hot | at most 2.5 nA |
+| nsink_bank | 100,125 um2 (limit 112,000) | sink pin current with every segment off | 0.037 nA at ff_hot | at most 2.5 nA |
 | sink_boost | 19,736 um2 (limit 24,000) | supply current of one booster | 0.64 uA at ff_hot | at most 1 uA |
 
 The layout fault `tests/faults/track_pitch_halved.patch` is caught by LVS of
@@ -152,6 +152,13 @@ It also writes the supply current with the range pins at mid-rail into
 `doc/plots/usage_figures.txt`. Benches that feed no row are kept in
 `doc/plots/datasheet.toml`, outside `signoff run`.
 
+The serial trim register (`rtl/trim_register.sv`) is mapped to kit cells by
+`make netlists`, which writes `build/logic/trim_register.spice`. Its
+testbench runs on the RTL and on the kit-cell netlist with `make
+trim-logic-bench` (the bench `trim_logic` of the macro configuration), and
+`make flow-report` places and routes the register with the range decoder and
+times both at the slow and fast corners.
+
 The error model runs as the bench `model` of the macro configuration, for
 example `signoff sim signoff/essmir.toml model --corner ff_hot`. Each run
 folder keeps the model's parameters (`params.json`) and its curves
@@ -171,12 +178,12 @@ The table below lists where each part lives.
 |---|---|
 | `xschem/*.cir`, `xschem/*.sch` | leaf cells; each schematic is typed from its device list by `tools/type_schematic.py` |
 | `spice/` | hand-written levels above the leaves (`vtoi`, `essmir`) |
-| `rtl/` | range decoder (SystemVerilog), mapped to kit cells at build time |
-| `benches/` | ngspice benches, testbench and the figure script |
-| `flow/` | OpenROAD flow settings for the decoder |
-| `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows and MIM capacitors), and the one that plots them |
+| `rtl/` | range decoder, serial trim register and the top that holds both for the flow (SystemVerilog), mapped to kit cells at build time |
+| `benches/` | ngspice benches, the decoder and trim register testbenches, and the figure script |
+| `flow/` | OpenROAD flow settings, constraints and corner timing script for the decoder and trim register |
+| `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows, trim blocks and MIM capacitors), and the one that plots them |
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
-| `tools/` | schematic typing, decoder netlist, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
+| `tools/` | schematic typing, decoder and trim register netlists, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
 | `model/` | EKV error model, its characterisation and its command bench, and the trim search |
 | `doc/` | datasheet, architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |

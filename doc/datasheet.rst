@@ -723,26 +723,29 @@ the transistors.
 The command bench runs the compliance sweeps of the whole macro (the
 compliance_25u and compliance_250n testbenches) at the same corner and
 compares their worst output with the model. The table below gives both, in mV,
-from ``signoff sim signoff/essmir.toml model`` at the five corners on commit
-91780f2, with nbias_gen, nsink_bank and sink_boost extracted. The row
-model_compliance bounds the largest difference at 30 mV.
+from ``signoff sim signoff/essmir.toml model --schematic`` at each corner on the
+trimmed banks with every code at 16, every block simulated from its schematic.
+The row model_compliance bounds the largest difference at 30 mV.
 
 ======= ============= ============= =============== =============== ===========
 Corner  Sink 25 uA    Source 25 uA  Sink 0.25 uA    Source 0.25 uA  Largest
         model / tran. model / tran. model / tran.   model / tran.   difference
 ======= ============= ============= =============== =============== ===========
-tt      107.5 / 117.5 225 / 227.5   195 / 187.5     150 / 147.5     10
-ss_cold 77.5 / 90     185 / 200     152.5 / 142.5   115 / 112.5     15
-ss_hot  145 / 150     260 / 255     252.5 / 250     220 / 215       5
-ff_hot  162.5 / 172.5 290 / 295     285 / 292.5     235 / 232.5     10
-ff_cold 87.5 / 97.5   225 / 247.5   172.5 / 160     127.5 / 125     22.5
+tt      127.5 / 132.5 142.5 / 140   115 / 120       97.5 / 95       5
+ss_cold not run       not run       not run         not run         not run
+ss_hot  185 / 185     187.5 / 192.5 160 / 157.5     127.5 / 125     5
+ff_hot  237.5 / 230   200 / 205     182.5 / 177.5   135 / 132.5     7.5
+ff_cold 105 / 110     110 / 120     92.5 / 100      80 / 77.5       10
 ======= ============= ============= =============== =============== ===========
 
-The model reads the boosted sink about 10 mV low at every corner and the
-25 uA source up to 22.5 mV low at ff_cold, where the fit of the 0.5 um PMOS
-cascode is least good. The booster's fitted gain is 207 to 384, its offset
-0.5 to 2.2 mV and its ceiling the supply. The design notes 21 to 23 give the
-misses of the first cuts of the model and their fixes.
+At ss_cold the 25 uA compliance sweep of the trimmed banks fails gmin and
+source stepping at its sweep points, and each point falls back to a transient
+operating point, so the sweep did not finish in 25 minutes, in the model bench
+and in the compliance_25u testbench alike. That corner has no figure yet. The earlier record with the drawn cells extracted (commit 91780f2,
+before the trim) agreed within 22.5 mV at every corner, worst at ff_cold on
+the 25 uA source, where the fit of the 0.5 um PMOS cascode is least good. The
+design notes 21 to 23 give the misses of the first cuts of the model and
+their fixes.
 
 .. image:: plots/model_iv.png
 
@@ -815,8 +818,9 @@ The trimmed spread is set by the step: a bank trimmed to its mean with ideal
 cells leaves each output within half a step, so the pair has a sigma of
 LSB/sqrt(6), 0.087%. The rows trim_sink_sigma and trim_source_sigma bound it at
 0.15%, and trim_out_of_span holds every sample inside the span. The model puts
-the chance of a sample out of span below 1e-10 at every corner, because the
-span is more than seven sigma of an output about its bank mean.
+the share of samples out of span below 1e-12 at tt, ss_hot, ff_hot and
+ff_cold, because the span is more than seven sigma of an output about its
+bank mean.
 
 6.6 Planted fault
 -----------------

@@ -19,14 +19,14 @@ vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
 * Codes 16, 0, each single bit, 16 and 31, each held for one dwell and
-* ramped over 0.5 us. The 0.25 uA trim line recovers from the charge that a
-* switching cell couples into it in about five of its 20 us time constants,
-* so that range dwells longest. The figures take every other code from the
+* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). The 0.25 uA
+* trim line recovers from the charge that a switching cell couples into it in
+* about five of its 20 us time constants, so that range dwells longest. The figures take every other code from the
 * bit weights.
 .param dwell = 150u
-vcode code  0 pwl(0 16 {dwell} 16 {dwell + 0.5u} 0 {2*dwell} 0 {2*dwell + 0.5u} 1
-+ {3*dwell} 1 {3*dwell + 0.5u} 2 {4*dwell} 2 {4*dwell + 0.5u} 4 {5*dwell} 4 {5*dwell + 0.5u} 8
-+ {6*dwell} 8 {6*dwell + 0.5u} 16 {7*dwell} 16 {7*dwell + 0.5u} 31 {8*dwell} 31)
+vcode code  0 pwl(0 16 {dwell} 16 {dwell + 2u} 0 {2*dwell} 0 {2*dwell + 2u} 1
++ {3*dwell} 1 {3*dwell + 2u} 2 {4*dwell} 2 {4*dwell + 2u} 4 {5*dwell} 4 {5*dwell + 2u} 8
++ {6*dwell} 8 {6*dwell + 2u} 16 {7*dwell} 16 {7*dwell + 2u} 31 {8*dwell} 31)
 .include benches/trim_swept.inc
 
 xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3
@@ -49,23 +49,23 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = 0
-    tran 0.5u 1200u 0 0.5u
+    tran 1u 1200u 0 1u
     wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
   end
   if $index = 1
-    alterparam dwell = 30u
+    alterparam dwell = 20u
     reset
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
-    tran 0.2u 240u 0 0.2u
+    tran 0.5u 160u 0 0.5u
     wrdata trim_mid.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3)
   end
   if $index = 2
-    alterparam dwell = 15u
+    alterparam dwell = 10u
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
-    tran 0.1u 120u 0 0.1u
+    tran 0.2u 80u 0 0.2u
     wrdata trim_hi.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
   end
 end

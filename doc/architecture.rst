@@ -150,3 +150,36 @@ Total                                     17.4 uA
 
 The boosters raise the total from 13.9 uA, and the budget of the plan for
 them is 25 uA in all. Each booster must draw at most 1 uA at ff_hot.
+
+8. Fine trim
+============
+
+Every output has a 5-bit trim code from a serial register (SCK, SDI, CSB,
+RSTN, SDO), 40 bits, output 0 first and the most significant bit first. On
+each of its three segments, bit b switches 2^b trim cells beside the fixed
+bottom, drains on the regulated middle node. The fixed bottom is three units
+and a partial unit, so code 16 (after reset) gives the untrimmed four units.
+
+The cells of each range and bank sit on a trim line of their own
+(VGT_LO, VGT_MID, VGT_HI for the sinks, VGTP_* for the sources), set by a
+diode replica of 28 cells fed with one scaler unit from a leg beside the
+generator feeds. A cell therefore carries Iu/448, about 0.22% of Iu,
+whatever its threshold, and no switch sits on a generator line. The cells are
+switched in their sources: single switches on the 25 uA segments (scaled with
+the bit) and on the 2.5 uA sinks, and a tee of two switches with a lifted
+middle on the 0.25 uA segments and the 2.5 uA sources, where a single
+switch leaks as much as a step at ff_hot.
+
+The table below lists the cells.
+
+======== ================ ================ =====================
+Range    Sink cell        Source cell      Switch
+======== ================ ================ =====================
+25 uA    0.6u/11u         1.6u/11u         single, 0.3u x 2^b
+2.5 uA   0.32u/55u        0.35u/24.5u      single (sinks), tee
+0.25 uA  0.15u/120u       0.2u/55u         tee
+======== ================ ================ =====================
+
+The register is kit logic on the same supply; its latch outputs drive the
+switches directly (TSNK active high, TSRCB active low). The benches of the
+analog rows hold the trim inputs at static codes through benches/trim_static.inc.

@@ -99,8 +99,13 @@ Order Pin      Direction Description
 3     VREF     input     0.2 V reference, PMOS gate of the converter's OTA
 4     RNG0     input     range code, bit 0, CMOS, driven to a rail
 5     RNG1     input     range code, bit 1, CMOS, driven to a rail
-6-9   ISNK0-3  output    cascoded NMOS sinks, Iu each into the pin
-10-13 ISRC0-3  output    cascoded PMOS sources, Iu each out of the pin
+6     SCK      input     trim register clock, up to 10 MHz
+7     SDI      input     trim register data, taken on the rising edge of SCK
+8     CSB      input     trim register select, low while a frame shifts
+9     RSTN     input     trim register reset, low sets every code to 16
+10    SDO      output    trim register data out, launched on the falling edge
+11-14 ISNK0-3  output    cascoded NMOS sinks, Iu each into the pin
+15-18 ISRC0-3  output    cascoded PMOS sources, Iu each out of the pin
 ===== ======== ========= ====================================================
 
 1.4 Range codes
@@ -837,3 +842,104 @@ cascode is not found this way. With M1L of the PMOS generator at 1 or 60
 units instead of 6, the 0.25 uA source compliance moved by 2.5 to 15 mV in
 the same trial, because the Minch generator keeps the output at a fixed
 IF/IR whatever V is.
+
+7. Fine trim
+============
+
+7.1 Trim codes
+--------------
+
+Every output has a 5-bit code T that adds 2^b trim cells to the fixed bottom
+of each of its three segments for every bit b that is set. The fixed bottom
+is three units and a partial unit, so code 16 gives the untrimmed four units
+and the output is about Iu (1 + (T - 16) LSB). RSTN sets every code to 16. A
+code found on one range trims that range only, because each range has its
+own segments and its own mismatch; a change of range keeps the code, and the
+other ranges keep their untrimmed spread.
+
+The table below gives the code's effect at the design step of 0.223% of Iu.
+
+==== ========================= ===========================
+T    Output against code 16    Bits set
+==== ========================= ===========================
+0    -3.57%                    none
+8    -1.79%                    3
+15   -0.22%                    3, 2, 1, 0
+16   0                         4
+17   +0.22%                    4, 0
+24   +1.79%                    4, 3
+31   +3.35%                    every bit
+==== ========================= ===========================
+
+7.2 Trim characteristics
+------------------------
+
+The trim cells of each range sit on a trim line of their own, which a
+replica of 28 cells sets from one scaler unit, and every cell is switched in
+its source. The step is therefore Iu/448 by construction, less about 4%
+because a cell works at the middle node's few thermal voltages of VDS while
+the replica is a diode. The table below lists the worst figures over the
+eight outputs and three ranges from the trim bench (``benches/trim_dac.sp``,
+signoff sim with every block from its schematic, working tree of this
+section's commit). The bench holds codes 16, 0, the five single bits and 31
+and takes the other codes from the bit weights. Rows missed are in
+``signoff/pending``.
+
+============ ============== ================ ========= ========= ===========
+Corner       Step (% Iu)    Code 16 against  DNL       INL       Leakage at
+                            untrimmed (%)    (LSB)     (LSB)     code 0 (%)
+============ ============== ================ ========= ========= ===========
+Limit        0.2 to 0.25    0.25             0.5       1         0.25
+tt           0.209 - 0.216  0.49             0.69      0.69      0.005
+ss_hot       0.213 - 0.222  0.62             0.52      0.52      0.33
+ff_hot       0.212 - 0.297  1.34             1.44      1.44      0.126
+ff_cold      0.207 - 0.217  0.62             0.95      0.95      0.007
+============ ============== ================ ========= ========= ===========
+
+Every DNL and INL figure above 0.26 LSB and the step of 0.297% come from the
+0.25 uA sinks, whose bit weights do not add (design note 39). The code-16
+errors come from the sinks' partial units (design note 36); the sources stay
+within 0.13%. Over four seeded mismatch samples at tt the worst DNL is 0.73
+LSB, again from the 0.25 uA sinks. Compliance at codes 0 and 31 is 232.5 mV
+(25 uA sinks), 207.5 mV (25 uA sources), 177.5 mV (0.25 uA sinks) and
+132.5 mV (0.25 uA sources) at ff_hot, the worst of ff_hot and ss_hot
+(``benches/compliance_trim.sp``, schematic), the same as at code 16. The
+booster margin at codes 0 and 31 is not measured yet. The trimmed spread
+after a trim search is given in section 6.5.
+
+7.3 Serial interface
+--------------------
+
+The register holds 40 bits, 5 for each output, output 0 (ISNK0) first and
+the most significant bit first, then ISNK1 to ISNK3 and ISRC0 to ISRC3. SDI
+is taken on the rising edge of SCK while CSB is low. CSB falling hands the
+live codes to the shift register, so SDO reads back what the switches hold,
+and CSB rising copies the shift register to the trim latches, so a code
+never changes while it shifts. SDO leaves on the falling edge of SCK, so
+macros can be chained SDO to SDI on one SCK with half a period of hold
+margin. RSTN low sets every latch and shift stage to 16 at once; the macro
+must power up with RSTN held low.
+
+The sequence of one write is drawn below.
+
+::
+
+          ____                                                  ________
+    CSB       \________________________________________________/
+                   __    __    __          __    __
+    SCK   ________/  \__/  \__/  \__ ... __/  \__/  \________________
+              _____ _____ _____ _     _ _____ _____
+    SDI   XXXX_b39_X_b38_X_b37_X_ ... _X__b1_X__b0_XXXXXXXXXXXXXXXXXXX
+                 ^     ^     ^             ^     ^
+                 SDI taken on each rising edge
+               _____ _____ _____     _____ _____
+    SDO   XXXX_r39_X_r38_X_r37_ ... _X__r1_X__r0_XXX   (readback, falling edges)
+
+    b39 is bit 4 of ISNK0, b0 is bit 0 of ISRC3; r is the code held before CSB fell.
+
+The register is placed and routed with the range decoder by the stock flow at
+10 MHz on SCK, with setup and hold slack of at least 0 at the slow and fast
+corners and a 5% derate (rows flow_setup and flow_hold), and its testbench
+runs on the RTL and the kit-cell netlist (rows trim_logic_bench and
+trim_logic_reset). The bench that runs its kit-cell netlist at transistor
+level beside the macro does not finish yet (design note 40).

@@ -530,3 +530,110 @@ mismatch is common to the four outputs of a bank. The model now reads the leg
 sizes from the scaler's device list, fits the leg at its current and counts
 it, and gives 0.0030% and 0.0082%. The leg does not widen the trimmed spread,
 because every output of the bank is trimmed against the same step.
+
+34. Trim step from a replica, not from the cell's geometry
+==========================================================
+
+An LSB cell is a hundredth of a bank unit in W/L, so it cannot share the
+unit's width and length. Cells drawn on the generator's own gate line were
+swept against the unit at the five corners with the kit's models (single
+long devices and short stacks, schematic, a scan outside the benches): the
+ratio moved by 22 to 38% from ss_cold to ff_hot on the 25 uA range and by
+60 to 75% on the 0.25 uA range, because the threshold of a long, narrow NMOS
+follows its length and width differently from the unit's over temperature.
+The step window of 0.2 to 0.25% allows 25%. PMOS cells of the unit's finger
+width held within 3 to 10%, and NMOS stacks of unit-length devices within 2
+to 6%, but those need 5 to 28 devices in series for each bit.
+
+Each range of each bank therefore has a trim line of its own (VGT_LO, VGT_MID,
+VGT_HI and VGTP_*): a replica of 28 cells takes one scaler unit, a sixteenth
+of Iu, from a leg beside the generator feeds, so one step is Iu/448 = 0.223%
+whatever the cell's threshold, and no switch sits on a shared generator line.
+The trim bench at tt (schematic, commit a0a1cc6) reads 0.209 to 0.216%, 4 to
+6% under design because the replica sits at VDS = VGT while the cells see the
+middle node at about 4.3 UT.
+
+35. Source switches and their leakage at ff_hot
+===============================================
+
+The cells are switched in their sources. A 0.3/0.13 NMOS leaks 0.72 nA at
+ff_hot with 0.12 V across it (0.97 nA at 0.15 um width, 1.2 to 13 nA at
+greater length, 0.48 nA for two in series), while one step of the 0.25 uA
+range is 0.97 nA there, so a single switch left bit 0 nearly on. The 0.25 uA
+segments use a tee: two series switches whose middle is lifted to the far
+rail when off, so the upper switch sees a negative VGS and leaks about
+0.13 nA (into the middle node) instead of 0.64 nA (out of it). The 2.5 uA
+sink switches are single 0.3/0.13 devices (3.6 nA for five bits, 0.08% of Iu
+at ff_hot) and the 25 uA switches are scaled with their bit. The single PMOS
+switches first used on the 2.5 uA sources leaked 0.30% of Iu at code 0 at
+ff_hot, with bit 0 at 0.82 of a step and a DNL of 0.67 LSB, so those sources
+use the tee as well; at ff_hot they now read 0.25 LSB of DNL and 0.02% of
+leakage (trim bench, schematic).
+
+36. Partial units of the fixed bottom
+=====================================
+
+Code 16 must give the untrimmed four units, so each fixed bottom is three
+units and a partial unit of six sevenths. Drawn as a single finger at six
+sevenths of the unit width, the partial unit of the 25 uA and 2.5 uA sinks
+gave 5.6% less than six sevenths of a unit at tt, and code 16 read 1.44% and
+1.37% under the untrimmed bottom at the same bias (trim bench, schematic).
+The 25 uA source partial unit gave 3% more (0.62% high). The sink partial
+units are now 9.5% wider than six sevenths of a unit, the 25 uA source one 3%
+narrower, and the 0.25 uA sink one keeps the unit width at seven sixths of
+its length less 3.6%. The widths are set at tt; the corners are read by the
+trim bench's mid-scale row.
+
+37. Operating point at ss_cold with the trim cells
+==================================================
+
+With the trim cells of both banks in the macro, the compliance sweep at
+ss_cold failed Newton iteration, gmin stepping and source stepping at every
+point and fell back to a transient operating point, in which the 25 uA sinks
+sat at 0.23 uA. Either bank alone converged at once. Raising the iteration
+limits to 500 (itl1, itl2) with a 1 Tohm shunt on every node (rshunt) let the
+sweep converge from its second point and run in 2 min 14 s, with sink and
+source compliance of 97.5 and 105 mV (schematic, tt trim code 16). The shunt
+adds at most 1.3 pA to a node, a thousandth of the smallest leakage row.
+
+38. The trim bench reads a transient, not operating points
+==========================================================
+
+The first trim bench swept the code as a DC source. Every point needed gmin
+stepping, about 10 s each at tt and over a minute at ss_cold, which put the
+bench past 20 minutes a corner. The bench now holds each code in one ramped
+transient per range and reads the end of each dwell. The 0.25 uA trim line
+has a time constant of about 20 us (10 pF of cell gates on the 0.47 uS of its
+replica), and each switching cell couples charge into it, so with 20 us
+dwells the bit weights of that range read 0.67 to 1.14 of their design; that
+range now dwells 150 us, the 2.5 uA range 20 us and the 25 uA range 10 us,
+with each code ramped over 2 us: a 0.5 us ramp stopped the ss_cold run on a
+timestep too small, and 100 us dwells on the 0.25 uA range raised its DNL at
+tt from 0.69 to 1.14 LSB. The codes other than 0, the five single bits, 16
+and 31 are taken from the bit weights.
+
+39. Bit weights of the 0.25 uA sinks do not add
+===============================================
+
+On the 0.25 uA sinks the output with one bit on rises by 1.035, 2.067,
+4.125, 8.215 and 16.287 mean steps at tt, and by up to 16.54 at ff_hot, while
+all five bits on give exactly 31, so a code with many bits on carries less
+than the sum of its bits. DNL and INL reach 0.69 LSB at tt and 1.44 LSB at
+ff_hot (trim bench, schematic). The sources of the same range and every
+other segment add to within 0.26 LSB. The effect grows with temperature and
+with the number of cells on, as a droop of the 0.25 uA trim line with the
+load of the cells would; the line carries 124 cells of 0.15u/120u on 15.6 nA,
+and its voltage with the code was not probed yet. The rows trim_dnl,
+trim_inl, trim_dnl_samples and trim_lsb_max stay open with these figures.
+
+40. Register at transistor level beside the macro
+=================================================
+
+The shift bench runs the register's kit-cell netlist at transistor level in
+the macro and writes a frame through SCK, SDI and CSB. Every run stopped on a
+timestep too small at the first SCK edges (60.5 to 63 us), naming the reset
+or reference node: with 10 ns edges, with 20 fF loads on the serial pins
+(now in the macro top), with 100 ns edges, and with reltol 1e-3 (schematic,
+tt). The register passes its testbench on the RTL and on the kit-cell
+netlist in Icarus, so the bench stays in as a listed miss; a d_cosim model
+of the gate-level netlist is the next attempt.

@@ -342,3 +342,51 @@ with the sink side extracted and the source side on its schematic.
        (design notes 24 and 30).
      - Project row selection_leakage at ff_hot, which holds every selected
        middle node and generator line of both banks.
+   * - 26
+     - R18. A gate switch on a shared generator line leaks about 0.84 nA
+       at ff_hot whichever way it is set; twenty on VGN_LO take most of its
+       feed and pull every 0.25 uA output low at every code.
+     - high
+     - No switch on any gate line. The cells sit on a trim line of their
+       own for each range and bank, set by a 28-cell replica on one scaler
+       unit, and are switched in their sources (design notes 34 and 35).
+     - Rows trim_midscale (code 16 against the untrimmed bottom at every
+       corner) and trim_lsb_min and trim_lsb_max.
+   * - 27
+     - R19. A cell off at VGS = 0 at a tenth of the segment's density leaks
+       17 to 29% of its on current, so 31 off cells lift code 0 by 1.3 to
+       2.2% of Iu at ff_hot.
+     - medium
+     - The cells are off by their source switch, not by their gate, so their
+       density sets no leakage; what leaks is the switch, a tee on the
+       0.25 uA range (design note 35). The 0.25 uA cells run at 0.4 of the
+       segment's density to keep their gate area at 18 um2.
+     - Row trim_leakage at ff_hot (code 0 against the fixed bottom alone).
+   * - 28
+     - R20. A minimum 0.15u/2.5u cell has about 10.5% current sigma and
+       breaks monotonicity at the mid-scale step.
+     - medium
+     - Cells of 6.6, 17.6 and 18 um2 (sinks) and 17.6, 8.6 and 11 um2
+       (sources), with the reason beside each in the device list; the search
+       reads the chosen code and both neighbours.
+     - Rows trim_dnl and trim_inl at every corner and trim_dnl_samples and
+       trim_inl_samples over seeded samples at tt; the trim search rows.
+   * - 29
+     - R21. With RSTN on the latches alone the shift stages and SDO power up
+       unknown, and SDO reads the last frame after a reset.
+     - medium
+     - RSTN presets every latch, shift stage and the SDO stage to 16; the
+       latches are open while CSB is high, so the shift register holds the
+       live codes when CSB falls.
+     - Rows trim_logic_bench and trim_logic_reset (RTL and kit-cell netlist,
+       reset at power-up and mid-frame) and the planted fault
+       trim_sdo_rising_edge.
+   * - 30
+     - R22. Two macros on one skewed SCK lose a bit between them when SDO
+       leaves on the rising edge.
+     - medium
+     - SDO leaves from a stage clocked on the falling edge, timed against
+       the next macro's rising edge with 5 ns of skew.
+     - The chained bench in trim_logic with 5 ns of skew either way, the
+       flow rows flow_setup and flow_hold, and the fault
+       trim_sdo_rising_edge.

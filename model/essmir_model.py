@@ -37,16 +37,16 @@ class ModelError(Exception):
 DESIGN = {
     "sink": {
         "kind": "nmos",
-        "hi":  dict(bottom=(6e-6, 1e-6),    partial=(5.14e-6, 1e-6),    cascode=(10e-6, 5e-6),
+        "hi":  dict(bottom=(6e-6, 1e-6),    partial=(5.32e-6, 1e-6),    cascode=(10e-6, 5e-6),
                     m=6, k=4, f=3, c=2, boosted=True),
-        "mid": dict(bottom=(6.4e-6, 10e-6), partial=(5.49e-6, 10e-6),   cascode=(5e-6, 5e-6),
+        "mid": dict(bottom=(6.4e-6, 10e-6), partial=(5.66e-6, 10e-6),   cascode=(5e-6, 5e-6),
                     m=8, k=4, f=3, c=1, boosted=True),
-        "lo":  dict(bottom=(0.6e-6, 10e-6), partial=(0.6e-6, 11.67e-6), cascode=(2.5e-6, 5e-6),
+        "lo":  dict(bottom=(0.6e-6, 10e-6), partial=(0.6e-6, 12e-6),    cascode=(2.5e-6, 5e-6),
                     m=8, k=4, f=3, c=1, boosted=True),
     },
     "source": {
         "kind": "pmos",
-        "hi":  dict(bottom=(16e-6, 1e-6),   partial=(13.71e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6),
+        "hi":  dict(bottom=(16e-6, 1e-6),   partial=(13.33e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6),
                     m=6, k=4, f=3, c=4, boosted=True),
         "mid": dict(bottom=(7e-6, 4.4e-6),  partial=(6e-6, 4.4e-6),     cascode=(1.5e-6, 0.5e-6),
                     m=6, k=4, f=3, c=2, boosted=True),

@@ -11,6 +11,12 @@ xtrim SCK SDI CSB RSTN SDO
 + TSNK0 TSNK1 TSNK2 TSNK3 TSNK4 TSNK5 TSNK6 TSNK7 TSNK8 TSNK9 TSNK10 TSNK11 TSNK12 TSNK13 TSNK14 TSNK15 TSNK16 TSNK17 TSNK18 TSNK19
 + TSRCB0 TSRCB1 TSRCB2 TSRCB3 TSRCB4 TSRCB5 TSRCB6 TSRCB7 TSRCB8 TSRCB9 TSRCB10 TSRCB11 TSRCB12 TSRCB13 TSRCB14 TSRCB15 TSRCB16 TSRCB17 TSRCB18 TSRCB19 VDD VSS trim_register
 
+* serial pins to the register
+xws1 SCK  VSS cparasitic c=20f
+xws2 SDI  VSS cparasitic c=20f
+xws3 CSB  VSS cparasitic c=20f
+xws4 RSTN VSS cparasitic c=20f
+
 * trim lines from the register across the banks
 xwn0 TSNK0  VSS cparasitic c=10f
 xwn1 TSNK1  VSS cparasitic c=10f

@@ -84,7 +84,7 @@ def runs(bad_output=None, bad_range="mid"):
     table = {}
     for name in tf.RANGES:
         dwell = tf.DWELL[name]
-        time = np.linspace(0, len(tf.SEQUENCE) * dwell, 20 * len(tf.SEQUENCE) + 1)
+        time = np.linspace(0, len(tf.SEQUENCE) * dwell, 200 * len(tf.SEQUENCE) + 1)
         phase = np.clip(np.ceil(time / dwell).astype(int) - 1, 0, len(tf.SEQUENCE) - 1)
         codes = np.array(tf.SEQUENCE)[phase]
         waves = {}

@@ -33,7 +33,7 @@ SINK_SEGMENTS = {
     "H": dict(
         node="NH", gate="VGN_HI", cascode="VCH", enable="EN_HI", trim="VGT_HI",
         fixed=("w=18u l=1u ng=3", "3 units of M2H, IC about 2 at 41.9 uA"),
-        partial=("w=5.63u l=1u ng=1", "six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt"),
+        partial=("w=5.32u l=1u ng=1", "six sevenths of a unit and 3.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt"),
         cas=("w=20u l=5u ng=2", "4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage"),
         lift=("w=0.15u l=2u ng=1", "lifts the middle node when off, so the cascode is reverse biased"),
         cell=("0.6u", "11u", "6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment"),
@@ -42,7 +42,7 @@ SINK_SEGMENTS = {
     "M": dict(
         node="NM", gate="VGN_MID", cascode="VCM", enable="EN_MID", trim="VGT_MID",
         fixed=("w=19.2u l=10u ng=3", "3 units of M2M"),
-        partial=("w=6.01u l=10u ng=1", "six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt"),
+        partial=("w=5.66u l=10u ng=1", "six sevenths of a unit and 3% more, which a single finger and the step below its design lose against the fingers of a unit at tt"),
         cas=("w=5u l=5u ng=1", "one square and one drain finger for little pin leakage"),
         lift=("w=0.15u l=2u ng=1", "off lift"),
         cell=("0.32u", "55u", "17.6 um2 for DNL at 3 sigma, density of the segment"),
@@ -51,7 +51,7 @@ SINK_SEGMENTS = {
     "L": dict(
         node="NL", gate="VGN_LO", cascode="VCL", enable="EN_LO", trim="VGT_LO",
         fixed=("w=1.8u l=10u ng=3", "3 units of M2L"),
-        partial=("w=0.6u l=11.26u ng=1", "seven sixths of the length less 3.6% for the step below its design at tt, so the narrow unit keeps its width"),
+        partial=("w=0.6u l=12u ng=1", "seven sixths of the length and 3% more, which the narrow single finger gains against the unit at tt"),
         cas=("w=2.5u l=5u ng=1", "half a square, one drain finger"),
         lift=("w=0.15u l=2u ng=1", "off lift"),
         cell=("0.15u", "120u", "18 um2 for DNL at 3 sigma, at 0.4 of the segment density, which the source switch allows"),
@@ -139,7 +139,7 @@ SOURCE_SEGMENTS = {
         partial=("w=6u l=4.4u ng=1", "six sevenths of a unit, so 16 steps make up the fourth"),
         cas=("w=3u l=0.5u ng=2", "6 squares, one drain finger for little pin leakage"),
         cell=("0.35u", "24.5u", "8.6 um2 for DNL at 3 sigma, density of the segment"),
-        switch="single",
+        switch="tee",
     ),
     "L": dict(
         node="PL", gate="VGP_LO", cascode="VCL", enable="EN_LO", trim="VGTP_LO",

@@ -25,6 +25,8 @@ HEADER = """Essmir selection leakage into the active middle nodes and generator 
 * of the selected lifts and clamps are driven 0.3 V past their rail, which
 * cuts their leakage a thousandfold, so the difference between the two copies
 * is what the lifts and clamps add, and the junctions of the node cancel.
+* The trim lines sit at their rails and every trim switch is off, so the
+* trim cells carry nothing.
 
 vdd   vdd   0 {vdd}
 vmid  mid   0 {vdd/2}
@@ -82,10 +84,12 @@ def copy_block(selected, copy):
     lines = [f"* {selected} range selected{', lifts and clamps overdriven' if copy else ''}",
              f"xbank{copy}_{selected} vdd 0 {' '.join(enable[n] for n in order)}"
              f" {' '.join(sink_gate[n] for n in order)}",
-             f"+ {sink_cascodes}", f"+ {sink_middles}", "+ mid mid mid mid nsink_bank",
+             f"+ {sink_cascodes}", f"+ {sink_middles}", "+ mid mid mid mid",
+             "+ 0 0 0 " + " ".join(["0"] * 20) + " nsink_bank",
              f"xsbank{copy}_{selected} vdd 0 {' '.join(enable[n] for n in order)}"
              f" {' '.join(source_gate[n] for n in order)}",
-             f"+ {source_cascodes}", f"+ {source_middles}", "+ mid mid mid mid psrc_bank"]
+             f"+ {source_cascodes}", f"+ {source_middles}", "+ mid mid mid mid",
+             "+ vdd vdd vdd " + " ".join(["vdd"] * 20) + " psrc_bank"]
     lines += [f"vn{copy}_{selected}{n} hold m{copy}{selected}_{letter}{n} 0" for n in range(4)]
     lines += [f"vpn{copy}_{selected}{n} phold p{copy}{selected}_{letter}{n} 0" for n in range(4)]
 

@@ -105,7 +105,50 @@ def references():
     return "\n".join(lines) + "\n"
 
 
-TARGETS = {"trim_static.inc": text, "trim_swept.inc": swept, "trim_refs.inc": references}
+# frame shifted by the register bench: sink 0 to 31 and source 0 to 0, the
+# others kept at 16
+SHIFT_CODES = (31, 16, 16, 16, 0, 16, 16, 16)
+SHIFT_START = 60e-6
+SHIFT_PERIOD = 1e-6
+EDGE = 10e-9
+
+
+def shifted():
+    bits = [code >> b & 1 for code in SHIFT_CODES for b in reversed(range(BITS))]
+    lines = [
+        "* ==============================================================================",
+        "* trim_shift.inc                Serial frame into the trim register",
+        "* ==============================================================================",
+        "* Written by tools/trim_lines.py; do not edit.",
+        f"* Codes {' '.join(str(c) for c in SHIFT_CODES)} for outputs 0 to 7, output 0 first and",
+        "* most significant bit first. SDI changes on the falling edge of SCK, CSB",
+        "* falls half a period before the first rising edge and rises half a period",
+        "* after the last falling edge, all after the supply has settled.",
+    ]
+    def pwl(points):
+        text = " ".join(f"{t * 1e6:.3f}u {{vdd*{v}}}" for t, v in points)
+        return text
+    sdi, level = [(0, 0)], 0
+    for k, bit in enumerate(bits):
+        t = SHIFT_START + k * SHIFT_PERIOD
+        if bit != level:
+            sdi += [(t, level), (t + EDGE, bit)]
+            level = bit
+    sdi += [(SHIFT_START + len(bits) * SHIFT_PERIOD, level), (SHIFT_START + len(bits) * SHIFT_PERIOD + EDGE, 0)]
+    end = SHIFT_START + len(bits) * SHIFT_PERIOD
+    csb = [(0, 1), (SHIFT_START, 1), (SHIFT_START + EDGE, 0), (end + SHIFT_PERIOD / 2, 0), (end + SHIFT_PERIOD / 2 + EDGE, 1)]
+    lines.append(f"vsdi  sdid 0 pwl({pwl(sdi)})")
+    lines.append(f"vcsb  csbd 0 pwl({pwl(csb)})")
+    half = SHIFT_PERIOD / 2
+    lines.append(f"vsck  sckd 0 pulse(0 {{vdd}} {(SHIFT_START + half) * 1e6:.3f}u {EDGE * 1e9:.0f}n {EDGE * 1e9:.0f}n "
+                 f"{(half - EDGE) * 1e6:.3f}u {SHIFT_PERIOD * 1e6:.3f}u {len(bits)})")
+    for name in ("sdi", "csb", "sck"):
+        lines.append(f"r{name}  {name}d {name} 1k")
+    return "\n".join(lines) + "\n"
+
+
+TARGETS = {"trim_static.inc": text, "trim_swept.inc": swept, "trim_refs.inc": references,
+           "trim_shift.inc": shifted}
 
 
 def main(argv=None):

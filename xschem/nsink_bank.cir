@@ -64,7 +64,7 @@
 
 * sink 0
 MB0H  NH0 VGN_HI VSS VSS nmos w=18u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF0H  NH0 VGN_HI VSS VSS nmos w=5.63u l=1u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF0H  NH0 VGN_HI VSS VSS nmos w=5.32u l=1u ng=1 ; six sevenths of a unit and 3.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC0H  ISNK0 VCH0 NH0 VSS nmos w=20u l=5u ng=2 ; 4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage
 MS0H  NH0 EN_HI VDD VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
 MT0H4 NH0 VGT_HI TNH0_4 VSS nmos w=9.6u l=11u ng=16 ; 16 cells
@@ -78,7 +78,7 @@ MW0H1 TNH0_1 TRIM0_1 VSS VSS nmos w=0.6u l=0.13u ng=1 ; source switch scaled wit
 MT0H0 NH0 VGT_HI TNH0_0 VSS nmos w=0.6u l=11u ng=1 ; 6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment
 MW0H0 TNH0_0 TRIM0_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit, a few mV at most across it
 MB0M  NM0 VGN_MID VSS VSS nmos w=19.2u l=10u ng=3 ; 3 units of M2M
-MF0M  NM0 VGN_MID VSS VSS nmos w=6.01u l=10u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF0M  NM0 VGN_MID VSS VSS nmos w=5.66u l=10u ng=1 ; six sevenths of a unit and 3% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC0M  ISNK0 VCM0 NM0 VSS nmos w=5u l=5u ng=1 ; one square and one drain finger for little pin leakage
 MS0M  NM0 EN_MID VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT0M4 NM0 VGT_MID TNM0_4 VSS nmos w=5.12u l=55u ng=16 ; 16 cells
@@ -92,7 +92,7 @@ MW0M1 TNM0_1 TRIM0_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3
 MT0M0 NM0 VGT_MID TNM0_0 VSS nmos w=0.32u l=55u ng=1 ; 17.6 um2 for DNL at 3 sigma, density of the segment
 MW0M0 TNM0_0 TRIM0_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3 mV at 16 cells
 MB0L  NL0 VGN_LO VSS VSS nmos w=1.8u l=10u ng=3 ; 3 units of M2L
-MF0L  NL0 VGN_LO VSS VSS nmos w=0.6u l=11.26u ng=1 ; seven sixths of the length less 3.6% for the step below its design at tt, so the narrow unit keeps its width
+MF0L  NL0 VGN_LO VSS VSS nmos w=0.6u l=12u ng=1 ; seven sixths of the length and 3% more, which the narrow single finger gains against the unit at tt
 MC0L  ISNK0 VCL0 NL0 VSS nmos w=2.5u l=5u ng=1 ; half a square, one drain finger
 MS0L  NL0 EN_LO VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT0L4 NL0 VGT_LO TNL0_4 VSS nmos w=2.4u l=120u ng=16 ; 16 cells
@@ -118,7 +118,7 @@ MU0L0 UNL0_0 TRIM0_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; lifts the middle of the 
 
 * sink 1
 MB1H  NH1 VGN_HI VSS VSS nmos w=18u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF1H  NH1 VGN_HI VSS VSS nmos w=5.63u l=1u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF1H  NH1 VGN_HI VSS VSS nmos w=5.32u l=1u ng=1 ; six sevenths of a unit and 3.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC1H  ISNK1 VCH1 NH1 VSS nmos w=20u l=5u ng=2 ; 4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage
 MS1H  NH1 EN_HI VDD VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
 MT1H4 NH1 VGT_HI TNH1_4 VSS nmos w=9.6u l=11u ng=16 ; 16 cells
@@ -132,7 +132,7 @@ MW1H1 TNH1_1 TRIM1_1 VSS VSS nmos w=0.6u l=0.13u ng=1 ; source switch scaled wit
 MT1H0 NH1 VGT_HI TNH1_0 VSS nmos w=0.6u l=11u ng=1 ; 6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment
 MW1H0 TNH1_0 TRIM1_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit, a few mV at most across it
 MB1M  NM1 VGN_MID VSS VSS nmos w=19.2u l=10u ng=3 ; 3 units of M2M
-MF1M  NM1 VGN_MID VSS VSS nmos w=6.01u l=10u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF1M  NM1 VGN_MID VSS VSS nmos w=5.66u l=10u ng=1 ; six sevenths of a unit and 3% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC1M  ISNK1 VCM1 NM1 VSS nmos w=5u l=5u ng=1 ; one square and one drain finger for little pin leakage
 MS1M  NM1 EN_MID VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT1M4 NM1 VGT_MID TNM1_4 VSS nmos w=5.12u l=55u ng=16 ; 16 cells
@@ -146,7 +146,7 @@ MW1M1 TNM1_1 TRIM1_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3
 MT1M0 NM1 VGT_MID TNM1_0 VSS nmos w=0.32u l=55u ng=1 ; 17.6 um2 for DNL at 3 sigma, density of the segment
 MW1M0 TNM1_0 TRIM1_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3 mV at 16 cells
 MB1L  NL1 VGN_LO VSS VSS nmos w=1.8u l=10u ng=3 ; 3 units of M2L
-MF1L  NL1 VGN_LO VSS VSS nmos w=0.6u l=11.26u ng=1 ; seven sixths of the length less 3.6% for the step below its design at tt, so the narrow unit keeps its width
+MF1L  NL1 VGN_LO VSS VSS nmos w=0.6u l=12u ng=1 ; seven sixths of the length and 3% more, which the narrow single finger gains against the unit at tt
 MC1L  ISNK1 VCL1 NL1 VSS nmos w=2.5u l=5u ng=1 ; half a square, one drain finger
 MS1L  NL1 EN_LO VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT1L4 NL1 VGT_LO TNL1_4 VSS nmos w=2.4u l=120u ng=16 ; 16 cells
@@ -172,7 +172,7 @@ MU1L0 UNL1_0 TRIM1_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; lifts the middle of the 
 
 * sink 2
 MB2H  NH2 VGN_HI VSS VSS nmos w=18u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF2H  NH2 VGN_HI VSS VSS nmos w=5.63u l=1u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF2H  NH2 VGN_HI VSS VSS nmos w=5.32u l=1u ng=1 ; six sevenths of a unit and 3.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC2H  ISNK2 VCH2 NH2 VSS nmos w=20u l=5u ng=2 ; 4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage
 MS2H  NH2 EN_HI VDD VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
 MT2H4 NH2 VGT_HI TNH2_4 VSS nmos w=9.6u l=11u ng=16 ; 16 cells
@@ -186,7 +186,7 @@ MW2H1 TNH2_1 TRIM2_1 VSS VSS nmos w=0.6u l=0.13u ng=1 ; source switch scaled wit
 MT2H0 NH2 VGT_HI TNH2_0 VSS nmos w=0.6u l=11u ng=1 ; 6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment
 MW2H0 TNH2_0 TRIM2_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit, a few mV at most across it
 MB2M  NM2 VGN_MID VSS VSS nmos w=19.2u l=10u ng=3 ; 3 units of M2M
-MF2M  NM2 VGN_MID VSS VSS nmos w=6.01u l=10u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF2M  NM2 VGN_MID VSS VSS nmos w=5.66u l=10u ng=1 ; six sevenths of a unit and 3% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC2M  ISNK2 VCM2 NM2 VSS nmos w=5u l=5u ng=1 ; one square and one drain finger for little pin leakage
 MS2M  NM2 EN_MID VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT2M4 NM2 VGT_MID TNM2_4 VSS nmos w=5.12u l=55u ng=16 ; 16 cells
@@ -200,7 +200,7 @@ MW2M1 TNM2_1 TRIM2_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3
 MT2M0 NM2 VGT_MID TNM2_0 VSS nmos w=0.32u l=55u ng=1 ; 17.6 um2 for DNL at 3 sigma, density of the segment
 MW2M0 TNM2_0 TRIM2_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3 mV at 16 cells
 MB2L  NL2 VGN_LO VSS VSS nmos w=1.8u l=10u ng=3 ; 3 units of M2L
-MF2L  NL2 VGN_LO VSS VSS nmos w=0.6u l=11.26u ng=1 ; seven sixths of the length less 3.6% for the step below its design at tt, so the narrow unit keeps its width
+MF2L  NL2 VGN_LO VSS VSS nmos w=0.6u l=12u ng=1 ; seven sixths of the length and 3% more, which the narrow single finger gains against the unit at tt
 MC2L  ISNK2 VCL2 NL2 VSS nmos w=2.5u l=5u ng=1 ; half a square, one drain finger
 MS2L  NL2 EN_LO VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT2L4 NL2 VGT_LO TNL2_4 VSS nmos w=2.4u l=120u ng=16 ; 16 cells
@@ -226,7 +226,7 @@ MU2L0 UNL2_0 TRIM2_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; lifts the middle of the 
 
 * sink 3
 MB3H  NH3 VGN_HI VSS VSS nmos w=18u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF3H  NH3 VGN_HI VSS VSS nmos w=5.63u l=1u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF3H  NH3 VGN_HI VSS VSS nmos w=5.32u l=1u ng=1 ; six sevenths of a unit and 3.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC3H  ISNK3 VCH3 NH3 VSS nmos w=20u l=5u ng=2 ; 4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage
 MS3H  NH3 EN_HI VDD VDD pmos w=0.15u l=2u ng=1 ; lifts the middle node when off, so the cascode is reverse biased
 MT3H4 NH3 VGT_HI TNH3_4 VSS nmos w=9.6u l=11u ng=16 ; 16 cells
@@ -240,7 +240,7 @@ MW3H1 TNH3_1 TRIM3_1 VSS VSS nmos w=0.6u l=0.13u ng=1 ; source switch scaled wit
 MT3H0 NH3 VGT_HI TNH3_0 VSS nmos w=0.6u l=11u ng=1 ; 6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment
 MW3H0 TNH3_0 TRIM3_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit, a few mV at most across it
 MB3M  NM3 VGN_MID VSS VSS nmos w=19.2u l=10u ng=3 ; 3 units of M2M
-MF3M  NM3 VGN_MID VSS VSS nmos w=6.01u l=10u ng=1 ; six sevenths of a unit and 9.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt
+MF3M  NM3 VGN_MID VSS VSS nmos w=5.66u l=10u ng=1 ; six sevenths of a unit and 3% more, which a single finger and the step below its design lose against the fingers of a unit at tt
 MC3M  ISNK3 VCM3 NM3 VSS nmos w=5u l=5u ng=1 ; one square and one drain finger for little pin leakage
 MS3M  NM3 EN_MID VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT3M4 NM3 VGT_MID TNM3_4 VSS nmos w=5.12u l=55u ng=16 ; 16 cells
@@ -254,7 +254,7 @@ MW3M1 TNM3_1 TRIM3_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3
 MT3M0 NM3 VGT_MID TNM3_0 VSS nmos w=0.32u l=55u ng=1 ; 17.6 um2 for DNL at 3 sigma, density of the segment
 MW3M0 TNM3_0 TRIM3_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; source switch, under 0.3 mV at 16 cells
 MB3L  NL3 VGN_LO VSS VSS nmos w=1.8u l=10u ng=3 ; 3 units of M2L
-MF3L  NL3 VGN_LO VSS VSS nmos w=0.6u l=11.26u ng=1 ; seven sixths of the length less 3.6% for the step below its design at tt, so the narrow unit keeps its width
+MF3L  NL3 VGN_LO VSS VSS nmos w=0.6u l=12u ng=1 ; seven sixths of the length and 3% more, which the narrow single finger gains against the unit at tt
 MC3L  ISNK3 VCL3 NL3 VSS nmos w=2.5u l=5u ng=1 ; half a square, one drain finger
 MS3L  NL3 EN_LO VDD VDD pmos w=0.15u l=2u ng=1 ; off lift
 MT3L4 NL3 VGT_LO TNL3_4 VSS nmos w=2.4u l=120u ng=16 ; 16 cells

@@ -82,15 +82,25 @@ MF0M  PM0 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 
 MC0M  ISRC0 VCM0 PM0 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS0M  PM0 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT0M4 PM0 VGTP_MID TPM0_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
-MW0M4 TPM0_4 TRIMB0_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW0M4 TPM0_4 TRIMB0_4 UPM0_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV0M4 UPM0_4 TRIMB0_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU0M4 UPM0_4 TRIMB0_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT0M3 PM0 VGTP_MID TPM0_3 VDD pmos w=2.8u l=24.5u ng=8 ; 8 cells
-MW0M3 TPM0_3 TRIMB0_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW0M3 TPM0_3 TRIMB0_3 UPM0_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV0M3 UPM0_3 TRIMB0_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU0M3 UPM0_3 TRIMB0_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT0M2 PM0 VGTP_MID TPM0_2 VDD pmos w=1.4u l=24.5u ng=4 ; 4 cells
-MW0M2 TPM0_2 TRIMB0_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW0M2 TPM0_2 TRIMB0_2 UPM0_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV0M2 UPM0_2 TRIMB0_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU0M2 UPM0_2 TRIMB0_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT0M1 PM0 VGTP_MID TPM0_1 VDD pmos w=0.7u l=24.5u ng=2 ; 2 cells
-MW0M1 TPM0_1 TRIMB0_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW0M1 TPM0_1 TRIMB0_1 UPM0_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV0M1 UPM0_1 TRIMB0_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU0M1 UPM0_1 TRIMB0_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT0M0 PM0 VGTP_MID TPM0_0 VDD pmos w=0.35u l=24.5u ng=1 ; 8.6 um2 for DNL at 3 sigma, density of the segment
-MW0M0 TPM0_0 TRIMB0_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW0M0 TPM0_0 TRIMB0_0 UPM0_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV0M0 UPM0_0 TRIMB0_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU0M0 UPM0_0 TRIMB0_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB0L  PL0 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF0L  PL0 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC0L  ISRC0 VCL0 PL0 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
@@ -137,15 +147,25 @@ MF1M  PM1 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 
 MC1M  ISRC1 VCM1 PM1 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS1M  PM1 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT1M4 PM1 VGTP_MID TPM1_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
-MW1M4 TPM1_4 TRIMB1_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW1M4 TPM1_4 TRIMB1_4 UPM1_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV1M4 UPM1_4 TRIMB1_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU1M4 UPM1_4 TRIMB1_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT1M3 PM1 VGTP_MID TPM1_3 VDD pmos w=2.8u l=24.5u ng=8 ; 8 cells
-MW1M3 TPM1_3 TRIMB1_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW1M3 TPM1_3 TRIMB1_3 UPM1_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV1M3 UPM1_3 TRIMB1_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU1M3 UPM1_3 TRIMB1_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT1M2 PM1 VGTP_MID TPM1_2 VDD pmos w=1.4u l=24.5u ng=4 ; 4 cells
-MW1M2 TPM1_2 TRIMB1_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW1M2 TPM1_2 TRIMB1_2 UPM1_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV1M2 UPM1_2 TRIMB1_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU1M2 UPM1_2 TRIMB1_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT1M1 PM1 VGTP_MID TPM1_1 VDD pmos w=0.7u l=24.5u ng=2 ; 2 cells
-MW1M1 TPM1_1 TRIMB1_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW1M1 TPM1_1 TRIMB1_1 UPM1_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV1M1 UPM1_1 TRIMB1_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU1M1 UPM1_1 TRIMB1_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT1M0 PM1 VGTP_MID TPM1_0 VDD pmos w=0.35u l=24.5u ng=1 ; 8.6 um2 for DNL at 3 sigma, density of the segment
-MW1M0 TPM1_0 TRIMB1_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW1M0 TPM1_0 TRIMB1_0 UPM1_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV1M0 UPM1_0 TRIMB1_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU1M0 UPM1_0 TRIMB1_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB1L  PL1 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF1L  PL1 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC1L  ISRC1 VCL1 PL1 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
@@ -192,15 +212,25 @@ MF2M  PM2 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 
 MC2M  ISRC2 VCM2 PM2 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS2M  PM2 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT2M4 PM2 VGTP_MID TPM2_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
-MW2M4 TPM2_4 TRIMB2_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW2M4 TPM2_4 TRIMB2_4 UPM2_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV2M4 UPM2_4 TRIMB2_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU2M4 UPM2_4 TRIMB2_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT2M3 PM2 VGTP_MID TPM2_3 VDD pmos w=2.8u l=24.5u ng=8 ; 8 cells
-MW2M3 TPM2_3 TRIMB2_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW2M3 TPM2_3 TRIMB2_3 UPM2_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV2M3 UPM2_3 TRIMB2_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU2M3 UPM2_3 TRIMB2_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT2M2 PM2 VGTP_MID TPM2_2 VDD pmos w=1.4u l=24.5u ng=4 ; 4 cells
-MW2M2 TPM2_2 TRIMB2_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW2M2 TPM2_2 TRIMB2_2 UPM2_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV2M2 UPM2_2 TRIMB2_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU2M2 UPM2_2 TRIMB2_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT2M1 PM2 VGTP_MID TPM2_1 VDD pmos w=0.7u l=24.5u ng=2 ; 2 cells
-MW2M1 TPM2_1 TRIMB2_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW2M1 TPM2_1 TRIMB2_1 UPM2_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV2M1 UPM2_1 TRIMB2_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU2M1 UPM2_1 TRIMB2_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT2M0 PM2 VGTP_MID TPM2_0 VDD pmos w=0.35u l=24.5u ng=1 ; 8.6 um2 for DNL at 3 sigma, density of the segment
-MW2M0 TPM2_0 TRIMB2_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW2M0 TPM2_0 TRIMB2_0 UPM2_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV2M0 UPM2_0 TRIMB2_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU2M0 UPM2_0 TRIMB2_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB2L  PL2 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF2L  PL2 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC2L  ISRC2 VCL2 PL2 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
@@ -247,15 +277,25 @@ MF3M  PM3 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 
 MC3M  ISRC3 VCM3 PM3 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS3M  PM3 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT3M4 PM3 VGTP_MID TPM3_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
-MW3M4 TPM3_4 TRIMB3_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW3M4 TPM3_4 TRIMB3_4 UPM3_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV3M4 UPM3_4 TRIMB3_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU3M4 UPM3_4 TRIMB3_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT3M3 PM3 VGTP_MID TPM3_3 VDD pmos w=2.8u l=24.5u ng=8 ; 8 cells
-MW3M3 TPM3_3 TRIMB3_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW3M3 TPM3_3 TRIMB3_3 UPM3_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV3M3 UPM3_3 TRIMB3_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU3M3 UPM3_3 TRIMB3_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT3M2 PM3 VGTP_MID TPM3_2 VDD pmos w=1.4u l=24.5u ng=4 ; 4 cells
-MW3M2 TPM3_2 TRIMB3_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW3M2 TPM3_2 TRIMB3_2 UPM3_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV3M2 UPM3_2 TRIMB3_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU3M2 UPM3_2 TRIMB3_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT3M1 PM3 VGTP_MID TPM3_1 VDD pmos w=0.7u l=24.5u ng=2 ; 2 cells
-MW3M1 TPM3_1 TRIMB3_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW3M1 TPM3_1 TRIMB3_1 UPM3_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV3M1 UPM3_1 TRIMB3_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU3M1 UPM3_1 TRIMB3_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MT3M0 PM3 VGTP_MID TPM3_0 VDD pmos w=0.35u l=24.5u ng=1 ; 8.6 um2 for DNL at 3 sigma, density of the segment
-MW3M0 TPM3_0 TRIMB3_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch
+MW3M0 TPM3_0 TRIMB3_0 UPM3_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
+MV3M0 UPM3_0 TRIMB3_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
+MU3M0 UPM3_0 TRIMB3_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB3L  PL3 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF3L  PL3 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC3L  ISRC3 VCL3 PL3 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain

@@ -14,7 +14,12 @@ segment lifted towards the opposite rail. Every output pin has a booster
 amplifier (sink_boost or source_boost) with one input pair per range, which
 holds the selected segment's middle node at its generator's own middle node by
 driving that segment's cascode gate, so every output is regulated on every
-range. The NMOS generator, the sink bank and the sink boosters are drawn from
+range. Every output also has a 5-bit fine-trim code (0 to 31, 16 after reset)
+that adds 2^b trim cells to the fixed bottom of each of its segments, each cell
+about 0.22% of Iu. The cells of each range sit on a trim line of their own,
+set by a replica that takes one scaler unit, and are switched in their
+sources, so no switch loads a generator line. The 40 code bits arrive through
+a serial register (SCK, SDI, CSB, RSTN, SDO). The NMOS generator, the sink bank and the sink boosters are drawn from
 the kit's PCells by `layout/draw_core.py`, and every bench simulates them from
 their extracted layouts. The source side is simulated from its schematics.
 
@@ -33,6 +38,8 @@ their extracted layouts. The source side is simulated from its schematics.
                                +--------------+                 | pbias_gen |----------->| psrc_bank  |--> ISRC[3:0]
                                                                 +-----------+            +------------+
  RNG[1:0] -->[range_decoder]--> EN_*, ENB_*, OFF, OFFB to scaler, generators, banks and boosters
+ SCK SDI CSB RSTN -->[trim_register]--> TSNK[19:0] to nsink_bank, TSRCB[19:0] to psrc_bank; SDO
+ range_scaler --> VGT_*, VGTP_* trim lines to the replicas and trim cells of both banks
 ```
 
 ## 1. Results
@@ -177,13 +184,13 @@ The table below lists where each part lives.
 | Path | Contents |
 |---|---|
 | `xschem/*.cir`, `xschem/*.sch` | leaf cells; each schematic is typed from its device list by `tools/type_schematic.py` |
-| `spice/` | hand-written levels above the leaves (`vtoi`, `essmir`) |
+| `spice/` | hand-written levels above the leaves (`vtoi`, `essmir_core`, the analog core with its trim inputs, and `essmir`, the core with the trim register) |
 | `rtl/` | range decoder, serial trim register and the top that holds both for the flow (SystemVerilog), mapped to kit cells at build time |
 | `benches/` | ngspice benches, the decoder and trim register testbenches, and the figure script |
 | `flow/` | OpenROAD flow settings, constraints and corner timing script for the decoder and trim register |
 | `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows, trim blocks and MIM capacitors), and the one that plots them |
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
-| `tools/` | schematic typing, decoder and trim register netlists, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
+| `tools/` | schematic typing, the bank device lists and the trim includes of the benches (each generated, with a test that holds the committed files equal), decoder and trim register netlists, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |
 | `model/` | EKV error model, its characterisation and its command bench, and the trim search |
 | `doc/` | datasheet, architecture, design review, design notes, and the datasheet curves with their script (`doc/plots/`) |

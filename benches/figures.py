@@ -44,6 +44,9 @@ def read_wrdata(path, names):
         raise FigureError(f"{path}: only {table.shape[0]} rows")
     if not np.all(np.isfinite(table)):
         raise FigureError(f"{path}: values that are not numbers")
+    # a ramp that falls is read from its low end
+    if table[-1, 0] < table[0, 0]:
+        table = table[::-1]
     scale = table[:, 0]
     if np.any(np.diff(scale) < 0):
         raise FigureError(f"{path}: the scale is not monotonic")

@@ -637,3 +637,17 @@ or reference node: with 10 ns edges, with 20 fF loads on the serial pins
 tt). The register passes its testbench on the RTL and on the kit-cell
 netlist in Icarus, so the bench stays in as a listed miss; a d_cosim model
 of the gate-level netlist is the next attempt.
+
+41. Compliance read from a slow ramp
+====================================
+
+The first whole run with the trim cells (commit 9333059) spent 26 minutes on
+the 0.25 uA compliance sweep at ss_cold with the drawn cells extracted: every
+point of the DC sweep failed gmin and source stepping and fell back to a
+transient operating point of several minutes, even with the iteration limits
+of design note 37. The compliance decks now ramp the distance from 0.8 V to
+0.02 V over 2 ms in a transient and read the currents against it. The same
+bench ran in 4 min 16 s there (sink 97.4 mV, source 81.0 mV), and at tt the
+25 uA figures are 149.3 mV for sinks and sources and 332 Mohm (from 135 mV,
+140 mV and 407 Mohm by the DC sweep before the trim, extracted), the knee
+read a little later because the booster follows the ramp.

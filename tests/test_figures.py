@@ -225,3 +225,12 @@ def test_wrong_column_count_fails(tmp_path):
 
 def test_unknown_kind_fails():
     assert figures.main(["noise"]) == 2
+
+
+def test_falling_ramp_is_read_from_its_low_end(tmp_path):
+    distance = np.linspace(0.8, 0.02, 50)
+    table = np.column_stack([distance, 2 * distance])
+    (tmp_path / "ramp.txt").write_text("\n".join(f"{a} {b}" for a, b in table))
+    scale, waves = figures.read_wrdata(tmp_path / "ramp.txt", ["x"])
+    assert scale[0] == pytest.approx(0.02) and scale[-1] == pytest.approx(0.8)
+    assert waves["x"][0] == pytest.approx(0.04)

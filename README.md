@@ -46,7 +46,10 @@ their extracted layouts. The source side is simulated from its schematics.
 
 The table below is taken from `spec/table.md` of `signoff run
 signoff/essmir.toml` in `make test` of `.ci/run` on a fresh clone of commit
-1b5b41f. The column Netlist says how the blocks were simulated.
+1b5b41f, before the fine trim was built; no whole run of the trimmed macro
+had finished when this page was last written. The trim figures, from
+schematic runs of the trim benches, are in section 7 of the datasheet, and
+the rows not met are listed in `signoff/pending`. The column Netlist says how the blocks were simulated.
 "Extracted sinks" means that nbias_gen, nsink_bank and sink_boost were
 simulated from Magic's capacitance-only extraction of their drawn layouts and
 the other blocks from their schematics, with estimated wire loads between

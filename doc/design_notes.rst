@@ -651,3 +651,14 @@ bench ran in 4 min 16 s there (sink 97.4 mV, source 81.0 mV), and at tt the
 25 uA figures are 149.3 mV for sinks and sources and 332 Mohm (from 135 mV,
 140 mV and 407 Mohm by the DC sweep before the trim, extracted), the knee
 read a little later because the booster follows the ramp.
+
+42. Run time of the loop bench with the trim cells
+==================================================
+
+In the whole run of commit fe73abd the loop bench (benches/boost.sp) took
+about 26 minutes at ff_hot and reached signoff's 30-minute limit at the other
+corners, where it took 5 to 7 minutes before the trim cells. Its 28 AC
+analyses now see about 1,700 devices against about 750. The bench gets an
+hour a run (minutes = 60), which brings ``.ci/run`` over its 30-minute aim on
+this machine; fewer AC points or a loop bench on the core without the unused
+range's trim cells are the ways back.

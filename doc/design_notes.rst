@@ -662,3 +662,10 @@ analyses now see about 1,700 devices against about 750. The bench gets an
 hour a run (minutes = 60), which brings ``.ci/run`` over its 30-minute aim on
 this machine; fewer AC points or a loop bench on the core without the unused
 range's trim cells are the ways back.
+
+The same run spent 30 minutes on only four of the fourteen cases of the loop
+bench at tt, each operating point starting with gmin stepping after Newton
+iteration had used up the raised limit of 500 iterations of design note 37.
+The compliance decks no longer need that limit, since they read a ramp
+(design note 41), so the options keep only the node shunt; the effect of this
+on the loop bench's time was not measured before this note was written.

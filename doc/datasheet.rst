@@ -8,8 +8,10 @@ Essmir datasheet
 This datasheet describes the macro as built at commit 6e5b584, where only the
 25 uA sinks are regulated. The regulated outputs of the current design (a
 booster on every sink and every source, on every range) are not in it yet, and
-every figure below names the run that made it. The current figures are in the
-README results table and in ``signoff/pending``.
+every figure below names the run that made it. Sections 1.3, 6.5 and 7
+describe the fine trim and its serial register; the other sections still
+describe the untrimmed build. The current figures are in the README results
+table and in ``signoff/pending``.
 
 Essmir is a programmable cascoded bias-distribution macro for IHP SG13G2. A
 V-to-I converter forces a 0.2 V reference across an 80 kohm rhigh resistor and

@@ -18,6 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import characterize  # noqa: E402
 import essmir_model as model  # noqa: E402
+import model_bench  # noqa: E402
 
 ROOT = characterize.ROOT
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -279,16 +280,13 @@ def run(corner, folder, simulate=True):
 # Command line
 # ------------------------------------------------------------------------------
 def corner_from_environment():
+    """The model bench's corner with the sample's seed beside it."""
+    corner = model_bench.corner_from_environment()
     try:
-        return {"name": os.environ["SIGNOFF_CORNER"],
-                "header": os.environ["SIGNOFF_HEADER"],
-                "netlist": os.environ["SIGNOFF_NETLIST"],
-                "vdd": float(os.environ["SIGNOFF_VDD"]),
-                "temp": float(os.environ["SIGNOFF_TEMP"]),
-                "seed": os.environ["SIGNOFF_SEED"],
-                "folder": os.environ["SIGNOFF_DIR"]}
-    except (KeyError, ValueError) as error:
+        corner["seed"] = os.environ["SIGNOFF_SEED"]
+    except KeyError as error:
         raise SearchError(f"signoff environment incomplete: {error}") from None
+    return corner
 
 
 def main(argv=None):

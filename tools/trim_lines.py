@@ -39,16 +39,24 @@ def text():
         ".param " + " ".join(f"trim{k}=16" for k in range(OUTPUTS)),
         "",
     ]
+    def source(k, b, sink):
+        level = f"{{{bit(f'trim{k}', b)}}}" if sink else f"{{1 - {bit(f'trim{k}', b)}}}"
+        return f"etr{k}_{b} tdrv{k}_{b} 0 vdd 0 {level}"
+
+    return "\n".join(lines + drivers(source)) + "\n"
+
+
+def drivers(source):
+    """Each trim input through 1 kohm from the source that source(k, b, sink) gives."""
+    lines = []
     for k in range(OUTPUTS):
         sink = k < 4
         pin = "tsnk" if sink else "tsrcb"
         lines.append(f"* output {k}")
         for b in range(BITS):
-            index = 5 * (k % 4) + b
-            level = f"{{{bit(f'trim{k}', b)}}}" if sink else f"{{1 - {bit(f'trim{k}', b)}}}"
-            lines.append(f"etr{k}_{b} tdrv{k}_{b} 0 vdd 0 {level}")
-            lines.append(f"rtr{k}_{b} tdrv{k}_{b} {pin}{index} 1k")
-    return "\n".join(lines) + "\n"
+            lines.append(source(k, b, sink))
+            lines.append(f"rtr{k}_{b} tdrv{k}_{b} {pin}{5 * (k % 4) + b} 1k")
+    return lines
 
 
 def smooth_bit(b):
@@ -67,16 +75,11 @@ def swept():
         "* One volt is one code step. Each bit is exact at whole codes and changes",
         "* smoothly in between, so a ramped code needs no step in the solution.",
     ]
-    for k in range(OUTPUTS):
-        sink = k < 4
-        pin = "tsnk" if sink else "tsrcb"
-        lines.append(f"* output {k}")
-        for b in range(BITS):
-            index = 5 * (k % 4) + b
-            level = smooth_bit(b) if sink else f"(1 - {smooth_bit(b)})"
-            lines.append(f"btr{k}_{b} tdrv{k}_{b} 0 v = v(vdd)*{level}")
-            lines.append(f"rtr{k}_{b} tdrv{k}_{b} {pin}{index} 1k")
-    return "\n".join(lines) + "\n"
+    def source(k, b, sink):
+        level = smooth_bit(b) if sink else f"(1 - {smooth_bit(b)})"
+        return f"btr{k}_{b} tdrv{k}_{b} 0 v = v(vdd)*{level}"
+
+    return "\n".join(lines + drivers(source)) + "\n"
 
 
 def references():

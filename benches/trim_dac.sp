@@ -49,7 +49,7 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = 0
-    tran 1u 1200u 0 1u
+    tran 1u 1200u 0 5u
     wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
   end
   if $index = 1
@@ -57,7 +57,7 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
-    tran 0.5u 160u 0 0.5u
+    tran 0.5u 160u 0 1u
     wrdata trim_mid.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3)
   end
   if $index = 2
@@ -65,7 +65,7 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
-    tran 0.2u 80u 0 0.2u
+    tran 0.2u 80u 0 0.5u
     wrdata trim_hi.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
   end
 end

@@ -10,64 +10,76 @@ efullnh0 rfullnh0 0 xdut.nh0 0 1
 xfullnh0 rfullnh0 xdut.vgn_hi 0 0 sg13_lv_nmos w=24u l=1u ng=4
 efixednh0 rfixednh0 0 xdut.nh0 0 1
 xfixanh0 rfixednh0 xdut.vgn_hi 0 0 sg13_lv_nmos w=18u l=1u ng=3
-xfixbnh0 rfixednh0 xdut.vgn_hi 0 0 sg13_lv_nmos w=5.32u l=1u ng=1
+xfixbnh0 rfixednh0 xdut.vgn_hi xfixmnh0 0 sg13_lv_nmos w=6u l=1u ng=1
+xfixcnh0 xfixmnh0 xdut.vgn_hi 0 0 sg13_lv_nmos w=36u l=1u ng=6
 efullnh1 rfullnh1 0 xdut.nh1 0 1
 xfullnh1 rfullnh1 xdut.vgn_hi 0 0 sg13_lv_nmos w=24u l=1u ng=4
 efixednh1 rfixednh1 0 xdut.nh1 0 1
 xfixanh1 rfixednh1 xdut.vgn_hi 0 0 sg13_lv_nmos w=18u l=1u ng=3
-xfixbnh1 rfixednh1 xdut.vgn_hi 0 0 sg13_lv_nmos w=5.32u l=1u ng=1
+xfixbnh1 rfixednh1 xdut.vgn_hi xfixmnh1 0 sg13_lv_nmos w=6u l=1u ng=1
+xfixcnh1 xfixmnh1 xdut.vgn_hi 0 0 sg13_lv_nmos w=36u l=1u ng=6
 efullnh2 rfullnh2 0 xdut.nh2 0 1
 xfullnh2 rfullnh2 xdut.vgn_hi 0 0 sg13_lv_nmos w=24u l=1u ng=4
 efixednh2 rfixednh2 0 xdut.nh2 0 1
 xfixanh2 rfixednh2 xdut.vgn_hi 0 0 sg13_lv_nmos w=18u l=1u ng=3
-xfixbnh2 rfixednh2 xdut.vgn_hi 0 0 sg13_lv_nmos w=5.32u l=1u ng=1
+xfixbnh2 rfixednh2 xdut.vgn_hi xfixmnh2 0 sg13_lv_nmos w=6u l=1u ng=1
+xfixcnh2 xfixmnh2 xdut.vgn_hi 0 0 sg13_lv_nmos w=36u l=1u ng=6
 efullnh3 rfullnh3 0 xdut.nh3 0 1
 xfullnh3 rfullnh3 xdut.vgn_hi 0 0 sg13_lv_nmos w=24u l=1u ng=4
 efixednh3 rfixednh3 0 xdut.nh3 0 1
 xfixanh3 rfixednh3 xdut.vgn_hi 0 0 sg13_lv_nmos w=18u l=1u ng=3
-xfixbnh3 rfixednh3 xdut.vgn_hi 0 0 sg13_lv_nmos w=5.32u l=1u ng=1
+xfixbnh3 rfixednh3 xdut.vgn_hi xfixmnh3 0 sg13_lv_nmos w=6u l=1u ng=1
+xfixcnh3 xfixmnh3 xdut.vgn_hi 0 0 sg13_lv_nmos w=36u l=1u ng=6
 * sink segments, range M
 efullnm0 rfullnm0 0 xdut.nm0 0 1
 xfullnm0 rfullnm0 xdut.vgn_mid 0 0 sg13_lv_nmos w=25.6u l=10u ng=4
 efixednm0 rfixednm0 0 xdut.nm0 0 1
 xfixanm0 rfixednm0 xdut.vgn_mid 0 0 sg13_lv_nmos w=19.2u l=10u ng=3
-xfixbnm0 rfixednm0 xdut.vgn_mid 0 0 sg13_lv_nmos w=5.66u l=10u ng=1
+xfixbnm0 rfixednm0 xdut.vgn_mid xfixmnm0 0 sg13_lv_nmos w=6.4u l=10u ng=1
+xfixcnm0 xfixmnm0 xdut.vgn_mid 0 0 sg13_lv_nmos w=38.4u l=10u ng=6
 efullnm1 rfullnm1 0 xdut.nm1 0 1
 xfullnm1 rfullnm1 xdut.vgn_mid 0 0 sg13_lv_nmos w=25.6u l=10u ng=4
 efixednm1 rfixednm1 0 xdut.nm1 0 1
 xfixanm1 rfixednm1 xdut.vgn_mid 0 0 sg13_lv_nmos w=19.2u l=10u ng=3
-xfixbnm1 rfixednm1 xdut.vgn_mid 0 0 sg13_lv_nmos w=5.66u l=10u ng=1
+xfixbnm1 rfixednm1 xdut.vgn_mid xfixmnm1 0 sg13_lv_nmos w=6.4u l=10u ng=1
+xfixcnm1 xfixmnm1 xdut.vgn_mid 0 0 sg13_lv_nmos w=38.4u l=10u ng=6
 efullnm2 rfullnm2 0 xdut.nm2 0 1
 xfullnm2 rfullnm2 xdut.vgn_mid 0 0 sg13_lv_nmos w=25.6u l=10u ng=4
 efixednm2 rfixednm2 0 xdut.nm2 0 1
 xfixanm2 rfixednm2 xdut.vgn_mid 0 0 sg13_lv_nmos w=19.2u l=10u ng=3
-xfixbnm2 rfixednm2 xdut.vgn_mid 0 0 sg13_lv_nmos w=5.66u l=10u ng=1
+xfixbnm2 rfixednm2 xdut.vgn_mid xfixmnm2 0 sg13_lv_nmos w=6.4u l=10u ng=1
+xfixcnm2 xfixmnm2 xdut.vgn_mid 0 0 sg13_lv_nmos w=38.4u l=10u ng=6
 efullnm3 rfullnm3 0 xdut.nm3 0 1
 xfullnm3 rfullnm3 xdut.vgn_mid 0 0 sg13_lv_nmos w=25.6u l=10u ng=4
 efixednm3 rfixednm3 0 xdut.nm3 0 1
 xfixanm3 rfixednm3 xdut.vgn_mid 0 0 sg13_lv_nmos w=19.2u l=10u ng=3
-xfixbnm3 rfixednm3 xdut.vgn_mid 0 0 sg13_lv_nmos w=5.66u l=10u ng=1
+xfixbnm3 rfixednm3 xdut.vgn_mid xfixmnm3 0 sg13_lv_nmos w=6.4u l=10u ng=1
+xfixcnm3 xfixmnm3 xdut.vgn_mid 0 0 sg13_lv_nmos w=38.4u l=10u ng=6
 * sink segments, range L
 efullnl0 rfullnl0 0 xdut.nl0 0 1
 xfullnl0 rfullnl0 xdut.vgn_lo 0 0 sg13_lv_nmos w=2.4u l=10u ng=4
 efixednl0 rfixednl0 0 xdut.nl0 0 1
 xfixanl0 rfixednl0 xdut.vgn_lo 0 0 sg13_lv_nmos w=1.8u l=10u ng=3
-xfixbnl0 rfixednl0 xdut.vgn_lo 0 0 sg13_lv_nmos w=0.6u l=12u ng=1
+xfixbnl0 rfixednl0 xdut.vgn_lo xfixmnl0 0 sg13_lv_nmos w=0.6u l=10u ng=1
+xfixcnl0 xfixmnl0 xdut.vgn_lo 0 0 sg13_lv_nmos w=3.6u l=10u ng=6
 efullnl1 rfullnl1 0 xdut.nl1 0 1
 xfullnl1 rfullnl1 xdut.vgn_lo 0 0 sg13_lv_nmos w=2.4u l=10u ng=4
 efixednl1 rfixednl1 0 xdut.nl1 0 1
 xfixanl1 rfixednl1 xdut.vgn_lo 0 0 sg13_lv_nmos w=1.8u l=10u ng=3
-xfixbnl1 rfixednl1 xdut.vgn_lo 0 0 sg13_lv_nmos w=0.6u l=12u ng=1
+xfixbnl1 rfixednl1 xdut.vgn_lo xfixmnl1 0 sg13_lv_nmos w=0.6u l=10u ng=1
+xfixcnl1 xfixmnl1 xdut.vgn_lo 0 0 sg13_lv_nmos w=3.6u l=10u ng=6
 efullnl2 rfullnl2 0 xdut.nl2 0 1
 xfullnl2 rfullnl2 xdut.vgn_lo 0 0 sg13_lv_nmos w=2.4u l=10u ng=4
 efixednl2 rfixednl2 0 xdut.nl2 0 1
 xfixanl2 rfixednl2 xdut.vgn_lo 0 0 sg13_lv_nmos w=1.8u l=10u ng=3
-xfixbnl2 rfixednl2 xdut.vgn_lo 0 0 sg13_lv_nmos w=0.6u l=12u ng=1
+xfixbnl2 rfixednl2 xdut.vgn_lo xfixmnl2 0 sg13_lv_nmos w=0.6u l=10u ng=1
+xfixcnl2 xfixmnl2 xdut.vgn_lo 0 0 sg13_lv_nmos w=3.6u l=10u ng=6
 efullnl3 rfullnl3 0 xdut.nl3 0 1
 xfullnl3 rfullnl3 xdut.vgn_lo 0 0 sg13_lv_nmos w=2.4u l=10u ng=4
 efixednl3 rfixednl3 0 xdut.nl3 0 1
 xfixanl3 rfixednl3 xdut.vgn_lo 0 0 sg13_lv_nmos w=1.8u l=10u ng=3
-xfixbnl3 rfixednl3 xdut.vgn_lo 0 0 sg13_lv_nmos w=0.6u l=12u ng=1
+xfixbnl3 rfixednl3 xdut.vgn_lo xfixmnl3 0 sg13_lv_nmos w=0.6u l=10u ng=1
+xfixcnl3 xfixmnl3 xdut.vgn_lo 0 0 sg13_lv_nmos w=3.6u l=10u ng=6
 * source segments, range H
 efullph0 rfullph0 0 xdut.ph0 0 1
 xfullph0 rfullph0 xdut.vgp_hi vdd vdd sg13_lv_pmos w=64u l=1u ng=4

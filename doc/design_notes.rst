@@ -669,3 +669,19 @@ iteration had used up the raised limit of 500 iterations of design note 37.
 The compliance decks no longer need that limit, since they read a ramp
 (design note 41), so the options keep only the node shunt; the effect of this
 on the loop bench's time was not measured before this note was written.
+
+43. Trim lines of the ranges that are off
+=========================================
+
+With the trim cells in, every operating point of the macro at ss_cold failed
+Newton iteration, gmin stepping and source stepping and fell back to a
+transient operating point. In the loop bench at ss_cold that fallback gave a
+state with the 0.25 uA middle node at 0.368 V and its trim line at 25 mV, so
+every 0.25 uA case read as out of regulation (-999 deg in the whole run of
+commit 2c9c30b). The trim lines of the two ranges that are off had nothing
+on them but their replica diodes without current, so each floated on
+leakage. The range scaler now holds each such line at its rail with a
+0.3u/1u switch (MZT* to VSS on ENB, MZP* to VDD on EN). The same operating
+point then converges by gmin stepping in about 25 s, with the 0.25 uA middle
+node at 95.7 mV and its trim line at 0.244 V (an operating point of the loop
+bench's netlist at ss_cold, drawn cells extracted, a run outside the benches).

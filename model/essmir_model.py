@@ -33,15 +33,17 @@ class ModelError(Exception):
 # sixteen trim cells, which together make up the last unit. The generator has
 # one bottom unit (M2), m units of M1 and three cascode units (M3). A boosted
 # segment's cascode gate is driven by the pin's booster, so its cascode need
-# not match M3.
+# not match M3. A partial unit is one device (W, L) or, on the sinks, one unit
+# in series with six units in parallel, which is six sevenths of a unit.
+SERIES_SIX = ("series", 6)
 DESIGN = {
     "sink": {
         "kind": "nmos",
-        "hi":  dict(bottom=(6e-6, 1e-6),    partial=(5.32e-6, 1e-6),    cascode=(10e-6, 5e-6),
+        "hi":  dict(bottom=(6e-6, 1e-6),    partial=SERIES_SIX,         cascode=(10e-6, 5e-6),
                     m=6, k=4, f=3, c=2, boosted=True),
-        "mid": dict(bottom=(6.4e-6, 10e-6), partial=(5.66e-6, 10e-6),   cascode=(5e-6, 5e-6),
+        "mid": dict(bottom=(6.4e-6, 10e-6), partial=SERIES_SIX,         cascode=(5e-6, 5e-6),
                     m=8, k=4, f=3, c=1, boosted=True),
-        "lo":  dict(bottom=(0.6e-6, 10e-6), partial=(0.6e-6, 12e-6),    cascode=(2.5e-6, 5e-6),
+        "lo":  dict(bottom=(0.6e-6, 10e-6), partial=SERIES_SIX,         cascode=(2.5e-6, 5e-6),
                     m=8, k=4, f=3, c=1, boosted=True),
     },
     "source": {
@@ -309,9 +311,8 @@ def output_sigma(params, bank, range_name, code=16):
     step = trim_step(params, bank, range_name)
 
     width, length = design["bottom"]
-    partial_width, partial_length = design["partial"]
     unit_sigma = current_mismatch_sigma(devices["bottom"], bias["gate"], width * length, coefficients, ut)
-    partial_sigma = current_mismatch_sigma(devices["bottom"], bias["gate"], partial_width * partial_length,
+    partial_sigma = current_mismatch_sigma(devices["bottom"], bias["gate"], partial_area(bank, range_name),
                                            coefficients, ut)
     parts = [(design["f"] * step["unit"], unit_sigma / math.sqrt(design["f"])),
              (partial_ratio(bank, range_name) * step["unit"], partial_sigma)]
@@ -364,10 +365,24 @@ def fixed_units(bank, range_name):
 
 
 def partial_ratio(bank, range_name):
+    """Current of the partial unit in units."""
     design = DESIGN[bank][range_name]
     width, length = design["bottom"]
+    if design["partial"][0] == "series":
+        below = design["partial"][1]
+        return below / (below + 1)
     partial_width, partial_length = design["partial"]
     return (partial_width / partial_length) / (width / length)
+
+
+def partial_area(bank, range_name):
+    """Gate area that sets the partial unit's mismatch; a series stack counts all its units."""
+    design = DESIGN[bank][range_name]
+    width, length = design["bottom"]
+    if design["partial"][0] == "series":
+        return (design["partial"][1] + 1) * width * length
+    partial_width, partial_length = design["partial"]
+    return partial_width * partial_length
 
 
 def trim_line(params, bank, range_name):

@@ -32,6 +32,11 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # ------------------------------------------------------------------------------
 SWEEPS = {"25u": ("hi", "compliance_25u.sp"), "250n": ("lo", "compliance_250n.sp")}
 
+# The sweeps are transient ramps, and each takes the time steps its own circuit
+# needs, so their points differ; the curves are compared on one grid of 2 mV
+# over the ramp's span.
+DISTANCE = np.linspace(0.02, 0.8, 391)
+
 
 def sweep_deck(corner, deck):
     """The compliance deck with the corner's header and cells in front of it."""
@@ -42,6 +47,14 @@ def sweep_deck(corner, deck):
         stdcell = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL
         text += f".include \"{stdcell}\"\n"
     return text + "\n".join(body[1:]) + "\n"
+
+
+def on_grid(distance, wave):
+    """A curve read at its own sweep points, taken onto the common grid."""
+    if distance[0] > DISTANCE[0] + 1e-6 or distance[-1] < DISTANCE[-1] - 1e-6:
+        raise figures.FigureError(f"the sweep spans {distance[0]:.3f} to {distance[-1]:.3f} V, "
+                                  f"short of {DISTANCE[0]:.3f} to {DISTANCE[-1]:.3f} V")
+    return np.interp(DISTANCE, distance, wave)
 
 
 def transistor_compliance(corner, folder, simulate=True):
@@ -58,10 +71,11 @@ def transistor_compliance(corner, folder, simulate=True):
                 names = [name for name in figures.OUTPUTS if name.startswith(bank)]
                 values = [figures.compliance(distance, figures.SIGNS[n] * waves[n], middle) for n in names]
                 results[f"{bank}_{label}"] = max(values) * 1e3
-                curves[f"{bank}_{label}"] = np.mean([figures.SIGNS[n] * waves[n] for n in names], axis=0)
+                mean = np.mean([figures.SIGNS[n] * waves[n] for n in names], axis=0)
+                curves[f"{bank}_{label}"] = on_grid(distance, mean)
         except figures.FigureError as error:
             raise characterize.SimulationError(str(error)) from None
-    return distance, middle, results, curves
+    return DISTANCE, middle, results, curves
 
 
 # ------------------------------------------------------------------------------

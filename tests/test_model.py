@@ -303,8 +303,8 @@ def test_trim_step_weak_inversion():
     ratio = model.generator_ratio(model.DESIGN["sink"]["mid"]["m"], 3)
     assert step["cell"] == pytest.approx(1e-6 / 28 * (1 - 1 / ratio), rel=1e-3)
     assert step["unit"] == pytest.approx(4e-6, rel=1e-3)
-    partial = (5.66 / 10) / (6.4 / 10)
-    assert step["fixed"] == pytest.approx((3 + partial) * 4e-6, rel=1e-3)
+    # the partial unit is one unit over six
+    assert step["fixed"] == pytest.approx((3 + 6 / 7) * 4e-6, rel=1e-3)
     assert step["levels"][16] == pytest.approx(step["fixed"] + 16 * step["cell"], rel=1e-9)
     assert step["lsb"] == pytest.approx(step["cell"] / step["levels"][16], rel=1e-9)
 
@@ -313,7 +313,6 @@ def test_output_sigma_parts():
     values = trim_params()
     coefficients = values["mismatch"]["nmos"]
     width, length = model.DESIGN["sink"]["mid"]["bottom"]
-    partial_width, partial_length = model.DESIGN["sink"]["mid"]["partial"]
     unit = values["devices"]["sink"]["mid"]["bottom"]
     feeds = values["feeds"]["sink"]["mid"]
     gate = model.generator_bias(unit, unit, 8, feeds["m1"], feeds["cascode"], UT)["gate"]
@@ -326,7 +325,7 @@ def test_output_sigma_parts():
     partial = model.partial_ratio("sink", "mid")
     total = 3 + partial
     expected = math.hypot(3 / total * pelgrom(width * length) / math.sqrt(3),
-                          partial / total * pelgrom(partial_width * partial_length))
+                          partial / total * pelgrom(7 * width * length))
     assert model.output_sigma(values, "sink", "mid", code=0) == pytest.approx(expected, rel=0.01)
     # at mid-scale the cells add their own term; the pair is root two of one output
     assert model.output_sigma(values, "sink", "mid") != pytest.approx(expected, rel=1e-6)
@@ -634,10 +633,17 @@ def test_design_table_matches_circuits(bank, generator, cell, prefix):
         assert bottom[2] == design["f"] and bottom[0] == pytest.approx(design["f"] * width)
         assert bottom[1] == pytest.approx(length)
         partial = out[f"MF{prefix}{suffix}"]
-        assert partial[2] == 1 and partial[:2] == pytest.approx(design["partial"])
-        # the partial unit and sixteen trim cells make up the last unit; the
-        # partial units are sized against the fingers of a unit, so their W/L
-        # sits within a quarter of the seventh they stand for
+        if design["partial"][0] == "series":
+            # one unit over six units in parallel
+            below = out[f"MQ{prefix}{suffix}"]
+            assert partial[:3] == pytest.approx((width, length, 1))
+            assert below[:3] == pytest.approx((design["partial"][1] * width, length, design["partial"][1]))
+            assert model.partial_ratio(bank, range_name) == pytest.approx(6 / 7)
+        else:
+            assert partial[2] == 1 and partial[:2] == pytest.approx(design["partial"])
+        # the partial unit and sixteen trim cells make up the last unit; a
+        # single-finger partial unit is sized against the fingers of a unit, so
+        # its W/L sits within a quarter of the seventh it stands for
         assert design["k"] - design["f"] - model.partial_ratio(bank, range_name) == pytest.approx(1 / 7, rel=0.25)
         cascode = out[f"MC{prefix}{suffix}"]
         assert cascode[2] == design["c"]
@@ -831,3 +837,35 @@ def test_bench_refit_needs_an_earlier_run(tmp_path):
                                                       "vdd": 1.2, "temp": 27.0, "folder": str(tmp_path)}))
     assert model_bench.main(["--refit", str(tmp_path)]) == 1
     assert model_bench.main(["--other"]) == 2
+
+
+def write_sweep(path, distance, unit):
+    """A wrdata table of eight outputs that settle above 0.1 V, sinks negative."""
+    current = unit * (1 - np.exp(-distance / 0.02))
+    columns = []
+    for name in ["sink"] * 4 + ["source"] * 4:
+        columns += [distance, -current if name == "sink" else current]
+    columns += [distance, np.full_like(distance, 1.2)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_bench_takes_sweeps_of_unequal_lengths_onto_one_grid(tmp_path):
+    import model_bench
+    write_sweep(tmp_path / "compliance_25u.txt", np.linspace(0.8, 0.02, 1083), 25e-6)
+    write_sweep(tmp_path / "compliance_250n.txt", np.linspace(0.8, 0.02, 1008), 0.25e-6)
+    distance, middle, results, curves = model_bench.transistor_compliance({}, tmp_path, simulate=False)
+    assert len(distance) == len(model_bench.DISTANCE)
+    assert middle == pytest.approx(0.6)
+    assert {len(curve) for curve in curves.values()} == {len(distance)}
+    # the curves keep their own range's current and are read from the low end
+    assert curves["sink_25u"][-1] == pytest.approx(25e-6, rel=1e-6)
+    assert curves["source_250n"][-1] == pytest.approx(0.25e-6, rel=1e-6)
+    assert curves["sink_25u"][0] < curves["sink_25u"][-1]
+
+
+def test_bench_refuses_a_sweep_short_of_the_grid(tmp_path):
+    import model_bench
+    write_sweep(tmp_path / "compliance_25u.txt", np.linspace(0.8, 0.1, 500), 25e-6)
+    write_sweep(tmp_path / "compliance_250n.txt", np.linspace(0.8, 0.02, 500), 0.25e-6)
+    with pytest.raises(model_bench.characterize.SimulationError):
+        model_bench.transistor_compliance({}, tmp_path, simulate=False)

@@ -33,7 +33,6 @@ SINK_SEGMENTS = {
     "H": dict(
         node="NH", gate="VGN_HI", cascode="VCH", enable="EN_HI", trim="VGT_HI",
         fixed=("w=18u l=1u ng=3", "3 units of M2H, IC about 2 at 41.9 uA"),
-        partial=("w=5.32u l=1u ng=1", "six sevenths of a unit and 3.5% more, which a single finger and the step below its design lose against the fingers of a unit at tt"),
         cas=("w=20u l=5u ng=2", "4 squares at the length of highest threshold, sized for ss_cold headroom with the booster at its ceiling and for idle leakage"),
         lift=("w=0.15u l=2u ng=1", "lifts the middle node when off, so the cascode is reverse biased"),
         cell=("0.6u", "11u", "6.6 um2 keeps DNL under 0.5 LSB at 3 sigma, density of the segment"),
@@ -42,7 +41,6 @@ SINK_SEGMENTS = {
     "M": dict(
         node="NM", gate="VGN_MID", cascode="VCM", enable="EN_MID", trim="VGT_MID",
         fixed=("w=19.2u l=10u ng=3", "3 units of M2M"),
-        partial=("w=5.66u l=10u ng=1", "six sevenths of a unit and 3% more, which a single finger and the step below its design lose against the fingers of a unit at tt"),
         cas=("w=5u l=5u ng=1", "one square and one drain finger for little pin leakage"),
         lift=("w=0.15u l=2u ng=1", "off lift"),
         cell=("0.32u", "55u", "17.6 um2 for DNL at 3 sigma, density of the segment"),
@@ -51,7 +49,6 @@ SINK_SEGMENTS = {
     "L": dict(
         node="NL", gate="VGN_LO", cascode="VCL", enable="EN_LO", trim="VGT_LO",
         fixed=("w=1.8u l=10u ng=3", "3 units of M2L"),
-        partial=("w=0.6u l=12u ng=1", "seven sixths of the length and 3% more, which the narrow single finger gains against the unit at tt"),
         cas=("w=2.5u l=5u ng=1", "half a square, one drain finger"),
         lift=("w=0.15u l=2u ng=1", "off lift"),
         cell=("0.15u", "120u", "18 um2 for DNL at 3 sigma, at 0.4 of the segment density, which the source switch allows"),
@@ -82,18 +79,49 @@ def sink_bank():
             seg = SINK_SEGMENTS[r]
             node = f"{seg['node']}{i}"
             lines.append(f"MB{i}{r}  {node} {seg['gate']} VSS VSS nmos {seg['fixed'][0]} ; {seg['fixed'][1]}")
-            lines.append(f"MF{i}{r}  {node} {seg['gate']} VSS VSS nmos {seg['partial'][0]} ; {seg['partial'][1]}")
+            lines += sink_partial(i, r, seg, node)
             lines.append(f"MC{i}{r}  ISNK{i} {seg['cascode']}{i} {node} VSS nmos {seg['cas'][0]} ; {seg['cas'][1]}")
             lines.append(f"MS{i}{r}  {node} {seg['enable']} VDD VDD pmos {seg['lift'][0]} ; {seg['lift'][1]}")
             lines += sink_trim(i, r, seg, node)
 
     lines += ["", "* trim replicas, one scaler unit each"]
-    for r in "HML":
+    for r in "HM":
         seg = SINK_SEGMENTS[r]
         width, length, _ = seg["cell"]
         lines.append(f"MR{r}   {seg['trim']} {seg['trim']} VSS VSS nmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
                      f" ; {REPLICA} cells set the trim line for one scaler unit")
+
+    # The narrow 0.25 uA cells pass 0.45 nA at VGS = 0 at ff_hot, so their line
+    # sits near 50 mV there: a replica diode would be out of saturation, and
+    # the gate current of the cells that are off would pull the line with the
+    # code. A follower holds the replica's drain one VGS above the line.
+    seg = SINK_SEGMENTS["L"]
+    width, length, _ = seg["cell"]
+    lines.append(f"MRL   VGT_LO {LOW_LINE} VSS VSS nmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
+                 f" ; {REPLICA} cells take one scaler unit on their drain")
+    lines.append(f"MYL   VDD VGT_LO {LOW_LINE} VSS nmos w=0.3u l=1u ng=1 ; follower, drain of the replica about 0.1 V above the line at ff_hot")
+    lines.append(f"MXL   {LOW_LINE} VGN_LO VSS VSS nmos w=2.4u l=10u ng=4 ; follower bias, 4 units of M2L")
+    lines.append("CRL   VGT_LO VSS cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole")
     return "\n".join(lines) + "\n"
+
+
+# gate line of the 0.25 uA sink cells, driven by the follower
+LOW_LINE = "VGL_LO"
+
+
+def sink_partial(i, r, seg, node):
+    """The fourth unit's fixed part: a unit over six units, six sevenths of a unit."""
+    upper, lower = partial_sizes(seg)
+    middle = f"X{node}"
+    return [f"MF{i}{r}  {node} {seg['gate']} {middle} VSS nmos {upper} ; a unit in series with six, six sevenths of a unit at every corner",
+            f"MQ{i}{r}  {middle} {seg['gate']} VSS VSS nmos {lower} ; the six units under it"]
+
+
+def partial_sizes(seg):
+    """Sizes of the upper unit and the six units under it."""
+    words = dict(word.split("=") for word in seg["fixed"][0].split())
+    unit = float(words["w"].rstrip("u")) / int(words["ng"])
+    return f"w={unit:.4g}u l={words['l']} ng=1", f"w={6 * unit:.4g}u l={words['l']} ng=6"
 
 
 def sink_trim(i, r, seg, node):
@@ -103,7 +131,8 @@ def sink_trim(i, r, seg, node):
         source = f"T{node}_{b}"
         count = 2 ** b
         why = reason if b == 0 else f"{count} cells"
-        lines.append(f"MT{i}{r}{b} {node} {seg['trim']} {source} VSS nmos w={scale(width, count)} l={length} ng={count} ; {why}")
+        line = LOW_LINE if r == "L" else seg["trim"]
+        lines.append(f"MT{i}{r}{b} {node} {line} {source} VSS nmos w={scale(width, count)} l={length} ng={count} ; {why}")
         gate = f"TRIM{i}_{b}"
         if seg["switch"] == "single":
             sw = scale("0.3u", count) if r == "H" else "0.3u"

@@ -104,7 +104,13 @@ def references():
                 lines.append(f"xfull{side}{r.lower()}{i} rfull{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {full}")
                 lines.append(f"efixed{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} 0 xdut.{node} 0 1")
                 lines.append(f"xfixa{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {seg['fixed'][0]}")
-                lines.append(f"xfixb{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {seg['partial'][0]}")
+                name = f"{side}{r.lower()}{i}"
+                if side == "n":
+                    upper, lower = bank_cir.partial_sizes(seg)
+                    lines.append(f"xfixb{name} rfixed{name} {gate} xfixm{name} 0 sg13_lv_{kind} {upper}")
+                    lines.append(f"xfixc{name} xfixm{name} {gate} 0 0 sg13_lv_{kind} {lower}")
+                else:
+                    lines.append(f"xfixb{name} rfixed{name} {gate} {rails} sg13_lv_{kind} {seg['partial'][0]}")
     return "\n".join(lines) + "\n"
 
 

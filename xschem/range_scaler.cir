@@ -154,6 +154,19 @@ MPTL8 PTL_9 GPL PTL_8 VDD pmos w=2u l=4u ng=1 ; series unit 9 of 10
 MPTL9 PTL_10 GPL PTL_9 VDD pmos w=2u l=4u ng=1 ; series unit 10 of 10
 MPTLC VGT_LO VCASP PTL_10 VDD pmos w=0.4u l=2u ng=1 ; leg cascode
 
+* trim line keep-alives: a range that is off still feeds its trim replicas a
+* little, so no trim line floats on the leakage of a replica diode without
+* current (design note 43). Each is of the other type from a clamp to the
+* line's own rail, so that with its range on it sees a gate drive of zero
+* and leaks pA; an NMOS clamp at VGS = 0 (0.3u/1u) leaked 8.4 nA at ff_hot
+* with 60 mV across it, half the 15.6 nA of the 0.25 uA sink replica.
+MZTL VGT_LO   EN_LO  VDD VDD pmos w=0.15u l=20u ng=1 ; feeds the sink replica when off, 30 pA at ff_hot when on
+MZTM VGT_MID  EN_MID VDD VDD pmos w=0.15u l=20u ng=1 ; feeds the sink replica when off
+MZTH VGT_HI   EN_HI  VDD VDD pmos w=0.15u l=20u ng=1 ; feeds the sink replica when off
+MZPL VGTP_LO  ENB_LO  VSS VSS nmos w=0.15u l=100u ng=1 ; feeds the source replica when off
+MZPM VGTP_MID ENB_MID VSS VSS nmos w=0.15u l=100u ng=1 ; feeds the source replica when off
+MZPH VGTP_HI  ENB_HI  VSS VSS nmos w=0.15u l=100u ng=1 ; feeds the source replica when off
+
 * inner loads
 XW1 IMST VSS cpara c=20f ; estimated wire load from the converter
 XW2 VPRG VSS cpara c=10f ; estimated wire load

@@ -152,14 +152,14 @@ foreach index 0 1 2
 
       * voltage injection
       alter vprobe_$probe acmag = 1
-      ac dec 50 1 1g
+      ac dec 20 1 1g
       set voltage = $curplot
       let tv = -v(vcbo_$probe)/v(vcb_$probe)
       alter vprobe_$probe acmag = 0
 
       * current injection
       alter iprobe_$probe acmag = 1
-      ac dec 50 1 1g
+      ac dec 20 1 1g
       let ithrough = -i(vprobe_$probe)
       alter iprobe_$probe acmag = 0
 

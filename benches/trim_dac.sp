@@ -19,11 +19,11 @@ vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
 * Codes 16, 0, each single bit, 16 and 31, each held for one dwell and
-* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). The 0.25 uA
-* trim line recovers from the charge that a switching cell couples into it in
-* about five of its 20 us time constants, so that range dwells longest. The figures take every other code from the
-* bit weights.
-.param dwell = 150u
+* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). The figures
+* take every other code from the bit weights. The 0.25 uA sinks settle within
+* 0.02% of their level 30 us after a step of 16 codes at ss_cold, with their
+* trim line held by its follower, so that range dwells 60 us.
+.param dwell = 60u
 vcode code  0 pwl(0 16 {dwell} 16 {dwell + 2u} 0 {2*dwell} 0 {2*dwell + 2u} 1
 + {3*dwell} 1 {3*dwell + 2u} 2 {4*dwell} 2 {4*dwell + 2u} 4 {5*dwell} 4 {5*dwell + 2u} 8
 + {6*dwell} 8 {6*dwell + 2u} 16 {7*dwell} 16 {7*dwell + 2u} 31 {8*dwell} 31)
@@ -45,11 +45,11 @@ set supply = "$&supply"
 * language compares numbers only, so the ranges go by index
 foreach index 0 1 2
   if $index = 0
-    alterparam dwell = 150u
+    alterparam dwell = 60u
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = 0
-    tran 1u 1200u 0 5u
+    tran 1u 480u 0 2u
     wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
   end
   if $index = 1

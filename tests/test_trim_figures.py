@@ -192,3 +192,24 @@ def test_compliance_keeps_the_worse_end_code(tmp_path, first, second):
 def test_committed_lists_equal_their_generators(script):
     done = subprocess.run([sys.executable, str(ROOT / script), "--check"], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def smooth_bit_value(b, code):
+    import math
+    sys.path.insert(0, str(ROOT / "tools"))
+    import trim_lines
+    expression = trim_lines.smooth_bit(b).replace("v(code)", repr(float(code)))
+    return eval(expression, {"tanh": math.tanh, "sin": math.sin})
+
+
+@pytest.mark.parametrize("code", [0, 1, 5, 15, 16, 21, 30, 31])
+def test_swept_bits_give_the_code_at_whole_codes(code):
+    bits = [smooth_bit_value(b, code) for b in range(5)]
+    assert bits == pytest.approx([code >> b & 1 for b in range(5)], abs=1e-5)
+
+
+def test_swept_bits_change_between_codes():
+    # bit 0 is half way between codes 0 and 1, bit 4 between 15 and 16
+    assert smooth_bit_value(0, 0.5) == pytest.approx(0.5, abs=1e-3)
+    assert smooth_bit_value(4, 15.5) == pytest.approx(0.5, abs=1e-3)
+    assert 0.5 < smooth_bit_value(4, 15.6) < 0.99

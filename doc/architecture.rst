@@ -116,8 +116,15 @@ per unit, with sizes read from the leaf netlists. Every device is split into
 one-finger units. Units of the same size share a row in common-centroid order
 (the four sinks of a range as A B C D D C B A, the generator's M2 inside its
 M1 units) with a dummy at each row end. A row more than twice as wide as
-the others is folded into several rows, matched devices sharing each, and MIM
-capacitors are drawn in a column beside the rows with both plates brought
+the others is folded into several rows, matched devices sharing each. The
+composite partial unit of a sink segment (one unit in series with six) is
+drawn from the segment's own unit and shares its rows, with the two units of
+every pair placed symmetrically about the centre of the group and the single
+units of each segment on either side of it. The 2.5 uA and 0.25 uA segments,
+whose units are longer than wide, stand upright under one poly sheet per row.
+Their composite nodes are kept in one channel, which is shared by the two
+2.5 uA rows. MIM capacitors are drawn in a column beside rows narrower than
+the block where one fits, else right of the block, with both plates brought
 down to Metal3. Each row lies between two substrate or
 well tie strips, well inside the 20 um of rule LU.b. PMOS rows
 sit in n-wells of their own beside the NMOS rows. Each terminal rises on a

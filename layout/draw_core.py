@@ -78,6 +78,7 @@ TAB_WIDTH      = 2000
 ISLAND         = 1000    # Metal5 under the top plate's TopVia1
 TOP_VIA        = 420
 VIA_STEP       = 500     # Via4 pair along a riser
+RISER_CLEAR    = 250     # Metal3 and Metal4 space around a riser and its track
 
 SKIPPED_KINDS = {"cpara"}   # estimated wire loads, replaced by extraction
 CAP_KINDS     = {"cmim"}
@@ -85,6 +86,9 @@ CAP_KINDS     = {"cmim"}
 # trim cells MT<sink><range><bit>, switches MW and MV, lifts MU, replicas MR<range>
 TRIM_NAME     = re.compile(r"M(?P<role>[TWVU])(?P<sink>\d+)(?P<range>[A-Z])(?P<bit>\d+)$")
 REPLICA_NAME  = re.compile(r"MR(?P<range>[A-Z])$")
+# segment fingers MB<sink><range>, and of a composite partial unit the finger
+# MF in series with the units MQ under it
+SEGMENT_NAME  = re.compile(r"M(?P<role>[BFQ])(?P<segment>\d+[A-Z])$")
 
 
 class DrawError(Exception):
@@ -178,6 +182,86 @@ def fold_count(counts, pitch, target):
     return total
 
 
+def centroid_grid(counts, rows):
+    """Share units over rows of equal length, symmetric about the grid's centre.
+
+    The two units of each pair sit at mirror cells through the centre, so
+    gradients along and across the rows cancel. Single units take the cells
+    nearest the centre, two by two in list order, so the single units of one
+    segment straddle it.
+    """
+    total = sum(counts.values())
+    if rows < 1 or total % rows or any(count < 1 for count in counts.values()):
+        raise DrawError(f"can't share {total} units over {rows} equal rows")
+    columns = total // rows
+    grid = [[None] * columns for _ in range(rows)]
+
+    def image(cell):
+        return rows - 1 - cell[0], columns - 1 - cell[1]
+
+    def place(cell, name):
+        grid[cell[0]][cell[1]] = name
+
+    half = [(r, c) for r in range(rows) for c in range(columns) if (r, c) <= image((r, c))]
+    central = sorted(half, key=lambda cell: (abs(2 * cell[0] - rows + 1), abs(2 * cell[1] - columns + 1), cell))
+    singles = [name for name, count in counts.items() if count % 2]
+    if total % 2:
+        place(central.pop(0), singles.pop(0))
+    for first, second in zip(singles[::2], singles[1::2]):
+        cell = central.pop(0)
+        place(cell, first)
+        place(image(cell), second)
+
+    left = {name: count // 2 for name, count in counts.items()}
+    sweep, forward = [], True
+    while any(left.values()):
+        for name in counts if forward else list(counts)[::-1]:
+            if left[name]:
+                sweep.append(name)
+                left[name] -= 1
+        forward = not forward
+    for cell, name in zip(sorted(central), sweep):
+        place(cell, name)
+        place(image(cell), name)
+    return grid
+
+
+def plan_composites(devices):
+    """Composite partial units, each finger MF in series with the units MQ.
+
+    Both are drawn from the unit of the segment's fingers MB and on their
+    gate line, MF from the MB drain to the composite node and MQ from there
+    to the MB source. Returns the composite node of every MF and MQ.
+    """
+    segments = {}
+    for device in devices:
+        match = SEGMENT_NAME.match(device["name"])
+        if match:
+            segments.setdefault(match["segment"], {})[match["role"]] = device
+
+    nodes = {}
+    for segment, parts in segments.items():
+        if set(parts) == {"B"}:
+            continue
+        if set(parts) != {"B", "F", "Q"}:
+            raise DrawError(f"segment {segment}: a composite partial unit needs MB{segment}, "
+                            f"MF{segment} and MQ{segment}")
+        units = {role: units_of(device) for role, device in parts.items()}
+        if units["F"][1] != 1:
+            raise DrawError(f"MF{segment}: the finger in series is one unit")
+        shapes = {(u["kind"], u["width"], u["length"], u["bulk"], u["nets"][1]) for u, _ in units.values()}
+        if len(shapes) > 1:
+            raise DrawError(f"segment {segment}: MF{segment} and MQ{segment} differ from the MB{segment} "
+                            "fingers in size or gate line")
+        (source, gate, drain), finger, under = (units[role][0]["nets"] for role in "BFQ")
+        node = finger[0]
+        if finger[2] != drain or under != (source, gate, node) or node in (source, drain):
+            raise DrawError(f"segment {segment}: MF{segment} and MQ{segment} must run in series "
+                            f"from the drain of MB{segment} to its source")
+        nodes[parts["F"]["name"]] = nodes[parts["Q"]["name"]] = node
+    return nodes
+
+
 def plan_rows(devices, unit_pitch):
     groups = {}
     for device in devices:
@@ -195,9 +279,20 @@ def plan_rows(devices, unit_pitch):
     if len(substrate) > 1:
         raise DrawError(f"NMOS bulks differ ({', '.join(sorted(substrate))}); the substrate is one net")
 
-    # equal split past the widest row allowed
+    # Groups of segments with composite partial units keep their pairs about
+    # one centre. Those of long units on one gate line stand upright on poly
+    # sheets, as the trim cells do, and are laid out when drawn.
+    nodes = plan_composites(devices)
     ordered = sorted(groups.values(), key=lambda g: g["key"][0] == "pmos")
     for group in ordered:
+        _, width, length, _ = group["key"]
+        group["nodes"] = {nodes[name] for name in group["counts"] if name in nodes}
+        gates = {nets[1] for nets in group["nets"].values()}
+        group["upright"] = bool(group["nodes"]) and length > width and len(gates) == 1
+
+    # equal split past the widest row allowed
+    flat = [group for group in ordered if not group["upright"]]
+    for group in flat:
         kind, width, length, _ = group["key"]
         counts = group["counts"]
         common = math.gcd(*counts.values())
@@ -209,17 +304,23 @@ def plan_rows(devices, unit_pitch):
         group["width"] = (sum(group["share"].values()) + 2) * group["pitch"]
 
     # fold a row far wider than the rows of every other group
-    for group in ordered:
-        others = [other["width"] for other in ordered if other is not group]
+    for group in flat:
+        others = [other["width"] for other in flat if other is not group]
         target = FOLD_RATIO * max(others, default=0)
         if others and group["width"] > target:
             group["orders"] = fold_rows(group["share"], fold_count(group["share"], group["pitch"], target))
+        elif group["nodes"]:
+            group["orders"] = centroid_grid(group["share"], 1)
         else:
             group["orders"] = [centroid_order(group["share"])]
 
     rows = []
     for group in ordered:
         kind, width, length, bulk = group["key"]
+        if group["upright"]:
+            rows.append(dict(kind=kind, width=width, length=length, bulk=bulk, upright=True,
+                             counts=group["counts"], device_nets=group["nets"], nodes=group["nodes"]))
+            continue
         dummy = (bulk, bulk, bulk)
         for _ in range(group["split"]):
             for order in group["orders"]:
@@ -333,8 +434,8 @@ def plan_capacitors(devices):
     return capacitors
 
 
-def place_capacitors(capacitors, right):
-    """Stack the capacitors in a column right of the MOS block at x = right.
+def place_capacitors(capacitors, right, bottom=0):
+    """Stack the capacitors in a column from x = right and y = bottom up.
 
     Risers are Metal4 columns between the block and the plates, top plates
     outermost, one per net and plate.
@@ -346,7 +447,7 @@ def place_capacitors(capacitors, right):
     risers.update({("minus", net): inner + i * RISER_PITCH for i, net in enumerate(minus_nets)})
     x_mim = inner + (len(minus_nets) - 1) * RISER_PITCH + RISER_PITCH // 2 + ISLAND + MIM_ENCLOSE
 
-    placed, y = [], CAP_SPACE // 2 + MIM_ENCLOSE
+    placed, y = [], bottom + CAP_SPACE // 2 + MIM_ENCLOSE
     for capacitor in capacitors:
         drops = [("minus", capacitor["minus"], y + capacitor["length"] // 4 // 10 * 10),
                  ("plus", capacitor["plus"], y + 3 * capacitor["length"] // 4 // 10 * 10)]
@@ -557,6 +658,45 @@ def trim_stack(trim, turned):
     return rows
 
 
+def upright_stack(group, turned, target):
+    """Rows of an upright group, bottom up, with x from the block's left.
+
+    The group takes the row count that brings its rows nearest the target
+    width. Each composite node faces the channel that a pair of rows shares,
+    or the channel above a single row, and every other unit turns its drain
+    away from that channel.
+    """
+    shape = turned(group["kind"], group["width"], group["length"])
+    pitch, overhang = shape["sheet_pitch"], shape["overhang"]
+    total = sum(group["counts"].values())
+    (gate,) = {nets[1] for nets in group["device_nets"].values()}
+    left = SHEET_HEAD
+    first = left + overhang
+
+    def right(rows):
+        return first + (total // rows + 1) * pitch + shape["active"].width() + overhang
+
+    choices = [rows for rows in range(1, total + 1) if total % rows == 0]
+    count = min(choices, key=lambda rows: (abs(right(rows) - target), rows))
+
+    stack = []
+    for k, order in enumerate(centroid_grid(group["counts"], count)):
+        facing_up = k % 2 == 0
+        units, drains = [], set()
+        for j, name in enumerate(["dummy"] + order + ["dummy"]):
+            source, _, drain = group["device_nets"].get(name, (gate,) * 3)
+            toward, away = (drain, source) if drain in group["nodes"] else (source, drain)
+            bottom, top = (away, toward) if facing_up else (toward, away)
+            units.append(dict(name=name, shape=shape, x=first + j * pitch, bottom=bottom, top=top))
+            if name != "dummy":
+                drains.add(drain)
+        stack.append(dict(kind=group["kind"], bulk=group["bulk"], units=units, ties=[], drains=drains,
+                          sheets=[dict(x0=left, x1=right(count), net=gate)], end=right(count)))
+    for k, row in enumerate(stack):
+        row.update(stack=True, shared=k > 0, covered=k + 1 < len(stack), names=[u["name"] for u in row["units"]])
+    return stack
+
+
 def stack_terminals(row, x0):
     """Pads, heads and sheet heads of a turned row, y from its active bottom.
 
@@ -610,6 +750,86 @@ def draw_stack_row(canvas, row, x0, y0, terminals):
 
 
 # ------------------------------------------------------------------------------
+# Capacitor column
+# ------------------------------------------------------------------------------
+def column_size(capacitors):
+    """Width and height of a capacitor column with its risers."""
+    placed = place_capacitors(capacitors, 0)
+    width = max(c["x"] + c["width"] for c in placed) + MIM_ENCLOSE
+    return width, sum(c["length"] + 2 * MIM_ENCLOSE + CAP_SPACE for c in capacitors)
+
+
+def free_spots(bands, size, top, right):
+    """Lower left corners where a column fits beside the rows, most room first.
+
+    Each band is the bottom, top and right end of a row with its channels.
+    The column stays inside the block, between y = 0 and top and left of right.
+    """
+    width, height = size
+    spots = set()
+    for bottom in {0} | {low for low, _, _ in bands} | {high - height for _, high, _ in bands}:
+        bottom = -(-bottom // 10) * 10
+        if bottom < 0 or bottom + height > top:
+            continue
+        x = max((end for low, high, end in bands if low < bottom + height and high > bottom), default=0)
+        x = -(-x // 10) * 10
+        if x + width <= right:
+            spots.add((x, bottom))
+    return sorted(spots)
+
+
+def route_capacitors(canvas, capacitors, plan, tracks):
+    """Place the capacitors and pick the Metal3 track for each plate.
+
+    The column goes beside rows narrower than the block where it fits, else
+    right of the block. Beside the rows, a plate comes down only to a track
+    that its riser reaches clear of Metal4 and Via3, and that runs on to the
+    riser clear of other Metal3.
+    """
+    if not capacitors:
+        return []
+
+    def nearest(drop):
+        return sorted((abs(y - drop["y"]), y) for net, y in tracks if net == drop["net"])
+
+    def drawn(*layers):
+        region = db.Region()
+        for layer in layers:
+            region += db.Region(canvas.top.begin_shapes_rec(canvas.layers[layer]))
+        return region
+
+    # tracks are drawn last, so the other nets' tracks come from their spans
+    upper, metal3, others = drawn("metal4", "via3"), drawn("metal3"), {}
+    half = TRACK_WIDTH // 2
+    for net in {capacitor[plate] for capacitor in capacitors for plate in ("plus", "minus")}:
+        others[net] = metal3 + db.Region([db.Box(x0 - half, y - half, x1 + half, y + half)
+                                          for (other, y), (x0, x1) in tracks.items() if other != net])
+
+    def clear(region, box):
+        return region.interacting(db.Region(box.enlarged(RISER_CLEAR, RISER_CLEAR))).is_empty()
+
+    def reaches(drop, track_y):
+        riser = RISER_WIDTH // 2
+        low = min(track_y, drop["y"] - VIA_STEP // 2) - riser
+        high = max(track_y, drop["y"] + VIA_STEP // 2) + riser
+        end = tracks[drop["net"], track_y][1]
+        return clear(upper, db.Box(drop["x"] - riser, low, drop["x"] + riser, high)) and \
+            clear(others[drop["net"]], db.Box(end, track_y - half, drop["x"] + riser, track_y + half))
+
+    bands = [(item["floor"], item["ceiling"], item["right"]) for item in plan]
+    right = canvas.top.bbox().right
+    for x, bottom in free_spots(bands, column_size(capacitors), plan[-1]["ceiling"], right):
+        placed = place_capacitors(capacitors, x, bottom)
+        routes = [[next((y for _, y in nearest(drop) if reaches(drop, y)), None) for drop in capacitor["drops"]]
+                  for capacitor in placed]
+        if all(y is not None for ys in routes for y in ys):
+            return list(zip(placed, routes))
+    placed = place_capacitors(capacitors, right)
+    return [(capacitor, [next((y for _, y in nearest(drop)), None) for drop in capacitor["drops"]])
+            for capacitor in placed]
+
+
+# ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 # Each terminal rises on a Metal2 strap at its own x to its net's Metal3 track,
@@ -637,12 +857,26 @@ def draw_cell(name, ports, devices):
     capacitors = plan_capacitors(devices)
     if not rows:
         raise DrawError(f"{name}: no MOS devices")
+    blocks = [trim_stack(trim, turned_of) for trim in trims]
+
+    # upright groups as wide as the widest other row allows
+    widths = [row["end"] for block in blocks for row in block]
+    for row in rows:
+        if not row.get("upright"):
+            shape = shape_of(row["kind"], row["width"], row["length"])
+            widths.append((len(row["names"]) - 1) * shape["pitch"] + shape["active"].right)
+    rows = [part for row in rows
+            for part in (upright_stack(row, turned_of, max(widths, default=0)) if row.get("upright") else [row])]
+
+    def drains_of(row):
+        if row.get("stack"):
+            return row.get("drains", set())
+        return {nets[2] for nets in row["nets"]}
 
     # each trim block goes below the first row that its cells feed
-    for trim in trims:
-        at = next((k for k, row in enumerate(rows) if not row.get("stack")
-                   and trim["drains"] & {nets[2] for nets in row["nets"]}), len(rows))
-        rows[at:at] = trim_stack(trim, turned_of)
+    for trim, block in zip(trims, blocks):
+        at = next((k for k, row in enumerate(rows) if trim["drains"] & drains_of(row)), len(rows))
+        rows[at:at] = block
 
     # channels
     plan, channels = [], []
@@ -696,7 +930,7 @@ def draw_cell(name, ports, devices):
         return max(packed[channel].values()) + 1 if channel in packed else len(channels[channel])
 
     # vertical plan
-    cursor, tracks_at = 0, {}
+    cursor, tracks_at, floors = 0, {}, {}
     for item in plan:
         row, shape = item["row"], item["shape"]
         if row.get("shared"):
@@ -704,6 +938,7 @@ def draw_cell(name, ports, devices):
         else:
             below = [cursor + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH for i in range(track_count(item["lower"]))]
             tracks_at[item["lower"]] = below
+            floors[item["lower"]] = cursor
             tie_low = below[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
         if shape:
             low = -(HEAD_DROP + 200) + shape["active"].bottom
@@ -717,8 +952,9 @@ def draw_cell(name, ports, devices):
         above = [tie_high + TIE_WIDTH + CHANNEL_EDGE + TRACK_WIDTH // 2 + i * TRACK_PITCH
                  for i in range(track_count(item["upper"]))]
         tracks_at[item["upper"]] = above
+        floors[item["upper"]] = tie_high + TIE_WIDTH
         cursor = above[-1] + TRACK_WIDTH // 2 + CHANNEL_EDGE
-        item.update(origin=origin, tie_low=tie_low, tie_high=tie_high)
+        item.update(origin=origin, tie_low=tie_low, tie_high=tie_high, floor=floors[item["lower"]], ceiling=cursor)
     for item in plan:
         for side, channel in (("tracks_below", item["lower"]), ("tracks_above", item["upper"])):
             item[side] = {net: tracks_at[channel][track_of(channel, net)] for net in channels[channel]}
@@ -740,6 +976,7 @@ def draw_cell(name, ports, devices):
         else:
             x_end = draw_stack_row(canvas, row, x_rows, item["origin"], terminals)
         tie_x0, tie_x1 = x_rows - TIE_OVERHANG, x_end + TIE_OVERHANG
+        item["right"] = tie_x1 + (WELL_MARGIN if row["kind"] == "pmos" else 0)
         for tie in (item["tie_low"], item["tie_high"]):
             middle = draw_tie(canvas, row["kind"], tie_x0, tie_x1, tie)
             spine = spines[row["bulk"]]
@@ -777,14 +1014,12 @@ def draw_cell(name, ports, devices):
             span = tracks.setdefault((terminal["net"], track_y), [terminal["x"], terminal["x"]])
             span[0], span[1] = min(span[0], terminal["x"]), max(span[1], terminal["x"])
 
-    # capacitors right of the block, each plate down to its nearest track
-    for capacitor in place_capacitors(capacitors, canvas.top.bbox().right):
+    # capacitors and the track that each plate comes down to
+    for capacitor, landings in route_capacitors(canvas, capacitors, plan, tracks):
         draw_capacitor(canvas, capacitor)
-        for drop in capacitor["drops"]:
-            found = sorted((abs(y - drop["y"]), y) for net, y in tracks if net == drop["net"])
-            if not found:
+        for drop, track_y in zip(capacitor["drops"], landings):
+            if track_y is None:
                 raise DrawError(f"{name}: {capacitor['name']} net {drop['net']} has no Metal3 track")
-            track_y = found[0][1]
             x0, x1 = tracks[drop["net"], track_y]
             tracks[drop["net"], track_y] = [x0, max(x1, drop["x"])]
             draw_riser(canvas, drop["x"], drop["y"], track_y)

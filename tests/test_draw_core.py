@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_draw_core.py             Unit split, row folding and MIM plan of the core layout
+# test_draw_core.py             Row, trim and capacitor plans of the core layout
 # ==============================================================================
 import pathlib
 import sys
@@ -201,3 +201,134 @@ def test_tracks_are_shared_only_between_spans_apart():
 def test_track_packing_refuses_a_reversed_span():
     with pytest.raises(draw_core.DrawError):
         draw_core.pack_tracks({"A": (5000, 0)}, 800)
+
+
+# ------------------------------------------------------------------------------
+# Composite partial units
+# ------------------------------------------------------------------------------
+def mos(name, drain, gate, source, w, ng, l):
+    return dict(name=name, kind="nmos", nets=[drain, gate, source, "VSS"], body=None,
+                params=[f"w={w}", f"l={l}", f"ng={ng}"], reason="")
+
+
+def segment(sink, letter="M", unit=0.6, l="10u"):
+    node, inner, gate = f"N{letter}{sink}", f"XN{letter}{sink}", f"VGN_{letter}"
+    return [mos(f"MB{sink}{letter}", node, gate, "VSS", f"{3 * unit:g}u", 3, l),
+            mos(f"MF{sink}{letter}", node, gate, inner, f"{unit:g}u", 1, l),
+            mos(f"MQ{sink}{letter}", inner, gate, "VSS", f"{6 * unit:g}u", 6, l)]
+
+
+def test_composite_node_joins_the_finger_to_the_six_units():
+    nodes = draw_core.plan_composites(segment(0) + segment(1) + [device("MB2M", "1.8u", 3)])
+    assert nodes == {"MF0M": "XNM0", "MQ0M": "XNM0", "MF1M": "XNM1", "MQ1M": "XNM1"}
+
+
+@pytest.mark.parametrize("change", ["no units under", "two fingers", "other width", "other gate",
+                                    "open series", "units to the drain"])
+def test_broken_composite_fails(change):
+    devices = segment(0)
+    finger, under = devices[1], devices[2]
+    if change == "no units under":
+        devices.remove(under)
+    elif change == "two fingers":
+        finger["params"] = ["w=1.2u", "l=10u", "ng=2"]
+    elif change == "other width":
+        under["params"] = ["w=3.9u", "l=10u", "ng=6"]
+    elif change == "other gate":
+        under["nets"][1] = "VGN_HI"
+    elif change == "open series":
+        under["nets"][0] = "XNM9"
+    else:
+        under["nets"][2] = "NM0"
+    with pytest.raises(draw_core.DrawError):
+        draw_core.plan_composites(devices)
+
+
+def test_flat_segment_row_is_one_unit_over_six_about_one_centre():
+    devices = [part for sink in range(4) for part in segment(sink, "H", unit=6, l="1u")]
+    (row,) = draw_core.plan_rows(devices, lambda kind, width, length: 2280)
+    names, nets = row["names"][1:-1], dict(zip(row["names"], row["nets"]))
+    assert len(names) == 40
+    for sink in range(4):
+        assert [names.count(f"M{role}{sink}H") for role in "BFQ"] == [3, 1, 6]
+        assert nets[f"MF{sink}H"] == (f"XNH{sink}", "VGN_H", f"NH{sink}")
+        assert nets[f"MQ{sink}H"] == ("VSS", "VGN_H", f"XNH{sink}")
+        places = [k for k, name in enumerate(names) if name[2] == str(sink)]
+        assert len(places) == 10 and sum(places) * 2 == len(places) * (len(names) - 1)
+    for k, name in enumerate(names):
+        if not name.startswith("MF") and names.count(name) % 2 == 0:
+            assert names[len(names) - 1 - k] == name
+
+
+def test_centroid_grid_mirrors_pairs_through_the_centre():
+    counts = {"MB0": 3, "MF0": 1, "MQ0": 6, "MB1": 3, "MF1": 1, "MQ1": 6}
+    grid = draw_core.centroid_grid(counts, 2)
+    assert [len(row) for row in grid] == [10, 10]
+    cells = {(r, c): name for r, row in enumerate(grid) for c, name in enumerate(row)}
+    for name, count in counts.items():
+        places = [cell for cell, other in cells.items() if other == name]
+        assert len(places) == count
+        if count % 2 == 0:
+            assert sorted((1 - r, 9 - c) for r, c in places) == sorted(places)
+    for sink in "01":
+        places = [cell for cell, name in cells.items() if name[2] == sink]
+        assert sum(r for r, _ in places) * 2 == len(places) and sum(c for _, c in places) * 2 == len(places) * 9
+
+
+def test_centroid_grid_of_one_row_without_single_units_is_the_centroid_order():
+    counts = {"A": 4, "B": 2, "C": 6}
+    assert draw_core.centroid_grid(counts, 1) == [draw_core.centroid_order(counts)]
+    with pytest.raises(draw_core.DrawError):
+        draw_core.centroid_grid(counts, 5)
+
+
+def test_long_segment_units_stand_upright():
+    devices = [part for sink in range(2) for part in segment(sink)] + [device("MC0M", "5u", 1, l="5u")]
+    rows = draw_core.plan_rows(devices, lambda kind, width, length: 11280)
+    upright = [row for row in rows if row.get("upright")]
+    assert len(upright) == 1 and upright[0]["nodes"] == {"XNM0", "XNM1"}
+    assert [row["names"] for row in rows if not row.get("upright")] == [["dummy", "MC0M", "dummy"]]
+
+
+def turned_unit(kind, width, length):
+    return dict(sheet_pitch=width + 210, overhang=340, active=draw_core.db.Box(0, 0, width, length + 680))
+
+
+def test_upright_pair_of_rows_keeps_composite_nodes_in_the_shared_channel():
+    devices = [part for sink in range(4) for part in segment(sink, unit=6.4)]
+    (group,) = draw_core.plan_rows(devices, lambda kind, width, length: 11280)
+    stack = draw_core.upright_stack(group, turned_unit, target=146000)
+    assert [len(row["units"]) for row in stack] == [22, 22]
+    assert [(row["shared"], row["covered"]) for row in stack] == [(False, True), (True, False)]
+    outer = {u["bottom"] for u in stack[0]["units"]} | {u["top"] for u in stack[1]["units"]}
+    shared = {u["top"] for u in stack[0]["units"]} | {u["bottom"] for u in stack[1]["units"]}
+    assert {f"XNM{sink}" for sink in range(4)} <= shared and not any(net.startswith("XN") for net in outer)
+    assert {f"NM{sink}" for sink in range(4)} <= outer and "NM0" not in shared
+    assert stack[0]["drains"] | stack[1]["drains"] >= {"NM0", "XNM0"}
+
+
+def test_upright_group_takes_the_row_count_nearest_the_target():
+    devices = [part for sink in range(4) for part in segment(sink, unit=6.4)]
+    (group,) = draw_core.plan_rows(devices, lambda kind, width, length: 11280)
+    assert len(draw_core.upright_stack(group, turned_unit, target=300000)) == 1
+    assert len(draw_core.upright_stack(group, turned_unit, target=80000)) == 4
+
+
+# ------------------------------------------------------------------------------
+# Capacitors beside the rows
+# ------------------------------------------------------------------------------
+def test_free_spots_lie_beside_the_narrow_rows_only():
+    bands = [(0, 10000, 100000), (10000, 50000, 30000), (50000, 60000, 100000)]
+    spots = draw_core.free_spots(bands, (40000, 35000), 60000, 100000)
+    assert spots == [(30000, 10000), (30000, 15000)]
+    assert draw_core.free_spots(bands, (80000, 35000), 60000, 100000) == []
+
+
+def test_capacitor_is_drawn_inside_the_block_beside_narrow_rows():
+    devices = [part for sink in range(2) for part in segment(sink, "H", unit=6, l="1u")]
+    devices += [mos(f"MC{sink}H", f"ISNK{sink}", f"VCH{sink}", f"NH{sink}", "5u", 1, "5u") for sink in range(2)]
+    ports = [(f"NH{sink}", "out") for sink in range(2)] + [("VSS", "inout")]
+    bare, _ = draw_core.draw_cell("bare", ports, devices)
+    capped, _ = draw_core.draw_cell("capped", ports, devices + [capacitor("C1", "NH0", "VSS", w="10u", l="10u")])
+    assert capped.top.bbox() == bare.top.bbox()
+    assert not capped.top.bbox_per_layer(capped.layers["metal4"]).empty()

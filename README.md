@@ -119,7 +119,7 @@ same commit. The table below lists them.
 | Cell | Area | Row on the block alone | Worst | Limit |
 |---|---|---|---|---|
 | nbias_gen | 15,288 um2 (limit 16,000) | 25 uA middle node in thermal voltages | 4.05 at ff_hot | at least 3.22 |
-| nsink_bank | 100,125 um2 (limit 112,000) | sink pin current with every segment off | 0.037 nA at ff_hot | at most 2.5 nA |
+| nsink_bank | 96,308 um2 (limit 112,000) | sink pin current with every segment off | 0.037 nA at ff_hot | at most 2.5 nA |
 | sink_boost | 19,736 um2 (limit 24,000) | supply current of one booster | 0.64 uA at ff_hot | at most 1 uA |
 
 The layout fault `tests/faults/track_pitch_halved.patch` is caught by LVS of
@@ -191,7 +191,7 @@ The table below lists where each part lives.
 | `rtl/` | range decoder, serial trim register and the top that holds both for the flow (SystemVerilog), mapped to kit cells at build time |
 | `benches/` | ngspice benches, the decoder and trim register testbenches, and the figure script |
 | `flow/` | OpenROAD flow settings, constraints and corner timing script for the decoder and trim register |
-| `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows, trim blocks and MIM capacitors), and the one that plots them |
+| `layout/` | the script that draws nbias_gen, nsink_bank and sink_boost (unit rows, folded rows, upright segment rows, trim blocks and MIM capacitors), and the one that plots them |
 | `rules/` | the project's own KLayout rules (latch-up tie distance, wide-metal spacing) |
 | `tools/` | schematic typing, the bank device lists and the trim includes of the benches (each generated, with a test that holds the committed files equal), decoder and trim register netlists, the opened booster macro, the generated selection-leakage bench, crossing record, booster offset split and rule report scripts |
 | `signoff/` | sign-off configurations (the macro and each drawn cell), the locked limits and the open list |

@@ -29,6 +29,11 @@ vcode code  0 pwl(0 16 {dwell} 16 {dwell + 2u} 0 {2*dwell} 0 {2*dwell + 2u} 1
 + {6*dwell} 8 {6*dwell + 2u} 16 {7*dwell} 16 {7*dwell + 2u} 31 {8*dwell} 31)
 .include benches/trim_swept.inc
 
+* Backward Euler: with second-order gear the 0.25 uA transient stopped on a
+* timestep too small at a code ramp in about half the runs at ss_cold and tt,
+* at a ramp that differed from run to run (design note 46).
+.option maxord=1
+
 xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3
 + tsnk0 tsnk1 tsnk2 tsnk3 tsnk4 tsnk5 tsnk6 tsnk7 tsnk8 tsnk9 tsnk10 tsnk11 tsnk12 tsnk13 tsnk14 tsnk15 tsnk16 tsnk17 tsnk18 tsnk19
 + tsrcb0 tsrcb1 tsrcb2 tsrcb3 tsrcb4 tsrcb5 tsrcb6 tsrcb7 tsrcb8 tsrcb9 tsrcb10 tsrcb11 tsrcb12 tsrcb13 tsrcb14 tsrcb15 tsrcb16 tsrcb17 tsrcb18 tsrcb19 essmir_core

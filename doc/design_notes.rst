@@ -680,8 +680,41 @@ state with the 0.25 uA middle node at 0.368 V and its trim line at 25 mV, so
 every 0.25 uA case read as out of regulation (-999 deg in the whole run of
 commit 2c9c30b). The trim lines of the two ranges that are off had nothing
 on them but their replica diodes without current, so each floated on
-leakage. The range scaler now holds each such line at its rail with a
-0.3u/1u switch (MZT* to VSS on ENB, MZP* to VDD on EN). The same operating
-point then converges by gmin stepping in about 25 s, with the 0.25 uA middle
-node at 95.7 mV and its trim line at 0.244 V (an operating point of the loop
-bench's netlist at ss_cold, drawn cells extracted, a run outside the benches).
+leakage. A keep-alive in the range scaler now feeds each such replica a
+little (MZT*, a 0.15u/20u PMOS from VDD on EN, for the sinks, and MZP*, a
+0.15u/100u NMOS to VSS on ENB, for the sources). With its range on, a
+keep-alive sees a gate drive of zero and passes about 30 pA at ff_hot. The
+operating point at ss_cold then converges by gmin stepping in about 35 s,
+with the 0.25 uA middle node at 95.7 mV and its trim line at 0.244 V (the
+loop bench's netlist, drawn cells extracted, a run outside the benches),
+and the whole run of the loop bench finds a margin in every case.
+
+44. The 0.25 uA trim lines
+==========================
+
+At ff_hot a 0.15u/120u cell of the 0.25 uA sinks passes 0.45 nA at VGS = 0
+with 88 mV across it, four fifths of its design current of 0.56 nA, so that
+trim line sits near 55 mV there. A DC sweep of all 32 codes at ff_hot
+(schematic, a run outside the benches) showed two effects. The replica diode
+saw VDS = VGT, 1.6 UT, while the cells see the middle node at 4.7 UT, so the
+step was 0.293% against the 0.223% of design. The gate current of the cells
+also loads the line: about 20 pA out of each cell that is off, whose source
+and drain sit above its gate, and 3 pA into each cell that is on. The line
+therefore fell by 5.4 mV from code 0 to code 31 and the bits did not add
+(INL 0.63 LSB, and 0.46 LSB of DNL from the bit weights). This is the cause
+that design note 39 left open.
+
+The scaler feed now goes into the replica's drain, and a follower from that
+drain drives the cells' gate line (VGL_LO) with four units of bias, so the
+replica's drain sits one VGS above the line and the loop holds the line
+whatever the cells draw. A 2 pF MIM on the drain is the loop's dominant
+pole. The same sweep then gave a step of 0.221% at ff_hot, 0.07 LSB of INL
+and 0.15 mV of line movement over the codes, and at tt 0.215% with 0.01 LSB
+of INL. The 0.25 uA sources have the same follower in PMOS (VGLP_LO), so
+that their line settles on the loop and not on the 20 us of a replica diode.
+
+The first clamps tried on the trim lines of the ranges that are off were
+NMOS switches to VSS (design note 43). With its range on, such a switch sits
+at VGS = 0 and leaked 8.4 nA of the 15.6 nA feed at ff_hot, which put the
+step of the 0.25 uA sinks at 0.16%. The lines are now held by keep-alives of
+the other type instead.

@@ -20,8 +20,11 @@ BITS = 5
 
 # Trim replica of each range: REPLICA cells in parallel take one scaler unit,
 # which is a sixteenth of the bank's output current, so the step is
-# Iu / (16 REPLICA) = 0.223% of Iu on every range.
-REPLICA = 28
+# Iu / (16 REPLICA) = 0.231% of Iu on every range. A cell passes 3 to 6% less
+# than a replica cell, because it sees the middle node where the replica sees
+# its own VGS or more, so 27 cells rather than 28 put the step and code 16
+# nearest their design (design note 45).
+REPLICA = 27
 
 
 # ------------------------------------------------------------------------------
@@ -210,12 +213,27 @@ def source_bank():
         lines.append(f"XW{i}   ISRC{i} VSS cpara c=30f ; estimated wire load to the pin")
 
     lines += ["", "* trim replicas, one scaler unit each"]
-    for r in "HML":
+    for r in "HM":
         seg = SOURCE_SEGMENTS[r]
         width, length, _ = seg["cell"]
         lines.append(f"MR{r}   {seg['trim']} {seg['trim']} VDD VDD pmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
                      f" ; {REPLICA} cells set the trim line for one scaler unit")
+
+    # As on the sinks, a follower drives the 0.25 uA cells' gate line, so the
+    # line no longer settles on the 20 us of a replica diode and the cells'
+    # gate current does not move it with the code.
+    seg = SOURCE_SEGMENTS["L"]
+    width, length, _ = seg["cell"]
+    lines.append(f"MRL   VGTP_LO {LOW_SOURCE_LINE} VDD VDD pmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
+                 f" ; {REPLICA} cells give one scaler unit from their drain")
+    lines.append(f"MYL   VSS VGTP_LO {LOW_SOURCE_LINE} VDD pmos w=1u l=1u ng=1 ; follower, drain of the replica below the line")
+    lines.append(f"MXL   {LOW_SOURCE_LINE} VGP_LO VDD VDD pmos w=8u l=5u ng=4 ; follower bias, 4 units of M2L")
+    lines.append("CRL   VGTP_LO VDD cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole")
     return "\n".join(lines) + "\n"
+
+
+# gate line of the 0.25 uA source cells, driven by the follower
+LOW_SOURCE_LINE = "VGLP_LO"
 
 
 def source_trim(i, r, seg, node):
@@ -225,7 +243,8 @@ def source_trim(i, r, seg, node):
         source = f"T{node}_{b}"
         count = 2 ** b
         why = reason if b == 0 else f"{count} cells"
-        lines.append(f"MT{i}{r}{b} {node} {seg['trim']} {source} VDD pmos w={scale(width, count)} l={length} ng={count} ; {why}")
+        line = LOW_SOURCE_LINE if r == "L" else seg["trim"]
+        lines.append(f"MT{i}{r}{b} {node} {line} {source} VDD pmos w={scale(width, count)} l={length} ng={count} ; {why}")
         gate = f"TRIMB{i}_{b}"
         if seg["switch"] == "single":
             sw = scale("0.3u", count) if r == "H" else "0.3u"

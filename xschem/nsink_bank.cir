@@ -291,9 +291,9 @@ MV3L0 UNL3_0 TRIM3_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; lower switch
 MU3L0 UNL3_0 TRIM3_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; lifts the middle of the switch when off
 
 * trim replicas, one scaler unit each
-MRH   VGT_HI VGT_HI VSS VSS nmos w=16.8u l=11u ng=28 ; 28 cells set the trim line for one scaler unit
-MRM   VGT_MID VGT_MID VSS VSS nmos w=8.96u l=55u ng=28 ; 28 cells set the trim line for one scaler unit
-MRL   VGT_LO VGL_LO VSS VSS nmos w=4.2u l=120u ng=28 ; 28 cells take one scaler unit on their drain
+MRH   VGT_HI VGT_HI VSS VSS nmos w=16.2u l=11u ng=27 ; 27 cells set the trim line for one scaler unit
+MRM   VGT_MID VGT_MID VSS VSS nmos w=8.64u l=55u ng=27 ; 27 cells set the trim line for one scaler unit
+MRL   VGT_LO VGL_LO VSS VSS nmos w=4.05u l=120u ng=27 ; 27 cells take one scaler unit on their drain
 MYL   VDD VGT_LO VGL_LO VSS nmos w=0.3u l=1u ng=1 ; follower, drain of the replica about 0.1 V above the line at ff_hot
 MXL   VGL_LO VGN_LO VSS VSS nmos w=2.4u l=10u ng=4 ; follower bias, 4 units of M2L
 CRL   VGT_LO VSS cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole

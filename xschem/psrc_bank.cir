@@ -105,23 +105,23 @@ MB0L  PL0 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF0L  PL0 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC0L  ISRC0 VCL0 PL0 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS0L  PL0 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
-MT0L4 PL0 VGTP_LO TPL0_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
+MT0L4 PL0 VGLP_LO TPL0_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
 MW0L4 TPL0_4 TRIMB0_4 UPL0_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV0L4 UPL0_4 TRIMB0_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU0L4 UPL0_4 TRIMB0_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT0L3 PL0 VGTP_LO TPL0_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
+MT0L3 PL0 VGLP_LO TPL0_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
 MW0L3 TPL0_3 TRIMB0_3 UPL0_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV0L3 UPL0_3 TRIMB0_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU0L3 UPL0_3 TRIMB0_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT0L2 PL0 VGTP_LO TPL0_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
+MT0L2 PL0 VGLP_LO TPL0_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
 MW0L2 TPL0_2 TRIMB0_2 UPL0_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV0L2 UPL0_2 TRIMB0_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU0L2 UPL0_2 TRIMB0_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT0L1 PL0 VGTP_LO TPL0_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
+MT0L1 PL0 VGLP_LO TPL0_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
 MW0L1 TPL0_1 TRIMB0_1 UPL0_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV0L1 UPL0_1 TRIMB0_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU0L1 UPL0_1 TRIMB0_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT0L0 PL0 VGTP_LO TPL0_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
+MT0L0 PL0 VGLP_LO TPL0_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
 MW0L0 TPL0_0 TRIMB0_0 UPL0_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV0L0 UPL0_0 TRIMB0_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU0L0 UPL0_0 TRIMB0_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
@@ -170,23 +170,23 @@ MB1L  PL1 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF1L  PL1 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC1L  ISRC1 VCL1 PL1 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS1L  PL1 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
-MT1L4 PL1 VGTP_LO TPL1_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
+MT1L4 PL1 VGLP_LO TPL1_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
 MW1L4 TPL1_4 TRIMB1_4 UPL1_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV1L4 UPL1_4 TRIMB1_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU1L4 UPL1_4 TRIMB1_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT1L3 PL1 VGTP_LO TPL1_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
+MT1L3 PL1 VGLP_LO TPL1_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
 MW1L3 TPL1_3 TRIMB1_3 UPL1_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV1L3 UPL1_3 TRIMB1_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU1L3 UPL1_3 TRIMB1_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT1L2 PL1 VGTP_LO TPL1_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
+MT1L2 PL1 VGLP_LO TPL1_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
 MW1L2 TPL1_2 TRIMB1_2 UPL1_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV1L2 UPL1_2 TRIMB1_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU1L2 UPL1_2 TRIMB1_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT1L1 PL1 VGTP_LO TPL1_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
+MT1L1 PL1 VGLP_LO TPL1_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
 MW1L1 TPL1_1 TRIMB1_1 UPL1_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV1L1 UPL1_1 TRIMB1_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU1L1 UPL1_1 TRIMB1_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT1L0 PL1 VGTP_LO TPL1_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
+MT1L0 PL1 VGLP_LO TPL1_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
 MW1L0 TPL1_0 TRIMB1_0 UPL1_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV1L0 UPL1_0 TRIMB1_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU1L0 UPL1_0 TRIMB1_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
@@ -235,23 +235,23 @@ MB2L  PL2 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF2L  PL2 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC2L  ISRC2 VCL2 PL2 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS2L  PL2 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
-MT2L4 PL2 VGTP_LO TPL2_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
+MT2L4 PL2 VGLP_LO TPL2_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
 MW2L4 TPL2_4 TRIMB2_4 UPL2_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV2L4 UPL2_4 TRIMB2_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU2L4 UPL2_4 TRIMB2_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT2L3 PL2 VGTP_LO TPL2_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
+MT2L3 PL2 VGLP_LO TPL2_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
 MW2L3 TPL2_3 TRIMB2_3 UPL2_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV2L3 UPL2_3 TRIMB2_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU2L3 UPL2_3 TRIMB2_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT2L2 PL2 VGTP_LO TPL2_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
+MT2L2 PL2 VGLP_LO TPL2_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
 MW2L2 TPL2_2 TRIMB2_2 UPL2_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV2L2 UPL2_2 TRIMB2_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU2L2 UPL2_2 TRIMB2_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT2L1 PL2 VGTP_LO TPL2_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
+MT2L1 PL2 VGLP_LO TPL2_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
 MW2L1 TPL2_1 TRIMB2_1 UPL2_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV2L1 UPL2_1 TRIMB2_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU2L1 UPL2_1 TRIMB2_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT2L0 PL2 VGTP_LO TPL2_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
+MT2L0 PL2 VGLP_LO TPL2_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
 MW2L0 TPL2_0 TRIMB2_0 UPL2_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV2L0 UPL2_0 TRIMB2_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU2L0 UPL2_0 TRIMB2_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
@@ -300,29 +300,32 @@ MB3L  PL3 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
 MF3L  PL3 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
 MC3L  ISRC3 VCL3 PL3 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS3L  PL3 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
-MT3L4 PL3 VGTP_LO TPL3_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
+MT3L4 PL3 VGLP_LO TPL3_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
 MW3L4 TPL3_4 TRIMB3_4 UPL3_4 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV3L4 UPL3_4 TRIMB3_4 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU3L4 UPL3_4 TRIMB3_4 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT3L3 PL3 VGTP_LO TPL3_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
+MT3L3 PL3 VGLP_LO TPL3_3 VDD pmos w=1.6u l=55u ng=8 ; 8 cells
 MW3L3 TPL3_3 TRIMB3_3 UPL3_3 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV3L3 UPL3_3 TRIMB3_3 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU3L3 UPL3_3 TRIMB3_3 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT3L2 PL3 VGTP_LO TPL3_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
+MT3L2 PL3 VGLP_LO TPL3_2 VDD pmos w=0.8u l=55u ng=4 ; 4 cells
 MW3L2 TPL3_2 TRIMB3_2 UPL3_2 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV3L2 UPL3_2 TRIMB3_2 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU3L2 UPL3_2 TRIMB3_2 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT3L1 PL3 VGTP_LO TPL3_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
+MT3L1 PL3 VGLP_LO TPL3_1 VDD pmos w=0.4u l=55u ng=2 ; 2 cells
 MW3L1 TPL3_1 TRIMB3_1 UPL3_1 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV3L1 UPL3_1 TRIMB3_1 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU3L1 UPL3_1 TRIMB3_1 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
-MT3L0 PL3 VGTP_LO TPL3_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
+MT3L0 PL3 VGLP_LO TPL3_0 VDD pmos w=0.2u l=55u ng=1 ; 11 um2 for DNL at 3 sigma, density of the segment
 MW3L0 TPL3_0 TRIMB3_0 UPL3_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its source pulled to VSS when off
 MV3L0 UPL3_0 TRIMB3_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU3L0 UPL3_0 TRIMB3_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 XW3   ISRC3 VSS cpara c=30f ; estimated wire load to the pin
 
 * trim replicas, one scaler unit each
-MRH   VGTP_HI VGTP_HI VDD VDD pmos w=44.8u l=11u ng=28 ; 28 cells set the trim line for one scaler unit
-MRM   VGTP_MID VGTP_MID VDD VDD pmos w=9.8u l=24.5u ng=28 ; 28 cells set the trim line for one scaler unit
-MRL   VGTP_LO VGTP_LO VDD VDD pmos w=5.6u l=55u ng=28 ; 28 cells set the trim line for one scaler unit
+MRH   VGTP_HI VGTP_HI VDD VDD pmos w=43.2u l=11u ng=27 ; 27 cells set the trim line for one scaler unit
+MRM   VGTP_MID VGTP_MID VDD VDD pmos w=9.45u l=24.5u ng=27 ; 27 cells set the trim line for one scaler unit
+MRL   VGTP_LO VGLP_LO VDD VDD pmos w=5.4u l=55u ng=27 ; 27 cells give one scaler unit from their drain
+MYL   VSS VGTP_LO VGLP_LO VDD pmos w=1u l=1u ng=1 ; follower, drain of the replica below the line
+MXL   VGLP_LO VGP_LO VDD VDD pmos w=8u l=5u ng=4 ; follower bias, 4 units of M2L
+CRL   VGTP_LO VDD cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole

@@ -659,7 +659,7 @@ def test_trim_cells_from_the_banks(bank):
     for range_name, letter in characterize.RANGE_LETTERS.items():
         width, length, count = out[f"MT0{letter}0"]
         assert count == 1 and cells[range_name]["cell"] == pytest.approx([width, length])
-        assert cells[range_name]["replica"] == out[f"MR{letter}"][2] == 28
+        assert cells[range_name]["replica"] == out[f"MR{letter}"][2] == 27
     assert cells["mid"]["cell"] == pytest.approx([0.32e-6, 55e-6] if bank == "sink" else [0.35e-6, 24.5e-6])
 
 
@@ -684,7 +684,7 @@ def test_trim_cells_damaged_lists_fail():
     for old, new in (("MT0M3 NM0 VGT_MID TNM0_3 VSS nmos w=2.56u l=55u ng=8", "MT0M3 NM0 VGT_MID TNM0_3 VSS nmos w=2.56u l=55u ng=4"),
                      ("MT0H2 NH0 VGT_HI TNH0_2 VSS nmos w=2.4u l=11u", "MT0H2 NH0 VGT_HI TNH0_2 VSS nmos w=2.4u l=12u"),
                      ("MRL   VGT_LO", "* MRL   VGT_LO"),
-                     ("MRM   VGT_MID VGT_MID VSS VSS nmos w=8.96u", "MRM   VGT_MID VGT_MID VSS VSS nmos w=9.6u")):
+                     ("MRM   VGT_MID VGT_MID VSS VSS nmos w=8.64u", "MRM   VGT_MID VGT_MID VSS VSS nmos w=9.6u")):
         assert old in text
         with pytest.raises(characterize.SimulationError):
             characterize.trim_cells(text.replace(old, new))

@@ -123,7 +123,12 @@ every pair placed symmetrically about the centre of the group and the single
 units of each segment on either side of it. The 2.5 uA and 0.25 uA segments,
 whose units are longer than wide, stand upright under one poly sheet per row.
 Their composite nodes are kept in one channel, which is shared by the two
-2.5 uA rows. MIM capacitors are drawn in a column beside rows narrower than
+2.5 uA rows. The trim cells of a range stand upright in one group per sink,
+each group under its own poly sheet and holding a share of the range's
+replica in common-centroid order. Where the replica's fingers do not divide
+by the number of sinks, the shares differ by one finger, and the split is
+taken that leaves the replica's centroid nearest the cells of the farthest
+sink. MIM capacitors are drawn in a column beside rows narrower than
 the block where one fits, else right of the block, with both plates brought
 down to Metal3. Each row lies between two substrate or
 well tie strips, well inside the 20 um of rule LU.b. PMOS rows

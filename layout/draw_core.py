@@ -5,11 +5,13 @@
 """Draw a leaf cell from its .cir device list into a GDS file."""
 
 import argparse
+import itertools
 import math
 import os
 import pathlib
 import re
 import sys
+from fractions import Fraction
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
@@ -333,12 +335,58 @@ def plan_rows(devices, unit_pitch):
 # ------------------------------------------------------------------------------
 # Trim blocks
 # ------------------------------------------------------------------------------
+def share_replica(cells, replica, fingers):
+    """Orders of a range's sink groups, each with its share of the replica.
+
+    Every sink takes the replica's fingers over the sink count, rounded down,
+    and the fingers left over go one to a group. Of these splits, and of the
+    two ways round of the middle pair where an odd share meets a single
+    cell, the one taken leaves the farthest sink's cells nearest the
+    replica's centroid, with ties going to the nearer sum of squares.
+    """
+    sinks = len(cells)
+    if fingers < sinks:
+        raise DrawError(f"{replica}: {fingers} units can't give each of {sinks} sinks a share")
+    base, extra = divmod(fingers, sinks)
+
+    def grouped(counts, share, turned):
+        order = centroid_order({**counts, replica: share})
+        middle = sum(count % 2 for count in (*counts.values(), share))
+        start = (len(order) - middle) // 2
+        if turned:
+            order[start:start + middle] = order[start:start + middle][::-1]
+        return order
+
+    # distances on the unit grid, each group between its own dummies
+    def distances(groups):
+        places, x = {}, 0
+        for group in groups:
+            for k, name in enumerate(group):
+                places.setdefault(name, []).append(x + k + 1)
+            x += len(group) + 2
+        centre = Fraction(sum(places[replica]), len(places[replica]))
+        offsets = []
+        for counts in cells:
+            middle = Fraction(sum(place for name in counts for place in places[name]), sum(counts.values()))
+            offsets.append(abs(middle - centre))
+        return max(offsets), sum(offset * offset for offset in offsets)
+
+    candidates = []
+    for wider in itertools.combinations(range(sinks), extra):
+        shares = [base + (k in wider) for k in range(sinks)]
+        ways = [(False, True) if share % 2 and any(count % 2 for count in counts.values()) else (False,)
+                for counts, share in zip(cells, shares)]
+        for turns in itertools.product(*ways):
+            candidates.append([grouped(*choice) for choice in zip(cells, shares, turns)])
+    return min(candidates, key=distances)
+
+
 def plan_trim(devices):
     """Group the trim cells, replicas, switches and lifts of each range.
 
-    Each sink's cells share a group with an equal share of their range's
-    replica, in common-centroid order. Returns the ranges in list order and
-    the names they take.
+    Each sink's cells share a group with a share of their range's replica,
+    in common-centroid order. Returns the ranges in list order and the names
+    they take.
     """
     ranges, replicas = {}, []
     for device in devices:
@@ -382,11 +430,9 @@ def plan_trim(devices):
         cells = [name] + [cell for sink in sinks for cell in trim["cells"][sink]]
         if len({trim["shapes"][cell] for cell in cells}) > 1 or len({trim["nets"][cell][1] for cell in cells}) > 1:
             raise DrawError(f"range {letter}: trim cells and replica differ in size or gate line")
-        if fingers % len(sinks):
-            raise DrawError(f"{name}: {fingers} units don't share evenly over {len(sinks)} sinks")
         if set(trim["switches"]) - set(sinks) or set(trim["lifts"]) - set(trim["switches"]):
             raise DrawError(f"range {letter}: a switch has no trim cells of its sink")
-        groups = [centroid_order({**trim["cells"][sink], name: fingers // len(sinks)}) for sink in sinks]
+        groups = share_replica([trim["cells"][sink] for sink in sinks], name, fingers)
         switches = [sorted(trim["switches"].get(sink, []), key=falling) for sink in sinks]
         lifts = [sorted(trim["lifts"].get(sink, []), key=falling) for sink in sinks]
         drains = {trim["nets"][cell][2] for cell in cells[1:]}

@@ -178,19 +178,71 @@ def test_replica_of_another_cell_is_left_alone():
     assert draw_core.plan_trim([device("MRL", "16u", 2)]) == ([], set())
 
 
-@pytest.mark.parametrize("change", ["no replica", "odd replica", "other length", "orphan switch"])
+@pytest.mark.parametrize("change", ["no replica", "short replica", "other length", "orphan switch"])
 def test_trim_plan_refuses_broken_blocks(change):
     devices = trim_range()
     if change == "no replica":
         devices = devices[:-1]
-    elif change == "odd replica":
-        devices = trim_range(replica=3)
+    elif change == "short replica":
+        devices = trim_range(sinks=4, replica=3)
     elif change == "other length":
         devices[0]["params"][1] = "l=100u"
     else:
         devices.append(dict(devices[1], name="MW7L0"))
     with pytest.raises(draw_core.DrawError):
         draw_core.plan_trim(devices)
+
+
+def bank_cells(sinks=4):
+    return [{f"MT{sink}H{bit}": 2 ** bit for bit in range(5)} for sink in range(sinks)]
+
+
+def mirrored_outside_the_middle(order):
+    middle = sum(order.count(name) % 2 for name in set(order))
+    outer = (len(order) - middle) // 2
+    return order[:outer] == order[::-1][:outer]
+
+
+def test_replica_that_divides_takes_equal_shares():
+    groups = draw_core.share_replica(bank_cells(), "MRH", 28)
+    assert [group.count("MRH") for group in groups] == [7, 7, 7, 7]
+    assert all(mirrored_outside_the_middle(group) for group in groups)
+    (trim,), _ = draw_core.plan_trim(trim_range(sinks=4, replica=8))
+    assert [group.count("MRL") for group in trim["groups"]] == [2, 2, 2, 2]
+
+
+def test_uneven_replica_leaves_the_short_share_inside():
+    groups = draw_core.share_replica(bank_cells(), "MRH", 27)
+    shares = [group.count("MRH") for group in groups]
+    assert sorted(shares) == [6, 7, 7, 7] and shares.index(6) in (1, 2)
+    assert all(mirrored_outside_the_middle(group) for group in groups)
+    assert all(group.count(f"MT{sink}H4") == 16 for sink, group in enumerate(groups))
+    (trim,), _ = draw_core.plan_trim(trim_range(sinks=4, replica=7))
+    shares = [group.count("MRL") for group in trim["groups"]]
+    assert sorted(shares) == [1, 2, 2, 2] and shares.index(1) in (1, 2)
+
+
+def test_uneven_replica_centroid_beats_every_other_even_split():
+    def worst(groups):
+        places, x = {}, 0
+        for group in groups:
+            for k, name in enumerate(group):
+                places.setdefault(name, []).append(x + k + 1)
+            x += len(group) + 2
+        replica = sum(places["MRH"]) / 27
+        return max(abs(sum(place for name in cells for place in places[name]) / 31 - replica)
+                   for cells in bank_cells())
+
+    chosen = worst(draw_core.share_replica(bank_cells(), "MRH", 27))
+    for short in range(4):
+        shares = [6 if sink == short else 7 for sink in range(4)]
+        plain = [draw_core.centroid_order({**cells, "MRH": share}) for cells, share in zip(bank_cells(), shares)]
+        assert chosen <= worst(plain) + 1e-9
+
+
+def test_replica_shorter_than_the_sink_count_fails():
+    with pytest.raises(draw_core.DrawError):
+        draw_core.share_replica(bank_cells(), "MRH", 3)
 
 
 def test_tracks_are_shared_only_between_spans_apart():

@@ -18,6 +18,14 @@ vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
 vcode code  0 0
+ecode0 code0 0 code 0 1
+ecode1 code1 0 code 0 1
+ecode2 code2 0 code 0 1
+ecode3 code3 0 code 0 1
+ecode4 code4 0 code 0 1
+ecode5 code5 0 code 0 1
+ecode6 code6 0 code 0 1
+ecode7 code7 0 code 0 1
 .include benches/trim_swept.inc
 
 xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3

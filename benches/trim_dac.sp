@@ -19,20 +19,23 @@ vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
 * Codes 16, 0, each single bit, 16 and 31, each held for one dwell and
-* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). The figures
-* take every other code from the bit weights. The 0.25 uA sinks settle within
-* 0.02% of their level 30 us after a step of 16 codes at ss_cold, with their
-* trim line held by its follower, so that range dwells 60 us.
+* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). Output k
+* ramps 0.2k us after output 0: with all eight outputs switching at once the
+* 0.25 uA transient stopped on a timestep too small at a code ramp in most
+* runs at ss_cold (design note 46). The figures take every other code from
+* the bit weights. The 0.25 uA sinks settle within 0.02% of their level 30 us
+* after a step of 16 codes at ss_cold, with their trim line held by its
+* follower, so that range dwells 60 us.
 .param dwell = 60u
-vcode code  0 pwl(0 16 {dwell} 16 {dwell + 2u} 0 {2*dwell} 0 {2*dwell + 2u} 1
-+ {3*dwell} 1 {3*dwell + 2u} 2 {4*dwell} 2 {4*dwell + 2u} 4 {5*dwell} 4 {5*dwell + 2u} 8
-+ {6*dwell} 8 {6*dwell + 2u} 16 {7*dwell} 16 {7*dwell + 2u} 31 {8*dwell} 31)
+vcode0 code0 0 pwl(0 16 {1*dwell + 0.0u} 16 {1*dwell + 2.0u} 0 {2*dwell + 0.0u} 0 {2*dwell + 2.0u} 1 {3*dwell + 0.0u} 1 {3*dwell + 2.0u} 2 {4*dwell + 0.0u} 2 {4*dwell + 2.0u} 4 {5*dwell + 0.0u} 4 {5*dwell + 2.0u} 8 {6*dwell + 0.0u} 8 {6*dwell + 2.0u} 16 {7*dwell + 0.0u} 16 {7*dwell + 2.0u} 31 {8*dwell} 31)
+vcode1 code1 0 pwl(0 16 {1*dwell + 0.2u} 16 {1*dwell + 2.2u} 0 {2*dwell + 0.2u} 0 {2*dwell + 2.2u} 1 {3*dwell + 0.2u} 1 {3*dwell + 2.2u} 2 {4*dwell + 0.2u} 2 {4*dwell + 2.2u} 4 {5*dwell + 0.2u} 4 {5*dwell + 2.2u} 8 {6*dwell + 0.2u} 8 {6*dwell + 2.2u} 16 {7*dwell + 0.2u} 16 {7*dwell + 2.2u} 31 {8*dwell} 31)
+vcode2 code2 0 pwl(0 16 {1*dwell + 0.4u} 16 {1*dwell + 2.4u} 0 {2*dwell + 0.4u} 0 {2*dwell + 2.4u} 1 {3*dwell + 0.4u} 1 {3*dwell + 2.4u} 2 {4*dwell + 0.4u} 2 {4*dwell + 2.4u} 4 {5*dwell + 0.4u} 4 {5*dwell + 2.4u} 8 {6*dwell + 0.4u} 8 {6*dwell + 2.4u} 16 {7*dwell + 0.4u} 16 {7*dwell + 2.4u} 31 {8*dwell} 31)
+vcode3 code3 0 pwl(0 16 {1*dwell + 0.6u} 16 {1*dwell + 2.6u} 0 {2*dwell + 0.6u} 0 {2*dwell + 2.6u} 1 {3*dwell + 0.6u} 1 {3*dwell + 2.6u} 2 {4*dwell + 0.6u} 2 {4*dwell + 2.6u} 4 {5*dwell + 0.6u} 4 {5*dwell + 2.6u} 8 {6*dwell + 0.6u} 8 {6*dwell + 2.6u} 16 {7*dwell + 0.6u} 16 {7*dwell + 2.6u} 31 {8*dwell} 31)
+vcode4 code4 0 pwl(0 16 {1*dwell + 0.8u} 16 {1*dwell + 2.8u} 0 {2*dwell + 0.8u} 0 {2*dwell + 2.8u} 1 {3*dwell + 0.8u} 1 {3*dwell + 2.8u} 2 {4*dwell + 0.8u} 2 {4*dwell + 2.8u} 4 {5*dwell + 0.8u} 4 {5*dwell + 2.8u} 8 {6*dwell + 0.8u} 8 {6*dwell + 2.8u} 16 {7*dwell + 0.8u} 16 {7*dwell + 2.8u} 31 {8*dwell} 31)
+vcode5 code5 0 pwl(0 16 {1*dwell + 1.0u} 16 {1*dwell + 3.0u} 0 {2*dwell + 1.0u} 0 {2*dwell + 3.0u} 1 {3*dwell + 1.0u} 1 {3*dwell + 3.0u} 2 {4*dwell + 1.0u} 2 {4*dwell + 3.0u} 4 {5*dwell + 1.0u} 4 {5*dwell + 3.0u} 8 {6*dwell + 1.0u} 8 {6*dwell + 3.0u} 16 {7*dwell + 1.0u} 16 {7*dwell + 3.0u} 31 {8*dwell} 31)
+vcode6 code6 0 pwl(0 16 {1*dwell + 1.2u} 16 {1*dwell + 3.2u} 0 {2*dwell + 1.2u} 0 {2*dwell + 3.2u} 1 {3*dwell + 1.2u} 1 {3*dwell + 3.2u} 2 {4*dwell + 1.2u} 2 {4*dwell + 3.2u} 4 {5*dwell + 1.2u} 4 {5*dwell + 3.2u} 8 {6*dwell + 1.2u} 8 {6*dwell + 3.2u} 16 {7*dwell + 1.2u} 16 {7*dwell + 3.2u} 31 {8*dwell} 31)
+vcode7 code7 0 pwl(0 16 {1*dwell + 1.4u} 16 {1*dwell + 3.4u} 0 {2*dwell + 1.4u} 0 {2*dwell + 3.4u} 1 {3*dwell + 1.4u} 1 {3*dwell + 3.4u} 2 {4*dwell + 1.4u} 2 {4*dwell + 3.4u} 4 {5*dwell + 1.4u} 4 {5*dwell + 3.4u} 8 {6*dwell + 1.4u} 8 {6*dwell + 3.4u} 16 {7*dwell + 1.4u} 16 {7*dwell + 3.4u} 31 {8*dwell} 31)
 .include benches/trim_swept.inc
-
-* Backward Euler: with second-order gear the 0.25 uA transient stopped on a
-* timestep too small at a code ramp in about half the runs at ss_cold and tt,
-* at a ramp that differed from run to run (design note 46).
-.option maxord=1
 
 xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3
 + tsnk0 tsnk1 tsnk2 tsnk3 tsnk4 tsnk5 tsnk6 tsnk7 tsnk8 tsnk9 tsnk10 tsnk11 tsnk12 tsnk13 tsnk14 tsnk15 tsnk16 tsnk17 tsnk18 tsnk19
@@ -46,15 +49,29 @@ xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3
 let supply = @vdd[dc]
 set supply = "$&supply"
 
-* one transient for each range from its own operating point; the control
-* language compares numbers only, so the ranges go by index
+* One transient for each range from its own operating point. A transient
+* that stops on a timestep too small at a code ramp is run again with shorter
+* steps (design note 46). The control language compares numbers only, so the
+* ranges go by index.
 foreach index 0 1 2
   if $index = 0
     alterparam dwell = 60u
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = 0
-    tran 1u 480u 0 2u
+    set done = 0
+    foreach step 2u 1u 0.5u
+      if $done = 0
+        let reached = 0
+        tran 1u 480u 0 $step
+        let reached = time[length(time) - 1]
+        if reached > 479e-6
+          set done = 1
+        else
+          echo "trim bench: the lo range stopped at $&reached s with steps of $step"
+        end
+      end
+    end
     wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
   end
   if $index = 1
@@ -62,7 +79,19 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
-    tran 0.5u 160u 0 1u
+    set done = 0
+    foreach step 1u 0.5u 0.25u
+      if $done = 0
+        let reached = 0
+        tran 0.5u 160u 0 $step
+        let reached = time[length(time) - 1]
+        if reached > 159e-6
+          set done = 1
+        else
+          echo "trim bench: the mid range stopped at $&reached s with steps of $step"
+        end
+      end
+    end
     wrdata trim_mid.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3)
   end
   if $index = 2
@@ -70,7 +99,19 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
-    tran 0.2u 80u 0 0.5u
+    set done = 0
+    foreach step 0.5u 0.25u 0.1u
+      if $done = 0
+        let reached = 0
+        tran 0.2u 80u 0 $step
+        let reached = time[length(time) - 1]
+        if reached > 79e-6
+          set done = 1
+        else
+          echo "trim bench: the hi range stopped at $&reached s with steps of $step"
+        end
+      end
+    end
     wrdata trim_hi.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
   end
 end

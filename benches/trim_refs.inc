@@ -85,61 +85,73 @@ efullph0 rfullph0 0 xdut.ph0 0 1
 xfullph0 rfullph0 xdut.vgp_hi vdd vdd sg13_lv_pmos w=64u l=1u ng=4
 efixedph0 rfixedph0 0 xdut.ph0 0 1
 xfixaph0 rfixedph0 xdut.vgp_hi vdd vdd sg13_lv_pmos w=48u l=1u ng=3
-xfixbph0 rfixedph0 xdut.vgp_hi vdd vdd sg13_lv_pmos w=13.33u l=1u ng=1
+xfixbph0 rfixedph0 xdut.vgp_hi xfixmph0 vdd sg13_lv_pmos w=16u l=1u ng=1
+xfixcph0 xfixmph0 xdut.vgp_hi vdd vdd sg13_lv_pmos w=96u l=1u ng=6
 efullph1 rfullph1 0 xdut.ph1 0 1
 xfullph1 rfullph1 xdut.vgp_hi vdd vdd sg13_lv_pmos w=64u l=1u ng=4
 efixedph1 rfixedph1 0 xdut.ph1 0 1
 xfixaph1 rfixedph1 xdut.vgp_hi vdd vdd sg13_lv_pmos w=48u l=1u ng=3
-xfixbph1 rfixedph1 xdut.vgp_hi vdd vdd sg13_lv_pmos w=13.33u l=1u ng=1
+xfixbph1 rfixedph1 xdut.vgp_hi xfixmph1 vdd sg13_lv_pmos w=16u l=1u ng=1
+xfixcph1 xfixmph1 xdut.vgp_hi vdd vdd sg13_lv_pmos w=96u l=1u ng=6
 efullph2 rfullph2 0 xdut.ph2 0 1
 xfullph2 rfullph2 xdut.vgp_hi vdd vdd sg13_lv_pmos w=64u l=1u ng=4
 efixedph2 rfixedph2 0 xdut.ph2 0 1
 xfixaph2 rfixedph2 xdut.vgp_hi vdd vdd sg13_lv_pmos w=48u l=1u ng=3
-xfixbph2 rfixedph2 xdut.vgp_hi vdd vdd sg13_lv_pmos w=13.33u l=1u ng=1
+xfixbph2 rfixedph2 xdut.vgp_hi xfixmph2 vdd sg13_lv_pmos w=16u l=1u ng=1
+xfixcph2 xfixmph2 xdut.vgp_hi vdd vdd sg13_lv_pmos w=96u l=1u ng=6
 efullph3 rfullph3 0 xdut.ph3 0 1
 xfullph3 rfullph3 xdut.vgp_hi vdd vdd sg13_lv_pmos w=64u l=1u ng=4
 efixedph3 rfixedph3 0 xdut.ph3 0 1
 xfixaph3 rfixedph3 xdut.vgp_hi vdd vdd sg13_lv_pmos w=48u l=1u ng=3
-xfixbph3 rfixedph3 xdut.vgp_hi vdd vdd sg13_lv_pmos w=13.33u l=1u ng=1
+xfixbph3 rfixedph3 xdut.vgp_hi xfixmph3 vdd sg13_lv_pmos w=16u l=1u ng=1
+xfixcph3 xfixmph3 xdut.vgp_hi vdd vdd sg13_lv_pmos w=96u l=1u ng=6
 * source segments, range M
 efullpm0 rfullpm0 0 xdut.pm0 0 1
 xfullpm0 rfullpm0 xdut.vgp_mid vdd vdd sg13_lv_pmos w=28u l=4.4u ng=4
 efixedpm0 rfixedpm0 0 xdut.pm0 0 1
 xfixapm0 rfixedpm0 xdut.vgp_mid vdd vdd sg13_lv_pmos w=21u l=4.4u ng=3
-xfixbpm0 rfixedpm0 xdut.vgp_mid vdd vdd sg13_lv_pmos w=6u l=4.4u ng=1
+xfixbpm0 rfixedpm0 xdut.vgp_mid xfixmpm0 vdd sg13_lv_pmos w=7u l=4.4u ng=1
+xfixcpm0 xfixmpm0 xdut.vgp_mid vdd vdd sg13_lv_pmos w=42u l=4.4u ng=6
 efullpm1 rfullpm1 0 xdut.pm1 0 1
 xfullpm1 rfullpm1 xdut.vgp_mid vdd vdd sg13_lv_pmos w=28u l=4.4u ng=4
 efixedpm1 rfixedpm1 0 xdut.pm1 0 1
 xfixapm1 rfixedpm1 xdut.vgp_mid vdd vdd sg13_lv_pmos w=21u l=4.4u ng=3
-xfixbpm1 rfixedpm1 xdut.vgp_mid vdd vdd sg13_lv_pmos w=6u l=4.4u ng=1
+xfixbpm1 rfixedpm1 xdut.vgp_mid xfixmpm1 vdd sg13_lv_pmos w=7u l=4.4u ng=1
+xfixcpm1 xfixmpm1 xdut.vgp_mid vdd vdd sg13_lv_pmos w=42u l=4.4u ng=6
 efullpm2 rfullpm2 0 xdut.pm2 0 1
 xfullpm2 rfullpm2 xdut.vgp_mid vdd vdd sg13_lv_pmos w=28u l=4.4u ng=4
 efixedpm2 rfixedpm2 0 xdut.pm2 0 1
 xfixapm2 rfixedpm2 xdut.vgp_mid vdd vdd sg13_lv_pmos w=21u l=4.4u ng=3
-xfixbpm2 rfixedpm2 xdut.vgp_mid vdd vdd sg13_lv_pmos w=6u l=4.4u ng=1
+xfixbpm2 rfixedpm2 xdut.vgp_mid xfixmpm2 vdd sg13_lv_pmos w=7u l=4.4u ng=1
+xfixcpm2 xfixmpm2 xdut.vgp_mid vdd vdd sg13_lv_pmos w=42u l=4.4u ng=6
 efullpm3 rfullpm3 0 xdut.pm3 0 1
 xfullpm3 rfullpm3 xdut.vgp_mid vdd vdd sg13_lv_pmos w=28u l=4.4u ng=4
 efixedpm3 rfixedpm3 0 xdut.pm3 0 1
 xfixapm3 rfixedpm3 xdut.vgp_mid vdd vdd sg13_lv_pmos w=21u l=4.4u ng=3
-xfixbpm3 rfixedpm3 xdut.vgp_mid vdd vdd sg13_lv_pmos w=6u l=4.4u ng=1
+xfixbpm3 rfixedpm3 xdut.vgp_mid xfixmpm3 vdd sg13_lv_pmos w=7u l=4.4u ng=1
+xfixcpm3 xfixmpm3 xdut.vgp_mid vdd vdd sg13_lv_pmos w=42u l=4.4u ng=6
 * source segments, range L
 efullpl0 rfullpl0 0 xdut.pl0 0 1
 xfullpl0 rfullpl0 xdut.vgp_lo vdd vdd sg13_lv_pmos w=8u l=5u ng=4
 efixedpl0 rfixedpl0 0 xdut.pl0 0 1
 xfixapl0 rfixedpl0 xdut.vgp_lo vdd vdd sg13_lv_pmos w=6u l=5u ng=3
-xfixbpl0 rfixedpl0 xdut.vgp_lo vdd vdd sg13_lv_pmos w=2u l=5.83u ng=1
+xfixbpl0 rfixedpl0 xdut.vgp_lo xfixmpl0 vdd sg13_lv_pmos w=2u l=5u ng=1
+xfixcpl0 xfixmpl0 xdut.vgp_lo vdd vdd sg13_lv_pmos w=12u l=5u ng=6
 efullpl1 rfullpl1 0 xdut.pl1 0 1
 xfullpl1 rfullpl1 xdut.vgp_lo vdd vdd sg13_lv_pmos w=8u l=5u ng=4
 efixedpl1 rfixedpl1 0 xdut.pl1 0 1
 xfixapl1 rfixedpl1 xdut.vgp_lo vdd vdd sg13_lv_pmos w=6u l=5u ng=3
-xfixbpl1 rfixedpl1 xdut.vgp_lo vdd vdd sg13_lv_pmos w=2u l=5.83u ng=1
+xfixbpl1 rfixedpl1 xdut.vgp_lo xfixmpl1 vdd sg13_lv_pmos w=2u l=5u ng=1
+xfixcpl1 xfixmpl1 xdut.vgp_lo vdd vdd sg13_lv_pmos w=12u l=5u ng=6
 efullpl2 rfullpl2 0 xdut.pl2 0 1
 xfullpl2 rfullpl2 xdut.vgp_lo vdd vdd sg13_lv_pmos w=8u l=5u ng=4
 efixedpl2 rfixedpl2 0 xdut.pl2 0 1
 xfixapl2 rfixedpl2 xdut.vgp_lo vdd vdd sg13_lv_pmos w=6u l=5u ng=3
-xfixbpl2 rfixedpl2 xdut.vgp_lo vdd vdd sg13_lv_pmos w=2u l=5.83u ng=1
+xfixbpl2 rfixedpl2 xdut.vgp_lo xfixmpl2 vdd sg13_lv_pmos w=2u l=5u ng=1
+xfixcpl2 xfixmpl2 xdut.vgp_lo vdd vdd sg13_lv_pmos w=12u l=5u ng=6
 efullpl3 rfullpl3 0 xdut.pl3 0 1
 xfullpl3 rfullpl3 xdut.vgp_lo vdd vdd sg13_lv_pmos w=8u l=5u ng=4
 efixedpl3 rfixedpl3 0 xdut.pl3 0 1
 xfixapl3 rfixedpl3 xdut.vgp_lo vdd vdd sg13_lv_pmos w=6u l=5u ng=3
-xfixbpl3 rfixedpl3 xdut.vgp_lo vdd vdd sg13_lv_pmos w=2u l=5.83u ng=1
+xfixbpl3 rfixedpl3 xdut.vgp_lo xfixmpl3 vdd sg13_lv_pmos w=2u l=5u ng=1
+xfixcpl3 xfixmpl3 xdut.vgp_lo vdd vdd sg13_lv_pmos w=12u l=5u ng=6

@@ -718,3 +718,42 @@ NMOS switches to VSS (design note 43). With its range on, such a switch sits
 at VGS = 0 and leaked 8.4 nA of the 15.6 nA feed at ff_hot, which put the
 step of the 0.25 uA sinks at 0.16%. The lines are now held by keep-alives of
 the other type instead.
+
+45. Partial units and the replica count
+=======================================
+
+The partial unit of every sink segment is now one unit in series with six
+units in parallel, all of the segment's own unit size on its gate line,
+which is six sevenths of a unit whatever the corner (design note 36 had
+single fingers sized at tt, whose ratio moved with the corner). Drawn, each
+segment's seven partial units sit in the group of its fixed units about one
+centre. The source segments keep their single-finger partial units, which
+read at most 0.13% at code 16.
+
+A cell passes 3 to 6% less than a replica cell because it sees the middle
+node where a replica sees its own VGS or more, so with 28 cells the step
+read 0.209 to 0.216% at tt against 0.223% and code 16 fell short of the
+untrimmed bottom by up to sixteen times that difference (0.28% on the 25 uA
+sinks at tt with the composite partial units, trim bench, schematic). Each
+replica now has 27 cells, a design step of Iu/432 = 0.231%, which puts the
+expected step near 0.22% and code 16 within about 0.1% of the untrimmed
+bottom. The drawn bank shares 27 replica fingers over the four sinks as 7,
+7, 6 and 7.
+
+46. Trim transients that stop on a timestep
+===========================================
+
+The trim bench's transients stopped on a timestep too small at a code ramp
+in most runs at ss_cold and in some at tt, at a ramp that changed from run
+to run and with the trouble named at VREF, a trim input or a range pin.
+Shorter steps (1 us, 0.5 us), a 5 us ramp, backward Euler, ideal resistors
+in the V-to-I converter, itl4 = 100, trtol = 20, minbreak = 10 ns and a
+dwell off the time grid each moved or kept the failure, and a tanh bit
+drive made it worse. With each output's code ramp started 0.2 us after the
+one before, so that no more than one output switches its cells at a time,
+the same ss_cold run reached the end of the 0.25 uA sequence. The bench now
+staggers the outputs this way and, if a transient still stops short, runs it
+again with shorter steps. The shift bench, which fails the same way at the
+first SCK edges with the trouble at its reset node, also runs again with
+shorter steps (0.2 us, 0.1 us), and it still stops at 60 to 62 us every
+time.

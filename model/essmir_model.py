@@ -33,8 +33,8 @@ class ModelError(Exception):
 # sixteen trim cells, which together make up the last unit. The generator has
 # one bottom unit (M2), m units of M1 and three cascode units (M3). A boosted
 # segment's cascode gate is driven by the pin's booster, so its cascode need
-# not match M3. A partial unit is one device (W, L) or, on the sinks, one unit
-# in series with six units in parallel, which is six sevenths of a unit.
+# not match M3. A partial unit is one device (W, L) or one unit in series with
+# six units in parallel, which is six sevenths of a unit.
 SERIES_SIX = ("series", 6)
 DESIGN = {
     "sink": {
@@ -48,11 +48,11 @@ DESIGN = {
     },
     "source": {
         "kind": "pmos",
-        "hi":  dict(bottom=(16e-6, 1e-6),   partial=(13.33e-6, 1e-6),   cascode=(2.25e-6, 0.5e-6),
+        "hi":  dict(bottom=(16e-6, 1e-6),   partial=SERIES_SIX,         cascode=(2.25e-6, 0.5e-6),
                     m=6, k=4, f=3, c=4, boosted=True),
-        "mid": dict(bottom=(7e-6, 4.4e-6),  partial=(6e-6, 4.4e-6),     cascode=(1.5e-6, 0.5e-6),
+        "mid": dict(bottom=(7e-6, 4.4e-6),  partial=SERIES_SIX,         cascode=(1.5e-6, 0.5e-6),
                     m=6, k=4, f=3, c=2, boosted=True),
-        "lo":  dict(bottom=(2e-6, 5e-6),    partial=(2e-6, 5.83e-6),    cascode=(1e-6, 0.5e-6),
+        "lo":  dict(bottom=(2e-6, 5e-6),    partial=SERIES_SIX,         cascode=(1e-6, 0.5e-6),
                     m=6, k=4, f=3, c=1, boosted=True),
     },
 }

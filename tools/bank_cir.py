@@ -160,7 +160,6 @@ SOURCE_SEGMENTS = {
     "H": dict(
         node="PH", gate="VGP_HI", cascode="VCH", enable="EN_HI", trim="VGTP_HI",
         fixed=("w=48u l=1u ng=3", "3 units of M2H, IC about 2 at 41.9 uA"),
-        partial=("w=13.33u l=1u ng=1", "six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt"),
         cas=("w=9u l=0.5u ng=4", "18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter"),
         cell=("1.6u", "11u", "17.6 um2, density of the segment"),
         switch="single",
@@ -168,7 +167,6 @@ SOURCE_SEGMENTS = {
     "M": dict(
         node="PM", gate="VGP_MID", cascode="VCM", enable="EN_MID", trim="VGTP_MID",
         fixed=("w=21u l=4.4u ng=3", "3 units of M2M"),
-        partial=("w=6u l=4.4u ng=1", "six sevenths of a unit, so 16 steps make up the fourth"),
         cas=("w=3u l=0.5u ng=2", "6 squares, one drain finger for little pin leakage"),
         cell=("0.35u", "24.5u", "8.6 um2 for DNL at 3 sigma, density of the segment"),
         switch="tee",
@@ -176,7 +174,6 @@ SOURCE_SEGMENTS = {
     "L": dict(
         node="PL", gate="VGP_LO", cascode="VCL", enable="EN_LO", trim="VGTP_LO",
         fixed=("w=6u l=5u ng=3", "3 units of M2L"),
-        partial=("w=2u l=5.83u ng=1", "seven sixths of the length, so 16 steps make up the fourth"),
         cas=("w=1u l=0.5u ng=1", "2 squares, the smallest drain"),
         cell=("0.2u", "55u", "11 um2 for DNL at 3 sigma, density of the segment"),
         switch="tee",
@@ -206,7 +203,9 @@ def source_bank():
             seg = SOURCE_SEGMENTS[r]
             node = f"{seg['node']}{i}"
             lines.append(f"MB{i}{r}  {node} {seg['gate']} VDD VDD pmos {seg['fixed'][0]} ; {seg['fixed'][1]}")
-            lines.append(f"MF{i}{r}  {node} {seg['gate']} VDD VDD pmos {seg['partial'][0]} ; {seg['partial'][1]}")
+            upper, lower = partial_sizes(seg)
+            lines.append(f"MF{i}{r}  {node} {seg['gate']} X{node} VDD pmos {upper} ; a unit in series with six, six sevenths of a unit at every corner")
+            lines.append(f"MQ{i}{r}  X{node} {seg['gate']} VDD VDD pmos {lower} ; the six units over it")
             lines.append(f"MC{i}{r}  ISRC{i} {seg['cascode']}{i} {node} VDD pmos {seg['cas'][0]} ; {seg['cas'][1]}")
             lines.append(f"MS{i}{r}  {node} {seg['enable']} VSS VDD pmos {LIFT[0]} ; {LIFT[1]}")
             lines += source_trim(i, r, seg, node)

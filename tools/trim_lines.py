@@ -59,11 +59,11 @@ def drivers(source):
     return lines
 
 
-def smooth_bit(b):
-    """Bit b of the code on node code, each step of 1 V eased over about a
+def smooth_bit(b, node="code"):
+    """Bit b of the code on a node, each step of 1 V eased over about a
     third of a step, so a transient that ramps the code sees no jump."""
     gain = 0.6 / math.sin(math.pi / 2 ** (b + 1))
-    return f"min(max(0.5 - {gain:.4g}*sin({math.pi / 2 ** b:.6g}*(v(code) + 0.5)), 0), 1)"
+    return f"min(max(0.5 - {gain:.4g}*sin({math.pi / 2 ** b:.6g}*(v({node}) + 0.5)), 0), 1)"
 
 
 def swept():
@@ -72,11 +72,13 @@ def swept():
         "* trim_swept.inc                Every trim code set by the voltage of node code",
         "* ==============================================================================",
         "* Written by tools/trim_lines.py; do not edit.",
-        "* One volt is one code step. Each bit is exact at whole codes and changes",
-        "* smoothly in between, so a ramped code needs no step in the solution.",
+        "* Output k takes its code from node code<k>. One volt is one code step.",
+        "* Each bit is exact at whole codes and changes smoothly in between, so a",
+        "* ramped code needs no step in the solution.",
     ]
     def source(k, b, sink):
-        level = smooth_bit(b) if sink else f"(1 - {smooth_bit(b)})"
+        bit = smooth_bit(b, f"code{k}")
+        level = bit if sink else f"(1 - {bit})"
         return f"btr{k}_{b} tdrv{k}_{b} 0 v = v(vdd)*{level}"
 
     return "\n".join(lines + drivers(source)) + "\n"
@@ -105,12 +107,10 @@ def references():
                 lines.append(f"efixed{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} 0 xdut.{node} 0 1")
                 lines.append(f"xfixa{side}{r.lower()}{i} rfixed{side}{r.lower()}{i} {gate} {rails} sg13_lv_{kind} {seg['fixed'][0]}")
                 name = f"{side}{r.lower()}{i}"
-                if side == "n":
-                    upper, lower = bank_cir.partial_sizes(seg)
-                    lines.append(f"xfixb{name} rfixed{name} {gate} xfixm{name} 0 sg13_lv_{kind} {upper}")
-                    lines.append(f"xfixc{name} xfixm{name} {gate} 0 0 sg13_lv_{kind} {lower}")
-                else:
-                    lines.append(f"xfixb{name} rfixed{name} {gate} {rails} sg13_lv_{kind} {seg['partial'][0]}")
+                upper, lower = bank_cir.partial_sizes(seg)
+                rail = rails.split()[0]
+                lines.append(f"xfixb{name} rfixed{name} {gate} xfixm{name} {rail} sg13_lv_{kind} {upper}")
+                lines.append(f"xfixc{name} xfixm{name} {gate} {rails} sg13_lv_{kind} {lower}")
     return "\n".join(lines) + "\n"
 
 

@@ -64,7 +64,8 @@
 
 * source 0
 MB0H  PH0 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF0H  PH0 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
+MF0H  PH0 VGP_HI XPH0 VDD pmos w=16u l=1u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ0H  XPH0 VGP_HI VDD VDD pmos w=96u l=1u ng=6 ; the six units over it
 MC0H  ISRC0 VCH0 PH0 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS0H  PH0 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT0H4 PH0 VGTP_HI TPH0_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -78,7 +79,8 @@ MW0H1 TPH0_1 TRIMB0_1 VDD VDD pmos w=0.6u l=0.13u ng=1 ; source switch scaled wi
 MT0H0 PH0 VGTP_HI TPH0_0 VDD pmos w=1.6u l=11u ng=1 ; 17.6 um2, density of the segment
 MW0H0 TPH0_0 TRIMB0_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit
 MB0M  PM0 VGP_MID VDD VDD pmos w=21u l=4.4u ng=3 ; 3 units of M2M
-MF0M  PM0 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF0M  PM0 VGP_MID XPM0 VDD pmos w=7u l=4.4u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ0M  XPM0 VGP_MID VDD VDD pmos w=42u l=4.4u ng=6 ; the six units over it
 MC0M  ISRC0 VCM0 PM0 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS0M  PM0 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT0M4 PM0 VGTP_MID TPM0_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
@@ -102,7 +104,8 @@ MW0M0 TPM0_0 TRIMB0_0 UPM0_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its so
 MV0M0 UPM0_0 TRIMB0_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU0M0 UPM0_0 TRIMB0_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB0L  PL0 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
-MF0L  PL0 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
+MF0L  PL0 VGP_LO XPL0 VDD pmos w=2u l=5u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ0L  XPL0 VGP_LO VDD VDD pmos w=12u l=5u ng=6 ; the six units over it
 MC0L  ISRC0 VCL0 PL0 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS0L  PL0 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT0L4 PL0 VGLP_LO TPL0_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
@@ -129,7 +132,8 @@ XW0   ISRC0 VSS cpara c=30f ; estimated wire load to the pin
 
 * source 1
 MB1H  PH1 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF1H  PH1 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
+MF1H  PH1 VGP_HI XPH1 VDD pmos w=16u l=1u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ1H  XPH1 VGP_HI VDD VDD pmos w=96u l=1u ng=6 ; the six units over it
 MC1H  ISRC1 VCH1 PH1 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS1H  PH1 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT1H4 PH1 VGTP_HI TPH1_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -143,7 +147,8 @@ MW1H1 TPH1_1 TRIMB1_1 VDD VDD pmos w=0.6u l=0.13u ng=1 ; source switch scaled wi
 MT1H0 PH1 VGTP_HI TPH1_0 VDD pmos w=1.6u l=11u ng=1 ; 17.6 um2, density of the segment
 MW1H0 TPH1_0 TRIMB1_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit
 MB1M  PM1 VGP_MID VDD VDD pmos w=21u l=4.4u ng=3 ; 3 units of M2M
-MF1M  PM1 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF1M  PM1 VGP_MID XPM1 VDD pmos w=7u l=4.4u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ1M  XPM1 VGP_MID VDD VDD pmos w=42u l=4.4u ng=6 ; the six units over it
 MC1M  ISRC1 VCM1 PM1 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS1M  PM1 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT1M4 PM1 VGTP_MID TPM1_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
@@ -167,7 +172,8 @@ MW1M0 TPM1_0 TRIMB1_0 UPM1_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its so
 MV1M0 UPM1_0 TRIMB1_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU1M0 UPM1_0 TRIMB1_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB1L  PL1 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
-MF1L  PL1 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
+MF1L  PL1 VGP_LO XPL1 VDD pmos w=2u l=5u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ1L  XPL1 VGP_LO VDD VDD pmos w=12u l=5u ng=6 ; the six units over it
 MC1L  ISRC1 VCL1 PL1 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS1L  PL1 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT1L4 PL1 VGLP_LO TPL1_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
@@ -194,7 +200,8 @@ XW1   ISRC1 VSS cpara c=30f ; estimated wire load to the pin
 
 * source 2
 MB2H  PH2 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF2H  PH2 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
+MF2H  PH2 VGP_HI XPH2 VDD pmos w=16u l=1u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ2H  XPH2 VGP_HI VDD VDD pmos w=96u l=1u ng=6 ; the six units over it
 MC2H  ISRC2 VCH2 PH2 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS2H  PH2 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT2H4 PH2 VGTP_HI TPH2_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -208,7 +215,8 @@ MW2H1 TPH2_1 TRIMB2_1 VDD VDD pmos w=0.6u l=0.13u ng=1 ; source switch scaled wi
 MT2H0 PH2 VGTP_HI TPH2_0 VDD pmos w=1.6u l=11u ng=1 ; 17.6 um2, density of the segment
 MW2H0 TPH2_0 TRIMB2_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit
 MB2M  PM2 VGP_MID VDD VDD pmos w=21u l=4.4u ng=3 ; 3 units of M2M
-MF2M  PM2 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF2M  PM2 VGP_MID XPM2 VDD pmos w=7u l=4.4u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ2M  XPM2 VGP_MID VDD VDD pmos w=42u l=4.4u ng=6 ; the six units over it
 MC2M  ISRC2 VCM2 PM2 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS2M  PM2 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT2M4 PM2 VGTP_MID TPM2_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
@@ -232,7 +240,8 @@ MW2M0 TPM2_0 TRIMB2_0 UPM2_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its so
 MV2M0 UPM2_0 TRIMB2_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU2M0 UPM2_0 TRIMB2_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB2L  PL2 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
-MF2L  PL2 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
+MF2L  PL2 VGP_LO XPL2 VDD pmos w=2u l=5u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ2L  XPL2 VGP_LO VDD VDD pmos w=12u l=5u ng=6 ; the six units over it
 MC2L  ISRC2 VCL2 PL2 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS2L  PL2 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT2L4 PL2 VGLP_LO TPL2_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells
@@ -259,7 +268,8 @@ XW2   ISRC2 VSS cpara c=30f ; estimated wire load to the pin
 
 * source 3
 MB3H  PH3 VGP_HI VDD VDD pmos w=48u l=1u ng=3 ; 3 units of M2H, IC about 2 at 41.9 uA
-MF3H  PH3 VGP_HI VDD VDD pmos w=13.33u l=1u ng=1 ; six sevenths of a unit less 3%, which a single finger gains against the fingers of a unit at tt
+MF3H  PH3 VGP_HI XPH3 VDD pmos w=16u l=1u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ3H  XPH3 VGP_HI VDD VDD pmos w=96u l=1u ng=6 ; the six units over it
 MC3H  ISRC3 VCH3 PH3 VDD pmos w=9u l=0.5u ng=4 ; 18 squares pass 17 uA at 0.25 V from VDD at ss_cold, 10.5 um of drain perimeter
 MS3H  PH3 EN_HI VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT3H4 PH3 VGTP_HI TPH3_4 VDD pmos w=25.6u l=11u ng=16 ; 16 cells
@@ -273,7 +283,8 @@ MW3H1 TPH3_1 TRIMB3_1 VDD VDD pmos w=0.6u l=0.13u ng=1 ; source switch scaled wi
 MT3H0 PH3 VGTP_HI TPH3_0 VDD pmos w=1.6u l=11u ng=1 ; 17.6 um2, density of the segment
 MW3H0 TPH3_0 TRIMB3_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; source switch scaled with the bit
 MB3M  PM3 VGP_MID VDD VDD pmos w=21u l=4.4u ng=3 ; 3 units of M2M
-MF3M  PM3 VGP_MID VDD VDD pmos w=6u l=4.4u ng=1 ; six sevenths of a unit, so 16 steps make up the fourth
+MF3M  PM3 VGP_MID XPM3 VDD pmos w=7u l=4.4u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ3M  XPM3 VGP_MID VDD VDD pmos w=42u l=4.4u ng=6 ; the six units over it
 MC3M  ISRC3 VCM3 PM3 VDD pmos w=3u l=0.5u ng=2 ; 6 squares, one drain finger for little pin leakage
 MS3M  PM3 EN_MID VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT3M4 PM3 VGTP_MID TPM3_4 VDD pmos w=5.6u l=24.5u ng=16 ; 16 cells
@@ -297,7 +308,8 @@ MW3M0 TPM3_0 TRIMB3_0 UPM3_0 VDD pmos w=0.3u l=0.13u ng=1 ; lower switch, its so
 MV3M0 UPM3_0 TRIMB3_0 VDD VDD pmos w=0.3u l=0.13u ng=1 ; upper switch
 MU3M0 UPM3_0 TRIMB3_0 VSS VSS nmos w=0.3u l=0.13u ng=1 ; pulls the middle of the switch down when off
 MB3L  PL3 VGP_LO VDD VDD pmos w=6u l=5u ng=3 ; 3 units of M2L
-MF3L  PL3 VGP_LO VDD VDD pmos w=2u l=5.83u ng=1 ; seven sixths of the length, so 16 steps make up the fourth
+MF3L  PL3 VGP_LO XPL3 VDD pmos w=2u l=5u ng=1 ; a unit in series with six, six sevenths of a unit at every corner
+MQ3L  XPL3 VGP_LO VDD VDD pmos w=12u l=5u ng=6 ; the six units over it
 MC3L  ISRC3 VCL3 PL3 VDD pmos w=1u l=0.5u ng=1 ; 2 squares, the smallest drain
 MS3L  PL3 EN_LO VSS VDD pmos w=0.3u l=0.13u ng=1 ; pulls the middle node down to about a PMOS threshold when idle; selected, its gate sits above its source and it leaks far less than an NMOS lift
 MT3L4 PL3 VGLP_LO TPL3_4 VDD pmos w=3.2u l=55u ng=16 ; 16 cells

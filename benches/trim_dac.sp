@@ -19,22 +19,24 @@ vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
 * Codes 16, 0, each single bit, 16 and 31, each held for one dwell and
-* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). Output k
-* ramps 0.2k us after output 0: with all eight outputs switching at once the
-* 0.25 uA transient stopped on a timestep too small at a code ramp in most
-* runs at ss_cold (design note 46). The figures take every other code from
-* the bit weights. The 0.25 uA sinks settle within 0.02% of their level 30 us
-* after a step of 16 codes at ss_cold, with their trim line held by its
-* follower, so that range dwells 60 us.
+* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). The
+* sources ramp 1 us after the sinks: with all eight outputs switching at
+* once the 0.25 uA transient stopped on a timestep too small at a code ramp
+* in most runs at ss_cold (design note 46). The figures take every other
+* code from the bit weights. The 0.25 uA sinks settle within 0.02% of their
+* level 30 us after a step of 16 codes at ss_cold, with their trim line held
+* by its follower, so that range dwells 60 us.
 .param dwell = 60u
-vcode0 code0 0 pwl(0 16 {1*dwell + 0.0u} 16 {1*dwell + 2.0u} 0 {2*dwell + 0.0u} 0 {2*dwell + 2.0u} 1 {3*dwell + 0.0u} 1 {3*dwell + 2.0u} 2 {4*dwell + 0.0u} 2 {4*dwell + 2.0u} 4 {5*dwell + 0.0u} 4 {5*dwell + 2.0u} 8 {6*dwell + 0.0u} 8 {6*dwell + 2.0u} 16 {7*dwell + 0.0u} 16 {7*dwell + 2.0u} 31 {8*dwell} 31)
-vcode1 code1 0 pwl(0 16 {1*dwell + 0.2u} 16 {1*dwell + 2.2u} 0 {2*dwell + 0.2u} 0 {2*dwell + 2.2u} 1 {3*dwell + 0.2u} 1 {3*dwell + 2.2u} 2 {4*dwell + 0.2u} 2 {4*dwell + 2.2u} 4 {5*dwell + 0.2u} 4 {5*dwell + 2.2u} 8 {6*dwell + 0.2u} 8 {6*dwell + 2.2u} 16 {7*dwell + 0.2u} 16 {7*dwell + 2.2u} 31 {8*dwell} 31)
-vcode2 code2 0 pwl(0 16 {1*dwell + 0.4u} 16 {1*dwell + 2.4u} 0 {2*dwell + 0.4u} 0 {2*dwell + 2.4u} 1 {3*dwell + 0.4u} 1 {3*dwell + 2.4u} 2 {4*dwell + 0.4u} 2 {4*dwell + 2.4u} 4 {5*dwell + 0.4u} 4 {5*dwell + 2.4u} 8 {6*dwell + 0.4u} 8 {6*dwell + 2.4u} 16 {7*dwell + 0.4u} 16 {7*dwell + 2.4u} 31 {8*dwell} 31)
-vcode3 code3 0 pwl(0 16 {1*dwell + 0.6u} 16 {1*dwell + 2.6u} 0 {2*dwell + 0.6u} 0 {2*dwell + 2.6u} 1 {3*dwell + 0.6u} 1 {3*dwell + 2.6u} 2 {4*dwell + 0.6u} 2 {4*dwell + 2.6u} 4 {5*dwell + 0.6u} 4 {5*dwell + 2.6u} 8 {6*dwell + 0.6u} 8 {6*dwell + 2.6u} 16 {7*dwell + 0.6u} 16 {7*dwell + 2.6u} 31 {8*dwell} 31)
-vcode4 code4 0 pwl(0 16 {1*dwell + 0.8u} 16 {1*dwell + 2.8u} 0 {2*dwell + 0.8u} 0 {2*dwell + 2.8u} 1 {3*dwell + 0.8u} 1 {3*dwell + 2.8u} 2 {4*dwell + 0.8u} 2 {4*dwell + 2.8u} 4 {5*dwell + 0.8u} 4 {5*dwell + 2.8u} 8 {6*dwell + 0.8u} 8 {6*dwell + 2.8u} 16 {7*dwell + 0.8u} 16 {7*dwell + 2.8u} 31 {8*dwell} 31)
-vcode5 code5 0 pwl(0 16 {1*dwell + 1.0u} 16 {1*dwell + 3.0u} 0 {2*dwell + 1.0u} 0 {2*dwell + 3.0u} 1 {3*dwell + 1.0u} 1 {3*dwell + 3.0u} 2 {4*dwell + 1.0u} 2 {4*dwell + 3.0u} 4 {5*dwell + 1.0u} 4 {5*dwell + 3.0u} 8 {6*dwell + 1.0u} 8 {6*dwell + 3.0u} 16 {7*dwell + 1.0u} 16 {7*dwell + 3.0u} 31 {8*dwell} 31)
-vcode6 code6 0 pwl(0 16 {1*dwell + 1.2u} 16 {1*dwell + 3.2u} 0 {2*dwell + 1.2u} 0 {2*dwell + 3.2u} 1 {3*dwell + 1.2u} 1 {3*dwell + 3.2u} 2 {4*dwell + 1.2u} 2 {4*dwell + 3.2u} 4 {5*dwell + 1.2u} 4 {5*dwell + 3.2u} 8 {6*dwell + 1.2u} 8 {6*dwell + 3.2u} 16 {7*dwell + 1.2u} 16 {7*dwell + 3.2u} 31 {8*dwell} 31)
-vcode7 code7 0 pwl(0 16 {1*dwell + 1.4u} 16 {1*dwell + 3.4u} 0 {2*dwell + 1.4u} 0 {2*dwell + 3.4u} 1 {3*dwell + 1.4u} 1 {3*dwell + 3.4u} 2 {4*dwell + 1.4u} 2 {4*dwell + 3.4u} 4 {5*dwell + 1.4u} 4 {5*dwell + 3.4u} 8 {6*dwell + 1.4u} 8 {6*dwell + 3.4u} 16 {7*dwell + 1.4u} 16 {7*dwell + 3.4u} 31 {8*dwell} 31)
+vcode_sinks code_sinks 0 pwl(0 16 {1*dwell + 0.0u} 16 {1*dwell + 2.0u} 0 {2*dwell + 0.0u} 0 {2*dwell + 2.0u} 1 {3*dwell + 0.0u} 1 {3*dwell + 2.0u} 2 {4*dwell + 0.0u} 2 {4*dwell + 2.0u} 4 {5*dwell + 0.0u} 4 {5*dwell + 2.0u} 8 {6*dwell + 0.0u} 8 {6*dwell + 2.0u} 16 {7*dwell + 0.0u} 16 {7*dwell + 2.0u} 31 {8*dwell} 31)
+vcode_sources code_sources 0 pwl(0 16 {1*dwell + 1.0u} 16 {1*dwell + 3.0u} 0 {2*dwell + 1.0u} 0 {2*dwell + 3.0u} 1 {3*dwell + 1.0u} 1 {3*dwell + 3.0u} 2 {4*dwell + 1.0u} 2 {4*dwell + 3.0u} 4 {5*dwell + 1.0u} 4 {5*dwell + 3.0u} 8 {6*dwell + 1.0u} 8 {6*dwell + 3.0u} 16 {7*dwell + 1.0u} 16 {7*dwell + 3.0u} 31 {8*dwell} 31)
+ecode0 code0 0 code_sinks 0 1
+ecode1 code1 0 code_sinks 0 1
+ecode2 code2 0 code_sinks 0 1
+ecode3 code3 0 code_sinks 0 1
+ecode4 code4 0 code_sources 0 1
+ecode5 code5 0 code_sources 0 1
+ecode6 code6 0 code_sources 0 1
+ecode7 code7 0 code_sources 0 1
 .include benches/trim_swept.inc
 
 xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3

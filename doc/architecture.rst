@@ -174,9 +174,17 @@ and a partial unit, so code 16 (after reset) gives the untrimmed four units.
 
 The cells of each range and bank sit on a trim line of their own
 (VGT_LO, VGT_MID, VGT_HI for the sinks, VGTP_* for the sources), set by a
-diode replica of 28 cells fed with one scaler unit from a leg beside the
-generator feeds. A cell therefore carries Iu/448, about 0.22% of Iu,
-whatever its threshold, and no switch sits on a generator line. The cells are
+replica of 27 cells fed with one scaler unit from a leg beside the
+generator feeds. A cell therefore carries Iu/432 less the 3 to 6% that its
+lower VDS costs it, about 0.22% of Iu, whatever its threshold, and no switch
+sits on a generator line. On the 2.5 uA and 25 uA ranges the replica is a
+diode. On the 0.25 uA range the feed goes into the replica's drain and a
+follower from that drain drives the cells' gate line (VGL_LO, VGLP_LO), so
+the replica stays saturated where the narrow sink cells run near VGS = 0 at
+ff_hot and the cells' gate current does not move the line with the code. A
+keep-alive in the scaler feeds the replicas of the ranges that are off. The
+partial unit of every segment is one unit in series with six units, six
+sevenths of a unit at every corner. The cells are
 switched in their sources: single switches on the 25 uA segments (scaled with
 the bit) and on the 2.5 uA sinks, and a tee of two switches with a lifted
 middle on the 0.25 uA segments and the 2.5 uA sources, where a single

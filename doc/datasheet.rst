@@ -660,13 +660,13 @@ output_sigma                the fixed units, the partial unit and the trim cells
 output_pair_sigma           sqrt(2) times output_sigma at code 16, for the difference of two outputs
                             over their mean
 output_noise_density        S_out = (k + k^2) S_unit
-trim_line                   VP of the trim line, where the replica of 28 cells, diode connected,
+trim_line                   VP of the trim line, where the replica of 27 cells, diode connected,
                             carries the trim feed
 trim_step                   one unit and one cell at the generator's V, and the output at every code
 code_currents               I(T) = I_fixed + I_cell sum of 2^b (1 + e_b) over the bits b set in T
 trim_cell_sigma             current_mismatch_sigma of one trim cell
 feed_leg_sigma              current_mismatch_sigma of the scaler leg that feeds the trim line
-step_sigma                  sqrt(s_cell^2/28 + s_feed^2 + (s_cell^2/31 + s_out^2)/n), the mean step of
+step_sigma                  sqrt(s_cell^2/27 + s_feed^2 + (s_cell^2/31 + s_out^2)/n), the mean step of
                             n outputs of a bank
 midscale_dnl_sigma          s_cell sqrt(31), the step from code 15 to 16
 trimmed_spread              seeded Monte Carlo of a bank trimmed to its own mean at code 16
@@ -787,10 +787,11 @@ for a sink and 6.6 pA/rtHz for a source at tt, and 3.2 to 4.8 and 5.4 to
 -------------
 
 Each output's 5-bit code switches 2^b trim cells beside the fixed bottom of
-every segment, on a trim line that a replica of 28 cells sets from one scaler
-unit, so a cell carries about Iu/448 and code 16 gives the untrimmed output.
+every segment, on a trim line that a replica of 27 cells sets from one scaler
+unit, so a cell carries about Iu/432 and code 16 gives the untrimmed output.
 A cell sits at the segment's middle node, a few UT above its source, while the
-replica is a diode, so the model's step is about 4% below Iu/448. The model
+replica is a diode, so the model's step is about 4% below Iu/432. The model
+treats the follower-driven 0.25 uA replicas as diodes too. The model
 gives each bank's step and its spread over samples, the mid-scale DNL, the
 span and the spread left after each output is trimmed to its bank mean.
 
@@ -859,7 +860,8 @@ code found on one range trims that range only, because each range has its
 own segments and its own mismatch; a change of range keeps the code, and the
 other ranges keep their untrimmed spread.
 
-The table below gives the code's effect at the design step of 0.223% of Iu.
+The table below gives the code's effect at a step of 0.223% of Iu, near the
+step that the trim bench reads.
 
 ==== ========================= ===========================
 T    Output against code 16    Bits set
@@ -877,10 +879,10 @@ T    Output against code 16    Bits set
 ------------------------
 
 The trim cells of each range sit on a trim line of their own, which a
-replica of 28 cells sets from one scaler unit, and every cell is switched in
-its source. The step is therefore Iu/448 by construction, less about 4%
+replica of 27 cells sets from one scaler unit, and every cell is switched in
+its source. The step is therefore Iu/432 by construction, less 3 to 6%
 because a cell works at the middle node's few thermal voltages of VDS while
-the replica is a diode. The table below lists the worst figures over the
+the replica works at its own VGS or above. The table below lists the worst figures over the
 eight outputs and three ranges from the trim bench (``benches/trim_dac.sp``,
 signoff sim with every block from its schematic, working tree of this
 section's commit). The bench holds codes 16, 0, the five single bits and 31

@@ -750,10 +750,11 @@ Shorter steps (1 us, 0.5 us), a 5 us ramp, backward Euler, ideal resistors
 in the V-to-I converter, itl4 = 100, trtol = 20, minbreak = 10 ns and a
 dwell off the time grid each moved or kept the failure, and a tanh bit
 drive made it worse. With each output's code ramp started 0.2 us after the
-one before, so that no more than one output switches its cells at a time,
-the same ss_cold run reached the end of the 0.25 uA sequence. The bench now
-staggers the outputs this way and, if a transient still stops short, runs it
-again with shorter steps. The shift bench, which fails the same way at the
-first SCK edges with the trouble at its reset node, also runs again with
-shorter steps (0.2 us, 0.1 us), and it still stops at 60 to 62 us every
-time.
+one before, the same ss_cold run reached the end of the 0.25 uA sequence,
+and four of five seeded runs there did (schematic), but with sixteen
+breakpoints at each code change the 0.25 uA transient alone took about
+17 minutes on the extracted bank in a whole run, which was stopped there. The bench now ramps the sources 1 us after the sinks and, if a
+transient still stops short, runs it again with shorter steps. The shift
+bench, which fails the same way at the first SCK edges with the trouble at
+its reset node, also runs again with shorter steps (0.2 us, 0.1 us), and it
+still stops at 60 to 62 us every time.

@@ -348,7 +348,7 @@ with the sink side extracted and the source side on its schematic.
        feed and pull every 0.25 uA output low at every code.
      - high
      - No switch on any gate line. The cells sit on a trim line of their
-       own for each range and bank, set by a 28-cell replica on one scaler
+       own for each range and bank, set by a 27-cell replica on one scaler
        unit, and are switched in their sources (design notes 34 and 35).
      - Rows trim_midscale (code 16 against the untrimmed bottom at every
        corner) and trim_lsb_min and trim_lsb_max.

@@ -41,7 +41,9 @@ vsrc3 src3 srch 0
 
 .control
 save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vrep)
-tran 0.2u 980u 0 0.5u
+* 0.2 us steps: with 0.5 us the start-up at ss_cold stopped on a timestep too
+* small at 18.7 us (design note 46)
+tran 0.2u 980u 0 0.2u
 wrdata function.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vrep)
 .endc
 .end

@@ -51,29 +51,15 @@ xdut vdd 0 vref rng0 rng1 snk0 snk1 snk2 snk3 src0 src1 src2 src3
 let supply = @vdd[dc]
 set supply = "$&supply"
 
-* One transient for each range from its own operating point. A transient
-* that stops on a timestep too small at a code ramp is run again with shorter
-* steps (design note 46). The control language compares numbers only, so the
-* ranges go by index.
+* One transient for each range from its own operating point; the control
+* language compares numbers only, so the ranges go by index.
 foreach index 0 1 2
   if $index = 0
     alterparam dwell = 60u
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = 0
-    set done = 0
-    foreach step 2u 1u 0.5u
-      if $done = 0
-        let reached = 0
-        tran 1u 480u 0 $step
-        let reached = time[length(time) - 1]
-        if reached > 479e-6
-          set done = 1
-        else
-          echo "trim bench: the lo range stopped at $&reached s with steps of $step"
-        end
-      end
-    end
+    tran 1u 480u 0 2u
     wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
   end
   if $index = 1
@@ -81,19 +67,7 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
-    set done = 0
-    foreach step 1u 0.5u 0.25u
-      if $done = 0
-        let reached = 0
-        tran 0.5u 160u 0 $step
-        let reached = time[length(time) - 1]
-        if reached > 159e-6
-          set done = 1
-        else
-          echo "trim bench: the mid range stopped at $&reached s with steps of $step"
-        end
-      end
-    end
+    tran 0.5u 160u 0 1u
     wrdata trim_mid.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3)
   end
   if $index = 2
@@ -101,19 +75,7 @@ foreach index 0 1 2
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
-    set done = 0
-    foreach step 0.5u 0.25u 0.1u
-      if $done = 0
-        let reached = 0
-        tran 0.2u 80u 0 $step
-        let reached = time[length(time) - 1]
-        if reached > 79e-6
-          set done = 1
-        else
-          echo "trim bench: the hi range stopped at $&reached s with steps of $step"
-        end
-      end
-    end
+    tran 0.2u 80u 0 0.5u
     wrdata trim_hi.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
   end
 end

@@ -35,25 +35,7 @@ vmid  mid  0 pwl(0 0 10u {vdd/2})
 .control
 save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) v(sdo)
 
-* A transient that stops on a timestep too small at a clock edge is run again
-* with shorter steps (design note 46).
-set done = 0
-foreach step 0.5u 0.2u 0.1u
-  if $done = 0
-    let reached = 0
-    tran 0.1u 180u 0 $step
-    let reached = time[length(time) - 1]
-    if reached > 179e-6
-      set done = 1
-    else
-      echo "shift bench: stopped at $&reached s with steps of $step"
-    end
-  end
-end
-if $done = 0
-  echo "shift bench: no transient reached the end of the frame"
-  quit 1
-end
+tran 0.1u 180u 0 0.5u
 
 * Each output's change in steps of 0.215% of its current at code 16, read
 * before the frame and 80 us after CSB rises, against the step count of the

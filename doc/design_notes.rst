@@ -753,8 +753,15 @@ drive made it worse. With each output's code ramp started 0.2 us after the
 one before, the same ss_cold run reached the end of the 0.25 uA sequence,
 and four of five seeded runs there did (schematic), but with sixteen
 breakpoints at each code change the 0.25 uA transient alone took about
-17 minutes on the extracted bank in a whole run, which was stopped there. The bench now ramps the sources 1 us after the sinks and, if a
-transient still stops short, runs it again with shorter steps. The shift
-bench, which fails the same way at the first SCK edges with the trouble at
-its reset node, also runs again with shorter steps (0.2 us, 0.1 us), and it
-still stops at 60 to 62 us every time.
+17 minutes on the extracted bank in a whole run, which was stopped there.
+The bench now ramps the sources 1 us after the sinks, and in the whole run
+of commit 6c1a98a every trim transient reached its end, at every corner and
+in the four samples.
+
+A transient run again inside the deck with shorter steps did reach its end,
+but signoff reads the stop of the first attempt in the log and counts the
+run as failed, so each bench takes one transient. The same run stopped the
+function bench at ss_cold at 18.7 us and one start-up of the trim search at
+11.9 us, both with 0.5 us steps, where 0.2 us steps went through; both now
+take 0.2 us. The shift bench stops at the first SCK edges with 0.5, 0.2 and
+0.1 us steps alike, with the trouble at its reset node.

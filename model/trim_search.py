@@ -189,7 +189,9 @@ def search_deck(corner, title, schedule, dwell):
     ends = schedule_times(len(schedule), dwell)
     control = [".control",
                "save " + " ".join(f"i({name})" for name in ammeters),
-               f"tran 0.2u {ends[-1] * 1e6:g}u 0 0.5u"]
+               # 0.2 us steps: with 0.5 us one seeded start-up at tt stopped on a
+               # timestep too small (design note 46)
+               f"tran 0.2u {ends[-1] * 1e6:g}u 0 0.2u"]
     for index, end in enumerate(ends):
         for output, name in enumerate(ammeters):
             for late, time in (("a", end - SETTLE_GAP), ("b", end)):

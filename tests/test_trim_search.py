@@ -189,7 +189,7 @@ def test_search_deck_drives_every_trim_input(tmp_path):
     # two readings at the end of each dwell
     assert len(names) == 3 * 8 * 2
     assert "meas tran i6_2b find i(vsrc2) at=160u" in deck and "meas tran i6_2a find i(vsrc2) at=155u" in deck
-    assert "tran 0.2u 160u 0 0.5u" in deck
+    assert "tran 0.2u 160u 0 0.2u" in deck
 
 
 # ------------------------------------------------------------------------------

@@ -82,29 +82,16 @@ def sink_bank():
             seg = SINK_SEGMENTS[r]
             node = f"{seg['node']}{i}"
             lines.append(f"MB{i}{r}  {node} {seg['gate']} VSS VSS nmos {seg['fixed'][0]} ; {seg['fixed'][1]}")
-            lines += sink_partial(i, r, seg, node)
+            lines += partial(i, r, seg, node, "nmos", "VSS", "under")
             lines.append(f"MC{i}{r}  ISNK{i} {seg['cascode']}{i} {node} VSS nmos {seg['cas'][0]} ; {seg['cas'][1]}")
             lines.append(f"MS{i}{r}  {node} {seg['enable']} VDD VDD pmos {seg['lift'][0]} ; {seg['lift'][1]}")
             lines += sink_trim(i, r, seg, node)
-
-    lines += ["", "* trim replicas, one scaler unit each"]
-    for r in "HM":
-        seg = SINK_SEGMENTS[r]
-        width, length, _ = seg["cell"]
-        lines.append(f"MR{r}   {seg['trim']} {seg['trim']} VSS VSS nmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
-                     f" ; {REPLICA} cells set the trim line for one scaler unit")
 
     # The narrow 0.25 uA cells pass 0.45 nA at VGS = 0 at ff_hot, so their line
     # sits near 50 mV there: a replica diode would be out of saturation, and
     # the gate current of the cells that are off would pull the line with the
     # code. A follower holds the replica's drain one VGS above the line.
-    seg = SINK_SEGMENTS["L"]
-    width, length, _ = seg["cell"]
-    lines.append(f"MRL   VGT_LO {LOW_LINE} VSS VSS nmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
-                 f" ; {REPLICA} cells take one scaler unit on their drain")
-    lines.append(f"MYL   VDD VGT_LO {LOW_LINE} VSS nmos w=0.3u l=1u ng=1 ; follower, drain of the replica about 0.1 V above the line at ff_hot")
-    lines.append(f"MXL   {LOW_LINE} VGN_LO VSS VSS nmos w=2.4u l=10u ng=4 ; follower bias, 4 units of M2L")
-    lines.append("CRL   VGT_LO VSS cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole")
+    lines += replicas(SINK_SEGMENTS, "nmos", "VSS", LOW_LINE, SINK_FOLLOWER)
     return "\n".join(lines) + "\n"
 
 
@@ -112,19 +99,53 @@ def sink_bank():
 LOW_LINE = "VGL_LO"
 
 
-def sink_partial(i, r, seg, node):
+def partial(i, r, seg, node, kind, rail, side):
     """The fourth unit's fixed part: a unit over six units, six sevenths of a unit."""
     upper, lower = partial_sizes(seg)
     middle = f"X{node}"
-    return [f"MF{i}{r}  {node} {seg['gate']} {middle} VSS nmos {upper} ; a unit in series with six, six sevenths of a unit at every corner",
-            f"MQ{i}{r}  {middle} {seg['gate']} VSS VSS nmos {lower} ; the six units under it"]
+    return [f"MF{i}{r}  {node} {seg['gate']} {middle} {rail} {kind} {upper} ; a unit in series with six, six sevenths of a unit at every corner",
+            f"MQ{i}{r}  {middle} {seg['gate']} {rail} {rail} {kind} {lower} ; the six units {side} it"]
+
+
+# follower of each bank's 0.25 uA trim line: drain rail, follower and bias sizes
+SINK_FOLLOWER = ("VDD", "w=0.3u l=1u ng=1 ; follower, drain of the replica about 0.1 V above the line at ff_hot",
+                 "w=2.4u l=10u ng=4 ; follower bias, 4 units of M2L")
+SOURCE_FOLLOWER = ("VSS", "w=1u l=1u ng=1 ; follower, drain of the replica below the line",
+                   "w=8u l=5u ng=4 ; follower bias, 4 units of M2L")
+
+
+def replicas(segments, kind, rail, low_line, follower):
+    """Diode replicas of the 25 uA and 2.5 uA trim lines, and the 0.25 uA
+    replica with the follower that drives its cells' line."""
+    lines = ["", "* trim replicas, one scaler unit each"]
+    for r in "HM":
+        seg = segments[r]
+        width, length, _ = seg["cell"]
+        lines.append(f"MR{r}   {seg['trim']} {seg['trim']} {rail} {rail} {kind} w={scale(width, REPLICA)} l={length} ng={REPLICA}"
+                     f" ; {REPLICA} cells set the trim line for one scaler unit")
+    seg = segments["L"]
+    width, length, _ = seg["cell"]
+    drain, follower_size, bias_size = follower
+    feed = "take one scaler unit on their drain" if kind == "nmos" else "give one scaler unit from their drain"
+    lines.append(f"MRL   {seg['trim']} {low_line} {rail} {rail} {kind} w={scale(width, REPLICA)} l={length} ng={REPLICA}"
+                 f" ; {REPLICA} cells {feed}")
+    lines.append(f"MYL   {drain} {seg['trim']} {low_line} {'VSS' if kind == 'nmos' else 'VDD'} {kind} {follower_size}")
+    lines.append(f"MXL   {low_line} {seg['gate']} {rail} {rail} {kind} {bias_size}")
+    lines.append(f"CRL   {seg['trim']} {rail} cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole")
+    return lines
 
 
 def partial_sizes(seg):
     """Sizes of the upper unit and the six units under it."""
+    unit, length, _ = unit_size(seg)
+    return f"w={unit:.4g}u l={length} ng=1", f"w={6 * unit:.4g}u l={length} ng=6"
+
+
+def unit_size(seg):
+    """Finger width (um), length and count of a segment's fixed units."""
     words = dict(word.split("=") for word in seg["fixed"][0].split())
-    unit = float(words["w"].rstrip("u")) / int(words["ng"])
-    return f"w={unit:.4g}u l={words['l']} ng=1", f"w={6 * unit:.4g}u l={words['l']} ng=6"
+    units = int(words["ng"])
+    return float(words["w"].rstrip("u")) / units, words["l"], units
 
 
 def sink_trim(i, r, seg, node):
@@ -203,31 +224,16 @@ def source_bank():
             seg = SOURCE_SEGMENTS[r]
             node = f"{seg['node']}{i}"
             lines.append(f"MB{i}{r}  {node} {seg['gate']} VDD VDD pmos {seg['fixed'][0]} ; {seg['fixed'][1]}")
-            upper, lower = partial_sizes(seg)
-            lines.append(f"MF{i}{r}  {node} {seg['gate']} X{node} VDD pmos {upper} ; a unit in series with six, six sevenths of a unit at every corner")
-            lines.append(f"MQ{i}{r}  X{node} {seg['gate']} VDD VDD pmos {lower} ; the six units over it")
+            lines += partial(i, r, seg, node, "pmos", "VDD", "over")
             lines.append(f"MC{i}{r}  ISRC{i} {seg['cascode']}{i} {node} VDD pmos {seg['cas'][0]} ; {seg['cas'][1]}")
             lines.append(f"MS{i}{r}  {node} {seg['enable']} VSS VDD pmos {LIFT[0]} ; {LIFT[1]}")
             lines += source_trim(i, r, seg, node)
         lines.append(f"XW{i}   ISRC{i} VSS cpara c=30f ; estimated wire load to the pin")
 
-    lines += ["", "* trim replicas, one scaler unit each"]
-    for r in "HM":
-        seg = SOURCE_SEGMENTS[r]
-        width, length, _ = seg["cell"]
-        lines.append(f"MR{r}   {seg['trim']} {seg['trim']} VDD VDD pmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
-                     f" ; {REPLICA} cells set the trim line for one scaler unit")
-
     # As on the sinks, a follower drives the 0.25 uA cells' gate line, so the
     # line no longer settles on the 20 us of a replica diode and the cells'
     # gate current does not move it with the code.
-    seg = SOURCE_SEGMENTS["L"]
-    width, length, _ = seg["cell"]
-    lines.append(f"MRL   VGTP_LO {LOW_SOURCE_LINE} VDD VDD pmos w={scale(width, REPLICA)} l={length} ng={REPLICA}"
-                 f" ; {REPLICA} cells give one scaler unit from their drain")
-    lines.append(f"MYL   VSS VGTP_LO {LOW_SOURCE_LINE} VDD pmos w=1u l=1u ng=1 ; follower, drain of the replica below the line")
-    lines.append(f"MXL   {LOW_SOURCE_LINE} VGP_LO VDD VDD pmos w=8u l=5u ng=4 ; follower bias, 4 units of M2L")
-    lines.append("CRL   VGTP_LO VDD cmim w=36u l=36u ; 2 pF on the replica drain, the loop's dominant pole")
+    lines += replicas(SOURCE_SEGMENTS, "pmos", "VDD", LOW_SOURCE_LINE, SOURCE_FOLLOWER)
     return "\n".join(lines) + "\n"
 
 
@@ -259,10 +265,8 @@ def source_trim(i, r, seg, node):
 
 def full_unit(seg):
     """Size of the untrimmed bottom of a segment: the fixed units and one more."""
-    words = dict(word.split("=") for word in seg["fixed"][0].split())
-    units = int(words["ng"])
-    width = float(words["w"].rstrip("u")) / units
-    return f"w={width * (units + 1):.4g}u l={words['l']} ng={units + 1}"
+    width, length, units = unit_size(seg)
+    return f"w={width * (units + 1):.4g}u l={length} ng={units + 1}"
 
 
 def scale(width, count):

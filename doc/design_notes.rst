@@ -765,3 +765,16 @@ function bench at ss_cold at 18.7 us and one start-up of the trim search at
 11.9 us, both with 0.5 us steps, where 0.2 us steps went through; both now
 take 0.2 us. The shift bench stops at the first SCK edges with 0.5, 0.2 and
 0.1 us steps alike, with the trouble at its reset node.
+
+47. Model bench on two compliance ramps
+=======================================
+
+The model bench at ss_cold stopped with an array-size error in the whole run
+of commit 2c9c30b. Since the compliance decks read transient ramps (design
+note 41), each sweep keeps the time points its own circuit needed, 1,083 on
+the 25 uA range against 1,008 on the 0.25 uA range, while the bench stacked
+both on the grid of the last one it read. Each transistor curve is now taken
+onto one 2 mV grid from 0.02 V to 0.8 V before the model is compared with
+it, and a sweep short of that span fails. The model's compliance rows then
+read 8.5 to 28.1 mV over the corners (whole run of commit 6c1a98a, drawn cells
+extracted).

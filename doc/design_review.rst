@@ -362,6 +362,8 @@ with the sink side extracted and the source side on its schematic.
        0.25 uA range (design note 35). The 0.25 uA cells run at 0.4 of the
        segment's density to keep their gate area at 18 um2.
      - Row trim_leakage at ff_hot (code 0 against the fixed bottom alone).
+       The same trim bench reads 0.33% on the 0.25 uA sources at ss_hot,
+       which no row holds yet (trim_leakage_ss_hot in signoff/pending).
    * - 28
      - R20. A minimum 0.15u/2.5u cell has about 10.5% current sigma and
        breaks monotonicity at the mid-scale step.

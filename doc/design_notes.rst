@@ -766,6 +766,12 @@ function bench at ss_cold at 18.7 us and one start-up of the trim search at
 take 0.2 us. The shift bench stops at the first SCK edges with 0.5, 0.2 and
 0.1 us steps alike, with the trouble at its reset node.
 
+The two start-up stops first appeared with the 0.25 uA followers, so the
+shorter step may only hide a circuit cause. With the 0.25 uA range off, the
+follower's bias device sits on the clamped VGN_LO and carries nothing, so
+the cells' gate line floats on leakage between the follower and the cells.
+A bias that stays on with the range off was not tried.
+
 47. Model bench on two compliance ramps
 =======================================
 

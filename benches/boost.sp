@@ -140,6 +140,29 @@ foreach index 0 1 2
     let current_n = -i(vpin)/$unit
     let current_p = i(vspin)/$unit
 
+    * Both boosters' loops are opened at once: the voltage injection into
+    * sink booster 0 and source booster 0 in one analysis and the current
+    * injection in a second, so each case takes two operating points in its
+    * analyses rather than four. The two loops meet only on the shared bias
+    * lines: at tt the fourteen margins and crossings agree with one loop
+    * opened at a time within 0.003 deg and 0.001% (design note 48).
+    alter vprobe_n$range acmag = 1
+    alter vprobe_p$range acmag = 1
+    ac dec 20 1 1g
+    set voltage = $curplot
+    let tv_n = -v(vcbo_n$range)/v(vcb_n$range)
+    let tv_p = -v(vcbo_p$range)/v(vcb_p$range)
+    alter vprobe_n$range acmag = 0
+    alter vprobe_p$range acmag = 0
+    alter iprobe_n$range acmag = 1
+    alter iprobe_p$range acmag = 1
+    ac dec 20 1 1g
+    set through = $curplot
+    let ithrough_n = -i(vprobe_n$range)
+    let ithrough_p = -i(vprobe_p$range)
+    alter iprobe_n$range acmag = 0
+    alter iprobe_p$range acmag = 0
+
     foreach bank 0 1
       if $bank = 0
         set side = n
@@ -148,24 +171,11 @@ foreach index 0 1 2
         set side = p
         set case = source_{$range}_{$pin}
       end
-      set probe = {$side}{$range}
-
-      * voltage injection
-      alter vprobe_$probe acmag = 1
-      ac dec 20 1 1g
-      set voltage = $curplot
-      let tv = -v(vcbo_$probe)/v(vcb_$probe)
-      alter vprobe_$probe acmag = 0
-
-      * current injection
-      alter iprobe_$probe acmag = 1
-      ac dec 20 1 1g
-      let ithrough = -i(vprobe_$probe)
-      alter iprobe_$probe acmag = 0
 
       * loop gain after Middlebrook
+      let ithrough = {$through}.ithrough_$side
       let ti = -ithrough/(ithrough + 1)
-      let tv = {$voltage}.tv
+      let tv = {$voltage}.tv_$side
       let loopgain = (tv*ti - 1)/(tv + ti + 2)
       let freq  = real(frequency)
       let gain  = mag(loopgain)

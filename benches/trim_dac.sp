@@ -25,7 +25,10 @@ rrng1 rng1s rng1 1k
 * in most runs at ss_cold (design note 46). The figures take every other
 * code from the bit weights. The 0.25 uA sinks settle within 0.02% of their
 * level 30 us after a step of 16 codes at ss_cold, with their trim line held
-* by its follower, so that range dwells 60 us.
+* by its follower, so that range dwells 60 us. At ss_hot, read 20 us after
+* each step, the 2.5 uA sinks gave a DNL of 0.66 LSB, and 0.06 LSB read at
+* 60 us; the 25 uA sources gave 0.64 LSB at 10 us and 0.03 LSB at 20 us
+* (design note 48). The 2.5 uA range dwells 60 us and the 25 uA range 30 us.
 .param dwell = 60u
 vcode_sinks code_sinks 0 pwl(0 16 {1*dwell + 0.0u} 16 {1*dwell + 2.0u} 0 {2*dwell + 0.0u} 0 {2*dwell + 2.0u} 1 {3*dwell + 0.0u} 1 {3*dwell + 2.0u} 2 {4*dwell + 0.0u} 2 {4*dwell + 2.0u} 4 {5*dwell + 0.0u} 4 {5*dwell + 2.0u} 8 {6*dwell + 0.0u} 8 {6*dwell + 2.0u} 16 {7*dwell + 0.0u} 16 {7*dwell + 2.0u} 31 {8*dwell} 31)
 vcode_sources code_sources 0 pwl(0 16 {1*dwell + 1.0u} 16 {1*dwell + 3.0u} 0 {2*dwell + 1.0u} 0 {2*dwell + 3.0u} 1 {3*dwell + 1.0u} 1 {3*dwell + 3.0u} 2 {4*dwell + 1.0u} 2 {4*dwell + 3.0u} 4 {5*dwell + 1.0u} 4 {5*dwell + 3.0u} 8 {6*dwell + 1.0u} 8 {6*dwell + 3.0u} 16 {7*dwell + 1.0u} 16 {7*dwell + 3.0u} 31 {8*dwell} 31)
@@ -52,7 +55,12 @@ let supply = @vdd[dc]
 set supply = "$&supply"
 
 * One transient for each range from its own operating point; the control
-* language compares numbers only, so the ranges go by index.
+* language compares numbers only, so the ranges go by index. Each code step
+* flips the trim switches, whose nodes swing rail to rail in nanoseconds, and
+* the step control then rejects about one point in three; a truncation error
+* tolerance of 30 (7 by default) takes 30% fewer iterations and moves every
+* reading of the 0.25 uA range at tt by at most 4 ppm (design note 48).
+option trtol=30
 foreach index 0 1 2
   if $index = 0
     alterparam dwell = 60u
@@ -63,19 +71,19 @@ foreach index 0 1 2
     wrdata trim_lo.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnl0) i(efullnl1) i(efullnl2) i(efullnl3) i(efullpl0) i(efullpl1) i(efullpl2) i(efullpl3) i(efixednl0) i(efixednl1) i(efixednl2) i(efixednl3) i(efixedpl0) i(efixedpl1) i(efixedpl2) i(efixedpl3)
   end
   if $index = 1
-    alterparam dwell = 20u
+    alterparam dwell = 60u
     reset
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
-    tran 0.5u 160u 0 1u
+    tran 0.5u 480u 0 1u
     wrdata trim_mid.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnm0) i(efullnm1) i(efullnm2) i(efullnm3) i(efullpm0) i(efullpm1) i(efullpm2) i(efullpm3) i(efixednm0) i(efixednm1) i(efixednm2) i(efixednm3) i(efixedpm0) i(efixedpm1) i(efixedpm2) i(efixedpm3)
   end
   if $index = 2
-    alterparam dwell = 10u
+    alterparam dwell = 30u
     reset
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
-    tran 0.2u 80u 0 0.5u
+    tran 0.2u 240u 0 0.5u
     wrdata trim_hi.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(efullnh0) i(efullnh1) i(efullnh2) i(efullnh3) i(efullph0) i(efullph1) i(efullph2) i(efullph3) i(efixednh0) i(efixednh1) i(efixednh2) i(efixednh3) i(efixedph0) i(efixedph1) i(efixedph2) i(efixedph3)
   end
 end

@@ -31,7 +31,7 @@ COLUMNS = OUTPUTS + [f"full_{name}" for name in OUTPUTS] + [f"fixed_{name}" for 
 # just before the next; code 16 is read the second time
 SEQUENCE = (16, 0, 1, 2, 4, 8, 16, 31)
 HELD = (16, 0, 1, 2, 4, 8, 31)
-DWELL = {"lo": 60e-6, "mid": 20e-6, "hi": 10e-6}
+DWELL = {"lo": 60e-6, "mid": 60e-6, "hi": 30e-6}
 READ_EARLY = 0.5e-6
 
 

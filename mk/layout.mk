@@ -13,6 +13,7 @@ DRAWN_PLOTS   = $(DRAWN_CELLS:%=doc/plots/layout_%.png)
 layout: $(DRAWN_GDS)
 
 $(LAYOUT_BUILD)/%.gds: xschem/%.cir layout/draw_core.py tools/type_schematic.py
+	@rm -f $@
 	$(LAYOUT_PYTHON) layout/draw_core.py $< -o $@
 
 layout-plots: $(DRAWN_PLOTS)

@@ -63,3 +63,68 @@ def test_off_current_missing_pin_fails(tmp_path):
     netlist = pins([1e-9] * 4).replace("vsnk2 mid snk2 0", "rsnk2 mid snk2 1")
     figures, _ = simulate(tmp_path, netlist, "nsink_cell.sp")
     assert figures.get("off_na", 1e9) >= 1e9
+
+
+# ------------------------------------------------------------------------------
+# Trim steps of the bank alone
+# ------------------------------------------------------------------------------
+def trim_bank(weights_by_output, base=2.4e-6, step=5.5e-9, outputs=range(4)):
+    """Stand-in bank: each output sinks base plus its bit weights, in units of
+    step, for every bit source driven to the supply."""
+    lines = ["vdd vdd 0 1.2", "vnmid nmid 0 0.12"] + [f"vb{b} b{b} 0 0" for b in range(5)]
+    for output in outputs:
+        weights = weights_by_output[output]
+        terms = " + ".join(f"{w * step:g}*v(b{b})/1.2" for b, w in enumerate(weights))
+        lines += [f"vm{output} nmid nm{output} 0", f"bk{output} nm{output} 0 i = {base:g} + {terms}"]
+    return "\n".join(lines) + "\n"
+
+
+BINARY = (1, 2, 4, 8, 16)
+
+
+def expected_trim(weights, base=2.4e-6, step=5.5e-9):
+    level = {code: base + step * sum(w for b, w in enumerate(weights) if code >> b & 1) for code in range(32)}
+    mean = (level[31] - level[0]) / 31
+    diffs = [(level[c + 1] - level[c]) / mean - 1 for c in range(31)]
+    line = [level[0] + mean * c for c in range(32)]
+    return (100 * mean / level[16], max(abs(d) for d in diffs),
+            max(abs(level[c] - line[c]) / mean for c in range(32)))
+
+
+def test_trim_steps_known_answer(tmp_path):
+    figures, log = simulate(tmp_path, trim_bank([BINARY] * 4), "nsink_trim.sp")
+    lsb, _, _ = expected_trim(BINARY)
+    assert lsb == pytest.approx(100 * 5.5e-9 / (2.4e-6 + 16 * 5.5e-9))
+    assert figures["lsb_min_pct"] == pytest.approx(lsb, rel=1e-4), log
+    assert figures["lsb_max_pct"] == pytest.approx(lsb, rel=1e-4), log
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-4), log
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-4), log
+
+
+def test_trim_steps_doubled_bit(tmp_path):
+    # bit 3 with the count of bit 4, as the planted trim fault has it
+    doubled = (1, 2, 4, 16, 16)
+    figures, log = simulate(tmp_path, trim_bank([doubled] + [BINARY] * 3), "nsink_trim.sp")
+    lsb, dnl, inl = expected_trim(doubled)
+    assert figures["lsb_max_pct"] == pytest.approx(lsb, rel=1e-4), log
+    assert figures["lsb_min_pct"] == pytest.approx(expected_trim(BINARY)[0], rel=1e-4), log
+    assert figures["dnl_lsb"] == pytest.approx(dnl, rel=1e-4), log
+    assert figures["inl_lsb"] == pytest.approx(inl, rel=1e-4), log
+    assert lsb > 1.2 * expected_trim(BINARY)[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_trim_steps_worst_in_both_orders(tmp_path, order):
+    scales = [1.0, 1.1, 0.9, 1.05]
+    weights = [tuple(scales[k] * w for w in BINARY) for k in order]
+    figures, log = simulate(tmp_path, trim_bank(weights), "nsink_trim.sp")
+    steps = [expected_trim(BINARY, step=5.5e-9 * s)[0] for s in scales]
+    assert figures["lsb_min_pct"] == pytest.approx(min(steps), rel=1e-4), log
+    assert figures["lsb_max_pct"] == pytest.approx(max(steps), rel=1e-4), log
+
+
+def test_trim_steps_missing_output_fails(tmp_path):
+    figures, _ = simulate(tmp_path, trim_bank([BINARY] * 4, outputs=range(3)), "nsink_trim.sp")
+    assert figures.get("lsb_min_pct", 0) <= 0
+    assert figures.get("lsb_max_pct", 100) >= 100
+    assert figures.get("dnl_lsb", 100) >= 100

@@ -71,9 +71,17 @@ set worst_p   = 1000
 set fastest_p = 0
 set lowest_p  = 1000
 set failed_p  = 0
+set worst_tn  = 1000
+set failed_tn = 0
+set worst_tp  = 1000
+set failed_tp = 0
 
 * Control-language if compares numbers, so ranges, levels and banks go by index.
-foreach index 0 1 2
+* Cases 3 and 4 hold sink 0 and source 0 at the end trim codes on the
+* 0.25 uA range, whose loops have the least margin at code 16: sink 0 at code
+* 0 with source 0 at 31, then the other way round. They feed the trim rows
+* only; a reset takes the new codes and drops every alter before it.
+foreach index 0 1 2 3 4
   * range code, selected segments and generator nodes, nominal current
   if $index = 0
     set range = lo
@@ -105,6 +113,26 @@ foreach index 0 1 2
     set reference_p = vxp_hi
     set unit = 25e-6
   end
+  if $index > 2
+    if $index = 3
+      set code_n = 0
+      set code_p = 31
+    else
+      set code_n = 31
+      set code_p = 0
+    end
+    alterparam trim0 = $code_n
+    alterparam trim4 = $code_p
+    reset
+    set range = lo
+    alter vrng0 dc = 0
+    alter vrng1 dc = 0
+    set sense_n = nl0
+    set reference_n = vx_lo
+    set sense_p = pl0
+    set reference_p = vxp_lo
+    set unit = 0.25e-6
+  end
 
   * Pins at mid-rail and 0.3 V from their rail on every range, and at 0.25 V
   * on the 0.25 uA range, which the specification holds to that level. The
@@ -114,6 +142,9 @@ foreach index 0 1 2
     set levels = ( 0 1 2 )
   else
     set levels = ( 0 1 )
+  end
+  if $index > 2
+    set levels = ( 0 )
   end
   foreach level $levels
     if $level = 0
@@ -167,9 +198,15 @@ foreach index 0 1 2
       if $bank = 0
         set side = n
         set case = {$range}_{$pin}
+        if $index > 2
+          set case = {$range}_{$pin}_code{$code_n}
+        end
       else
         set side = p
         set case = source_{$range}_{$pin}
+        if $index > 2
+          set case = source_{$range}_{$pin}_code{$code_p}
+        end
       end
 
       * loop gain after Middlebrook
@@ -210,36 +247,56 @@ foreach index 0 1 2
         let frac = ln(glow)/(ln(glow) - ln(ghigh))
         let pm   = 180 + plow + frac*(phigh - plow)
         let ugf  = flow*exp(frac*ln(fhigh/flow))/1e6
-        echo "case $case: margin $&pm deg, unity $&ugf MHz, loop gain $&dcdb dB"
+        echo "case $case: margin $&pm deg, unity $&ugf MHz, loop gain $&dcdb dB, output $&current of nominal"
       end
 
-      if $bank = 0
-        if $good = 0
-          set failed_n = 1
+      if $index > 2
+        if $bank = 0
+          if $good = 0
+            set failed_tn = 1
+          else
+            if pm < $worst_tn
+              set worst_tn = "$&pm"
+            end
+          end
         else
-          if pm < $worst_n
-            set worst_n = "$&pm"
+          if $good = 0
+            set failed_tp = 1
+          else
+            if pm < $worst_tp
+              set worst_tp = "$&pm"
+            end
           end
-          if ugf > $fastest_n
-            set fastest_n = "$&ugf"
-          end
-        end
-        if dcdb < $lowest_n
-          set lowest_n = "$&dcdb"
         end
       else
-        if $good = 0
-          set failed_p = 1
+        if $bank = 0
+          if $good = 0
+            set failed_n = 1
+          else
+            if pm < $worst_n
+              set worst_n = "$&pm"
+            end
+            if ugf > $fastest_n
+              set fastest_n = "$&ugf"
+            end
+          end
+          if dcdb < $lowest_n
+            set lowest_n = "$&dcdb"
+          end
         else
-          if pm < $worst_p
-            set worst_p = "$&pm"
+          if $good = 0
+            set failed_p = 1
+          else
+            if pm < $worst_p
+              set worst_p = "$&pm"
+            end
+            if ugf > $fastest_p
+              set fastest_p = "$&ugf"
+            end
           end
-          if ugf > $fastest_p
-            set fastest_p = "$&ugf"
+          if dcdb < $lowest_p
+            set lowest_p = "$&dcdb"
           end
-        end
-        if dcdb < $lowest_p
-          set lowest_p = "$&dcdb"
         end
       end
     end
@@ -254,11 +311,19 @@ if $failed_p > 0
   set worst_p   = -999
   set fastest_p = 0
 end
+if $failed_tn > 0
+  set worst_tn = -999
+end
+if $failed_tp > 0
+  set worst_tp = -999
+end
 echo "phase_margin_deg = $worst_n"
 echo "unity_mhz = $fastest_n"
 echo "dc_gain_db = $lowest_n"
 echo "source_margin_deg = $worst_p"
 echo "source_unity_mhz = $fastest_p"
 echo "source_dc_gain_db = $lowest_p"
+echo "trim_margin_deg = $worst_tn"
+echo "trim_source_margin_deg = $worst_tp"
 .endc
 .end

@@ -28,9 +28,11 @@ NODES = {"n": {"lo": ("nl0", "vx_lo"), "mid": ("nm0", "vx_mid"), "hi": ("nh0", "
 PINS = {"mid": "v(pin) > 0.4", "near": "(v(pin) < 0.4)*(v(pin) > 0.27)", "knee": "v(pin) < 0.27"}
 
 
-def macro(special=None, factor=SPEED, offset=None, sink=1.0, g2=None, side="n"):
-    """The bench's netlist with stand-in loops; special is a case such as 'lo_near' on one side."""
-    lines = ["vdd vdd 0 1.2", "vmid mid 0 0.6", "vrng0 rng0s 0 0", "vrng1 rng1s 0 0",
+def macro(special=None, factor=SPEED, offset=None, sink=1.0, g2=None, side="n", trim=None):
+    """The bench's netlist with stand-in loops; special is a case such as 'lo_near' on one side.
+    trim = (side, code, g2): the 0.25 uA loop of sink 0 (side n) or source 0
+    (side p) is faster by SPEED at that trim code, or takes that g2 there."""
+    lines = [".param trim0=16 trim4=16", "vdd vdd 0 1.2", "vmid mid 0 0.6", "vrng0 rng0s 0 0", "vrng1 rng1s 0 0",
              "vpin pin 0 0.6", "vspin spin 0 0.6",
              "x1 " + " ".join(f"vcbo_{s}{r} vcb_{s}{r}" for s in NODES for r in RANGES)
              + " pin spin vdd rng0s rng1s loops"]
@@ -49,9 +51,16 @@ def macro(special=None, factor=SPEED, offset=None, sink=1.0, g2=None, side="n"):
             gain2 = g2 if (chosen and g2 is not None) else SLOW["g2"]
             shift = offset if (chosen and offset) else 0
             name = f"{s}{r}"
+            if trim and trim[0] == s and r == "lo":
+                param = f"{{trim{'0' if s == 'n' else '4'}}}"
+                held = f"({param} < 1)" if trim[1] == 0 else f"({param} > 30)"
+                if trim[2] is None:
+                    boost = f"{boost} + {SPEED - 1}*{held}"
+                else:
+                    gain2 = f"{SLOW['g2']} + ({trim[2]} - {SLOW['g2']})*{held}"
             lines += [f"b1{name} a{name} 0 i = {SLOW['g1']}*v(vcb_{name})*(1 + {boost})",
                       f"r1{name} a{name} 0 {SLOW['r1']}", f"c1{name} a{name} 0 {SLOW['c1']}",
-                      f"g2{name} 0 vcbo_{name} a{name} 0 {gain2}",
+                      f"b2{name} 0 vcbo_{name} i = ({gain2})*v(a{name})",
                       f"r2{name} vcbo_{name} 0 {SLOW['r2']}", f"c2{name} vcbo_{name} 0 {SLOW['c2']}",
                       f"cl{name} vcb_{name} 0 {SLOW['cl']}",
                       f"v{sense} {sense} 0 0.15", f"v{reference} {reference} 0 {0.15 + shift}"]
@@ -238,3 +247,27 @@ def test_opened_macro_of_the_project():
                                      boosters=["xboost0", "xsboost0"])
     assert re.search(r"^xboost0 .* VCL0_OPEN VCM0_OPEN VCH0_OPEN sink_boost$", opened, re.M)
     assert re.search(r"^xsboost0 .* VSL0_OPEN VSM0_OPEN VSH0_OPEN source_boost$", opened, re.M)
+
+
+# ------------------------------------------------------------------------------
+# End trim codes on the 0.25 uA range
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("side, code", [("n", 0), ("n", 31), ("p", 0), ("p", 31)])
+def test_trim_margin_takes_the_worse_end_code(tmp_path, side, code):
+    figures, log = run(tmp_path, macro(trim=(side, code, None)))
+    fast, slow = expected(FAST)[0], expected(SLOW)[0]
+    worse, better = ("trim_margin_deg", "trim_source_margin_deg")[::1 if side == "n" else -1]
+    assert figures[worse] == pytest.approx(fast, abs=0.5), log
+    assert figures[better] == pytest.approx(slow, abs=0.5), log
+    # the rows at code 16 do not see the end codes
+    assert figures["phase_margin_deg"] == pytest.approx(slow, abs=0.5), log
+    assert figures["source_margin_deg"] == pytest.approx(slow, abs=0.5), log
+
+
+@pytest.mark.parametrize("side, failed, kept", [("n", "trim_margin_deg", "trim_source_margin_deg"),
+                                               ("p", "trim_source_margin_deg", "trim_margin_deg")])
+def test_trim_case_without_a_loop_fails(tmp_path, side, failed, kept):
+    figures, log = run(tmp_path, macro(trim=(side, 31, -SLOW["g2"])))
+    assert figures[failed] == -999, log
+    assert figures[kept] == pytest.approx(expected(SLOW)[0], abs=0.5), log
+    assert figures["phase_margin_deg"] == pytest.approx(expected(SLOW)[0], abs=0.5), log

@@ -784,3 +784,64 @@ onto one 2 mV grid from 0.02 V to 0.8 V before the model is compared with
 it, and a sweep short of that span fails. The model's compliance rows then
 read 8.5 to 28.1 mV over the corners (whole run of commit 6c1a98a, drawn cells
 extracted).
+
+48. Bench run time, and a trim bench that read too early
+========================================================
+
+The whole run of commit 2c21ade took 4,765 s on the CI machine, far over the
+30 minutes that CI is given, and its faults check did not reach the planted
+trim fault, whose build stopped there (``make netlists layout`` in the
+fault's copy; the same build of the same patch goes through here, so the
+cause was not found; the layout rule now deletes its GDS before it draws
+one).
+
+Where the time goes. One operating point of the whole macro, with the
+sink bank extracted, takes about 2,700 Newton iterations and 40 s at tt:
+the direct iteration does not converge in 400 iterations, source stepping
+fails, and dynamic gmin stepping gets there; 80% of the time is the device
+equations. Other gmin and source-stepping settings moved it by under 10%
+(one ngspice run each, trim bench netlist at tt). A DC sweep of the trim code fell back to gmin stepping at
+nearly every quarter code, so the trim bench stays a transient. Every ac
+analysis computes its own operating point, so the loop bench paid 35 of
+them a corner, 7 for its cases and 28 for its injections.
+
+- The loop bench now opens sink booster 0 and source booster 0 together:
+  one analysis with both voltage injections and one with both current
+  injections, 21 operating points a corner. At tt its fourteen margins and
+  crossings agree with one loop opened at a time within 0.003 deg and
+  0.001% (boost bench at tt, commit 2c21ade against the working tree).
+- In the 0.25 uA transient of the trim bench, 5,475 time points were taken
+  and 1,647 rejected on truncation error, against 40 points for the first
+  60 us with no code step: at each step the trim switches' nodes in the
+  source bank swing 1.1 V at up to 8e8 V/s. Estimated wire loads of 2 fF on
+  those nodes did not change the count. A truncation error tolerance of 30
+  takes 3,192 points and moves every reading by at most 4 ppm, 0.2% of a
+  step (0.25 uA range at tt against the run of 2c21ade).
+- The faults check runs a planted fault's row at every corner one after
+  another; on the macro's trim bench that is about 40 minutes. The planted
+  trim fault is now judged on a bench of the sink bank alone
+  (``benches/nsink_trim.sp``, signoff/nsink_bank.toml): the 2.5 uA
+  segments on ideal lines, static codes, one operating point each, about a
+  second each. Its steps are 0.216 to 0.238% of the output over the
+  corners and its DNL at most 0.30 LSB (ff_hot), and with the fault the
+  largest step reads 0.271 to 0.300% (signoff run signoff/nsink_bank.toml,
+  commit e231747, extracted).
+
+Reading too early. The trim bench read each code at the end of a dwell of
+60, 20 and 10 us on the three ranges. At ss_hot a reading taken earlier in
+the same dwell gives a larger DNL: on the 2.5 uA sinks 1.90, 1.24 and
+0.66 LSB at 10, 15 and 20 us, and 0.06 LSB after 60 us of dwell; on the
+25 uA sources 2.83, 1.31 and 0.64 LSB at 5, 8 and 10 us, 0.03 LSB at 20 us
+and 0.005 LSB at 40 us (trim bench at ss_hot, one run with the dwells of
+2c21ade and one with 60 and 40 us). A trim line drops when cells turn on and
+recovers from one scaler unit, as design note 32 found for the trim search.
+The misses of trim_dnl at ss_hot, 0.66 LSB on the 2.5 uA sinks and 0.64 on
+the 25 uA sources in the whole run of 6c1a98a, were that, and not the
+DAC. The 2.5 uA range now dwells 60 us and the 25 uA range 30 us; the
+0.25 uA range kept its 60 us, where its sinks read 1.05, 0.18 and 0.03 LSB
+at 30, 45 and 60 us. The 0.25 uA sources' code-16 error (0.343, 0.340 and
+0.339%) and leakage (0.328 and 0.329%) do not move with the time of the
+reading, so those misses are the circuit's. Holding code 16 first and
+stepping from 8 straight to 31 was tried to save a step; the 2.5 uA sinks
+then still moved by 0.16% in the last quarter of the dwell at ss_cold, and
+it was dropped.

@@ -372,7 +372,13 @@ with the sink side extracted and the source side on its schematic.
        (sources), with the reason beside each in the device list; the search
        reads the chosen code and both neighbours.
      - Rows trim_dnl and trim_inl at every corner and trim_dnl_samples and
-       trim_inl_samples over seeded samples at tt; the trim search rows.
+       trim_inl_samples over seeded samples at tt; the trim search rows; the
+       bank-alone rows nsink_trim_lsb_min, nsink_trim_lsb_max and
+       nsink_trim_dnl on the drawn sink bank, where the planted fault
+       trim_bit_doubled (bit 3 with the cells of bit 4) is judged. The trim
+       bench reads each code 60 us (30 us on the 25 uA range) after its
+       step, since a DNL of 0.66 LSB at ss_hot was the trim line still
+       recovering 20 us after a step (design note 48).
    * - 29
      - R21. With RSTN on the latches alone the shift stages and SDO power up
        unknown, and SDO reads the last frame after a reset.

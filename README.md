@@ -44,72 +44,89 @@ their extracted layouts. The source side is simulated from its schematics.
 
 ## 1. Results
 
-The table below is taken from `spec/table.md` of `signoff run
-signoff/essmir.toml` in `make test` of `.ci/run` on a fresh clone of commit
-1b5b41f, before the fine trim was built; no whole run of the trimmed macro
-had finished when this page was last written. The trim figures, from
-schematic runs of the trim benches, are in section 7 of the datasheet, and
-the rows not met are listed in `signoff/pending`. The column Netlist says how the blocks were simulated.
-"Extracted sinks" means that nbias_gen, nsink_bank and sink_boost were
-simulated from Magic's capacitance-only extraction of their drawn layouts and
-the other blocks from their schematics, with estimated wire loads between
-blocks. "Schematic" rows simulate only the V-to-I converter, which is not
-drawn yet. signoff's own table words every row of this configuration "on the
-schematic"; the netlists in its run folders show the extracted drawn cells in
-every bench of the macro. Rows marked missed are listed with their reasons
-and recorded attempts in `signoff/pending`, and the configuration ends
-SIGNOFF OPEN.
+The table below is `spec/table.md` of `signoff run signoff/essmir.toml` in
+`make test` of `.ci/run` on a fresh clone of commit d7c6f91, with an empty
+HOME beside a copy of `../shared`; that whole `.ci/run` took 4448 s on
+this 8-core machine, over the 30 minutes it is meant to keep (row
+`ci_run_time` in `signoff/pending`). nbias_gen, nsink_bank and sink_boost were simulated
+from Magic's capacitance-only extraction of their drawn layouts, and the
+other blocks from their schematics, with estimated wire loads between
+blocks. signoff's own table words every row of this configuration "on the
+schematic"; the netlists in its run folders show the extracted drawn cells
+in every bench of the macro. The rows come in the order of the
+configuration: the specification's, then the project's own. Rows marked
+missed are listed with their reasons and recorded attempts in
+`signoff/pending`, and the configuration ends SIGNOFF OPEN. The trim figures
+are explained in section 7 of the datasheet.
 
-| Row | Limit | Worst | Unit | Where | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.0046 | % | tt | extracted sinks | met |
-| Worst output error at 0.3 V from rail, three ranges | at most 1 | 0.157 | % | ff_hot | extracted sinks | met |
-| Worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.50 | % | tt | extracted sinks | met |
-| Largest output current with the scaler off (code 11) | at most 2.5 | 0.99 | nA | ff_hot | extracted sinks | met |
-| Ratio of the 25 uA range to the 0.25 uA range (stretch) | 97 to 103 | 97.62 | | ss_hot | extracted sinks | met |
-| Sink compliance, 25 uA range | at most 300 | 232.5 | mV | ff_hot | extracted sinks | met |
-| Source compliance, 25 uA range | at most 300 | 205 | mV | ff_hot | extracted sinks | met |
-| Sink compliance, 0.25 uA range | at most 250 | 177.5 | mV | ff_hot | extracted sinks | met |
-| Source compliance, 0.25 uA range | at most 250 | 132.5 | mV | ff_hot | extracted sinks | met |
-| Sink output resistance at mid-rail, 25 uA range | at least 5 | 130 | Mohm | ff_hot | extracted sinks | met |
-| Sink compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 232.5 | mV | ff_hot | extracted sinks | met |
-| Source compliance at 0.25 V, 25 uA range (stretch) | at most 250 | 205 | mV | ff_hot | extracted sinks | met |
-| Sink mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.747 | % | tt | extracted sinks | met |
-| Source mismatch sigma, 2.5 uA range, 40 samples | at most 1 | 0.486 | % | tt | extracted sinks | met |
-| V-to-I loop phase margin | at least 55 | 68.5 | deg | ff_hot | schematic | met |
-| Sink booster loop phase margin, three ranges | at least 55 | 73.8 | deg | ff_cold | extracted sinks | met |
-| Master current to 90% from a 10 us supply ramp | at most 20 | 10.4 | us | ss_cold | schematic | met |
-| Supply current less outputs, 2.5 uA range | at most 35 | 18.5 | uA | tt | extracted sinks | met |
-| EKV model compliance against transistors | at most 30 | 7.5 | mV | tt | model, extracted sinks | met |
-| Decoder bench failures, unknown outputs after power-up | at most 0 | 0, 0 | | | RTL | met |
-| Decoder setup and hold slack, 5% derate | at least 0 | 5.10, 0.258 | ns | | routed | met |
-| Decoder detailed-route violations | at most 0 | 0 | | | routed | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit, worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.0045045 | % | tt | 0.0045045 | 0.0045045 | met on the schematic |
+| Whole circuit, worst output error at 0.3 V from rail, three ranges | at most 1 | 0.15559 | % | ff_hot | 0.0024144 | 0.15559 | met on the schematic |
+| Whole circuit, worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.3644 | % | tt | 2.3644 | 2.3644 | met on the schematic |
+| Whole circuit, largest output current with the scaler off (code 11) | at most 2.5 | 0.99367 | nA | ff_hot | 0.00097761 | 0.99367 | met on the schematic |
+| Ratio of the 25 uA range to the 0.25 uA range, worst output | at least 97, at most 103 | 97.566 |  | ss_hot | 97.566 | 99.344 | met on the schematic (stretch) |
+| Sink compliance, 1% from mid-rail value, 25 uA range | at most 300 | 239.74 | mV | ff_hot | 118.06 | 239.74 | met on the schematic |
+| Source compliance, 1% from mid-rail value, 25 uA range | at most 300 | 208.54 | mV | ff_hot | 119.62 | 208.54 | met on the schematic |
+| Sink compliance, 1% from mid-rail value, 0.25 uA range | at most 250 | 186.7 | mV | ff_hot | 97.002 | 186.7 | met on the schematic |
+| Source compliance, 1% from mid-rail value, 0.25 uA range | at most 250 | 142.24 | mV | ff_hot | 80.622 | 142.24 | met on the schematic |
+| Sink output resistance at mid-rail, 25 uA range, worst output | at least 5 | 114.83 | Mohm | ff_hot | 114.83 | 541.72 | met on the schematic |
+| Sink compliance at 0.25 V, 25 uA range | at most 250 | 239.74 | mV | ff_hot | 118.06 | 239.74 | met on the schematic (stretch) |
+| Source compliance at 0.25 V, 25 uA range | at most 250 | 208.54 | mV | ff_hot | 119.62 | 208.54 | met on the schematic (stretch) |
+| Sink output-to-output mismatch sigma, 2.5 uA range, 27 C | at most 1 | 0.7259 | % | tt, sigma of 40 samples | 0.7259 | 0.7259 | met on the schematic |
+| Source output-to-output mismatch sigma, 2.5 uA range, 27 C | at most 1 | 0.41032 | % | tt, sigma of 40 samples | 0.41032 | 0.41032 | met on the schematic |
+| V-to-I converter loop phase margin | at least 55 | 68.486 | deg | ff_hot | 68.486 | 114.39 | met on the schematic |
+| Sink cascode booster loop phase margin, 25 uA range, pin at mid-rail and 0.3 V | at least 55 | 74.239 | deg | ff_cold | 74.239 | 82.958 | met on the schematic |
+| Time for the master current to reach 90%, from the start of a 10 us supply ramp | at most 20 | 10.336 | us | ss_cold | 4.8854 | 10.336 | met on the schematic |
+| Supply current less output currents, 2.5 uA range | at most 35 | 22.324 | uA | tt | 22.324 | 22.324 | met on the schematic |
+| EKV model compliance against transistor compliance | at most 30 | 28.06 | mV | ss_cold | 8.542 | 28.06 | met on the schematic |
+| Range decoder bench failures against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after power-up in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 5.1818 | ns | tt | 5.1818 | 5.1818 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1804 | ns | tt | 0.1804 | 0.1804 | met |
+| Detailed-route violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output current at mid-rail against VREF/R of a replica rhigh, worst output and range | at most 10 | 5.095 | % | ff_hot | 0.9323 | 5.095 | met on the schematic |
+| Change between two mid-rail readings 50 us apart at the end of each range dwell | at most 0.1 | 0.0015323 | % | ss_hot | 7.0477e-05 | 0.0015323 | met on the schematic |
+| NMOS generator middle node V in thermal voltages, lowest range (ln 25 = 3.22 for IF/IR = 25) | at least 3.22 | 4.3429 |  | ss_hot | 4.3429 | 4.9131 | met on the schematic |
+| PMOS generator middle node in thermal voltages, lowest range | at least 3.22 | 3.7421 |  | ss_hot | 3.7421 | 4.0964 | met on the schematic |
+| NMOS generator M1 and M3 drain-source voltage in thermal voltages, lowest range | at least 4 | 0.97051 |  | ff_hot | 0.97051 | 9.6171 | missed on the schematic |
+| PMOS generator M1 and M3 source-drain voltage in thermal voltages, lowest range | at least 4 | 4.1544 |  | ff_hot | 4.1544 | 17.86 | met on the schematic |
+| Time for VR to reach 0.9 VREF from the zero-current state at full supply | at most 20 | 12.777 | us | ss_cold | 0.17605 | 12.777 | met on the schematic |
+| Start-up injector drain current with VREF held at 0 V, 10% of the master current | at most 250 | 140.69 | nA | ff_cold | 1.9473 | 140.69 | met on the schematic |
+| Start-up branch current once the converter runs | at most 100 | 19.315 | nA | ff_hot | 0.0046875 | 19.315 | met on the schematic |
+| Source booster loop phase margin, worst of the three ranges with the pin at mid-rail and 0.3 V from VDD, and 0.25 V on the 0.25 uA range | at least 55 | 81.233 | deg | ff_cold | 81.233 | 84.423 | met on the schematic |
+| Sink booster loop phase margin on the 0.25 uA range at trim codes 0 and 31, pin at mid-rail, the range with the least margin at code 16 | at least 55 | 74 | deg | ff_cold | 74 | 82.875 | met on the schematic |
+| Source booster loop phase margin on the 0.25 uA range at trim codes 0 and 31, pin at mid-rail, the range with the least margin at code 16 | at least 55 | 81.136 | deg | ff_cold | 81.136 | 84.302 | met on the schematic |
+| Change of the pin current from mid-rail to 0.25 V from the rail with every segment idle (code 11), 0.3% of 0.25 uA | at most 0.75 | 0.60877 | nA | ff_hot | 0.35093 | 0.60877 | met on the schematic |
+| Current added to an active middle node or generator line by the off lifts and clamps, in percent of that segment's current | at most 0.25 | 0.042099 | % | ff_hot | 0.042099 | 0.042099 | met on the schematic |
+| Trim register bench failures against its model, RTL and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown trim register outputs and SDO after power-up and a mid-frame reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Smallest trim step of any output on any range, in percent of the untrimmed output | at least 0.2 | 0.20671 | % | ss_cold | 0.20671 | 0.2206 | met on the schematic |
+| Largest trim step of any output on any range, in percent of the untrimmed output | at most 0.25 | 0.23444 | % | ff_hot | 0.22133 | 0.23444 | met on the schematic |
+| Output at trim code 16 against the untrimmed four-unit bottom at the same bias, worst output and range | at most 0.25 | 0.33931 | % | ss_hot | 0.15256 | 0.33931 | missed on the schematic |
+| Worst trim DNL of any output on any range, codes from the bit weights | at most 0.5 | 0.26083 | LSB | ss_hot | 0.18741 | 0.26083 | met on the schematic |
+| Worst trim INL of any output on any range against the line from code 0 to code 31 | at most 1 | 0.22914 | LSB | ff_hot | 0.10832 | 0.22914 | met on the schematic |
+| Worst trim DNL over seeded mismatch samples | at most 0.5 | 0.28761 | LSB | tt sample 3 | 0.23825 | 0.28761 | met on the schematic |
+| Worst trim INL over seeded mismatch samples | at most 1 | 0.19026 | LSB | tt sample 1 | 0.14289 | 0.19026 | met on the schematic |
+| Frame shifted through the transistor-level trim register: worst output change against its code change | at most 2 |  | LSB |  |  |  | not measured |
+| Output at code 0 against the fixed bottom alone, the leakage of the off trim cells and their switches, in percent of the output | at most 0.25 | 0.12625 | % | ff_hot | 0.12625 | 0.12625 | met on the schematic |
+| Sink compliance on the 25 uA range, worst of trim codes 0 and 31 | at most 300 | 232.5 | mV | ff_hot | 187.5 | 232.5 | met on the schematic |
+| Source compliance on the 25 uA range, worst of trim codes 0 and 31 | at most 300 | 207.5 | mV | ff_hot | 195 | 207.5 | met on the schematic |
+| Sink compliance on the 0.25 uA range, worst of trim codes 0 and 31 | at most 250 | 177.5 | mV | ff_hot | 157.5 | 177.5 | met on the schematic |
+| Source compliance on the 0.25 uA range, worst of trim codes 0 and 31 | at most 250 | 132.5 | mV | ff_hot | 125 | 132.5 | met on the schematic |
+| EKV model, sink output-to-output mismatch sigma, 2.5 uA range, 27 C | at most 1 | 0.5418 | % | tt | 0.5418 | 0.5418 | met on the schematic (stretch) |
+| EKV model, source output-to-output mismatch sigma, 2.5 uA range, 27 C | at most 1 | 0.3893 | % | tt | 0.3893 | 0.3893 | met on the schematic (stretch) |
+| EKV model, sink output-to-output sigma after trimming to the bank mean, 2.5 uA range, 27 C | at most 0.15 | 0.09094 | % | tt | 0.09094 | 0.09094 | met on the schematic (stretch) |
+| EKV model, source output-to-output sigma after trimming to the bank mean, 2.5 uA range, 27 C | at most 0.15 | 0.0915 | % | tt | 0.0915 | 0.0915 | met on the schematic (stretch) |
+| Sink output-to-output sigma after the trim search, 2.5 uA range, 27 C | at most 0.15 | 0.09053 | % | tt, sigma of 40 samples | 0.09053 | 0.09053 | met on the schematic |
+| Source output-to-output sigma after the trim search, 2.5 uA range, 27 C | at most 0.15 | 0.090247 | % | tt, sigma of 40 samples | 0.090247 | 0.090247 | met on the schematic |
+| Outputs whose best code is 0 or 31 and still more than half a step from the bank mean, every sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
 The error model (`model/essmir_model.py`) takes a regulated segment on every
 range for both banks, with each booster's transfer characterised at each
-corner. Its mismatch sigma on the 2.5 uA range at tt is 0.61% for the sinks
-and 0.44% for the sources, printed as stretch rows beside the mismatch rows,
-and its output noise estimate from `.noise` is 3.8 pA/rtHz (sinks) and
-6.6 pA/rtHz (sources) at 1 kHz. The planted fault
+corner; its rows are the model rows of the table above. The planted fault
 `tests/faults/generator_m1_units.patch` (M1H of the NMOS generator with 60
 units instead of 6) fails the model row at every corner.
-
-The project adds rows of its own, listed below.
-
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| Output current against VREF/R of a replica rhigh | at most 10% | 5.37% | ff_hot | extracted sinks | met |
-| Change between two readings 50 us apart | at most 0.1% | 0.0009% | ss_hot | extracted sinks | met |
-| NMOS generator middle node | at least 3.22 UT | 4.34 UT | ss_hot | extracted sinks | met |
-| PMOS generator middle node | at least 3.22 UT | 3.74 UT | ss_hot | extracted sinks | met |
-| NMOS generator M1 and M3 drain voltage | at least 4 UT | 0.98 UT | ff_hot | extracted sinks | missed |
-| PMOS generator M1 and M3 drain voltage | at least 4 UT | 4.17 UT | ff_hot | extracted sinks | met |
-| Start-up from the held zero-current state | at most 20 us | 12.8 us | ss_cold | extracted sinks | met |
-| Start-up injector current with VREF at 0 V | at most 250 nA | 141 nA | ff_cold | schematic | met |
-| Start-up branch current once running | at most 100 nA | 19.3 nA | ff_hot | schematic | met |
-| Source booster loop phase margin, three ranges | at least 55 deg | 81.7 deg | ff_cold | extracted sinks | met |
-| Idle pin current change, mid-rail to 0.25 V, code 11 | at most 0.75 nA | 0.61 nA | ff_hot | extracted sinks | met |
-| Selection leakage of off lifts and clamps into active nodes | at most 0.25% | 0.042% | ff_hot | extracted sinks | met |
 
 The drawn cells have configurations of their own (`signoff/nbias_gen.toml`,
 `signoff/nsink_bank.toml`, `signoff/sink_boost.toml`), each with DRC, LVS,
@@ -123,7 +140,10 @@ same commit. The table below lists them.
 | sink_boost | 19,736 um2 (limit 24,000) | supply current of one booster | 0.64 uA at ff_hot | at most 1 uA |
 
 The layout fault `tests/faults/track_pitch_halved.patch` is caught by LVS of
-nsink_bank. The own rules in `rules/essmir_own.drc` find no marker in any
+nsink_bank. The sink bank's configuration also runs its trim cells alone on
+ideal lines (`benches/nsink_trim.sp`): steps of 0.216 to 0.238% and a DNL of
+at most 0.30 LSB over the corners, extracted ({commit}), and the planted trim
+fault `tests/faults/trim_bit_doubled.patch` is judged there. The own rules in `rules/essmir_own.drc` find no marker in any
 drawn cell.
 
 ## 2. Use

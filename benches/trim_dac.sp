@@ -57,10 +57,7 @@ set supply = "$&supply"
 * One transient for each range from its own operating point; the control
 * language compares numbers only, so the ranges go by index. Each code step
 * flips the trim switches, whose nodes swing rail to rail in nanoseconds, and
-* the step control then rejects about one point in three; a truncation error
-* tolerance of 30 (7 by default) takes 30% fewer iterations and moves every
-* reading of the 0.25 uA range at tt by at most 4 ppm (design note 48).
-option trtol=30
+* the step control then rejects about one point in three (design note 48).
 foreach index 0 1 2
   if $index = 0
     alterparam dwell = 60u

@@ -814,9 +814,15 @@ them a corner, 7 for its cases and 28 for its injections.
   and 1,647 rejected on truncation error, against 40 points for the first
   60 us with no code step: at each step the trim switches' nodes in the
   source bank swing 1.1 V at up to 8e8 V/s. Estimated wire loads of 2 fF on
-  those nodes did not change the count. A truncation error tolerance of 30
-  takes 3,192 points and moves every reading by at most 4 ppm, 0.2% of a
-  step (0.25 uA range at tt against the run of 2c21ade).
+  those nodes did not change the count, and neither did code ramps of
+  0.5 us instead of 2 us. A truncation error tolerance of 30, set just
+  before the 0.25 uA transient, took 3,192 points and moved every reading
+  by at most 4 ppm, 0.2% of a step (0.25 uA range at tt against the run of
+  2c21ade). It is not in the bench: the bench's reset before each range
+  drops an option set before it, so the line written at the top of the
+  control block had no effect in the whole run of d7c6f91, and the same
+  transient with it and without it takes the same 5,475 points. Set after
+  each reset it is still to be run at every corner.
 - The faults check runs a planted fault's row at every corner one after
   another; on the macro's trim bench that is about 40 minutes. The planted
   trim fault is now judged on a bench of the sink bank alone

@@ -82,8 +82,22 @@ set failed_tp = 0
 * 0 with source 0 at 31, then the other way round. They feed the trim rows
 * only; a reset takes the new codes and drops every alter before it.
 foreach index 0 1 2 3 4
+  * end codes first, since the reset that takes them drops every alter
+  if $index > 2
+    if $index = 3
+      set code_n = 0
+      set code_p = 31
+    else
+      set code_n = 31
+      set code_p = 0
+    end
+    alterparam trim0 = $code_n
+    alterparam trim4 = $code_p
+    reset
+  end
+
   * range code, selected segments and generator nodes, nominal current
-  if $index = 0
+  if $index = 0 or $index > 2
     set range = lo
     alter vrng0 dc = 0
     alter vrng1 dc = 0
@@ -112,26 +126,6 @@ foreach index 0 1 2 3 4
     set sense_p = ph0
     set reference_p = vxp_hi
     set unit = 25e-6
-  end
-  if $index > 2
-    if $index = 3
-      set code_n = 0
-      set code_p = 31
-    else
-      set code_n = 31
-      set code_p = 0
-    end
-    alterparam trim0 = $code_n
-    alterparam trim4 = $code_p
-    reset
-    set range = lo
-    alter vrng0 dc = 0
-    alter vrng1 dc = 0
-    set sense_n = nl0
-    set reference_n = vx_lo
-    set sense_p = pl0
-    set reference_p = vxp_lo
-    set unit = 0.25e-6
   end
 
   * Pins at mid-rail and 0.3 V from their rail on every range, and at 0.25 V

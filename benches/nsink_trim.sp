@@ -70,6 +70,10 @@ vm2 nmid nm2 0
 vm3 nmid nm3 0
 
 .control
+* Each code and its four output currents go to nsink_trim.txt as print
+* lines, which keep ten digits where echo keeps six, and
+* benches/trim_figures.py bank takes the steps, DNL and INL from them as it
+* does for the macro's trim bench.
 let supply = @vdd[dc]
 let codes = vector(7)
 let codes[0] = 0
@@ -79,71 +83,31 @@ let codes[3] = 4
 let codes[4] = 8
 let codes[5] = 16
 let codes[6] = 31
-* output current of each output at each code, filled in turn
-let level0 = vector(7)
-let level1 = vector(7)
-let level2 = vector(7)
-let level3 = vector(7)
 set home = $curplot
+echo "* each code, then the currents of outputs 0 to 3 in A" > nsink_trim.txt
 
 foreach index 0 1 2 3 4 5 6
-  let code = codes[$index]
-  let drive0 = supply*(code - 2*floor(code/2))
-  let drive1 = supply*(floor(code/2) - 2*floor(code/4))
-  let drive2 = supply*(floor(code/4) - 2*floor(code/8))
-  let drive3 = supply*(floor(code/8) - 2*floor(code/16))
-  let drive4 = supply*(floor(code/16) - 2*floor(code/32))
+  let now = codes[$index]
+  set held = "$&now"
+  let drive0 = supply*(now - 2*floor(now/2))
+  let drive1 = supply*(floor(now/2) - 2*floor(now/4))
+  let drive2 = supply*(floor(now/4) - 2*floor(now/8))
+  let drive3 = supply*(floor(now/8) - 2*floor(now/16))
+  let drive4 = supply*(floor(now/16) - 2*floor(now/32))
   alter vb0 dc = $&drive0
   alter vb1 dc = $&drive1
   alter vb2 dc = $&drive2
   alter vb3 dc = $&drive3
   alter vb4 dc = $&drive4
   op
+  * a reading that fails is missing from the file, which then fails
+  let code = $held
   let i0 = i(vm0)
   let i1 = i(vm1)
   let i2 = i(vm2)
   let i3 = i(vm3)
-  set point = $curplot
+  print code i0 i1 i2 i3 >> nsink_trim.txt
   setplot $home
-  let level0[$index] = {$point}.i0
-  let level1[$index] = {$point}.i1
-  let level2[$index] = {$point}.i2
-  let level3[$index] = {$point}.i3
 end
-
-* Step from code 0 to code 31 in % of the output at code 16, and DNL and
-* INL of the codes built from the bit weights, as the trim bench takes them.
-* A failed let keeps its old value, so every entry starts at a failing one:
-* steps at 0 for the smallest and at 100 for the largest, DNL and INL at 100.
-let low_steps  = vector(4)*0
-let high_steps = vector(4)*0 + 100
-let dnls = vector(4)*0 + 100
-let inls = vector(4)*0 + 100
-foreach output 0 1 2 3
-  let level = abs(level$output)
-  * an output with a missing reading keeps its failing entries
-  if vecmin(level) > 0
-    let step = (level[6] - level[0])/31
-    let curve = vector(32)
-    foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-      let c = $code
-      let curve[$code] = level[0] + (c - 2*floor(c/2))*(level[1] - level[0]) + (floor(c/2) - 2*floor(c/4))*(level[2] - level[0]) + (floor(c/4) - 2*floor(c/8))*(level[3] - level[0]) + (floor(c/8) - 2*floor(c/16))*(level[4] - level[0]) + (floor(c/16) - 2*floor(c/32))*(level[5] - level[0])
-    end
-    let curve[31] = level[6]
-    let line = level[0] + step*vector(32)
-    let low_steps[$output] = 100*step/level[5]
-    let high_steps[$output] = 100*step/level[5]
-    let dnls[$output] = vecmax(abs((curve[1,31] - curve[0,30])/step - 1))
-    let inls[$output] = vecmax(abs(curve - line)/step)
-  end
-end
-let lsb_min = vecmin(low_steps)
-let lsb_max = vecmax(high_steps)
-let dnl = vecmax(dnls)
-let inl = vecmax(inls)
-echo "lsb_min_pct = $&lsb_min"
-echo "lsb_max_pct = $&lsb_max"
-echo "dnl_lsb = $&dnl"
-echo "inl_lsb = $&inl"
 .endc
 .end

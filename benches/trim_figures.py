@@ -6,6 +6,7 @@
 
     python3 benches/trim_figures.py dac         [FOLDER]
     python3 benches/trim_figures.py compliance  [FOLDER]
+    python3 benches/trim_figures.py bank        [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (or the current folder). Figures are printed
 as "name = number". A missing, short or garbled file exits 1 with a message
@@ -14,6 +15,7 @@ and prints no figure.
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -116,6 +118,66 @@ def read_run(path):
 
 
 # ------------------------------------------------------------------------------
+# The sink bank alone
+# ------------------------------------------------------------------------------
+BANK_FILE = "nsink_trim.txt"
+BANK_OUTPUTS = 4
+
+
+def read_bank(path):
+    """Codes and the four currents at each, from the bench's print lines
+    'code = ...', 'i0 = ...' to 'i3 = ...', one group a code."""
+    names = ["code"] + [f"i{output}" for output in range(BANK_OUTPUTS)]
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error}") from None
+    rows, row = [], {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        # print names a vector with its plot where two plots hold one name
+        match = re.fullmatch(r"\s*(?:\w+\.)?(\w+) = (\S+)\s*", line)
+        if not match or match.group(1) not in names:
+            raise TrimError(f"{path}: unread line {line!r}")
+        name, value = match.groups()
+        if name == "code":
+            row = {}
+            rows.append(row)
+        elif not rows or name in row:
+            raise TrimError(f"{path}: {name} out of place")
+        try:
+            row[name] = float(value)
+        except ValueError:
+            raise TrimError(f"{path}: {name} = {value} is not a number") from None
+    table = np.array([[row.get(name, np.nan) for name in names] for row in rows])
+    if table.shape != (len(HELD), len(names)) or not np.all(np.isfinite(table)):
+        raise TrimError(f"{path}: {len(rows)} codes, expected {len(HELD)} each with {', '.join(names)}")
+    return table
+
+
+def bank_figures(folder):
+    """Steps, DNL and INL of the bank-alone bench, in % of each output at
+    code 16 and in steps, from its four currents at each held code."""
+    path = folder / BANK_FILE
+    table = read_bank(path)
+    codes = [int(round(code)) for code in table[:, 0]]
+    if sorted(codes) != sorted(HELD):
+        raise TrimError(f"{path}: codes {codes}, expected {sorted(HELD)}")
+    results = []
+    for output in range(BANK_OUTPUTS):
+        levels = dict(zip(codes, table[:, 1 + output]))
+        results.append(transfer(levels, levels[16], levels[0]))
+    steps = [r["lsb_pct"] for r in results]
+    return {
+        "lsb_min_pct": min(steps),
+        "lsb_max_pct": max(steps),
+        "dnl_lsb": max(r["dnl_lsb"] for r in results),
+        "inl_lsb": max(r["inl_lsb"] for r in results),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Compliance at the end codes
 # ------------------------------------------------------------------------------
 CASES = {"25u": "hi", "250n": "lo"}
@@ -144,13 +206,15 @@ def compliance_figures(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("dac", "compliance"):
+    if not argv or argv[0] not in ("dac", "compliance", "bank"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[0] == "dac":
             results = dac_figures({name: read_run(folder / f"trim_{name}.txt") for name in RANGES})
+        elif argv[0] == "bank":
+            results = bank_figures(folder)
         else:
             results = compliance_figures(folder)
     except (TrimError, figures.FigureError) as error:

@@ -68,6 +68,10 @@ def test_off_current_missing_pin_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Trim steps of the bank alone
 # ------------------------------------------------------------------------------
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import trim_figures  # noqa: E402
+
+
 def trim_bank(weights_by_output, base=2.4e-6, step=5.5e-9, outputs=range(4)):
     """Stand-in bank: each output sinks base plus its bit weights, in units of
     step, for every bit source driven to the supply."""
@@ -77,6 +81,12 @@ def trim_bank(weights_by_output, base=2.4e-6, step=5.5e-9, outputs=range(4)):
         terms = " + ".join(f"{w * step:g}*v(b{b})/1.2" for b, w in enumerate(weights))
         lines += [f"vm{output} nmid nm{output} 0", f"bk{output} nm{output} 0 i = {base:g} + {terms}"]
     return "\n".join(lines) + "\n"
+
+
+def bank_run(folder, netlist):
+    """The bench's control block on a stand-in, then its post script's figures."""
+    _, log = simulate(folder, netlist, "nsink_trim.sp")
+    return trim_figures.bank_figures(folder), log
 
 
 BINARY = (1, 2, 4, 8, 16)
@@ -92,7 +102,7 @@ def expected_trim(weights, base=2.4e-6, step=5.5e-9):
 
 
 def test_trim_steps_known_answer(tmp_path):
-    figures, log = simulate(tmp_path, trim_bank([BINARY] * 4), "nsink_trim.sp")
+    figures, log = bank_run(tmp_path, trim_bank([BINARY] * 4))
     lsb, _, _ = expected_trim(BINARY)
     assert lsb == pytest.approx(100 * 5.5e-9 / (2.4e-6 + 16 * 5.5e-9))
     assert figures["lsb_min_pct"] == pytest.approx(lsb, rel=1e-4), log
@@ -104,7 +114,7 @@ def test_trim_steps_known_answer(tmp_path):
 def test_trim_steps_doubled_bit(tmp_path):
     # bit 3 with the count of bit 4, as the planted trim fault has it
     doubled = (1, 2, 4, 16, 16)
-    figures, log = simulate(tmp_path, trim_bank([doubled] + [BINARY] * 3), "nsink_trim.sp")
+    figures, log = bank_run(tmp_path, trim_bank([doubled] + [BINARY] * 3))
     lsb, dnl, inl = expected_trim(doubled)
     assert figures["lsb_max_pct"] == pytest.approx(lsb, rel=1e-4), log
     assert figures["lsb_min_pct"] == pytest.approx(expected_trim(BINARY)[0], rel=1e-4), log
@@ -117,14 +127,31 @@ def test_trim_steps_doubled_bit(tmp_path):
 def test_trim_steps_worst_in_both_orders(tmp_path, order):
     scales = [1.0, 1.1, 0.9, 1.05]
     weights = [tuple(scales[k] * w for w in BINARY) for k in order]
-    figures, log = simulate(tmp_path, trim_bank(weights), "nsink_trim.sp")
+    figures, log = bank_run(tmp_path, trim_bank(weights))
     steps = [expected_trim(BINARY, step=5.5e-9 * s)[0] for s in scales]
     assert figures["lsb_min_pct"] == pytest.approx(min(steps), rel=1e-4), log
     assert figures["lsb_max_pct"] == pytest.approx(max(steps), rel=1e-4), log
 
 
 def test_trim_steps_missing_output_fails(tmp_path):
-    figures, _ = simulate(tmp_path, trim_bank([BINARY] * 4, outputs=range(3)), "nsink_trim.sp")
-    assert figures.get("lsb_min_pct", 0) <= 0
-    assert figures.get("lsb_max_pct", 100) >= 100
-    assert figures.get("dnl_lsb", 100) >= 100
+    with pytest.raises(trim_figures.TrimError):
+        bank_run(tmp_path, trim_bank([BINARY] * 4, outputs=range(3)))
+
+
+def test_trim_steps_missing_file_fails(tmp_path):
+    with pytest.raises(trim_figures.TrimError):
+        trim_figures.bank_figures(tmp_path)
+
+
+def test_trim_steps_wrong_codes_fail(tmp_path):
+    rows = [f"code = {code}\n" + "".join(f"i{k} = 1e-6\n" for k in range(4)) for code in (16, 0, 1, 2, 4, 8, 30)]
+    (tmp_path / "nsink_trim.txt").write_text("".join(rows))
+    with pytest.raises(trim_figures.TrimError):
+        trim_figures.bank_figures(tmp_path)
+
+
+def test_trim_steps_garbled_file_fails(tmp_path):
+    rows = [f"code = {code}\n" + "".join(f"i{k} = 1e-6\n" for k in range(4)) for code in (16, 0, 1, 2, 4, 8, 31)]
+    (tmp_path / "nsink_trim.txt").write_text("".join(rows).replace("i2 = 1e-6", "i2 = 1e-6x", 1))
+    with pytest.raises(trim_figures.TrimError):
+        trim_figures.bank_figures(tmp_path)

@@ -828,7 +828,8 @@ them a corner, 7 for its cases and 28 for its injections.
   trim fault is now judged on a bench of the sink bank alone
   (``benches/nsink_trim.sp``, signoff/nsink_bank.toml): the 2.5 uA
   segments on ideal lines, static codes, one operating point each, about a
-  second each. Its steps are 0.216 to 0.238% of the output over the
+  second each; its currents go through the same step, DNL and INL
+  arithmetic as the macro's trim bench (``benches/trim_figures.py bank``). Its steps are 0.216 to 0.238% of the output over the
   corners and its DNL at most 0.30 LSB (ff_hot), and with the fault the
   largest step reads 0.271 to 0.300% (signoff run signoff/nsink_bank.toml,
   commit e231747, extracted).

@@ -495,6 +495,10 @@ ff_hot  3.80             0.421          0.304
 ff_cold 0.0286           0.0322         0.0322
 ======= ================ ============== =====================
 
+The code 11 row reads every pin at mid-rail and at 0.3 V from its own rail.
+The source pins' leakage rises as a pin moves towards VSS, and a sink pin held
+near VSS passes current out of the pin.
+
 The row function_off is not met. The source pins carry 3.80 nA at ff_hot and
 2.62 nA at ss_hot against the specification's 2.5 nA. The current is drain
 junction leakage of the three idle PMOS cascodes on each source pin, and it

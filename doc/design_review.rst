@@ -398,3 +398,9 @@ with the sink side extracted and the source side on its schematic.
      - The chained bench in trim_logic with 5 ns of skew either way, the
        flow rows flow_setup and flow_hold, and the fault
        trim_sdo_rising_edge.
+   * - 31
+     - The code 11 figure named no pin condition; an idle source pin moving
+       towards VSS leaks more.
+     - low
+     - README and datasheet section 4.3 state it.
+     - No bench reads an idle pin farther than mid-rail from its own rail.

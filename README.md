@@ -122,6 +122,10 @@ are explained in section 7 of the datasheet.
 | Source output-to-output sigma after the trim search, 2.5 uA range, 27 C | at most 0.15 | 0.090247 | % | tt, sigma of 40 samples | 0.090247 | 0.090247 | met on the schematic |
 | Outputs whose best code is 0 or 31 and still more than half a step from the bank mean, every sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
+The code 11 row reads every pin at mid-rail and at 0.3 V from its own rail.
+The source pins' leakage rises as a pin moves towards VSS, and a sink pin held
+near VSS passes current out of the pin.
+
 The error model (`model/essmir_model.py`) takes a regulated segment on every
 range for both banks, with each booster's transfer characterised at each
 corner; its rows are the model rows of the table above. The planted fault

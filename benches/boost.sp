@@ -50,12 +50,16 @@ iprobe_phi  0        vcb_phi   dc 0 ac 0
 .control
 * Each range and pin level gets its own operating point, because one netlist
 * with a macro for every case found none at ss_cold. Sink 0 and source 0 sit
-* at the same distance from their own rails.
-op
-let half = v(mid)
-let supply = v(vdd)
-let near = v(vdd) - 0.3
-let knee = v(vdd) - 0.25
+* at the same distance from their own rails. Every ac analysis computes its
+* own operating point, about 2,700 Newton iterations of the macro (design
+* note 48); keepopinfo keeps that of the first one of each case as a plot of
+* its own, which gives the case's offsets and currents, so no case takes a
+* separate op. A reset drops the option, so it is set again after each.
+option keepopinfo
+let half = @vmid[dc]
+let supply = @vdd[dc]
+let near = supply - 0.3
+let knee = supply - 0.25
 set half = "$&half"
 set supply = "$&supply"
 set near = "$&near"
@@ -94,6 +98,7 @@ foreach index 0 1 2 3 4
     alterparam trim0 = $code_n
     alterparam trim4 = $code_p
     reset
+    option keepopinfo
   end
 
   * range code, selected segments and generator nodes, nominal current
@@ -157,14 +162,6 @@ foreach index 0 1 2 3 4
       alter vspin dc = $knee
     end
 
-    * operating point, loops closed through the probes
-    op
-    set point = $curplot
-    let offset_n = abs(v(x1.$sense_n) - v(x1.$reference_n))
-    let offset_p = abs(v(x1.$sense_p) - v(x1.$reference_p))
-    let current_n = -i(vpin)/$unit
-    let current_p = i(vspin)/$unit
-
     * Both boosters' loops are opened at once: the voltage injection into
     * sink booster 0 and source booster 0 in one analysis and the current
     * injection in a second, so each case takes two operating points in its
@@ -175,6 +172,14 @@ foreach index 0 1 2 3 4
     alter vprobe_p$range acmag = 1
     ac dec 20 1 1g
     set voltage = $curplot
+    * the operating point of the analysis, loops closed through the probes
+    setplot previous
+    set point = $curplot
+    let offset_n = abs(v(x1.$sense_n) - v(x1.$reference_n))
+    let offset_p = abs(v(x1.$sense_p) - v(x1.$reference_p))
+    let current_n = -i(vpin)/$unit
+    let current_p = i(vspin)/$unit
+    setplot $voltage
     let tv_n = -v(vcbo_n$range)/v(vcb_n$range)
     let tv_p = -v(vcbo_p$range)/v(vcb_p$range)
     alter vprobe_n$range acmag = 0

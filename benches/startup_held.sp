@@ -27,7 +27,7 @@ shold2 xdut.xvtoi.pg vdd hold 0 clamp
 
 .control
 save v(xdut.xvtoi.vr)
-tran 10n 45u uic
+tran 50n 45u uic
 
 * A failed measure keeps its old value, which then reads as 1e6 us.
 let held = 1

@@ -7,6 +7,7 @@ parameters. The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the
 drawn cells are simulated as extracted where the configuration says so.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -549,6 +550,28 @@ def stage(folder, name, text, outputs, simulate):
     return log
 
 
+def stages(folder, jobs, simulate):
+    """Run independent decks side by side, each a single-threaded ngspice:
+    jobs is a list of (name, text, outputs). Every deck runs to its end, and
+    then the first failure in the order of jobs is raised. With simulate
+    False, take the logs and outputs of an earlier run."""
+    if not simulate:
+        return [stage(folder, name, text, outputs, False) for name, text, outputs in jobs]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+        futures = [pool.submit(run_deck, folder, name, text, outputs) for name, text, outputs in jobs]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
+def side_folder(folder, name):
+    """A folder of its own, with its own .spiceinit, for a deck that writes a
+    file name that another deck running beside it writes too."""
+    side = pathlib.Path(folder) / name
+    side.mkdir(exist_ok=True)
+    write_spiceinit(side)
+    return side
+
+
 def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
     """corner: dict with name, header, netlist, vdd, temp. Boosters are
     characterised on booster_ranges only. Returns the parameter set."""
@@ -581,21 +604,24 @@ def characterize(corner, folder, simulate=True, booster_ranges=model.RANGES):
             params["trim"][bank][range_name]["feed"] = figures[f"feed_{bank}_trim"]
         levels[range_name] = figures
 
-    # booster transfer on each range that is asked for
-    transfers = {}
+    # booster transfer on each range that is asked for, and the idle segments
+    # on the pins, side by side: no deck reads another's output
+    jobs, references = [], {}
     for bank in model.BANKS:
         for range_name in booster_ranges:
             figures = levels[range_name]
             reference = figures[f"{bank}_reference"]
             if bank == "source":
                 reference = corner["vdd"] - reference
+            references[bank, range_name] = reference
             text, outputs = booster_deck(corner, bank, range_name, reference, figures["bias_line"])
-            stage(folder, f"booster_{bank}_{range_name}", text, outputs, simulate)
-            transfers[bank, range_name] = (*read_booster(folder, bank, range_name, corner["vdd"]), reference)
-
-    # idle segments on the pins
+            jobs.append((f"booster_{bank}_{range_name}", text, outputs))
     text, outputs = idle_deck(corner)
-    stage(folder, "idle", text, outputs, simulate)
+    jobs.append(("idle", text, outputs))
+    stages(folder, jobs, simulate)
+    transfers = {}
+    for (bank, range_name), reference in references.items():
+        transfers[bank, range_name] = (*read_booster(folder, bank, range_name, corner["vdd"]), reference)
     pins, (sink_idle, source_idle) = read_columns(folder / "idle.txt", 2)
     params["idle"] = {"distance": pins.tolist(), "sink": sink_idle.tolist(), "source": source_idle.tolist()}
 

@@ -10,6 +10,7 @@ whole macro, and prints both with their largest difference. Figures go to
 stdout as "name = number"; any failed simulation or fit exits 1.
 """
 
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -57,13 +58,27 @@ def on_grid(distance, wave):
     return np.interp(DISTANCE, distance, wave)
 
 
+def run_sweeps(corner, folder):
+    """Both compliance decks side by side, each in a folder of its own since
+    both write compliance.txt; each curve then goes to compliance_LABEL.txt."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWEEPS)) as pool:
+        futures = {}
+        for label, (_, deck) in SWEEPS.items():
+            side = characterize.side_folder(folder, f"sweep_{label}")
+            futures[label] = (side, pool.submit(characterize.run_deck, side, f"sweep_{label}",
+                                                 sweep_deck(corner, deck), ("compliance.txt",)))
+        concurrent.futures.wait([future for _, future in futures.values()])
+    for label, (side, future) in futures.items():
+        future.result()
+        (side / "compliance.txt").replace(folder / f"compliance_{label}.txt")
+
+
 def transistor_compliance(corner, folder, simulate=True):
     results, curves = {}, {}
-    for label, (_, deck) in SWEEPS.items():
+    if simulate:
+        run_sweeps(corner, folder)
+    for label in SWEEPS:
         path = folder / f"compliance_{label}.txt"
-        if simulate:
-            characterize.run_deck(folder, f"sweep_{label}", sweep_deck(corner, deck), ("compliance.txt",))
-            (folder / "compliance.txt").replace(path)
         try:
             distance, waves = figures.read_wrdata(path, figures.OUTPUTS + ["supply"])
             middle = float(np.median(waves["supply"])) / 2
@@ -161,12 +176,22 @@ def main(argv=None):
             print("usage: model_bench.py [--refit FOLDER]", file=sys.stderr)
             return 2
 
+        # the compliance sweeps of the whole macro need no fitted parameter, so
+        # they run beside the characterisation
         ranges = tuple(sorted({range_name for range_name, _ in SWEEPS.values()}))
-        params = characterize.characterize(corner, folder, simulate, booster_ranges=ranges)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            sweeps = pool.submit(run_sweeps, corner, folder) if simulate else None
+            try:
+                params = characterize.characterize(corner, folder, simulate, booster_ranges=ranges)
+            finally:
+                if sweeps is not None:
+                    concurrent.futures.wait([sweeps])
+            if sweeps is not None:
+                sweeps.result()
         (folder / "params.json").write_text(json.dumps(params, indent=1))
         params = model.load_params(folder / "params.json")
 
-        distance, middle, transistor, transistor_curves = transistor_compliance(corner, folder, simulate)
+        distance, middle, transistor, transistor_curves = transistor_compliance(corner, folder, simulate=False)
         predicted, predicted_curves, biases = model_compliance(params, distance, middle)
         delta = model.compliance_delta(predicted, transistor)
         write_curves(folder / "model_iv.txt", distance, transistor_curves, predicted_curves)

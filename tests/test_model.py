@@ -4,6 +4,7 @@
 import copy
 import json
 import math
+import os
 import pathlib
 import re
 import sys
@@ -869,3 +870,71 @@ def test_bench_refuses_a_sweep_short_of_the_grid(tmp_path):
     write_sweep(tmp_path / "compliance_250n.txt", np.linspace(0.8, 0.02, 500), 0.25e-6)
     with pytest.raises(model_bench.characterize.SimulationError):
         model_bench.transistor_compliance({}, tmp_path, simulate=False)
+
+
+# ------------------------------------------------------------------------------
+# Decks side by side
+# ------------------------------------------------------------------------------
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: the deck's first line says how long to take, what to
+# write and how to end
+set -- $(head -n 1 "$2")
+sleep "$1"
+[ "$2" = none ] || echo "$1" > "$2"
+echo "ran $PWD"
+exit "$3"
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE_NGSPICE)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def test_stages_run_side_by_side_and_keep_the_order(fake_ngspice):
+    import characterize
+    import time
+    jobs = [("slow", "0.6 slow.txt 0\n", ("slow.txt",)), ("quick", "0.3 quick.txt 0\n", ("quick.txt",)),
+            ("third", "0.6 third.txt 0\n", ("third.txt",))]
+    start = time.monotonic()
+    logs = characterize.stages(fake_ngspice, jobs, simulate=True)
+    assert time.monotonic() - start < 1.4
+    assert all(log.startswith("ran ") for log in logs)
+    assert (fake_ngspice / "slow.txt").read_text() == "0.6\n" and (fake_ngspice / "quick.txt").read_text() == "0.3\n"
+    # with simulate False the same logs are read back in the order of the jobs
+    assert characterize.stages(fake_ngspice, jobs, simulate=False) == logs
+
+
+@pytest.mark.parametrize("failing", [0, 2])
+def test_stages_finish_every_deck_and_raise_the_first_failure(fake_ngspice, failing):
+    import characterize
+    jobs = [(f"deck{index}", f"0.2 out{index}.txt {1 if index >= failing else 0}\n", (f"out{index}.txt",))
+            for index in range(3)]
+    with pytest.raises(characterize.SimulationError, match=f"deck{failing}: ngspice exited 1"):
+        characterize.stages(fake_ngspice, jobs, simulate=True)
+    assert all((fake_ngspice / f"out{index}.txt").is_file() for index in range(3))
+
+
+def test_stages_fail_on_a_missing_output_or_earlier_log(fake_ngspice):
+    import characterize
+    with pytest.raises(characterize.SimulationError, match="no lost.txt"):
+        characterize.stages(fake_ngspice, [("deck", "0 none 0\n", ("lost.txt",))], simulate=True)
+    with pytest.raises(characterize.SimulationError, match="no earlier run of other"):
+        characterize.stages(fake_ngspice, [("other", "", ())], simulate=False)
+
+
+def test_side_folder_has_its_own_spiceinit(tmp_path, monkeypatch):
+    import characterize
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    if not list((pathlib.Path("/opt/pdk") / characterize.KIT_MODELS / "osdi").glob("*.osdi")):
+        pytest.fail("no compiled device models under /opt/pdk")
+    side = characterize.side_folder(tmp_path, "sweep_25u")
+    assert side == tmp_path / "sweep_25u"
+    assert "osdi " in (side / ".spiceinit").read_text()

@@ -27,6 +27,8 @@ shold2 xdut.xvtoi.pg vdd hold 0 clamp
 
 .control
 save v(xdut.xvtoi.vr)
+* 50 ns steps: the time to 90% is within 0.012 us of that with 10 ns steps at
+* every corner, in a third of the time (design note 49)
 tran 50n 45u uic
 
 * A failed measure keeps its old value, which then reads as 1e6 us.

@@ -18,20 +18,25 @@ vrng0 rng0s 0 0
 vrng1 rng1s 0 0
 rrng0 rng0s rng0 1k
 rrng1 rng1s rng1 1k
-* Codes 16, 0, each single bit, 16 and 31, each held for one dwell and
-* ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep). The
-* sources ramp 1 us after the sinks: with all eight outputs switching at
-* once the 0.25 uA transient stopped on a timestep too small at a code ramp
-* in most runs at ss_cold (design note 46). The figures take every other
-* code from the bit weights. The 0.25 uA sinks settle within 0.02% of their
-* level 30 us after a step of 16 codes at ss_cold, with their trim line held
-* by its follower, so that range dwells 60 us. At ss_hot, read 20 us after
+* Code 0 for two dwells, then each single bit, 16 and 31 for one dwell each,
+* each code ramped over 2 us (a 0.5 us ramp stopped ss_cold on a timestep).
+* Code 0 is the operating point, so no step of sixteen codes comes before the
+* first reading, and the code-16 reading follows the step from 8. At ss_cold
+* the 2.5 uA range's operating point is the zero-current state, and the
+* converter starts up within the first dwell and settles in the second
+* (design note 49). The sources
+* ramp 1 us after the sinks: with all eight outputs switching at once the
+* 0.25 uA transient stopped on a timestep too small at a code ramp in most
+* runs at ss_cold (design note 46). The figures take every other code from
+* the bit weights. The 0.25 uA sinks settle within 0.02% of their level
+* 30 us after a step of 16 codes at ss_cold, with their trim line held by
+* its follower, so that range dwells 60 us. At ss_hot, read 20 us after
 * each step, the 2.5 uA sinks gave a DNL of 0.66 LSB, and 0.06 LSB read at
 * 60 us; the 25 uA sources gave 0.64 LSB at 10 us and 0.03 LSB at 20 us
 * (design note 48). The 2.5 uA range dwells 60 us and the 25 uA range 30 us.
 .param dwell = 60u
-vcode_sinks code_sinks 0 pwl(0 16 {1*dwell + 0.0u} 16 {1*dwell + 2.0u} 0 {2*dwell + 0.0u} 0 {2*dwell + 2.0u} 1 {3*dwell + 0.0u} 1 {3*dwell + 2.0u} 2 {4*dwell + 0.0u} 2 {4*dwell + 2.0u} 4 {5*dwell + 0.0u} 4 {5*dwell + 2.0u} 8 {6*dwell + 0.0u} 8 {6*dwell + 2.0u} 16 {7*dwell + 0.0u} 16 {7*dwell + 2.0u} 31 {8*dwell} 31)
-vcode_sources code_sources 0 pwl(0 16 {1*dwell + 1.0u} 16 {1*dwell + 3.0u} 0 {2*dwell + 1.0u} 0 {2*dwell + 3.0u} 1 {3*dwell + 1.0u} 1 {3*dwell + 3.0u} 2 {4*dwell + 1.0u} 2 {4*dwell + 3.0u} 4 {5*dwell + 1.0u} 4 {5*dwell + 3.0u} 8 {6*dwell + 1.0u} 8 {6*dwell + 3.0u} 16 {7*dwell + 1.0u} 16 {7*dwell + 3.0u} 31 {8*dwell} 31)
+vcode_sinks code_sinks 0 pwl(0 0 {2*dwell + 0.0u} 0 {2*dwell + 2.0u} 1 {3*dwell + 0.0u} 1 {3*dwell + 2.0u} 2 {4*dwell + 0.0u} 2 {4*dwell + 2.0u} 4 {5*dwell + 0.0u} 4 {5*dwell + 2.0u} 8 {6*dwell + 0.0u} 8 {6*dwell + 2.0u} 16 {7*dwell + 0.0u} 16 {7*dwell + 2.0u} 31 {8*dwell} 31)
+vcode_sources code_sources 0 pwl(0 0 {2*dwell + 1.0u} 0 {2*dwell + 3.0u} 1 {3*dwell + 1.0u} 1 {3*dwell + 3.0u} 2 {4*dwell + 1.0u} 2 {4*dwell + 3.0u} 4 {5*dwell + 1.0u} 4 {5*dwell + 3.0u} 8 {6*dwell + 1.0u} 8 {6*dwell + 3.0u} 16 {7*dwell + 1.0u} 16 {7*dwell + 3.0u} 31 {8*dwell} 31)
 ecode0 code0 0 code_sinks 0 1
 ecode1 code1 0 code_sinks 0 1
 ecode2 code2 0 code_sinks 0 1
@@ -58,10 +63,14 @@ set supply = "$&supply"
 * language compares numbers only, so the ranges go by index. Each code step
 * flips the trim switches, whose nodes swing rail to rail in nanoseconds, and
 * the step control then rejects about one point in three (design note 48).
+* A truncation error tolerance of 30 takes a third fewer points and moves a
+* reading by at most 4 ppm, 0.2% of a step; it is set after each reset,
+* which drops an option set before it.
 foreach index 0 1 2
   if $index = 0
     alterparam dwell = 60u
     reset
+    option trtol=30
     alter vrng0 dc = 0
     alter vrng1 dc = 0
     tran 1u 480u 0 2u
@@ -70,6 +79,7 @@ foreach index 0 1 2
   if $index = 1
     alterparam dwell = 60u
     reset
+    option trtol=30
     alter vrng0 dc = $supply
     alter vrng1 dc = 0
     tran 0.5u 480u 0 1u
@@ -78,6 +88,7 @@ foreach index 0 1 2
   if $index = 2
     alterparam dwell = 30u
     reset
+    option trtol=30
     alter vrng0 dc = 0
     alter vrng1 dc = $supply
     tran 0.2u 240u 0 0.5u

@@ -30,8 +30,8 @@ OUTPUTS = figures.OUTPUTS
 COLUMNS = OUTPUTS + [f"full_{name}" for name in OUTPUTS] + [f"fixed_{name}" for name in OUTPUTS]
 
 # codes that the trim bench holds in turn, each for the range's dwell, read
-# just before the next; code 16 is read the second time
-SEQUENCE = (16, 0, 1, 2, 4, 8, 16, 31)
+# just before the next; code 0 is held for two dwells and read the second time
+SEQUENCE = (0, 0, 1, 2, 4, 8, 16, 31)
 HELD = (16, 0, 1, 2, 4, 8, 31)
 DWELL = {"lo": 60e-6, "mid": 60e-6, "hi": 30e-6}
 READ_EARLY = 0.5e-6
@@ -94,7 +94,7 @@ def dac_figures(runs):
         time, waves = runs[name]
         dwell = DWELL[name]
         at16 = (len(SEQUENCE) - 1) * dwell - READ_EARLY
-        at0 = (SEQUENCE.index(0) + 1) * dwell - READ_EARLY
+        at0 = (len(SEQUENCE) - SEQUENCE[::-1].index(0)) * dwell - READ_EARLY
         for output in OUTPUTS:
             full = figures.sample(time, waves[f"full_{output}"], at16)
             fixed = figures.sample(time, waves[f"fixed_{output}"], at0)

@@ -893,10 +893,12 @@ the replica works at its own VGS or above. The table below lists the worst figur
 ranges from the trim bench (``benches/trim_dac.sp``, signoff sim
 signoff/essmir.toml trim_dac boost at every corner on commit 4d89201,
 nsink_bank from its extracted layout and the other blocks from their
-schematics). The bench holds codes 16, 0, the five single bits, 16 again and
-31, each for 60 us on the 0.25 and 2.5 uA ranges and 30 us on the 25 uA
-range, and takes the other codes from the bit weights. Rows missed are in
-``signoff/pending``.
+schematics). The bench of that run held codes 16, 0, the five single bits,
+16 again and 31, each for 60 us on the 0.25 and 2.5 uA ranges and 30 us on
+the 25 uA range, and took the other codes from the bit weights; the bench
+now holds code 0 for two dwells in place of the first code 16 and the step
+from it (design note 49).
+Rows missed are in ``signoff/pending``.
 
 ============ ============== ================ ========= ========= ===========
 Corner       Step (% Iu)    Code 16 against  DNL       INL       Leakage at

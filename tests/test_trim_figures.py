@@ -213,3 +213,21 @@ def test_swept_bits_change_between_codes():
     assert smooth_bit_value(0, 0.5) == pytest.approx(0.5, abs=1e-3)
     assert smooth_bit_value(4, 15.5) == pytest.approx(0.5, abs=1e-3)
     assert 0.5 < smooth_bit_value(4, 15.6) < 0.99
+
+
+def test_code_zero_is_read_at_the_end_of_its_second_dwell():
+    """A converter still starting up in the first dwell, as at ss_cold, does
+    not reach the figures; the same fault in the second dwell does."""
+    settled = tf.dac_figures(runs())
+    for dwell_index, moves in ((0, False), (1, True)):
+        table = runs()
+        for name in tf.RANGES:
+            time, waves = table[name]
+            dwell = tf.DWELL[name]
+            early = (time > dwell_index * dwell) & (time <= (dwell_index + 1) * dwell)
+            for output in tf.OUTPUTS:
+                for key in (output, f"fixed_{output}"):
+                    waves[key] = np.where(early, 0.5 * waves[key], waves[key])
+        result = tf.dac_figures(table)
+        changed = any(abs(result[key] - settled[key]) > 1e-9 for key in settled)
+        assert changed == moves

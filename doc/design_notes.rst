@@ -492,7 +492,7 @@ and it reads 0.042% at worst (signoff sim at ff_hot, working tree after
 9238e5a, sink side extracted).
 
 31. Booster loop at the crossings
-================================
+=================================
 
 The first record of ``make crossings`` with every output regulated (commit
 5f55886) missed the source booster's phase margin at ss, 125 C with bcs
@@ -852,3 +852,75 @@ reading, so those misses are the circuit's. Holding code 16 first and
 stepping from 8 straight to 31 was tried to save a step; the 2.5 uA sinks
 then still moved by 0.16% in the last quarter of the dwell at ss_cold, and
 it was dropped.
+
+49. Bench run time, second pass
+===============================
+
+.ci/run on a fresh clone of commit 3b5f51b took 7,517 s here, past the
+2 hours at which CI stops (row ci_run_time). Each bench was aimed again at
+what it must show; the figures below are from ``signoff sim`` at tt with
+the drawn cells extracted, against the whole run of 3b5f51b.
+
+- Trim bench. The time points at a code step grow with the size of the step
+  (0.25 uA range at tt, run of 3b5f51b: 1,168 after the step from 16 to 0
+  and 1,130 after 16 to 31, against 110 after 0 to 1). The bench now holds
+  code 0 from its operating point, so the step from 16 to 0 is gone and
+  code 16 is read after the step from 8, as before. The truncation error
+  tolerance of 30 of note 48 is set after each reset. With code 0 held for
+  one dwell, the run at tt and its four samples took 5,750 s of one thread
+  against 10,858 s, and every figure agreed within 0.0004 LSB and 0.0001%
+  (the largest step 0.22606 against 0.22605%, the samples' worst DNL 0.2876
+  against 0.28761 LSB), as did ss_hot, ff_hot and ff_cold within 0.001 LSB
+  and 0.0008% (the leakage at ff_cold 0.0064 against 0.0072%). At ss_cold
+  it read a DNL of 7.8 LSB on the 2.5 uA sinks: there the operating point
+  of that range is the zero-current state, the converter starts up 20 to
+  40 us into the first dwell, and the sinks are still about 0.6% short at
+  its end. Code 0 is now held for two dwells and read at the end of the
+  second, where the old sequence read it; one ss_cold mismatch sample,
+  which CI does not run, stopped on a timestep too small at 242.5 us, at
+  the code ramp from 4 to 8 of the 0.25 uA range, with the trouble at trim
+  input tsnk0.
+- Loop bench. Every ac analysis computes its own operating point, and with
+  keepopinfo it keeps it as a plot of its own; the offsets and output
+  currents of each case are read there, so the bench takes 18 operating
+  points a corner instead of 28. At tt it took 1,075 s against 1,524 s,
+  and its fourteen cases print the same margins, crossings and gains.
+- Held start-up bench. 50 ns steps instead of 10 ns: the time to 90% moves
+  by at most 0.012 us (12.765 against 12.777 us at ss_cold, the corner
+  nearest its row) and the run takes about 95 s against about 270 s.
+- Function bench. Steps of up to 0.5 us stopped it at ss_cold at 18.7 us
+  (note 46, and again now). A breakpoint every 0.2 us until 30 us now holds
+  the step to 0.2 us through the supply ramp and the start-up, and the
+  dwells take steps of up to 0.5 us: 3,383 time points at tt against 5,638.
+  Against the run of 3b5f51b, at every corner, each figure in percent
+  moves by at most 0.0006 points (the worst error 0.15505 against 0.15559%
+  at ff_hot), the range ratio by at most 0.0004, and the code 11 current by
+  at most 2.7 pA (3.2 against 5.9 pA at tt); at ff_hot it reads the same
+  0.99367 nA.
+- Model bench. The decks that need no fitted parameter run side by side:
+  both compliance sweeps beside the characterisation, and the four booster
+  decks beside the idle deck, each a one-thread ngspice. At tt its 48
+  printed figures are the same, and it took 217 s against 416 s in the
+  run of 3b5f51b. The faults check runs this bench's planted fault at five
+  corners, two at a time.
+
+Tried and not kept (one ngspice run each, trim bench netlist at tt unless
+said): KLU, whose operating point had not finished after 150 s against
+67 s; the transient operating point (optran), which found the zero-current
+state after 10 us and had not finished after 150 s with 40 and 100 us;
+itl1 of 500 (3,022 iterations in all) and 3,000, with which the direct
+iteration still failed; gminsteps = 0, whose source stepping found the
+zero-current state; a DC sweep of the code in tenths, which fell back to
+gmin stepping at codes 0.5 and 1.5; itl4 = 40 (the same 6,297 points on
+the 25 uA range); 10 us code ramps (6,845 points); breakpoints every
+0.2 us through the trim search's start-up with 1 us steps after it (993
+points against 1,055 with 0.2 us steps throughout, both with the tolerance
+of 30). Steps of up to 0.5 us from the start stopped the function bench at
+ss_cold at 18.7 us on a timestep too small at trim input tsnk0, and
+stopped five trim search samples at the end of the supply ramp (two read
+at 9.6 and 10.3 us) with the trouble at VREF, before the run was stopped
+with 24 samples through. The tolerance of 30 took the trim search's first
+pass of sample 1 from 1,333 time points to 1,055, but stopped sample 24 at
+9.54 us, at VREF again, with 16 samples through. The trim search keeps its
+0.2 us steps and the default tolerance; the trim bench starts from an
+operating point, with no supply ramp.

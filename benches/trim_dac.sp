@@ -24,14 +24,13 @@ rrng1 rng1s rng1 1k
 * first reading, and the code-16 reading follows the step from 8. At ss_cold
 * the 2.5 uA range's operating point is the zero-current state, and the
 * converter starts up within the first dwell and settles in the second
-* (design note 49). The sources
-* ramp 1 us after the sinks: with all eight outputs switching at once the
-* 0.25 uA transient stopped on a timestep too small at a code ramp in most
-* runs at ss_cold (design note 46). The figures take every other code from
-* the bit weights. The 0.25 uA sinks settle within 0.02% of their level
-* 30 us after a step of 16 codes at ss_cold, with their trim line held by
-* its follower, so that range dwells 60 us. At ss_hot, read 20 us after
-* each step, the 2.5 uA sinks gave a DNL of 0.66 LSB, and 0.06 LSB read at
+* (design note 49). The sources ramp 1 us after the sinks: with all eight
+* outputs switching at once the 0.25 uA transient stopped on a timestep too
+* small at a code ramp in most runs at ss_cold (design note 46). The figures
+* take every other code from the bit weights. The 0.25 uA sinks settle
+* within 0.02% of their level 30 us after a step of 16 codes at ss_cold,
+* with their trim line held by its follower, so that range dwells 60 us. At
+* ss_hot, read 20 us after each step, the 2.5 uA sinks gave a DNL of 0.66 LSB, and 0.06 LSB read at
 * 60 us; the 25 uA sources gave 0.64 LSB at 10 us and 0.03 LSB at 20 us
 * (design note 48). The 2.5 uA range dwells 60 us and the 25 uA range 30 us.
 .param dwell = 60u
@@ -63,9 +62,9 @@ set supply = "$&supply"
 * language compares numbers only, so the ranges go by index. Each code step
 * flips the trim switches, whose nodes swing rail to rail in nanoseconds, and
 * the step control then rejects about one point in three (design note 48).
-* A truncation error tolerance of 30 takes a third fewer points and moves a
-* reading by at most 4 ppm, 0.2% of a step; it is set after each reset,
-* which drops an option set before it.
+* A truncation error tolerance of 30 takes about 40% fewer points and moves a
+* reading by at most 4 ppm, 0.2% of a step (design note 48); it is set after
+* each reset, which drops an option set before it.
 foreach index 0 1 2
   if $index = 0
     alterparam dwell = 60u

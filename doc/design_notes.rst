@@ -904,6 +904,21 @@ the drawn cells extracted, against the whole run of 3b5f51b.
   run of 3b5f51b. The faults check runs this bench's planted fault at five
   corners, two at a time.
 
+In the whole run of commit 3b7c056 (.ci/run on a fresh clone, drawn cells
+extracted) make test took 5,074 s against 7,517 s: the spec check 4,152 s
+against 5,827 s and the faults check 689 s against 1,462 s. Summed over
+corners and samples, in seconds from a run's deck to its log, the trim
+bench took 10,035 s against 18,372 s, the loop bench 5,275 s against
+6,396 s, the held start-up bench 461 s against 1,392 s and the function
+bench 1,054 s against 1,693 s; the trim search, unchanged, took 9,155 s.
+Every row keeps its verdict, and no figure of the results table moved by
+more than 0.001 LSB, 0.0006 percentage points, 0.05 pA or 0.012 us. At ss_cold the
+operating points of the 2.5 and 25 uA ranges at trim code 0 converge only
+by ngspice's transient fallback after gmin and source stepping fail, which
+signoff notes; at the end of the second dwell, where code 0 is read, every
+output and reference of those ranges moves by under 6e-7 of itself over
+the last 10 us. CI is still over its 30 minutes (row ci_run_time).
+
 Tried and not kept (one ngspice run each, trim bench netlist at tt unless
 said): KLU, whose operating point had not finished after 150 s against
 67 s; the transient operating point (optran), which found the zero-current

@@ -45,8 +45,8 @@ their extracted layouts. The source side is simulated from its schematics.
 ## 1. Results
 
 The table below is `spec/table.md` of `signoff run signoff/essmir.toml` in
-`make test` of `.ci/run` on a fresh clone of commit d7c6f91, with an empty
-HOME beside a copy of `../shared`; that whole `.ci/run` took 4448 s on
+`make test` of `.ci/run` on a fresh clone of commit 3b7c056, with an empty
+HOME beside a copy of `../shared`; `make test` took 5074 s of that run on
 this 8-core machine, over the 30 minutes it is meant to keep (row
 `ci_run_time` in `signoff/pending`). nbias_gen, nsink_bank and sink_boost were simulated
 from Magic's capacitance-only extraction of their drawn layouts, and the
@@ -61,10 +61,10 @@ are explained in section 7 of the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit, worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.0045045 | % | tt | 0.0045045 | 0.0045045 | met on the schematic |
-| Whole circuit, worst output error at 0.3 V from rail, three ranges | at most 1 | 0.15559 | % | ff_hot | 0.0024144 | 0.15559 | met on the schematic |
+| Whole circuit, worst output error at 0.3 V from rail, three ranges, typical | at most 1 | 0.0045032 | % | tt | 0.0045032 | 0.0045032 | met on the schematic |
+| Whole circuit, worst output error at 0.3 V from rail, three ranges | at most 1 | 0.15505 | % | ff_hot | 0.0024091 | 0.15505 | met on the schematic |
 | Whole circuit, worst output error against 0.25, 2.5 or 25 uA at mid-rail, typical | at most 5 | 2.3644 | % | tt | 2.3644 | 2.3644 | met on the schematic |
-| Whole circuit, largest output current with the scaler off (code 11) | at most 2.5 | 0.99367 | nA | ff_hot | 0.00097761 | 0.99367 | met on the schematic |
+| Whole circuit, largest output current with the scaler off (code 11) | at most 2.5 | 0.99367 | nA | ff_hot | 0.001023 | 0.99367 | met on the schematic |
 | Ratio of the 25 uA range to the 0.25 uA range, worst output | at least 97, at most 103 | 97.566 |  | ss_hot | 97.566 | 99.344 | met on the schematic (stretch) |
 | Sink compliance, 1% from mid-rail value, 25 uA range | at most 300 | 239.74 | mV | ff_hot | 118.06 | 239.74 | met on the schematic |
 | Source compliance, 1% from mid-rail value, 25 uA range | at most 300 | 208.54 | mV | ff_hot | 119.62 | 208.54 | met on the schematic |
@@ -85,13 +85,13 @@ are explained in section 7 of the datasheet.
 | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 5.1818 | ns | tt | 5.1818 | 5.1818 | met |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1804 | ns | tt | 0.1804 | 0.1804 | met |
 | Detailed-route violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Output current at mid-rail against VREF/R of a replica rhigh, worst output and range | at most 10 | 5.095 | % | ff_hot | 0.9323 | 5.095 | met on the schematic |
-| Change between two mid-rail readings 50 us apart at the end of each range dwell | at most 0.1 | 0.0015323 | % | ss_hot | 7.0477e-05 | 0.0015323 | met on the schematic |
+| Output current at mid-rail against VREF/R of a replica rhigh, worst output and range | at most 10 | 5.095 | % | ff_hot | 0.93231 | 5.095 | met on the schematic |
+| Change between two mid-rail readings 50 us apart at the end of each range dwell | at most 0.1 | 0.0015363 | % | ss_hot | 7.2439e-05 | 0.0015363 | met on the schematic |
 | NMOS generator middle node V in thermal voltages, lowest range (ln 25 = 3.22 for IF/IR = 25) | at least 3.22 | 4.3429 |  | ss_hot | 4.3429 | 4.9131 | met on the schematic |
 | PMOS generator middle node in thermal voltages, lowest range | at least 3.22 | 3.7421 |  | ss_hot | 3.7421 | 4.0964 | met on the schematic |
 | NMOS generator M1 and M3 drain-source voltage in thermal voltages, lowest range | at least 4 | 0.97051 |  | ff_hot | 0.97051 | 9.6171 | missed on the schematic |
 | PMOS generator M1 and M3 source-drain voltage in thermal voltages, lowest range | at least 4 | 4.1544 |  | ff_hot | 4.1544 | 17.86 | met on the schematic |
-| Time for VR to reach 0.9 VREF from the zero-current state at full supply | at most 20 | 12.777 | us | ss_cold | 0.17605 | 12.777 | met on the schematic |
+| Time for VR to reach 0.9 VREF from the zero-current state at full supply | at most 20 | 12.765 | us | ss_cold | 0.17533 | 12.765 | met on the schematic |
 | Start-up injector drain current with VREF held at 0 V, 10% of the master current | at most 250 | 140.69 | nA | ff_cold | 1.9473 | 140.69 | met on the schematic |
 | Start-up branch current once the converter runs | at most 100 | 19.315 | nA | ff_hot | 0.0046875 | 19.315 | met on the schematic |
 | Source booster loop phase margin, worst of the three ranges with the pin at mid-rail and 0.3 V from VDD, and 0.25 V on the 0.25 uA range | at least 55 | 81.233 | deg | ff_cold | 81.233 | 84.423 | met on the schematic |
@@ -101,13 +101,13 @@ are explained in section 7 of the datasheet.
 | Current added to an active middle node or generator line by the off lifts and clamps, in percent of that segment's current | at most 0.25 | 0.042099 | % | ff_hot | 0.042099 | 0.042099 | met on the schematic |
 | Trim register bench failures against its model, RTL and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown trim register outputs and SDO after power-up and a mid-frame reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Smallest trim step of any output on any range, in percent of the untrimmed output | at least 0.2 | 0.20671 | % | ss_cold | 0.20671 | 0.2206 | met on the schematic |
-| Largest trim step of any output on any range, in percent of the untrimmed output | at most 0.25 | 0.23444 | % | ff_hot | 0.22133 | 0.23444 | met on the schematic |
+| Smallest trim step of any output on any range, in percent of the untrimmed output | at least 0.2 | 0.2067 | % | ss_cold | 0.2067 | 0.22061 | met on the schematic |
+| Largest trim step of any output on any range, in percent of the untrimmed output | at most 0.25 | 0.23443 | % | ff_hot | 0.22134 | 0.23443 | met on the schematic |
 | Output at trim code 16 against the untrimmed four-unit bottom at the same bias, worst output and range | at most 0.25 | 0.33931 | % | ss_hot | 0.15256 | 0.33931 | missed on the schematic |
-| Worst trim DNL of any output on any range, codes from the bit weights | at most 0.5 | 0.26083 | LSB | ss_hot | 0.18741 | 0.26083 | met on the schematic |
-| Worst trim INL of any output on any range against the line from code 0 to code 31 | at most 1 | 0.22914 | LSB | ff_hot | 0.10832 | 0.22914 | met on the schematic |
-| Worst trim DNL over seeded mismatch samples | at most 0.5 | 0.28761 | LSB | tt sample 3 | 0.23825 | 0.28761 | met on the schematic |
-| Worst trim INL over seeded mismatch samples | at most 1 | 0.19026 | LSB | tt sample 1 | 0.14289 | 0.19026 | met on the schematic |
+| Worst trim DNL of any output on any range, codes from the bit weights | at most 0.5 | 0.26084 | LSB | ss_hot | 0.18701 | 0.26084 | met on the schematic |
+| Worst trim INL of any output on any range against the line from code 0 to code 31 | at most 1 | 0.22878 | LSB | ff_hot | 0.10781 | 0.22878 | met on the schematic |
+| Worst trim DNL over seeded mismatch samples | at most 0.5 | 0.28761 | LSB | tt sample 3 | 0.23829 | 0.28761 | met on the schematic |
+| Worst trim INL over seeded mismatch samples | at most 1 | 0.19039 | LSB | tt sample 1 | 0.14386 | 0.19039 | met on the schematic |
 | Frame shifted through the transistor-level trim register: worst output change against its code change | at most 2 |  | LSB |  |  |  | not measured |
 | Output at code 0 against the fixed bottom alone, the leakage of the off trim cells and their switches, in percent of the output | at most 0.25 | 0.12625 | % | ff_hot | 0.12625 | 0.12625 | met on the schematic |
 | Sink compliance on the 25 uA range, worst of trim codes 0 and 31 | at most 300 | 232.5 | mV | ff_hot | 187.5 | 232.5 | met on the schematic |

@@ -73,10 +73,9 @@ def run_sweeps(corner, folder):
         (side / "compliance.txt").replace(folder / f"compliance_{label}.txt")
 
 
-def transistor_compliance(corner, folder, simulate=True):
+def transistor_compliance(folder):
+    """Compliance of each bank from the curves that run_sweeps left in folder."""
     results, curves = {}, {}
-    if simulate:
-        run_sweeps(corner, folder)
     for label in SWEEPS:
         path = folder / f"compliance_{label}.txt"
         try:
@@ -191,7 +190,7 @@ def main(argv=None):
         (folder / "params.json").write_text(json.dumps(params, indent=1))
         params = model.load_params(folder / "params.json")
 
-        distance, middle, transistor, transistor_curves = transistor_compliance(corner, folder, simulate=False)
+        distance, middle, transistor, transistor_curves = transistor_compliance(folder)
         predicted, predicted_curves, biases = model_compliance(params, distance, middle)
         delta = model.compliance_delta(predicted, transistor)
         write_curves(folder / "model_iv.txt", distance, transistor_curves, predicted_curves)

@@ -854,7 +854,7 @@ def test_bench_takes_sweeps_of_unequal_lengths_onto_one_grid(tmp_path):
     import model_bench
     write_sweep(tmp_path / "compliance_25u.txt", np.linspace(0.8, 0.02, 1083), 25e-6)
     write_sweep(tmp_path / "compliance_250n.txt", np.linspace(0.8, 0.02, 1008), 0.25e-6)
-    distance, middle, results, curves = model_bench.transistor_compliance({}, tmp_path, simulate=False)
+    distance, middle, results, curves = model_bench.transistor_compliance(tmp_path)
     assert len(distance) == len(model_bench.DISTANCE)
     assert middle == pytest.approx(0.6)
     assert {len(curve) for curve in curves.values()} == {len(distance)}
@@ -869,7 +869,7 @@ def test_bench_refuses_a_sweep_short_of_the_grid(tmp_path):
     write_sweep(tmp_path / "compliance_25u.txt", np.linspace(0.8, 0.1, 500), 25e-6)
     write_sweep(tmp_path / "compliance_250n.txt", np.linspace(0.8, 0.02, 500), 0.25e-6)
     with pytest.raises(model_bench.characterize.SimulationError):
-        model_bench.transistor_compliance({}, tmp_path, simulate=False)
+        model_bench.transistor_compliance(tmp_path)
 
 
 # ------------------------------------------------------------------------------
